@@ -1,0 +1,41 @@
+# sentrim: run from the repository root. The tool always runs from this checkout,
+# PYTHONPATH=src $(PYTHON) -m sentrim, so a copy with a planted fault runs its own files.
+
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+STAMP = $(VENV)/.stamp
+SENTRIM = PYTHONPATH=src $(PYTHON) -m sentrim
+
+.DEFAULT_GOAL := all
+.NOTPARALLEL:
+.PHONY: all venv design test signoff clean lock-copy
+
+all: venv design signoff
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+# The layout from the netlist and the plan. No check lives here: a planted fault's build must succeed.
+design: | $(STAMP)
+	mkdir -p build/layout
+	$(SENTRIM) layout netlist/bias_core.spice layout/bias_core_plan.toml build/layout
+
+test: venv
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+
+# signoff/pending is printed after the verdict, and the verdict's exit status is kept.
+signoff:
+	signoff run signoff/bias_core.toml; status=$$?; \
+	echo; echo "== signoff/pending =="; cat signoff/pending || true; \
+	exit $$status
+
+clean:
+	rm -rf build
+
+# Copies the locked files from ../shared/lock. By hand only; CI never calls it.
+lock-copy:
+	rsync -rl --exclude pending ../shared/lock/ .

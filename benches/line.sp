@@ -1,0 +1,65 @@
+* line: line sensitivity of each output of bias_core (architecture, Specification, definition 6)
+* line_pct_per_v = 100 (max - min of the output over VDD 1.1 to 1.4 V) / I(1.2 V) / 0.3 V,
+* printed once for each of the 8 outputs, IOUT0 first. One code exists so far (no trim DAC).
+* Loads as in definition 1: diode-connected pfet_01v8_lvt W 2 um, L 1 um from VDD, 0 V source each.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/bias_core.spice
+.param vdd=1.2
+VDD vdd 0 {vdd}
+XDUT vdd 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
+XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI0 g0 IOUT0 0
+XL1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI1 g1 IOUT1 0
+XL2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI2 g2 IOUT2 0
+XL3 g3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI3 g3 IOUT3 0
+XL4 g4 g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI4 g4 IOUT4 0
+XL5 g5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI5 g5 IOUT5 0
+XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI6 g6 IOUT6 0
+XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI7 g7 IOUT7 0
+* the normal state, for the first point of the sweep
+.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+.control
+* I(1.2 V) of each output, from the operating point at vdd
+op
+let x0 = i(vi0)
+set i12_0 = "$&x0"
+let x1 = i(vi1)
+set i12_1 = "$&x1"
+let x2 = i(vi2)
+set i12_2 = "$&x2"
+let x3 = i(vi3)
+set i12_3 = "$&x3"
+let x4 = i(vi4)
+set i12_4 = "$&x4"
+let x5 = i(vi5)
+set i12_5 = "$&x5"
+let x6 = i(vi6)
+set i12_6 = "$&x6"
+let x7 = i(vi7)
+set i12_7 = "$&x7"
+dc VDD 1.1 1.4 0.005
+let line_pct_per_v = 100*(vecmax(i(vi0)) - vecmin(i(vi0)))/$i12_0/0.3
+print line_pct_per_v
+let line_pct_per_v = 100*(vecmax(i(vi1)) - vecmin(i(vi1)))/$i12_1/0.3
+print line_pct_per_v
+let line_pct_per_v = 100*(vecmax(i(vi2)) - vecmin(i(vi2)))/$i12_2/0.3
+print line_pct_per_v
+let line_pct_per_v = 100*(vecmax(i(vi3)) - vecmin(i(vi3)))/$i12_3/0.3
+print line_pct_per_v
+let line_pct_per_v = 100*(vecmax(i(vi4)) - vecmin(i(vi4)))/$i12_4/0.3
+print line_pct_per_v
+let line_pct_per_v = 100*(vecmax(i(vi5)) - vecmin(i(vi5)))/$i12_5/0.3
+print line_pct_per_v
+let line_pct_per_v = 100*(vecmax(i(vi6)) - vecmin(i(vi6)))/$i12_6/0.3
+print line_pct_per_v
+let line_pct_per_v = 100*(vecmax(i(vi7)) - vecmin(i(vi7)))/$i12_7/0.3
+print line_pct_per_v
+.endc
+.end

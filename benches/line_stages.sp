@@ -1,0 +1,55 @@
+* line_stages: the share of each stage in the line sensitivity of bias_core (design review R7),
+* for docs/design.md. Over VDD 1.1 to 1.4 V, each figure is 100 (max - min) / value at 1.2 V / 0.3 V:
+*   core_line_pct_per_v  the core's branch current, I(M1)
+*   feed_line_pct_per_v  the fixed PMOS mirror's own share: I(diode) / I(M1)
+*   sink_line_pct_per_v  the sinks' own share: I(IOUT0) / I(diode)
+*   out_line_pct_per_v   the whole chain at IOUT0, as the line bench measures it
+* Needs --schematic (device names). Run as
+*   signoff sim signoff/bias_core.toml line_stages --schematic --at temp=-40,27,85
+* Loads as in the architecture's definition 1. No row reads this bench.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/bias_core.spice
+.param vdd=1.2
+VDD vdd 0 {vdd}
+XDUT vdd 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
+XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI0 g0 IOUT0 0
+XL1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI1 g1 IOUT1 0
+XL2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI2 g2 IOUT2 0
+XL3 g3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI3 g3 IOUT3 0
+XL4 g4 g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI4 g4 IOUT4 0
+XL5 g5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI5 g5 IOUT5 0
+XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI6 g6 IOUT6 0
+XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI7 g7 IOUT7 0
+.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+.control
+* 1.1 to 1.4 V in 61 points: point 20 is 1.2 V
+save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[id]
+dc VDD 1.1 1.4 0.005
+let icore = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let idiode = @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let q = icore
+let q12 = q[20]
+let core_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/q12/0.3
+print core_line_pct_per_v
+let q = idiode/icore
+let q12 = q[20]
+let feed_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/q12/0.3
+print feed_line_pct_per_v
+let q = i(vi0)/idiode
+let q12 = q[20]
+let sink_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/q12/0.3
+print sink_line_pct_per_v
+let q = i(vi0)
+let q12 = q[20]
+let out_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/q12/0.3
+print out_line_pct_per_v
+.endc
+.end

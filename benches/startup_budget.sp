@@ -1,0 +1,55 @@
+* startup_budget: the start-up injection budget of bias_core (design review R12), for
+* docs/design.md. The plan asks I_inj >= C_gate dV / 5 us at ss_rhigh, -40 C.
+*   cg_ng_ff, cg_ncas_ff   the gate capacitance on ng and on ncas (sum of the devices' Cgg at the
+*                          normal operating point), fF
+*   v_ng_mv, v_ncas_mv     the normal-state voltage of each net, mV
+*   iinj_ng_na, iinj_ncas_na  the natives' current into each net at the start of the zero-state
+*                          run (gate nets forced to the zero-current state), nA
+*   need_ng_na, need_ncas_na  C_gate dV / 5 us for each net, nA
+* Needs --schematic (device names). Run as
+*   signoff sim signoff/bias_core.toml startup_budget --schematic --corner ss_rhigh --at temp=-40
+* No row reads this bench.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/bias_core.spice
+.param vdd=1.2
+VDD vdd 0 {vdd}
+XDUT vdd 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
+XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI0 g0 IOUT0 0
+XL1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI1 g1 IOUT1 0
+XL2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI2 g2 IOUT2 0
+XL3 g3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI3 g3 IOUT3 0
+XL4 g4 g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI4 g4 IOUT4 0
+XL5 g5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI5 g5 IOUT5 0
+XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI6 g6 IOUT6 0
+XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI7 g7 IOUT7 0
+.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+.ic v(xdut.ng)=0 v(xdut.ncas)=0 v(xdut.nd)=0 v(xdut.pg)={vdd} v(xdut.pcas)={vdd}
+.control
+op
+let cg_ng_ff = 1e15*(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_3.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn1.msky130_fd_pr__nfet_01v8_lvt[cgg])
+print cg_ng_ff
+let cg_ncas_ff = 1e15*(@m.xdut.xm1c.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2c_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc0_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc0_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc1_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc1_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc3_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc3_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc4_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc4_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc5_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc5_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc6_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc6_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc7_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc7_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmpu.msky130_fd_pr__pfet_01v8_lvt[cgg])
+print cg_ncas_ff
+let v_ng_mv = 1000*v(xdut.ng)
+let v_ncas_mv = 1000*v(xdut.ncas)
+print v_ng_mv v_ncas_mv
+let need_ng_na = 1e9*cg_ng_ff*1e-15*v(xdut.ng)/5e-6
+let need_ncas_na = 1e9*cg_ncas_ff*1e-15*v(xdut.ncas)/5e-6
+print need_ng_na need_ncas_na
+save all @m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xmst2.msky130_fd_pr__nfet_03v3_nvt[id]
+tran 1n 20n
+let i1 = @m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id]
+let i2 = @m.xdut.xmst2.msky130_fd_pr__nfet_03v3_nvt[id]
+let iinj_ng_na = 1e9*i1[0]
+let iinj_ncas_na = 1e9*i2[0]
+print iinj_ng_na iinj_ncas_na
+.endc
+.end

@@ -1,0 +1,36 @@
+* supply: VDD current of bias_core, outputs loaded (architecture, Specification, definitions 1 and 3)
+* Prints idd_ua, the block's own VDD current in uA. The 8 outputs sink into diode-connected
+* pfet_01v8_lvt loads (W 2 um, L 1 um) fed from the bench's VDD, so the delivered 8 uA is not
+* counted. One code exists so far (no trim DAC), so the largest over the codes is that code's.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/bias_core.spice
+.param vdd=1.2
+VDD vdd 0 {vdd}
+* 0 V source that reads the block's own supply current
+VBLK vdd vblk 0
+XDUT vblk 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
+* loads: the input diode of the receiving block's mirror, through a 0 V source each
+XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI0 g0 IOUT0 0
+XL1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI1 g1 IOUT1 0
+XL2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI2 g2 IOUT2 0
+XL3 g3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI3 g3 IOUT3 0
+XL4 g4 g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI4 g4 IOUT4 0
+XL5 g5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI5 g5 IOUT5 0
+XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI6 g6 IOUT6 0
+XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI7 g7 IOUT7 0
+* the normal state, for the operating point
+.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+.control
+op
+let idd_ua = 1e6*i(vblk)
+print idd_ua
+.endc
+.end

@@ -1,0 +1,118 @@
+"""The sentrim command line (architecture, section 3).
+
+Exit status: 0 when the run is good, 1 when a run or a row fails, 2 on bad input. A command of the
+architecture that has no code yet prints "not built yet: COMMAND" and exits 2.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import traceback
+from pathlib import Path
+
+from sentrim import __version__
+
+OK, FAILED, BAD_INPUT = 0, 1, 2
+
+# The commands of the architecture that have no code yet, with what each is to do.
+NOT_BUILT = {
+    "tables": "device sweeps -> build/tables/*.npz",
+    "size": "equations, then refinement -> netlist/bias_core.spice",
+    "corners": "benches at corners and temperatures",
+    "trim": "trim search against the exhaustive sweep",
+    "mc": "mismatch runs",
+    "check": "every figure of results/ against the limits table",
+}
+
+
+def _say(text: str) -> None:
+    print(text, file=sys.stderr)
+
+
+def _parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog="sentrim",
+        description="Sizes, lays out and signs off the constant-gm bias reference bias_core on SKY130.",
+    )
+    parser.add_argument("--version", action="version", version=f"sentrim {__version__}")
+    commands = parser.add_subparsers(dest="command", metavar="COMMAND")
+
+    layout = commands.add_parser(
+        "layout",
+        help="layout from the netlist and the layout plan -> OUTDIR/bias_core.gds",
+        description="Writes the layout of the netlist's cell by the plan into OUTDIR "
+        "(sentrim.layout.build).",
+    )
+    layout.add_argument("netlist", metavar="NETLIST", help="netlist/bias_core.spice, the one source of sizes")
+    layout.add_argument("plan", metavar="PLAN", help="layout plan, layout/bias_core_plan.toml")
+    layout.add_argument("outdir", metavar="OUTDIR", help="output folder, build/layout")
+
+    for name, does in NOT_BUILT.items():
+        commands.add_parser(name, help=f"{does} (not built yet)", description=f"{does}. Not built yet.")
+    return parser
+
+
+def _status(value: object) -> int:
+    """Maps what a command's main returned or raised onto 0, 1 or 2."""
+    if value is None or value == 0:
+        return OK
+    if value == BAD_INPUT:
+        return BAD_INPUT
+    if isinstance(value, str):
+        _say(value)
+    return FAILED
+
+
+def _layout(args: argparse.Namespace) -> int:
+    netlist, plan, outdir = Path(args.netlist), Path(args.plan), Path(args.outdir)
+    for label, path in (("netlist", netlist), ("plan", plan)):
+        if not path.is_file():
+            _say(f"sentrim layout: the {label} {path} is not a file")
+            return BAD_INPUT
+    if outdir.exists() and not outdir.is_dir():
+        _say(f"sentrim layout: OUTDIR {outdir} exists and is not a folder")
+        return BAD_INPUT
+    try:
+        from sentrim.layout import build  # lazy: the layout writer loads KLayout and its own modules
+    except ImportError as error:
+        _say(f"sentrim layout: cannot import sentrim.layout.build: {error}")
+        return FAILED
+    outdir.mkdir(parents=True, exist_ok=True)
+    try:
+        status = build.main([str(netlist), str(plan), str(outdir)])
+    except SystemExit as stop:
+        status = stop.code
+    except Exception:  # a crash of the writer is a failed run, with its traceback
+        traceback.print_exc()
+        _say("sentrim layout: the layout run failed")
+        return FAILED
+    return _status(status)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = _parser()
+    argv = sys.argv[1:] if argv is None else list(argv)
+    try:
+        args, extra = parser.parse_known_args(argv)
+    except SystemExit as stop:  # argparse: 0 after --help or --version, 2 on bad input
+        return _status(stop.code)
+
+    if args.command is None:
+        parser.print_usage(sys.stderr)
+        _say("sentrim: a COMMAND is needed")
+        return BAD_INPUT
+    if args.command in NOT_BUILT:
+        _say(f"not built yet: {args.command}")
+        return BAD_INPUT
+    if extra:
+        _say(f"sentrim {args.command}: unknown arguments: {' '.join(extra)}")
+        return BAD_INPUT
+    if args.command == "layout":
+        return _layout(args)
+    _say(f"sentrim: unknown command {args.command}")
+    return BAD_INPUT
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

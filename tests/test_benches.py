@@ -1,0 +1,414 @@
+"""Tests of the measurement logic of benches/line.sp and benches/startup.sp.
+
+Method: the deck's line `.include ../netlist/bias_core.spice` is replaced by a fixture subcircuit
+`bias_core` from tests/fixtures/ whose outputs are ideal B-source sinks with a known waveform. The
+deck keeps its `.lib $PDK_ROOT/...` line (the loads are the kit's pfet_01v8_lvt). ngspice -b runs
+the modified deck in a tmp folder, one process per deck; the `name = value` lines it prints are
+compared with figures derived by hand from the waveform's formula (arithmetic in the comments),
+within 1 %.
+
+A run that exits non-zero, prints an ngspice error, prints no figure, prints a figure a wrong
+number of times or prints a value that does not parse as a finite number raises BenchError, and
+the test fails. A missing PDK_ROOT or ngspice fails the test (never a skip).
+
+Definitions: the architecture, section Specification, definitions 1, 6 and 7.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+INCLUDE_LINE = ".include ../netlist/bias_core.spice"
+KIT_LIB = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+NGSPICE_TIMEOUT_S = 300
+
+LINE_FIGURES = {"line_pct_per_v": 8}
+STARTUP_FIGURES = {
+    "t90_ramp1us_us": 1,
+    "settle_ramp1us_pct": 1,
+    "t90_ramp1ms_us": 1,
+    "settle_ramp1ms_pct": 1,
+    "t90_zero_us": 1,
+    "settle_zero_pct": 1,
+}
+
+# Limits used only to state which side of a row a fixture's figure falls on.
+T90_LIMIT_US = 20.0          # startup rows, <= 20 us
+SETTLE_LIMIT_PCT = 10.0      # the 10 % settling limit of case 5
+
+LN10 = math.log(10.0)        # 2.302585
+LN2_5 = math.log(2.5)        # 0.916291
+
+
+class BenchError(RuntimeError):
+    """The run is void: no figure, an unparsed figure, an ngspice error or a non-zero exit."""
+
+
+# --------------------------------------------------------------------------------------------
+# runner
+
+FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+ERROR_RE = re.compile(r"^\s*(error\b|simulation interrupted)", re.IGNORECASE)
+
+
+def check_environment():
+    """Fail (never skip) when the kit or ngspice is missing."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail(
+            "PDK_ROOT is not set: the bench decks load "
+            "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, whose pfet_01v8_lvt the "
+            "output loads need. Set PDK_ROOT to the folder that holds sky130A.",
+            pytrace=False,
+        )
+    lib = Path(pdk_root) / KIT_LIB
+    if not lib.is_file():
+        pytest.fail(f"PDK_ROOT={pdk_root}: the kit's library {lib} does not exist.", pytrace=False)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the bench decks cannot run.", pytrace=False)
+
+
+def parse_figures(stdout, expected):
+    """`name = value` lines of the figures named in `expected` (name -> count printed).
+
+    Raises BenchError if no figure is printed, a figure is printed a wrong number of times, or a
+    value does not parse as a finite number.
+    """
+    figures = {name: [] for name in expected}
+    for line in stdout.splitlines():
+        m = FIGURE_RE.match(line)
+        if not m or m.group(1) not in expected:
+            continue
+        name, text = m.group(1), m.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"unparsed value of {name}: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"non-finite value of {name}: {line.strip()!r}")
+        figures[name].append(value)
+    if not any(figures.values()):
+        raise BenchError(f"no figure printed (expected {sorted(expected)})")
+    wrong = {n: len(v) for n, v in figures.items() if len(v) != expected[n]}
+    if wrong:
+        raise BenchError(
+            "figures printed a wrong number of times: "
+            + ", ".join(f"{n} {c} times, expected {expected[n]}" for n, c in wrong.items())
+        )
+    return figures
+
+
+def run_deck(deck_name, fixture_name, tmp_path, expected):
+    """Run benches/<deck_name> with its bias_core include replaced by tests/fixtures/<fixture_name>.
+
+    One ngspice -b process, cwd a folder under tmp_path. Returns name -> list of values.
+    """
+    check_environment()
+    deck_lines = (BENCHES / deck_name).read_text().splitlines()
+    hits = [i for i, line in enumerate(deck_lines) if line.strip() == INCLUDE_LINE]
+    if len(hits) != 1:
+        raise BenchError(
+            f"benches/{deck_name} has {len(hits)} lines '{INCLUDE_LINE}', expected 1"
+        )
+    fixture = (FIXTURES / fixture_name).read_text().rstrip("\n")
+    deck_lines[hits[0]] = f"* bias_core: test fixture tests/fixtures/{fixture_name}\n{fixture}"
+
+    run_dir = tmp_path / Path(fixture_name).stem
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / deck_name).write_text("\n".join(deck_lines) + "\n")
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", deck_name],
+            cwd=run_dir,
+            capture_output=True,
+            text=True,
+            timeout=NGSPICE_TIMEOUT_S,
+        )
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish {deck_name} in {NGSPICE_TIMEOUT_S} s") from None
+    (run_dir / "ngspice.stdout").write_text(proc.stdout)
+    (run_dir / "ngspice.stderr").write_text(proc.stderr)
+
+    errors = [
+        line.strip()
+        for line in (proc.stdout + "\n" + proc.stderr).splitlines()
+        if ERROR_RE.match(line)
+    ]
+    if proc.returncode != 0:
+        raise BenchError(
+            f"ngspice exited {proc.returncode} on {deck_name} with {fixture_name}: "
+            + " | ".join(errors[:6])
+        )
+    if errors:
+        printed = [line.strip() for line in proc.stdout.splitlines()
+                   if (m := FIGURE_RE.match(line)) and m.group(1) in expected]
+        raise BenchError(
+            f"ngspice printed errors on {deck_name} with {fixture_name}: " + " | ".join(errors[:6])
+            + "; figures printed: " + (", ".join(printed) or "none")
+        )
+    return parse_figures(proc.stdout, expected)
+
+
+# --------------------------------------------------------------------------------------------
+# comparison
+
+
+def within_1pct(actual, hand):
+    """Within 1 % of a non-zero hand value; exactly 0 (to 1e-9) for a hand value of 0."""
+    if hand == 0.0:
+        return abs(actual) <= 1e-9
+    return abs(actual - hand) <= 0.01 * abs(hand)
+
+
+def compare(rows):
+    """rows: (label, printed, hand value or (low, high) bracket, unit). Prints the table and
+    asserts all rows at once, so a failing test still shows every figure."""
+    lines, bad = [], []
+    for label, printed, hand, unit in rows:
+        if isinstance(hand, tuple):
+            low, high = hand
+            ok = low * 0.99 <= printed <= high * 1.01
+            hand_text = f"{low:.4g} to {high:.4g}"
+        else:
+            ok = within_1pct(printed, hand)
+            hand_text = f"{hand:.6g}"
+        verdict = "ok" if ok else "MISS"
+        line = f"{label:28s} printed {printed:12.6g} {unit:5s} hand {hand_text:>18s} {verdict}"
+        lines.append(line)
+        if not ok:
+            bad.append(line)
+    print("\n" + "\n".join(lines))
+    assert not bad, "figures off the hand calculation:\n" + "\n".join(bad)
+
+
+def startup_rows(figs, hand):
+    return [(name, figs[name][0], hand[name], "us" if name.startswith("t90") else "%")
+            for name in STARTUP_FIGURES]
+
+
+# --------------------------------------------------------------------------------------------
+# runner self-test (no ngspice)
+
+
+def test_parser_rejects_void_output():
+    good = "t90_zero_us = 1.351316e+01\nReference value :  0.00000e+00\n"
+    assert parse_figures(good, {"t90_zero_us": 1}) == {"t90_zero_us": [13.51316]}
+    for text in (
+        "",                                             # no figure
+        "No. of Data Rows : 61\n",                      # no figure
+        "t90_zero_us = nan\n",                          # not finite
+        "t90_zero_us = 1.0e+00x\n",                     # unparsed
+        "t90_zero_us = 1.0\nt90_zero_us = 2.0\n",       # printed twice, expected once
+    ):
+        with pytest.raises(BenchError):
+            parse_figures(text, {"t90_zero_us": 1})
+
+
+# --------------------------------------------------------------------------------------------
+# case 1: line.sp
+
+
+def test_line_linear(tmp_path):
+    # Fixture line_linear.spice: I_k = I0_k (1 + a_k (VDD - 1.2 V)), I0_k = (0.65 + 0.1 k) uA,
+    # a_k = 0.01 (k + 1) /V. Linear, so over 1.1 to 1.4 V: max - min = I0_k a_k 0.3 V,
+    # I(1.2 V) = I0_k, line_pct_per_v = 100 I0_k a_k 0.3 / I0_k / 0.3 = 100 a_k.
+    hand = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]   # %/V, IOUT0 first
+    figs = run_deck("line.sp", "line_linear.spice", tmp_path, LINE_FIGURES)
+    compare([(f"line_pct_per_v IOUT{k}", v, hand[k], "%/V")
+             for k, v in enumerate(figs["line_pct_per_v"])])
+
+
+def test_line_parabola(tmp_path):
+    # Fixture line_parabola.spice: I_k = I0_k (1 + c_k (VDD - v_k)^2), vertex v_k inside 1.1 to
+    # 1.4 V on the 5 mV grid. Over the sweep the extremes are the vertex (I0_k) and the end
+    # farther from it, d_k = max(v_k - 1.1, 1.4 - v_k): max - min = |c_k| d_k^2 I0_k;
+    # I(1.2 V) = I0_k (1 + c_k (1.2 - v_k)^2);
+    # line = 100 |c_k| d_k^2 / (1 + c_k (1.2 - v_k)^2) / 0.3 V.
+    #  k  v_k   c_k   d_k   |c|d^2    I(1.2)/I0             line %/V  (|I(1.4)-I(1.1)| gives)
+    #  0  1.15  +1    0.25  0.0625    1 + 0.0025 = 1.0025   20.7814   19.950
+    #  1  1.20  -1    0.20  0.04      1                     13.3333   10.000
+    #  2  1.25  +2    0.15  0.045     1 + 0.005  = 1.005    14.9254    0
+    #  3  1.30  -2    0.20  0.08      1 - 0.02   = 0.98     27.2109   20.408
+    #  4  1.35  +0.5  0.25  0.03125   1 + 0.01125= 1.01125  10.3008    9.889
+    #  5  1.30  +1.5  0.20  0.06      1 + 0.015  = 1.015    19.7044   14.778
+    #  6  1.25  -0.5  0.15  0.01125   1 - 0.00125= 0.99875   3.7547    0
+    #  7  1.15  -1.5  0.25  0.09375   1 - 0.00375= 0.99625  31.3676   30.113
+    # Each hand value differs from the endpoint difference by more than 1 %, so the test tells
+    # max - min from |I(1.4) - I(1.1)|.
+    # ngspice's DC sweep takes each B-source current from its linearisation at the previous 5 mV
+    # point (one Newton step; VDD is a source, so nothing is left to converge): the swept currents
+    # read I_exact - c_k (5 mV)^2 I0_k, i.e. 2.5e-5 c_k relative, and I(1.2 V) comes from the op
+    # (exact). The printed figures sit up to 0.12 % off the values above, inside the 1 %.
+    hand = [20.7814, 13.3333, 14.9254, 27.2109, 10.3008, 19.7044, 3.7547, 31.3676]
+    figs = run_deck("line.sp", "line_parabola.spice", tmp_path, LINE_FIGURES)
+    compare([(f"line_pct_per_v IOUT{k}", v, hand[k], "%/V")
+             for k, v in enumerate(figs["line_pct_per_v"])])
+
+
+# --------------------------------------------------------------------------------------------
+# case 2: t90 of a rise, smallest output last and first
+
+# Fixtures startup_rise_slowest_last.spice / _first.spice: I_k = I_op_k v(VDD)/1.2 V w_k(t),
+# w_k = 1 - exp(-(t - 2 us)/tau_k) from 2 us, restarted from 0 at 1002 us (after the 1 ms ramp's
+# end). The slowest output, tau = 5 us (IOUT7 in _last, IOUT0 in _first), is the smallest over its
+# I_op at every time after 2 us; its 0.9 crossing is tau ln 10 = 5 us x 2.302585 = 11.5129 us after
+# each start.
+#   run 1 (ramp 0 to 1.2 V in 1 us): crossing at 2 + 11.5129 = 13.5129 us -> t90 = 12.5129 us
+#   run 2 (ramp in 1 ms): crossing at 1002 + 11.5129 us -> t90 = 13.5129 us
+#   run 3 (zero state, from t = 0): crossing at 13.5129 us -> t90 = 13.5129 us
+# settle: the slowest output's 100 exp(-(t_w - t_start)/5 us) at the window's first point t_w,
+# which lies between the window's start and one maximum step later (0.1 us in runs 1, 3; 1 us
+# in run 2):
+#   run 1: t_w - 2 us in 19 to 19.1 us -> 100 e^-3.80 = 2.2371 down to 100 e^-3.82 = 2.1928 %
+#   run 2: t_w - 1002 us in 18 to 19 us -> 100 e^-3.60 = 2.7324 down to 100 e^-3.80 = 2.2371 %
+#   run 3: t_w in 20 to 20.1 us         -> 100 e^-3.60 = 2.7324 down to 100 e^-3.62 = 2.6783 %
+RISE_HAND = {
+    "t90_ramp1us_us": 2.0 + 5.0 * LN10 - 1.0,          # 12.5129 us
+    "settle_ramp1us_pct": (100 * math.exp(-3.82), 100 * math.exp(-3.80)),
+    "t90_ramp1ms_us": 1002.0 + 5.0 * LN10 - 1000.0,    # 13.5129 us
+    "settle_ramp1ms_pct": (100 * math.exp(-3.80), 100 * math.exp(-3.60)),
+    "t90_zero_us": 2.0 + 5.0 * LN10,                   # 13.5129 us
+    "settle_zero_pct": (100 * math.exp(-3.62), 100 * math.exp(-3.60)),
+}
+
+
+def test_t90_rise_smallest_last(tmp_path):
+    figs = run_deck("startup.sp", "startup_rise_slowest_last.spice", tmp_path, STARTUP_FIGURES)
+    compare(startup_rows(figs, RISE_HAND))
+
+
+def test_t90_rise_smallest_first(tmp_path):
+    figs = run_deck("startup.sp", "startup_rise_slowest_first.spice", tmp_path, STARTUP_FIGURES)
+    compare(startup_rows(figs, RISE_HAND))
+
+
+# --------------------------------------------------------------------------------------------
+# case 3: up before the ramp's end
+
+
+def test_t90_zero_when_up_before_ramp_end(tmp_path):
+    # Fixture startup_up_before_ramp_end.spice: w_k = 1 - exp(-t/tau_k), slowest IOUT5 with
+    # tau = 0.30 us. Run 1: the ratio (t/1 us)(1 - exp(-t/0.30 us)) is 0.95 x 0.958 = 0.910 at
+    # 0.95 us, above 0.9 before the ramp's end (1 us) and rising: t90 = 0. Run 2: the ratio
+    # passes 0.9 near 0.9 ms, before the 1 ms ramp's end, and rises: t90 = 0. Run 3 (VDD steady,
+    # the ratio starts at 1 in the operating point, then follows w_5): crossing at
+    # 0.30 us x ln 10 = 0.6908 us. Settle: 100 exp(-20 us/0.30 us) = 100 e^-67, i.e. 0 %.
+    # (The deck interpolates linearly over steps of up to 100 ns; on this exponential the chord
+    # puts the crossing a few ns late, about 0.6 % of 0.69 us, inside the 1 %.)
+    hand = {
+        "t90_ramp1us_us": 0.0,
+        "settle_ramp1us_pct": (0.0, 1e-6),
+        "t90_ramp1ms_us": 0.0,
+        "settle_ramp1ms_pct": (0.0, 1e-6),
+        "t90_zero_us": 0.30 * LN10,                    # 0.6908 us
+        "settle_zero_pct": (0.0, 1e-6),
+    }
+    figs = run_deck("startup.sp", "startup_up_before_ramp_end.spice", tmp_path, STARTUP_FIGURES)
+    compare(startup_rows(figs, hand))
+
+
+# Zero-state run in which the smallest ratio is never below 0.9 (a core whose .ic did not take;
+# definition 7 names the nets that .ic must reach). Runs 1, 2: the ratio (VDD/1.2 V) w passes 0.9
+# during the ramp (near 0.9 us and 0.9 ms) and stays above: t90 = 0. Run 3: VDD is steady at
+# 1.2 V, the ratio starts at 1 and is never below 0.9: by definition 7, "0 if it was there
+# before", t90_zero = 0.
+#  startup_never_below.spice: w = 0.98 + 0.02 exp(-t/5 us); settle |w - 1| = 0.02 (1 - e^(-t/5 us)),
+#    largest at the run's end (t >= 200 us): 2 (1 - e^-40) = 2.0000 % in all three runs.
+#  startup_flat_from_zero.spice: w = 1; settle 0 % in all three runs.
+NEVER_BELOW_T90 = {"t90_ramp1us_us": 0.0, "t90_ramp1ms_us": 0.0, "t90_zero_us": 0.0}
+
+
+@pytest.mark.parametrize(
+    "fixture_name, settle_hand",
+    [("startup_never_below.spice", 2.0), ("startup_flat_from_zero.spice", (0.0, 1e-6))],
+    ids=["droop_2pct", "flat"],
+)
+def test_t90_zero_state_never_below(tmp_path, fixture_name, settle_hand):
+    hand = dict(NEVER_BELOW_T90)
+    for name in ("settle_ramp1us_pct", "settle_ramp1ms_pct", "settle_zero_pct"):
+        hand[name] = settle_hand
+    figs = run_deck("startup.sp", fixture_name, tmp_path, STARTUP_FIGURES)
+    compare(startup_rows(figs, hand))
+
+
+# --------------------------------------------------------------------------------------------
+# case 4: collapse after the ramp (design review, second round, case 1)
+
+
+def test_collapse_after_ramp(tmp_path):
+    # Fixture startup_collapse.spice: the ratio passes 0.9 before each ramp's end (0.9 us in run 1,
+    # 950 us in run 2, at t = 0 in run 3), then falls at 5 us (runs 1, 3) or 1005 us (run 2) as
+    # 0.3 + 0.7 exp(-(t - t_f)/1 us) and is still below 0.9 at the last point. t90 = the run length
+    # after the ramp: 201 - 1 = 200 us, 1200 - 1000 = 200 us, 200 - 0 = 200 us, above the 20 us
+    # limit. Settle: |0.3 - 1| = 70 % (the tail 70 e^-15 is below 3e-5 %).
+    hand = {
+        "t90_ramp1us_us": 200.0,
+        "settle_ramp1us_pct": 70.0,
+        "t90_ramp1ms_us": 200.0,
+        "settle_ramp1ms_pct": 70.0,
+        "t90_zero_us": 200.0,
+        "settle_zero_pct": 70.0,
+    }
+    figs = run_deck("startup.sp", "startup_collapse.spice", tmp_path, STARTUP_FIGURES)
+    compare(startup_rows(figs, hand))
+    for name in ("t90_ramp1us_us", "t90_ramp1ms_us", "t90_zero_us"):
+        assert figs[name][0] > T90_LIMIT_US, f"{name} must fail the 20 us row"
+
+
+# --------------------------------------------------------------------------------------------
+# case 5: wrong high state
+
+
+def test_wrong_high_state(tmp_path):
+    # Fixture startup_high_state.spice: the operating point gives I_op; the transient gives
+    # w = 1.5 (1 - exp(-t/4 us)). The ratio 1.5 (1 - e^(-t/4 us)) = 0.9 at t = 4 us ln 2.5 =
+    # 3.6652 us. Run 1: at the ramp's end the ratio is 1.5 (1 - e^-0.25) = 0.33, so the crossing is
+    # at 3.6652 us: t90 = 2.6652 us. Run 2: (t/1 ms) 1.5 passes 0.9 near 0.6 ms, before the
+    # ramp's end, and rises: t90 = 0. Run 3: t90 = 3.6652 us. Settle: |1.5 - 1| = 50 % in all runs,
+    # which fails a 10 % limit while every t90 passes 20 us.
+    hand = {
+        "t90_ramp1us_us": 4.0 * LN2_5 - 1.0,            # 2.6652 us
+        "settle_ramp1us_pct": 50.0,
+        "t90_ramp1ms_us": 0.0,
+        "settle_ramp1ms_pct": 50.0,
+        "t90_zero_us": 4.0 * LN2_5,                     # 3.6652 us
+        "settle_zero_pct": 50.0,
+    }
+    figs = run_deck("startup.sp", "startup_high_state.spice", tmp_path, STARTUP_FIGURES)
+    compare(startup_rows(figs, hand))
+    for name in ("settle_ramp1us_pct", "settle_ramp1ms_pct", "settle_zero_pct"):
+        assert figs[name][0] > SETTLE_LIMIT_PCT, f"{name} must fail a 10 % limit"
+    for name in ("t90_ramp1us_us", "t90_ramp1ms_us", "t90_zero_us"):
+        assert figs[name][0] <= T90_LIMIT_US, f"{name} is small in this fixture"
+
+
+# --------------------------------------------------------------------------------------------
+# case 6: garbled fixture
+
+
+@pytest.mark.parametrize(
+    "deck_name, expected",
+    [("line.sp", LINE_FIGURES), ("startup.sp", STARTUP_FIGURES)],
+    ids=["line", "startup"],
+)
+def test_garbled_fixture_voids_run(tmp_path, deck_name, expected):
+    # Fixture garbled_no_bias_core.spice defines bias_kore, not bias_core: the deck's XDUT has no
+    # subcircuit. ngspice must report an error or print no figure, and run_deck must raise.
+    with pytest.raises(BenchError) as info:
+        run_deck(deck_name, "garbled_no_bias_core.spice", tmp_path, expected)
+    message = str(info.value)
+    print(f"\n{deck_name}: BenchError: {message}")
+    assert ("ngspice exited" in message or "ngspice printed errors" in message
+            or "no figure printed" in message), message
+    stdout = (tmp_path / "garbled_no_bias_core" / "ngspice.stdout").read_text()
+    assert not any(
+        (m := FIGURE_RE.match(line)) and m.group(1) in expected for line in stdout.splitlines()
+    ), "a garbled run printed a figure"
