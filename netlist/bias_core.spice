@@ -1,5 +1,6 @@
 * bias_core: constant-gm bias reference, first cut (no trim DAC), SKY130, VDD 1.2 V.
-* Hand-sized; the sizing and the runs behind it are in docs/design.md.
+* Hand-sized; the sizing and the runs behind it are in the design notes
+* ("bias_core, first cut: the hand sizing and the runs behind it").
 * This netlist is the one source of every size: the layout writer reads each finger's W and L
 * and the resistor's W and L from it alone.
 * Ports: VDD VSS IOUT0 ... IOUT7 (NMOS sinks, 1 uA each at tt, 27 C).
@@ -26,12 +27,15 @@ XMBP1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
 XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 XMBN2 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
 * Start-up: while the sense node sn is high, the natives MST1 and MST2 inject from VDD into ng
-* and ncas. MSN (gate nd) pulls sn to VSS once the outputs' diode carries current; MPU (gate
-* ncas) is the weak pull-up of sn. Running, both natives sit at VGS = -ng or -ncas and are off.
+* and ncas. The series pair MSN (gate nd) and MSN2 (gate ncas) pulls sn to VSS only once the
+* outputs' diode carries current and the cascode bias is up: nd alone can float high after a fast
+* ramp while ncas is at 0 V. MPU (gate ncas) is the weak pull-up of sn. Running, both natives sit
+* at VGS = -ng or -ncas and are off.
 XMST1 VDD sn ng VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
 XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
 XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-XMSN sn nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 * Fixed PMOS mirror (no trim DAC yet): MO 2x M3 with cascodes MOC feeds the NMOS diode.
 XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XMOC_0 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
