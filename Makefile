@@ -36,6 +36,6 @@ signoff:
 clean:
 	rm -rf build
 
-# Copies the locked files from ../shared/lock. By hand only; CI never calls it.
+# Copies the locked files from ../shared/lock. A set-up step outside CI; CI never calls it.
 lock-copy:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,4 +1,4 @@
-* headroom: operating point of each stage of bias_core, for the headroom table of docs/design.md
+* headroom: operating point of each stage of bias_core, for the headroom table of the design notes
 * (design review R11). For one device of each kind of branch: vgs_DEV_mv (VSG for PMOS),
 * vds_DEV_mv (VSD for PMOS; ngspice reports PMOS VSG, VSD and VDSAT as positive) and margin_DEV_mv = |VDS| - |VDSAT| in mV; a negative margin is a
 * device out of saturation. Needs --schematic (device names). Run as

@@ -1,5 +1,5 @@
 * line_stages: the share of each stage in the line sensitivity of bias_core (design review R7),
-* for docs/design.md. Over VDD 1.1 to 1.4 V, each figure is 100 (max - min) / value at 1.2 V / 0.3 V:
+* for the design notes. Over VDD 1.1 to 1.4 V, each figure is 100 (max - min) / value at 1.2 V / 0.3 V:
 *   core_line_pct_per_v  the core's branch current, I(M1)
 *   feed_line_pct_per_v  the fixed PMOS mirror's own share: I(diode) / I(M1)
 *   sink_line_pct_per_v  the sinks' own share: I(IOUT0) / I(diode)

@@ -1,5 +1,5 @@
 * startup_budget: the start-up injection budget of bias_core (design review R12), for
-* docs/design.md. The plan asks I_inj >= C_gate dV / 5 us at ss_rhigh, -40 C.
+* the design notes. The plan asks I_inj >= C_gate dV / 5 us at ss_rhigh, -40 C.
 *   cg_ng_ff, cg_ncas_ff   the gate capacitance on ng and on ncas (sum of the devices' Cgg at the
 *                          normal operating point), fF
 *   v_ng_mv, v_ncas_mv     the normal-state voltage of each net, mV

@@ -4,7 +4,7 @@ Method: the deck's line `.include ../netlist/bias_core.spice` is replaced by a f
 `bias_core` from tests/fixtures/ whose outputs are ideal B-source sinks with a known waveform. The
 deck keeps its `.lib $PDK_ROOT/...` line (the loads are the kit's pfet_01v8_lvt). ngspice -b runs
 the modified deck in a tmp folder, one process per deck; the `name = value` lines it prints are
-compared with figures derived by hand from the waveform's formula (arithmetic in the comments),
+compared with figures computed from the waveform's formula (the arithmetic is in the comments),
 within 1 %.
 
 A run that exits non-zero, prints an ngspice error, prints no figure, prints a figure a wrong

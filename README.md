@@ -47,12 +47,22 @@ Sign-off:
 |---|---|
 | `sentrim layout NETLIST PLAN OUTDIR` | command in place; runs the layout writer in `src/sentrim/layout/` |
 | `netlist/bias_core.spice` | first cut, hand-sized, no trim DAC |
-| benches `supply`, `line`, `startup` | in `benches/` |
+| benches `supply`, `line`, `startup` (the table's rows) | in `benches/`; run by `signoff run` on the extracted layout |
+| characterisation benches `headroom`, `line_stages`, `startup_budget` | in `benches/`; no row reads them; run with `signoff sim signoff/bias_core.toml BENCH --schematic` |
+| layout writer (Magic generators, rows, guard ring, labels) | `make design` writes `build/layout/bias_core.gds` |
 | `make venv`, `make design`, `make test`, `make signoff`, `.ci/run` | in place |
 | `sentrim tables`, `size`, `corners`, `trim`, `mc`, `check` | not built: each prints `not built yet: COMMAND` and exits 2 |
 | trim DAC; extraction, LEF, symbol and Verilog-A in `make design`; `make mc-full`, `make datasheet`; `gmc_bpf` | not built |
 
 The full list of what is not met or not built, each item with its reason, is `signoff/pending`.
+
+## Documents
+
+1. The design notes (`docs/design.md`): the hand sizing, the headroom table, the line shares, the
+   start-up budget, and the runs behind every figure.
+2. The project's review table (`docs/review.md`): each finding of the plan's review and the test
+   or run that covers it.
+3. The second round of review cases (`doc/design_review.rst`).
 
 ## Status
 

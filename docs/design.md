@@ -23,11 +23,12 @@ that made it; the runs are listed at the end.
    cascode fingers MSCk. Each output sinks 1 uA from the receiving block's PMOS diode.
 6. Start-up. Two natives, nfet_03v3_nvt 0.42/0.9 um (the longest modelled L, for the lowest
    leakage), inject from VDD into ng (MST1) and into ncas (MST2) while the sense node sn is high.
-   MPU (pfet_01v8_lvt 0.42/20 um, gate ncas) pulls sn up; MSN (nfet_01v8_lvt 2/4 um, gate nd)
-   pulls it to VSS once the outputs' diode carries current. Running, the natives sit at
-   VGS = -ng (about -0.5 V) and -ncas (about -0.7 V): off.
+   MPU (pfet_01v8_lvt 0.42/20 um, gate ncas) pulls sn up; the series pair MSN (gate nd) and
+   MSN2 (gate ncas), nfet_01v8_lvt 2/4 um each, pulls it to VSS once the outputs' diode carries
+   current and the cascode bias is up. Running, the natives sit at VGS = -ng (about -0.5 V) and
+   -ncas (about -0.7 V): off.
 
-Three changes came from runs, each a failure of an earlier cut:
+Four changes came from runs, each a failure of an earlier cut:
 
 1. A single native into ng left the core dead in the zero state at every corner (run A1:
    t90_zero_us = 200 us, the run length, at tt, 27 C): with ncas at 0 V the NMOS cascodes are
@@ -36,7 +37,14 @@ Three changes came from runs, each a failure of an earlier cut:
    200 us at ss, ss_rhigh and ss_rlow, -40 C; t90_ramp1us_us = 53 us at sf and 54 us at ss_rlow,
    -40 C): ng rose from the natives alone, MSN released sn, and the core had not yet closed its
    loop. With its gate on nd, sn is released only when the PMOS side runs.
-3. A native of L = 0.5 um leaked 19 nA at ff_rhigh, 85 C, 1.4 V with its gate at 14 mV and its
+3. MSN alone, gate on nd, let the 1 us ramp end in a dead state at ff_rhigh, 27 C on the
+   schematic (run A5: t90_ramp1us_us = 200 us, settle_ramp1us_pct = 100 %). The ramp coupled nd
+   high while ncas stayed at 0 V; with MDC off, nothing discharged nd, so MSN held sn low and the
+   natives off. The same netlist had passed on the extracted layout (run S1), so the race is
+   narrow but real. MSN2 in series, gate ncas, keeps sn high until ncas is up; on the schematic
+   t90_ramp1us_us is then at most 1.17 us and settle_ramp1us_pct at most 5.6 % over 9 corners x
+   3 temperatures (run A6).
+4. A native of L = 0.5 um leaked 19 nA at ff_rhigh, 85 C, 1.4 V with its gate at 14 mV and its
    source on ng (run A3), which gave line_pct_per_v = 7.8 %/V there. L = 0.9 um leaks 0.6 pA
    at the same point (run A3), and the line figure fell to 1.5 %/V.
 
@@ -82,11 +90,11 @@ the fixed mirror) <= 2.5, sinks <= 1 %/V.
 | stage | figure | largest | where |
 |---|---|---|---|
 | core, I(M1) | core_line_pct_per_v | 1.48 | sf, -40 C |
-| fixed mirror, I(diode)/I(M1) | feed_line_pct_per_v | 0.32 | ss_rlow, 85 C |
-| sinks, I(IOUT0)/I(diode) | sink_line_pct_per_v | 0.41 | ss_rlow, 85 C; 0.41 at sf, -40 C |
+| fixed mirror, I(diode)/I(M1) | feed_line_pct_per_v | 0.20 | fs, 27 C |
+| sinks, I(IOUT0)/I(diode) | sink_line_pct_per_v | 0.41 | sf, -40 C |
 | whole chain, I(IOUT0) | out_line_pct_per_v | 1.87 | sf, -40 C |
 
-On the extracted layout the line row gives at most 1.868 %/V at sf, -40 C (run S1), against a
+On the extracted layout the line row gives at most 1.868 %/V at sf, -40 C (run S2), against a
 limit of 8 %/V.
 
 ## 4. Start-up injection budget (review finding R12)
@@ -103,7 +111,7 @@ capacitances (Cgg at the operating point) on each net; dV is the net's normal-st
 I_inj is the native's current at the first point of the zero-state run, with its gate on sn at
 VDD and its source at 0 V. It falls as the net rises; the start-up rows below show the whole
 transient. The wiring's own capacitance is not in C_gate; on the extracted layout the zero-state
-t90 is at most 1.0 us (run S1).
+t90 is at most 1.0 us (run S2).
 
 ## 5. The sinks' area (review finding R13)
 
@@ -116,11 +124,15 @@ placed with each device's four fingers on one centroid in x and a dummy at each 
 
 | corner | idd_ua | run |
 |---|---|---|
-| tt, 27 C (binding, limit 5 uA, goal 2.5 uA) | 2.573 | S1, extracted layout |
-| largest of 9 corners x 3 temperatures (stretch) | 3.690 at ff_rlow, 85 C | S1 |
+| tt, 27 C (binding, limit 5 uA, goal 2.5 uA) | 2.573 | S2, extracted layout |
+| largest of 9 corners x 3 temperatures (stretch) | 3.690 at ff_rlow, 85 C | S2 |
 
-The 2.573 uA at tt, 27 C split: core 2 x 0.50 uA, diode 1.0 uA, the two cascode-bias branches
-and the sense pull-up the rest. The goal of 2.5 uA is missed by 0.07 uA.
+The 2.573 uA at tt, 27 C splits into the core (two branches of about 0.5 uA), the diode (1.0 uA),
+the two cascode-bias branches (about 0.25 uA each, from their ratios to M1 and M3) and the sense
+pull-up. The goal of 2.5 uA is missed by 0.07 uA. Halving both bias branches (MBN1 0.42/4,
+MBP1 0.42/16, MBP2 2/2, MBN2 0.42/16 um) gave 2.28 uA, but after a 1 us ramp at ss_rlow, -40 C
+the outputs ended at 7 times I_op (run A7: settle_ramp1us_pct = 607 %, t90_ramp1us_us = 38.5 us),
+so the bias branches stay as they are.
 
 ## 7. Untrimmed output current at 27 C
 
@@ -141,16 +153,41 @@ guard ring, the PMOS row's n-well and the labels. Rows from the bottom: the 36 s
 fingers with a dummy at each end, their 18 cascodes (both inside one p-tap ring), the core NMOS
 and the resistor, the two natives, the PMOS. Each row's terminals rise on metal2 to metal3
 tracks in the channel above; nets that span channels run on metal4 spines at the left, where
-every port and the gate nets ng, pg, ncas, pcas and nd are labelled. Size 233.9 um x 79.3 um,
-18581 um2 (run S1; the stretch limit is 20000 um2).
+every port and the gate nets ng, pg, ncas, pcas and nd are labelled. Size 233.9 um x 80.1 um,
+18768 um2 (run S2; the stretch limit is 20000 um2). DRC (KLayout's deck and Magic's full rules),
+LVS and extraction pass (run S2).
+
+## 9. Results on the extracted layout
+
+Run S2, `signoff run signoff/bias_core.toml`, extracted layout (Magic, parasitics "c"), 9
+corners; the T rows at -40, 27 and 85 C. Verdict SIGNOFF OPEN: every failure is on
+signoff/pending (rows and faults with no bench yet).
+
+| row | limit | worst | where |
+|---|---|---|---|
+| supply_current | <= 5 uA | 2.573 uA | tt, 27 C |
+| line_sensitivity | <= 8 %/V | 1.868 %/V | sf, -40 C |
+| startup_ramp_1us | <= 20 us | 2.19 us | sf, -40 C |
+| startup_ramp_1ms | <= 20 us | 0 us | every point |
+| startup_zero_state | <= 20 us | 1.00 us | ff_rhigh, -40 C |
+| startup_settle_ramp1us (project) | <= 10 % | 1.27 % | ff, -40 C |
+| startup_settle_ramp1ms (project) | <= 10 % | 0.022 % | ss_rlow, -40 C |
+| startup_settle_zero (project) | <= 10 % | 0.009 % | ff_rlow, -40 C |
+| startup_zero_forced (project) | <= 10 % | 0.005 % | sf, 85 C |
+| gm_r_drift (project) | <= 5 % | 2.41 % | tt |
+
+The planted fault no_startup (both natives removed from netlist and plan) fails
+startup_zero_state in the same run. gm_r at 27 C reads 1.227 (fs) to 1.371 (sf).
 
 ## Runs
 
 All on 2026-12-21, ngspice 45 with the kit's combined library, on this machine.
 
-- A1 to A4: earlier cuts of the netlist in a scratch folder, with the line and startup decks of
-  `benches/` and the corners composed from the kit's files; the figures quoted above are from
-  their printed output. The cuts themselves are not kept.
+- A1 to A7: earlier cuts of the netlist in a scratch folder, with the line and startup decks of
+  `benches/` and the corners composed from the kit's files (A5: `signoff sim
+  signoff/bias_core.toml startup --schematic` on the cut before MSN2; A6: the same on the
+  committed netlist); the figures quoted above are from their printed output. The scratch cuts
+  themselves are not kept.
 - H1, H2, L1, B1: the `signoff sim` commands above, on the committed netlist.
-- S1: `signoff run signoff/bias_core.toml`, extracted layout (Magic, parasitics "c"), 9 corners
-  x 3 temperatures for the T rows.
+- S1: `signoff run signoff/bias_core.toml` on the cut before MSN2, extracted layout.
+- S2: `signoff run signoff/bias_core.toml` on the committed netlist, extracted layout.
