@@ -27,7 +27,8 @@ design: | $(STAMP)
 test: venv
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 
-# signoff/pending is printed after the verdict, and the verdict's exit status is kept.
+# signoff/pending is printed after the verdict, and the verdict's exit status is kept: a missing
+# list is reported by cat and changes nothing.
 signoff:
 	signoff run signoff/bias_core.toml; status=$$?; \
 	echo; echo "== signoff/pending =="; cat signoff/pending || true; \

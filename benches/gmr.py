@@ -58,7 +58,7 @@ VALUES = ("gmr_iout0", "gmr_vsg0", "gmr_gm", "gmr_r", "gmr_gmr")
 
 VALUE_RE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TEMP_RE = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
-# Lines that void a run (after signoff's list, spice.errors).
+# Lines of ngspice output that void a run.
 ERROR_RE = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|"

@@ -124,6 +124,8 @@ def run_deck(deck_name, fixture_name, tmp_path, expected):
     run_dir = tmp_path / Path(fixture_name).stem
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / deck_name).write_text("\n".join(deck_lines) + "\n")
+    # one thread a ngspice run
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
     try:
         proc = subprocess.run(
             ["ngspice", "-b", deck_name],

@@ -20,6 +20,8 @@ def run(deck_text, tmp_path, name="deck.sp"):
         pytest.fail("PDK_ROOT is not set: the decks load the kit from it", pytrace=False)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH", pytrace=False)
+    # one thread a ngspice run
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     path = tmp_path / name
     path.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True, timeout=300)

@@ -48,6 +48,7 @@ Sign-off:
 | `sentrim layout NETLIST PLAN OUTDIR` | command in place; runs the layout writer in `src/sentrim/layout/` |
 | `netlist/bias_core.spice` | first cut, hand-sized, no trim DAC |
 | benches `supply`, `line`, `startup` (the table's rows) | in `benches/`; run by `signoff run` on the extracted layout |
+| project rows: start-up settling and forced zero state, gm*R drift over temperature (`benches/gmr.py`) | in `signoff/bias_core.toml`; run by `signoff run` |
 | characterisation benches `headroom`, `line_stages`, `startup_budget` | in `benches/`; no row reads them; run with `signoff sim signoff/bias_core.toml BENCH --schematic` |
 | layout writer (Magic generators, rows, guard ring, labels) | `make design` writes `build/layout/bias_core.gds` |
 | `make venv`, `make design`, `make test`, `make signoff`, `.ci/run` | in place |
