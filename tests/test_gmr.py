@@ -134,7 +134,9 @@ def ngspice(folder, name, text):
             try:
                 values[m.group(1).lower()] = float(m.group(2))
             except ValueError:
-                pass
+                # other `name = text` lines of ngspice's log are not values; a reference value
+                # that does not parse is missing here, and its use below raises KeyError
+                continue
     return values
 
 

@@ -188,6 +188,10 @@ All on 2026-12-21, ngspice 45 with the kit's combined library, on this machine.
   signoff/bias_core.toml startup --schematic` on the cut before MSN2; A6: the same on the
   committed netlist); the figures quoted above are from their printed output. The scratch cuts
   themselves are not kept.
-- H1, H2, L1, B1: the `signoff sim` commands above, on the committed netlist.
+- H1, H2, L1, B1: the `signoff sim` commands above, on the committed netlist (each run again
+  after MSN2 was added; the figures above are from those runs).
+- T1: one scratch deck per temperature (-40, 27, 85 C, `.temp`, tt) with a lone res_xhigh_po
+  0.35/15.9 um fed 1 uA: 117.058, 117.064 and 117.048 mV. It shows that ngspice 45 applies no
+  temperature coefficient to this resistor (second-round review notes, case 2).
 - S1: `signoff run signoff/bias_core.toml` on the cut before MSN2, extracted layout.
 - S2: `signoff run signoff/bias_core.toml` on the committed netlist, extracted layout.
