@@ -3,7 +3,7 @@
 * vds_DEV_mv (VSD for PMOS; ngspice reports PMOS VSG, VSD and VDSAT as positive) and margin_DEV_mv = |VDS| - |VDSAT| in mV; a negative margin is a
 * device out of saturation. Needs --schematic (device names). Run as
 *   signoff sim signoff/bias_core.toml headroom --schematic --corner ss,sf --at temp=-40 --at vdd=1.1
-* Loads as in the architecture's definition 1. No row reads this bench.
+* Loads: the receiving block's input diode on each output. No row reads this bench.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2
@@ -48,10 +48,10 @@ let vgs_xmbn1_mv = 1000*@m.xdut.xmbn1.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let vds_xmbn1_mv = 1000*@m.xdut.xmbn1.msky130_fd_pr__nfet_01v8_lvt[vds]
 let margin_xmbn1_mv = 1000*(@m.xdut.xmbn1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmbn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 print vgs_xmbn1_mv vds_xmbn1_mv margin_xmbn1_mv
-let vgs_xmbn2_mv = 1000*@m.xdut.xmbn2.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let vds_xmbn2_mv = 1000*@m.xdut.xmbn2.msky130_fd_pr__nfet_01v8_lvt[vds]
-let margin_xmbn2_mv = 1000*(@m.xdut.xmbn2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmbn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-print vgs_xmbn2_mv vds_xmbn2_mv margin_xmbn2_mv
+let vgs_xmbn2_0_mv = 1000*@m.xdut.xmbn2_0.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let vds_xmbn2_0_mv = 1000*@m.xdut.xmbn2_0.msky130_fd_pr__nfet_01v8_lvt[vds]
+let margin_xmbn2_0_mv = 1000*(@m.xdut.xmbn2_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmbn2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+print vgs_xmbn2_0_mv vds_xmbn2_0_mv margin_xmbn2_0_mv
 let vgs_xmsn_mv = 1000*@m.xdut.xmsn.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let vds_xmsn_mv = 1000*@m.xdut.xmsn.msky130_fd_pr__nfet_01v8_lvt[vds]
 let margin_xmsn_mv = 1000*(@m.xdut.xmsn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -112,5 +112,8 @@ let iout_na = 1e9*i(vi0)
 print iout_na
 let vout_mv = 1000*v(IOUT0)
 print vout_mv
+let v_ncas_mv = 1000*v(xdut.ncas)
+let v_pcas_mv = 1000*v(xdut.pcas)
+print v_ncas_mv v_pcas_mv
 .endc
 .end

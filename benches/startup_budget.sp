@@ -6,6 +6,8 @@
 *   iinj_ng_na, iinj_ncas_na  the natives' current into each net at the start of the zero-state
 *                          run (gate nets forced to the zero-current state), nA
 *   need_ng_na, need_ncas_na  C_gate dV / 5 us for each net, nA
+*   ileak_ng_pa, ileak_ncas_pa  each native's drain current in the normal state, off, pA
+*   v_sn_mv                the sense node in the normal state, mV
 * Needs --schematic (device names). Run as
 *   signoff sim signoff/bias_core.toml startup_budget --schematic --corner ss_rhigh --at temp=-40
 * No row reads this bench.
@@ -36,7 +38,7 @@ VI7 g7 IOUT7 0
 op
 let cg_ng_ff = 1e15*(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_3.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn1.msky130_fd_pr__nfet_01v8_lvt[cgg])
 print cg_ng_ff
-let cg_ncas_ff = 1e15*(@m.xdut.xm1c.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2c_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc0_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc0_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc1_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc1_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc3_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc3_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc4_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc4_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc5_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc5_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc6_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc6_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc7_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc7_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmpu.msky130_fd_pr__pfet_01v8_lvt[cgg])
+let cg_ncas_ff = 1e15*(@m.xdut.xm1c.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2c_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc0_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc0_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc1_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc1_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc3_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc3_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc4_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc4_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc5_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc5_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc6_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc6_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc7_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc7_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmpu.msky130_fd_pr__pfet_01v8_lvt[cgg])
 print cg_ncas_ff
 let v_ng_mv = 1000*v(xdut.ng)
 let v_ncas_mv = 1000*v(xdut.ncas)
@@ -44,6 +46,10 @@ print v_ng_mv v_ncas_mv
 let need_ng_na = 1e9*cg_ng_ff*1e-15*v(xdut.ng)/5e-6
 let need_ncas_na = 1e9*cg_ncas_ff*1e-15*v(xdut.ncas)/5e-6
 print need_ng_na need_ncas_na
+let ileak_ng_pa = 1e12*@m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id]
+let ileak_ncas_pa = 1e12*@m.xdut.xmst2.msky130_fd_pr__nfet_03v3_nvt[id]
+let v_sn_mv = 1000*v(xdut.sn)
+print ileak_ng_pa ileak_ncas_pa v_sn_mv
 save all @m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xmst2.msky130_fd_pr__nfet_03v3_nvt[id]
 tran 1n 20n
 let i1 = @m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id]

@@ -21,18 +21,21 @@ XM3C pg pcas p3d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 XM4 p4d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XM4C ng pcas p4d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 * Cascode bias: pcas from MBN1 (mirror of M1) into the PMOS diode MBP1; ncas from MBP2
-* (mirror of M3) into the NMOS diode MBN2.
+* (mirror of M3) into the NMOS diode MBN2, two 1/12 um devices in series. A 0.42 um wide diode
+* read up to 70 mV apart in VGS between the kit's ngspice and combined libraries; this stack reads
+* within 19 mV (design notes, run P2).
 XMBN1 pcas ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 XMBP1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
 XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XMBN2 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
+XMBN2_0 ncas ncas nbn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12
+XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12
 * Start-up: while the sense node sn is high, the natives MST1 and MST2 inject from VDD into ng
 * and ncas. The series pair MSN (gate nd) and MSN2 (gate ncas) pulls sn to VSS only once the
 * outputs' diode carries current and the cascode bias is up: nd alone can float high after a fast
 * ramp while ncas is at 0 V. MPU (gate ncas) is the weak pull-up of sn. Running, both natives sit
 * at VGS = -ng or -ncas and are off.
-XMST1 VDD sn ng VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
-XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+XMST1 VDD sn ng VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
+XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4

@@ -69,12 +69,12 @@ def test_headroom_stacks_add_up(tmp_path):
 
 def test_startup_budget_against_a_lone_native(tmp_path):
     """The natives' current at the zero state: sn at VDD (1.2 V), source at 0 V, drain at VDD.
-    A second deck with one lone nfet_03v3_nvt 0.42/0.9 um at VGS = VDS = 1.2 V must read the same
+    A second deck with one lone nfet_03v3_nvt 0.42/0.8 um at VGS = VDS = 1.2 V must read the same
     current within 1 %; and need = C dV / 5 us is recomputed from the printed C and V."""
     f = bench("startup_budget.sp", tmp_path)
     lone = f"""lone native at VGS = VDS = 1.2 V
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-XN d g 0 0 sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+XN d g 0 0 sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 VD d 0 1.2
 VG g 0 1.2
 .control
