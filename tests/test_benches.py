@@ -1,17 +1,15 @@
-"""Tests of the measurement logic of benches/line.sp and benches/startup.sp.
+"""Tests of the measurement logic of benches/line.sp and benches/startup.sp with its post script.
 
-Method: the deck's line `.include ../netlist/bias_core.spice` is replaced by a fixture subcircuit
+The deck's line `.include ../netlist/bias_core.spice` is replaced by a fixture subcircuit
 `bias_core` from tests/fixtures/ whose outputs are ideal B-source sinks with a known waveform. The
 deck keeps its `.lib $PDK_ROOT/...` line (the loads are the kit's pfet_01v8_lvt). ngspice -b runs
-the modified deck in a tmp folder, one process per deck; the `name = value` lines it prints are
-compared with figures computed from the waveform's formula (the arithmetic is in the comments),
-within 1 %.
+the modified deck in a tmp folder, one process per deck, and for startup.sp benches/startup_post.py
+then reads the waveforms the deck wrote there. The `name = value` lines are compared with figures
+computed from the waveform's formula (the arithmetic is in the comments), within 1 %.
 
 A run that exits non-zero, prints an ngspice error, prints no figure, prints a figure a wrong
 number of times or prints a value that does not parse as a finite number raises BenchError, and
 the test fails. A missing PDK_ROOT or ngspice fails the test (never a skip).
-
-Definitions: the architecture, section Specification, definitions 1, 6 and 7.
 """
 
 import math
@@ -19,9 +17,11 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+import tomllib
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -39,6 +39,8 @@ STARTUP_FIGURES = {
     "t90_zero_us": 1,
     "settle_zero_pct": 1,
 }
+STARTUP_ALL = STARTUP_FIGURES | {"zero_start_pct": 1, "rail_excursion_mv": 3}
+POST = {"startup.sp": ROOT / "benches" / "startup_post.py"}
 
 # Limits used only to state which side of a row a fixture's figure falls on.
 T90_LIMIT_US = 20.0          # startup rows, <= 20 us
@@ -156,7 +158,16 @@ def run_deck(deck_name, fixture_name, tmp_path, expected):
             f"ngspice printed errors on {deck_name} with {fixture_name}: " + " | ".join(errors[:6])
             + "; figures printed: " + (", ".join(printed) or "none")
         )
-    return parse_figures(proc.stdout, expected)
+    printed = proc.stdout
+    if deck_name in POST:
+        post = subprocess.run([sys.executable, str(POST[deck_name]), str(run_dir)], cwd=ROOT,
+                              capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
+        (run_dir / "post.stdout").write_text(post.stdout)
+        if post.returncode != 0:
+            raise BenchError(f"{POST[deck_name].name} exited {post.returncode} on {fixture_name}: "
+                             + post.stderr.strip()[-400:])
+        printed = post.stdout
+    return parse_figures(printed, expected)
 
 
 # --------------------------------------------------------------------------------------------
@@ -267,16 +278,16 @@ def test_line_parabola(tmp_path):
 #   run 2 (ramp in 1 ms): crossing at 1002 + 11.5129 us -> t90 = 13.5129 us
 #   run 3 (zero state, from t = 0): crossing at 13.5129 us -> t90 = 13.5129 us
 # settle: the slowest output's 100 exp(-(t_w - t_start)/5 us) at the window's first point t_w,
-# which lies between the window's start and one maximum step later (0.1 us in runs 1, 3; 1 us
-# in run 2):
+# the midpoint of two neighbouring time points, which lies between the window's start and one
+# maximum step later (10 ns in runs 1, 3; 20 ns in run 2); runs 1 and 3 keep wider brackets:
 #   run 1: t_w - 2 us in 19 to 19.1 us -> 100 e^-3.80 = 2.2371 down to 100 e^-3.82 = 2.1928 %
-#   run 2: t_w - 1002 us in 18 to 19 us -> 100 e^-3.60 = 2.7324 down to 100 e^-3.80 = 2.2371 %
+#   run 2: t_w - 1002 us in 18 to 18.02 us -> 100 e^-3.600 = 2.7324 down to 100 e^-3.604 = 2.7215 %
 #   run 3: t_w in 20 to 20.1 us         -> 100 e^-3.60 = 2.7324 down to 100 e^-3.62 = 2.6783 %
 RISE_HAND = {
     "t90_ramp1us_us": 2.0 + 5.0 * LN10 - 1.0,          # 12.5129 us
     "settle_ramp1us_pct": (100 * math.exp(-3.82), 100 * math.exp(-3.80)),
     "t90_ramp1ms_us": 1002.0 + 5.0 * LN10 - 1000.0,    # 13.5129 us
-    "settle_ramp1ms_pct": (100 * math.exp(-3.80), 100 * math.exp(-3.60)),
+    "settle_ramp1ms_pct": (100 * math.exp(-3.604), 100 * math.exp(-3.60)),
     "t90_zero_us": 2.0 + 5.0 * LN10,                   # 13.5129 us
     "settle_zero_pct": (100 * math.exp(-3.62), 100 * math.exp(-3.60)),
 }
@@ -303,8 +314,8 @@ def test_t90_zero_when_up_before_ramp_end(tmp_path):
     # passes 0.9 near 0.9 ms, before the 1 ms ramp's end, and rises: t90 = 0. Run 3 (VDD steady,
     # the ratio starts at 1 in the operating point, then follows w_5): crossing at
     # 0.30 us x ln 10 = 0.6908 us. Settle: 100 exp(-20 us/0.30 us) = 100 e^-67, i.e. 0 %.
-    # (The deck interpolates linearly over steps of up to 100 ns; on this exponential the chord
-    # puts the crossing a few ns late, about 0.6 % of 0.69 us, inside the 1 %.)
+    # (The crossing is interpolated linearly between midpoints at most 10 ns apart; on this
+    # exponential the chord's error is under 1 ns, far inside the 1 %.)
     hand = {
         "t90_ramp1us_us": 0.0,
         "settle_ramp1us_pct": (0.0, 1e-6),
@@ -317,11 +328,11 @@ def test_t90_zero_when_up_before_ramp_end(tmp_path):
     compare(startup_rows(figs, hand))
 
 
-# Zero-state run in which the smallest ratio is never below 0.9 (a core whose .ic did not take;
-# definition 7 names the nets that .ic must reach). Runs 1, 2: the ratio (VDD/1.2 V) w passes 0.9
+# Zero-state run in which the smallest ratio is never below 0.9 (a core whose .ic did not reach
+# its gate nets). Runs 1, 2: the ratio (VDD/1.2 V) w passes 0.9
 # during the ramp (near 0.9 us and 0.9 ms) and stays above: t90 = 0. Run 3: VDD is steady at
-# 1.2 V, the ratio starts at 1 and is never below 0.9: by definition 7, "0 if it was there
-# before", t90_zero = 0.
+# 1.2 V, the ratio starts at 1 and is never below 0.9: t90 reads 0 when the output
+# was there before, so t90_zero = 0.
 #  startup_never_below.spice: w = 0.98 + 0.02 exp(-t/5 us); settle |w - 1| = 0.02 (1 - e^(-t/5 us)),
 #    largest at the run's end (t >= 200 us): 2 (1 - e^-40) = 2.0000 % in all three runs.
 #  startup_flat_from_zero.spice: w = 1; settle 0 % in all three runs.
@@ -414,3 +425,30 @@ def test_garbled_fixture_voids_run(tmp_path, deck_name, expected):
     assert not any(
         (m := FIGURE_RE.match(line)) and m.group(1) in expected for line in stdout.splitlines()
     ), "a garbled run printed a figure"
+
+
+# --------------------------------------------------------------------------------------------
+# case 7: a gate net outside the rails
+
+
+def rail_limit_mv():
+    config = tomllib.loads((ROOT / "signoff" / "bias_core.toml").read_text())
+    rows = [row for row in config["spec"] if row["figure"] == "startup.rail_excursion_mv"]
+    assert len(rows) == 1, "one row holds startup.rail_excursion_mv"
+    return rows[0]["max"]
+
+
+@pytest.mark.parametrize(
+    "fixture_name, hand_mv, fails",
+    [("startup_excursion_1v.spice", 1000.0, True), ("startup_excursion_20mv.spice", 20.0, False)],
+    ids=["1V_above", "20mV_above"],
+)
+def test_rail_excursion(tmp_path, fixture_name, hand_mv, fails):
+    # pcas sits at VDD + a from 10 to 12 us, a = 1 V or 20 mV, and nd 0.3 V or 10 mV below VSS
+    # from 30 to 32 us; the flat tops last 1.9 us, far longer than the largest step (20 ns),
+    # so each run samples them. Each run reads 1000 a mV: 1000 mV fails the row, 20 mV passes.
+    figs = run_deck("startup.sp", fixture_name, tmp_path, STARTUP_ALL)
+    values = figs["rail_excursion_mv"]
+    compare([(f"rail_excursion_mv run {k + 1}", v, hand_mv, "mV") for k, v in enumerate(values)])
+    limit = rail_limit_mv()
+    assert all((v > limit) == fails for v in values), f"{values} against the {limit} mV row"

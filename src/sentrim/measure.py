@@ -1,0 +1,112 @@
+"""Figures from waveforms, as pure functions of lists of floats."""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+T90_FRACTION = 0.9
+SETTLE_DELAY_S = 20e-6
+
+
+class WaveformError(ValueError):
+    """A waveform that is missing, garbled or too short to measure."""
+
+
+def read_waveform(path: Path, columns: list[str]) -> dict[str, list[float]]:
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path}: empty")
+    names = [name.lower() for name in lines[0]]
+    missing = [name for name in columns if name.lower() not in names]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)} in the header {' '.join(lines[0])}")
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: a column name repeats in the header {' '.join(lines[0])}")
+    data: dict[str, list[float]] = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} values, the header has {len(names)}")
+        for name, text in zip(names, fields):
+            try:
+                value = float(text)
+            except ValueError:
+                raise WaveformError(f"{path}:{number}: {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise WaveformError(f"{path}:{number}: {name} = {text} is not finite")
+            data[name].append(value)
+    if len(data[names[0]]) < 2:
+        raise WaveformError(f"{path}: fewer than two time points")
+    time = data[names[0]]
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise WaveformError(f"{path}: the first column ({names[0]}) does not rise at every point")
+    return {"time": time, **{name: data[name.lower()] for name in columns}}
+
+
+def pair_means(time: list[float], values: list[float]) -> tuple[list[float], list[float]]:
+    """Means of neighbouring points, at the midpoints of their times.
+
+    Trapezoidal integration can leave a current alternating about its value from one point to
+    the next on a settled run; the mean of two neighbours cancels it and moves a smooth waveform
+    by no more than its curvature over one step.
+    """
+    if len(time) != len(values) or len(time) < 2:
+        raise WaveformError(f"{len(time)} times and {len(values)} values: need two or more of each, equal")
+    mid_time = [(a + b) / 2 for a, b in zip(time, time[1:])]
+    mid_values = [(a + b) / 2 for a, b in zip(values, values[1:])]
+    return mid_time, mid_values
+
+
+def smallest(ratios: list[list[float]]) -> list[float]:
+    """The smallest of several waveforms at each point."""
+    if not ratios or len({len(r) for r in ratios}) != 1:
+        raise WaveformError("the waveforms are missing or of unequal length")
+    return [min(column) for column in zip(*ratios)]
+
+
+def t90_us(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> float:
+    """Time after ramp_end_s at which the smallest ratio last rises through 0.9, in us.
+
+    0 if it is never below 0.9 or last crosses before ramp_end_s. If it is still below 0.9 at
+    the end, the run's length after the ramp: a fail by construction.
+    """
+    smoothed = [pair_means(time, r) for r in ratios]
+    mid_time = smoothed[0][0]
+    low = smallest([values for _, values in smoothed])
+    below = [value < T90_FRACTION for value in low]
+    if not any(below):
+        return 0.0
+    last = max(k for k, flag in enumerate(below) if flag)
+    if last == len(low) - 1:
+        return 1e6 * (time[-1] - ramp_end_s)
+    t0, t1 = mid_time[last], mid_time[last + 1]
+    r0, r1 = low[last], low[last + 1]
+    crossing = t0 + (T90_FRACTION - r0) * (t1 - t0) / (r1 - r0)
+    return max(0.0, 1e6 * (crossing - ramp_end_s))
+
+
+def settle_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> float:
+    """Largest |ratio - 1| of any output from 20 us after ramp_end_s to the end, in percent."""
+    start = ramp_end_s + SETTLE_DELAY_S
+    worst = None
+    for r in ratios:
+        mid_time, values = pair_means(time, r)
+        window = [abs(v - 1) for t, v in zip(mid_time, values) if t >= start]
+        if not window:
+            raise WaveformError(f"the run ends at {time[-1]:.3g} s, before its settling window at {start:.3g} s")
+        worst = max(window) if worst is None else max(worst, max(window))
+    return 100 * worst
+
+
+def rail_excursion_mv(vdd: list[float], nets: list[list[float]]) -> float:
+    """Largest excursion of any net above VDD or below VSS (0 V), in mV; 0 inside the rails."""
+    if not nets or any(len(v) != len(vdd) for v in nets):
+        raise WaveformError("the nets are missing or not as long as VDD")
+    worst = 0.0
+    for v in nets:
+        worst = max(worst, max(max(x - top, -x) for x, top in zip(v, vdd)))
+    return 1000 * worst
