@@ -1,73 +1,27 @@
 #!/usr/bin/env python3
-"""gmr: gm of a device biased from an output of bias_core, times R of the kit's res_xhigh_po.
-
-Design review, second round, case 2. The block is meant to make gm of a device biased from an
-output track 1/R of res_xhigh_po, so that a Gm-C filter's centre frequency tracks R and C. This
-bench measures gm * R at -40, 27 and 85 C at one corner, code held (no trim DAC yet):
-
-  gm     gm of the load of IOUT0 (architecture, Specification, definition 1: diode-connected
-         pfet_01v8_lvt W 2 um, L 1 um from VDD through a 0 V source), read from the device as
-         @m.xl0.msky130_fd_pr__pfet_01v8_lvt[gm]. The loads are the bench's own devices, so
-         their names hold on the extracted netlist too.
-  R      V/I of a test resistor sky130_fd_pr__res_xhigh_po w=0.35 l=15.9 (the core's size),
-         terminal b on 0, fed 1 uA by an ideal source.
-
-Printed figures (name = value):
-  gm_r            gm * R at 27 C, dimensionless
-  gm_r_drift_pct  100 * max over T in {-40, 85} C of |gmR(T) / gmR(27 C) - 1|
-
-Each temperature is one plain ngspice deck: the corner's header (models and its own .temp),
-then a `.temp T` line. ngspice takes the last .temp of a deck; each run's log must also say
-"Doing analysis at TEMP = T", or the run is void. One ngspice process per deck, one thread, the
-three one after the other.
-
-Under signoff (command bench): $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_DIR.
-Outside it: python3 benches/gmr.py --header FILE --netlist FILE --vdd 1.2 --dir DIR
-(an environment variable, when set, wins over its option). A missing input exits 2. A failed
-ngspice run, an error line in its log, a value that does not parse or a temperature that did
-not take exits 1 and prints no figure. The per-temperature values are written to DIR/gmr.json.
-
-Observed with ngspice 45 and this kit: R of res_xhigh_po is nearly flat in temperature (tt:
-117058, 117064, 117048 ohm at -40, 27, 85 C). The body resistor's value depends on its voltage,
-so ngspice makes it behavioural and drops the model's tc1; only the heads' tc remains. The
-bench records R as simulated and does not correct it.
-"""
+"""gmr: gm of the IOUT0 load times R of a test res_xhigh_po at -40, 27 and 85 C, one corner."""
 
 import argparse
 import json
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+
+from sentrim import ngspice  # noqa: E402
 
 TEMPS_C = (-40, 27, 85)
 REFERENCE_C = 27
 NGSPICE_TIMEOUT_S = 900
+# R of res_xhigh_po drifts only in the kit's ngspice library; the combined library that signoff's
+# headers use drops its body's tc1 (117058 against 117048 ohm from 27 to 85 C at tt).
 TEST_CURRENT_A = 1e-6
 OUTPUTS = 8
 
-# ngspice's own start-up lines for a run outside signoff, equal to those signoff writes for sky130.
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
-
 # Deck values, each printed once by `print NAME` in the deck's .control section.
 VALUES = ("gmr_iout0", "gmr_vsg0", "gmr_gm", "gmr_r", "gmr_gmr")
-
-VALUE_RE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-TEMP_RE = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
-# Lines of ngspice output that void a run.
-ERROR_RE = re.compile(
-    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|"
-    r"unable to open input file|message: .*(failed to|cannot open|mismatched)|"
-    r"^\s*too (few|many) parameters for subcircuit|unknown subckt|could not find|singular matrix|"
-    r"^\s*warning: can't find|no circuit loaded",
-    re.IGNORECASE,
-)
-
 
 class InputError(Exception):
     """A missing or unreadable input: exit 2."""
@@ -130,7 +84,7 @@ def deck_text(header, netlist, vdd, temp_c):
         f'.include "{netlist}"',
         f"VDD vdd 0 {vdd!r}",
         f"XDUT vdd 0 {outs} bias_core",
-        "* loads as in the architecture, Specification, definition 1",
+        "* loads, the receiving block's input diode",
         *loads,
         "* the normal state, as in benches/line.sp",
         ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7",
@@ -152,59 +106,19 @@ def deck_text(header, netlist, vdd, temp_c):
     ])
 
 
-def ngspice_environment(folder):
-    env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    if not env.get("SPICE_USERINIT_DIR"):
-        init = folder / "spiceinit"
-        init.mkdir(exist_ok=True)
-        (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-        env["SPICE_USERINIT_DIR"] = str(init)
-    return env
-
-
-def run_deck(folder, name, text, env):
-    """One ngspice -b process on DIR/name; returns {value name: float} and the TEMP it ran at."""
-    deck = folder / name
-    deck.write_text(text)
-    log = deck.with_suffix(".log")
+def run_deck(folder, name, text, temp_c):
+    """One ngspice -b process in DIR/name at temp_c; returns {value name: float}."""
     try:
-        proc = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice did not finish {name} in {NGSPICE_TIMEOUT_S} s") from None
-    log.write_text(proc.stdout + ("\n* stderr:\n" + proc.stderr if proc.stderr else "") + "\n")
-    text_out = proc.stdout + "\n" + proc.stderr
-    errors = [line.strip() for line in text_out.splitlines() if ERROR_RE.search(line)]
-    if proc.returncode != 0:
-        raise RunError(f"ngspice exited {proc.returncode} on {name}: "
-                       + (" | ".join(errors[:4]) or "no error line") + f"; see {log}")
-    if errors:
-        raise RunError(f"ngspice printed errors on {name}: " + " | ".join(errors[:4]) + f"; see {log}")
-    found = {}
-    for line in proc.stdout.splitlines():
-        m = VALUE_RE.match(line)
-        if m and m.group(1).lower() in VALUES:
-            found.setdefault(m.group(1).lower(), []).append(m.group(2))
+        found = ngspice.run(text, folder / name, NGSPICE_TIMEOUT_S, expect_temp_c=temp_c)
+    except ngspice.RunError as error:
+        raise RunError(f"{name}: {error}") from None
     values = {}
     for key in VALUES:
-        texts = found.get(key, [])
-        if len(texts) != 1:
-            raise RunError(f"{name}: {key} printed {len(texts)} times, expected once; see {log}")
-        try:
-            value = float(texts[0])
-        except ValueError:
-            raise RunError(f"{name}: {key} = {texts[0]!r} does not parse; see {log}") from None
-        if not math.isfinite(value):
-            raise RunError(f"{name}: {key} = {texts[0]} is not finite; see {log}")
-        values[key] = value
-    temps = TEMP_RE.findall(proc.stdout)
-    if not temps:
-        raise RunError(f"{name}: no line 'Doing analysis at TEMP = ...' in the log; see {log}")
-    try:
-        ran = [float(t) for t in temps]
-    except ValueError:
-        raise RunError(f"{name}: the analysis temperature {temps} does not parse; see {log}") from None
-    return values, ran
+        printed = found.get(key, [])
+        if len(printed) != 1:
+            raise RunError(f"{name}: {key} printed {len(printed)} times, expected once; see {folder / name}")
+        values[key] = printed[0]
+    return values
 
 
 def main(argv=None):
@@ -213,21 +127,15 @@ def main(argv=None):
     except InputError as error:
         print(f"gmr: {error}", file=sys.stderr)
         return 2
-    if shutil.which("ngspice") is None:
-        print("gmr: ngspice is not on PATH", file=sys.stderr)
-        return 1
-    env = ngspice_environment(folder)
     results = {}
     try:
         for temp_c in TEMPS_C:
-            name = f"gmr_{temp_tag(temp_c)}.sp"
-            values, ran = run_deck(folder, name, deck_text(header, netlist, vdd, temp_c), env)
-            if any(abs(t - temp_c) > 1e-6 for t in ran):
-                raise RunError(f"{name} ran at TEMP = {ran} C, not {temp_c} C: the .temp did not take")
+            name = f"gmr_{temp_tag(temp_c)}"
+            values = run_deck(folder, name, deck_text(header, netlist, vdd, temp_c), temp_c)
             if values["gmr_gm"] <= 0 or values["gmr_r"] <= 0:
                 raise RunError(f"{name}: gm = {values['gmr_gm']} S and R = {values['gmr_r']} ohm, "
                                "expected both positive")
-            results[temp_c] = values | {"temp_c": ran[0], "deck": name}
+            results[temp_c] = values | {"temp_c": temp_c, "deck": f"{name}/run.sp"}
     except RunError as error:
         print(f"gmr: {error}", file=sys.stderr)
         return 1

@@ -108,7 +108,7 @@ def run_ok(tmp_path, netlist, header_text, label):
         assert math.isfinite(figures[name]), f"{name} = {found[name][0]} is not finite"
     summary = json.loads((folder / "gmr.json").read_text())
     for t in TEMPS:
-        log = (folder / f"gmr_{'m40' if t < 0 else t}.log").read_text()
+        log = (folder / f"gmr_{'m40' if t < 0 else t}" / "run.log").read_text()
         assert re.search(rf"Doing analysis at TEMP = {t}\.0+ ", log), f"deck at {t} C ran elsewhere"
     return figures, summary, folder
 

@@ -1,25 +1,21 @@
-"""The sentrim command line (architecture, section 3).
-
-Exit status: 0 when the run is good, 1 when a run or a row fails, 2 on bad input. A command of the
-architecture that has no code yet prints "not built yet: COMMAND" and exits 2.
-"""
+"""The sentrim command line: exit 0 on a good run, 1 on a failed run or row, 2 on bad input."""
 
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import traceback
 from pathlib import Path
 
-from sentrim import __version__
+from sentrim import __version__, corners
 
 OK, FAILED, BAD_INPUT = 0, 1, 2
 
-# The commands of the architecture that have no code yet, with what each is to do.
+# commands with no code yet
 NOT_BUILT = {
     "tables": "device sweeps -> build/tables/*.npz",
     "size": "equations, then refinement -> netlist/bias_core.spice",
-    "corners": "benches at corners and temperatures",
     "trim": "trim search against the exhaustive sweep",
     "mc": "mismatch runs",
     "check": "every figure of results/ against the limits table",
@@ -48,9 +44,31 @@ def _parser() -> argparse.ArgumentParser:
     layout.add_argument("plan", metavar="PLAN", help="layout plan, layout/bias_core_plan.toml")
     layout.add_argument("outdir", metavar="OUTDIR", help="output folder, build/layout")
 
+    corners_parser = commands.add_parser(
+        "corners",
+        help="benches at corners and temperatures on the kit's ngspice library -> results/corners.json",
+        description="Runs the benches at corners and temperatures with headers from the kit's ngspice "
+        "library and holds their figures against the rows of the limits table.",
+    )
+    corners.add_arguments(corners_parser)
+
     for name, does in NOT_BUILT.items():
         commands.add_parser(name, help=f"{does} (not built yet)", description=f"{does}. Not built yet.")
     return parser
+
+
+def _join_negative_values(argv: list[str]) -> list[str]:
+    """argparse reads a value such as -40,27,85 as an option, so it is joined to its option here."""
+    out, index = [], 0
+    while index < len(argv):
+        token = argv[index]
+        if token == "--temps" and index + 1 < len(argv) and re.match(r"-[\d.]", argv[index + 1]):
+            out.append(f"{token}={argv[index + 1]}")
+            index += 2
+            continue
+        out.append(token)
+        index += 1
+    return out
 
 
 def _status(value: object) -> int:
@@ -94,7 +112,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = _parser()
     argv = sys.argv[1:] if argv is None else list(argv)
     try:
-        args, extra = parser.parse_known_args(argv)
+        args, extra = parser.parse_known_args(_join_negative_values(argv))
     except SystemExit as stop:  # argparse: 0 after --help or --version, 2 on bad input
         return _status(stop.code)
 
@@ -110,6 +128,8 @@ def main(argv: list[str] | None = None) -> int:
         return BAD_INPUT
     if args.command == "layout":
         return _layout(args)
+    if args.command == "corners":
+        return corners.main(args, argv)
     _say(f"sentrim: unknown command {args.command}")
     return BAD_INPUT
 
