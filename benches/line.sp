@@ -1,7 +1,7 @@
-* line: line sensitivity of each output of bias_core (architecture, Specification, definition 6)
+* line: line sensitivity of each output of bias_core over VDD 1.1 to 1.4 V
 * line_pct_per_v = 100 (max - min of the output over VDD 1.1 to 1.4 V) / I(1.2 V) / 0.3 V,
 * printed once for each of the 8 outputs, IOUT0 first. One code exists so far (no trim DAC).
-* Loads as in definition 1: diode-connected pfet_01v8_lvt W 2 um, L 1 um from VDD, 0 V source each.
+* Loads: diode-connected pfet_01v8_lvt W 2 um, L 1 um from VDD, 0 V source each.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2

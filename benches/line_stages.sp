@@ -6,7 +6,7 @@
 *   out_line_pct_per_v   the whole chain at IOUT0, as the line bench measures it
 * Needs --schematic (device names). Run as
 *   signoff sim signoff/bias_core.toml line_stages --schematic --at temp=-40,27,85
-* Loads as in the architecture's definition 1. No row reads this bench.
+* Loads: the receiving block's input diode on each output. No row reads this bench.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2

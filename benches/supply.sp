@@ -1,4 +1,4 @@
-* supply: VDD current of bias_core, outputs loaded (architecture, Specification, definitions 1 and 3)
+* supply: VDD current of bias_core with its outputs loaded, largest over the codes
 * Prints idd_ua, the block's own VDD current in uA. The 8 outputs sink into diode-connected
 * pfet_01v8_lvt loads (W 2 um, L 1 um) fed from the bench's VDD, so the delivered 8 uA is not
 * counted. One code exists so far (no trim DAC), so the largest over the codes is that code's.

@@ -29,6 +29,8 @@ Single steps:
 make design                        # build/layout/bias_core.gds from the netlist and layout/bias_core_plan.toml
 make signoff                       # signoff run signoff/bias_core.toml, then signoff/pending
 PYTHONPATH=src .venv/bin/python -m sentrim --help
+signoff extract signoff/bias_core.toml      # build/extracted/bias_core.spice, for --netlist extracted
+PYTHONPATH=src .venv/bin/python -m sentrim corners --corners tt,ss_rhigh --temps -40,27,85 --netlist extracted   # results/corners.json
 bash .ci/run                       # what CI runs
 ```
 
@@ -47,23 +49,23 @@ Sign-off:
 |---|---|
 | `sentrim layout NETLIST PLAN OUTDIR` | command in place; runs the layout writer in `src/sentrim/layout/` |
 | `netlist/bias_core.spice` | first cut, hand-sized, no trim DAC |
-| benches `supply`, `line`, `startup` (the table's rows) | in `benches/`; run by `signoff run` on the extracted layout |
-| project rows: start-up settling and forced zero state, gm*R drift over temperature (`benches/gmr.py`) | in `signoff/bias_core.toml`; run by `signoff run` |
+| benches `supply`, `line`, `startup` (the table's rows) | in `benches/`; run by `signoff run` on the extracted layout. `startup.sp` writes waveforms and `startup_post.py` prints its figures |
+| project rows: start-up settling, forced zero state and rail excursion, gm*R drift over temperature (`benches/gmr.py`) | in `signoff/bias_core.toml`; run by `signoff run` |
 | characterisation benches `headroom`, `line_stages`, `startup_budget` | in `benches/`; no row reads them; run with `signoff sim signoff/bias_core.toml BENCH --schematic` |
 | layout writer (Magic generators, rows, guard ring, labels) | `make design` writes `build/layout/bias_core.gds` |
 | `make venv`, `make design`, `make test`, `make signoff`, `.ci/run` | in place |
-| `sentrim tables`, `size`, `corners`, `trim`, `mc`, `check` | not built: each prints `not built yet: COMMAND` and exits 2 |
+| `sentrim corners` | runs the benches at corners and temperatures with headers from the kit's ngspice library, on the schematic or the extracted netlist, judges the rows and writes `results/corners.json` |
+| `sentrim tables`, `size`, `trim`, `mc`, `check` | not built: each prints `not built yet: COMMAND` and exits 2 |
 | trim DAC; extraction, LEF, symbol and Verilog-A in `make design`; `make mc-full`, `make datasheet`; `gmc_bpf` | not built |
 
 The full list of what is not met or not built, each item with its reason, is `signoff/pending`.
 
 ## Documents
 
-1. The design notes (`docs/design.md`): the hand sizing, the headroom table, the line shares, the
-   start-up budget, and the runs behind every figure.
-2. The project's review table (`docs/review.md`): each finding of the plan's review and the test
+1. The design notes (`doc/design.md`): the topology, headroom, line shares, start-up budget, the
+   start-up bench and its grid runs, the two model libraries, and the runs behind every figure.
+2. The review table (`doc/design_review.rst`): each finding, its severity, its fix and the test
    or run that covers it.
-3. The second round of review cases (`doc/design_review.rst`).
 
 ## Status
 
