@@ -85,7 +85,7 @@ clarity.
      - A native with its gate at VSS leaves the core at 0.65 fA.
      - high
      - Two natives inject into ng and ncas while the sense node is high.
-     - Run B1 (injection budget); the start-up rows in runs S3, G1 and C1; fault no_startup caught
+     - Run B1 (injection budget); the start-up rows in runs S3, G3 and C1; fault no_startup caught
        in run S3.
    * - R13
      - Sinks of several um2 and DAC units of 0.84/4 um mismatch too much.
@@ -141,7 +141,7 @@ clarity.
      - t90 passes a start-up that collapses or settles in a wrong state.
      - high
      - t90 reads the last time below 0.9 I_op; three settle rows and startup_zero_forced.
-     - tests/test_benches.py (collapse reads 200 us, a 1.5 I_op state reads 50 %). Runs S3, G1.
+     - tests/test_benches.py (collapse reads 200 us, a 1.5 I_op state reads 50 %). Runs S3, G3.
    * - Case 2
      - Nothing checks constant gm; a flat current would pass the tc row.
      - high
