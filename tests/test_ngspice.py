@@ -63,7 +63,7 @@ def headroom_deck():
 
 @pytest.fixture(scope="module")
 def kit_runs(tmp_path_factory):
-    """The runs that load the kit, all in one pool: each load of the ngspice library takes 13 to 16 s."""
+    """The runs that load the kit, all in one pool, a load of the ngspice library each."""
     check_environment()
     base = tmp_path_factory.mktemp("kit_runs")
     mismatch = ngspice.header(TABLE.corner("ss_rhigh"), 27, seed=11)

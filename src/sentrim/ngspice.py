@@ -272,11 +272,11 @@ def _attempt(job: Job) -> Outcome:
 
 def pool(jobs: list[Job], workers: int | None = None,
          report: Callable[[Outcome], None] | None = None) -> list[Outcome]:
-    """Runs the jobs on workers threads (os.cpu_count() by default), each job in its own folder;
-    returns their outcomes in the jobs' order."""
+    """Runs the jobs on workers threads, by default one a core this process may use, each job in
+    its own folder; returns their outcomes in the jobs' order."""
     if not jobs:
         return []
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     if workers < 1:
         raise ValueError(f"workers = {workers}")
     with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as executor:
