@@ -14,18 +14,25 @@ OUTPUTS = 8
 GATE_NETS = ("ng", "pg", "ncas", "pcas", "nd")
 RATIOS = tuple(f"r{k}" for k in range(OUTPUTS))
 
-# file, ramp end in s, figure suffix
+# file, ramp end and run end in s, figure suffix
 RUNS = (
-    ("startup_ramp1us.txt", 1e-6, "ramp1us"),
-    ("startup_ramp1ms.txt", 1e-3, "ramp1ms"),
-    ("startup_zero.txt", 0.0, "zero"),
+    ("startup_ramp1us.txt", 1e-6, 201e-6, "ramp1us"),
+    ("startup_ramp1ms.txt", 1e-3, 1.2e-3, "ramp1ms"),
+    ("startup_zero.txt", 0.0, 200e-6, "zero"),
 )
+
+
+def check_span(path: Path, time: list[float], run_end: float) -> None:
+    """A waveform cut short would settle early and pass, so each run must span its whole length."""
+    if time[0] != 0.0 or time[-1] < run_end * (1 - 1e-9):
+        raise WaveformError(f"{path}: spans {time[0]:.6g} to {time[-1]:.6g} s, not 0 to {run_end:.6g} s")
 
 
 def figures(folder: Path) -> list[tuple[str, float]]:
     found = []
-    for name, ramp_end, suffix in RUNS:
+    for name, ramp_end, run_end, suffix in RUNS:
         wave = read_waveform(folder / name, ["vdd", *GATE_NETS, *RATIOS])
+        check_span(folder / name, wave["time"], run_end)
         ratios = [wave[r] for r in RATIOS]
         found.append((f"t90_{suffix}_us", t90_us(wave["time"], ratios, ramp_end)))
         found.append((f"settle_{suffix}_pct", settle_pct(wave["time"], ratios, ramp_end)))

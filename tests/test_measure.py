@@ -198,6 +198,18 @@ def test_garbled_waveform_fails(tmp_path, damage):
     assert done.returncode != 0 and done.stdout == ""
 
 
+@pytest.mark.parametrize("name", ["startup_ramp1us.txt", "startup_ramp1ms.txt", "startup_zero.txt"])
+def test_a_run_cut_short_fails(tmp_path, name):
+    # a run that stopped at 30 us would settle inside a short window; its file must fail instead
+    settled_folder(tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    done = post(tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+    assert "spans" in done.stderr
+
+
 def test_post_without_a_folder_is_bad_input():
     done = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, timeout=60,
                           env={"PATH": "/usr/bin:/bin"})

@@ -137,15 +137,16 @@ after the review's R15 and R20.
    which cancels such an alternation and moves a smooth waveform by less than one step.
 2. Time step. The maximum step is 10 ns in the 1 us ramp run and the zero-state run, 1/100 of
    the ramp, and 20 ns in the 1 ms ramp run. With 1 us in the 1 ms run, one 166 ns step at
-   VDD = 0.79 V, where the core turns on within about 80 ns, landed on a state with ng at 2.11 V,
-   pg at 1.76 V and ncas at 1.72 V; the outputs then sat at 8.3 times I_op to the end (run G2,
-   ss_rhigh, -15 C, 1.15 V). With 20 ns the same point settles within 2.4e-5 % (run G4).
+   VDD = 0.79 V landed on a state with ng at 2.11 V, pg at 1.76 V and ncas at 1.72 V; the
+   outputs then sat at 8.3 times I_op to the end (run G2, ss_rhigh, -15 C, 1.15 V). There the
+   core turns on within about 80 ns (10 to 90 %), and with 20 ns the same point settles within
+   2.4e-5 % (run G4).
 3. Rail excursion. The post script prints rail_excursion_mv once per run, the largest excursion
    of ng, pg, ncas, pcas or nd above VDD or below VSS. The project row startup_rail_excursion
-   holds it at 200 mV or less. Coupling at the release of the forced zero state lifts pcas about
-   57 mV above VDD for a few ns (tt, 27 C), which is real. A junction passes under 1e-5 of its
-   0.6 V current at 200 mV and 85 C, so a net far beyond that is the integrator's, not the
-   circuit's.
+   holds it at 200 mV or less. Coupling at the release of the forced zero state lifts pcas
+   57.4 mV above VDD 3.6 ns after the release (tt, 27 C, run S3's waveforms), which is real. A
+   junction passes under 1e-5 of its 0.6 V current at 200 mV and 85 C, so a net far beyond that
+   is the integrator's, not the circuit's.
 
 Runs on the grid of supply and temperature, extracted layout, 9 corners, VDD 1.1 to 1.4 V in
 0.05 V steps, -40 to 85 C in 25 C steps (378 points each):
