@@ -1,5 +1,6 @@
 """Tests of sentrim.ngspice: headers, runs, the pool and the resistor map."""
 
+import io
 import os
 import re
 import shutil
@@ -388,5 +389,40 @@ def test_pool_runs_at_most_its_workers_at_once():
             running[0] -= 1
         return {}
 
-    ngspice.pool([ngspice.Job(str(k), Path("."), work) for k in range(8)], 3)
+    ngspice.pool([ngspice.Job(str(k), Path(f"job{k}"), work) for k in range(8)], 3)
     assert peak[0] == 3
+
+
+def test_pool_refuses_two_jobs_in_one_folder(tmp_path):
+    jobs = [ngspice.Job(name, tmp_path / "shared", lambda: {}) for name in ("a", "b")]
+    with pytest.raises(ValueError, match="share one folder"):
+        ngspice.pool(jobs, 2)
+
+
+class _Stream(io.StringIO):
+    def __init__(self, live):
+        super().__init__()
+        self.live = live
+
+    def isatty(self):
+        return self.live
+
+
+@pytest.mark.parametrize("live", [False, True])
+def test_progress_counts_every_job_and_its_failures(live):
+    stream = _Stream(live)
+    bar = ngspice.Progress("tables", 20, stream)
+    for k in range(20):
+        bar.step(failed=k == 3)
+    text = stream.getvalue()
+    assert text.rstrip().endswith("20/20, 1 failed")
+    assert ("#" * ngspice.Progress.WIDTH) in text
+    if not live:
+        assert len(text.splitlines()) == 11  # one line a tenth, and the first job
+
+
+def test_pool_draws_its_progress_bar(tmp_path, capsys):
+    jobs = [ngspice.Job(str(k), tmp_path / str(k), lambda: {}) for k in range(4)]
+    ngspice.pool(jobs, 2, progress="runs")
+    err = capsys.readouterr().err
+    assert "runs [" in err and err.rstrip().endswith("4/4")

@@ -8,14 +8,12 @@ import sys
 import traceback
 from pathlib import Path
 
-from sentrim import __version__, corners
+from sentrim import __version__, corners, size, tables
 
 OK, FAILED, BAD_INPUT = 0, 1, 2
 
 # commands with no code yet
 NOT_BUILT = {
-    "tables": "device sweeps -> build/tables/*.npz",
-    "size": "equations, then refinement -> netlist/bias_core.spice",
     "trim": "trim search against the exhaustive sweep",
     "mc": "mismatch runs",
     "check": "every figure of results/ against the limits table",
@@ -51,6 +49,21 @@ def _parser() -> argparse.ArgumentParser:
         "library and holds their figures against the rows of the limits table.",
     )
     corners.add_arguments(corners_parser)
+
+    tables_parser = commands.add_parser(
+        "tables",
+        help="gm/ID sweeps of the kit's devices at corners and temperatures -> build/tables/*.npz",
+        description="Sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over VGS, VDS, VSB and L "
+        "with the kit's ngspice library, one ngspice process a device, corner and temperature.",
+    )
+    tables.add_arguments(tables_parser)
+    size_parser = commands.add_parser(
+        "size",
+        help="equation sizing from the device tables -> netlist/bias_core.spice",
+        description="Sizes bias_core by equations from the device tables for a design spec, writes the "
+        "netlist and the model-versus-simulation report.",
+    )
+    size.add_arguments(size_parser)
 
     for name, does in NOT_BUILT.items():
         commands.add_parser(name, help=f"{does} (not built yet)", description=f"{does}. Not built yet.")
@@ -130,6 +143,10 @@ def main(argv: list[str] | None = None) -> int:
         return _layout(args)
     if args.command == "corners":
         return corners.main(args, argv)
+    if args.command == "tables":
+        return tables.main(args)
+    if args.command == "size":
+        return size.main(args)
     _say(f"sentrim: unknown command {args.command}")
     return BAD_INPUT
 

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -270,15 +271,53 @@ def _attempt(job: Job) -> Outcome:
     return Outcome(job, figures, None, time.monotonic() - start)
 
 
+class Progress:
+    """A progress bar on stderr: redrawn in place on a terminal, a line at each tenth otherwise."""
+
+    WIDTH = 30
+
+    def __init__(self, label: str, total: int, stream=None):
+        self.label, self.total, self.done, self.failed = label, total, 0, 0
+        self.stream = stream if stream is not None else sys.stderr
+        self.live = hasattr(self.stream, "isatty") and self.stream.isatty()
+        self.shown_tenth = -1
+
+    def line(self) -> str:
+        filled = self.WIDTH * self.done // self.total if self.total else self.WIDTH
+        failed = f", {self.failed} failed" if self.failed else ""
+        return (f"{self.label} [{'#' * filled}{'.' * (self.WIDTH - filled)}] "
+                f"{self.done}/{self.total}{failed}")
+
+    def step(self, failed: bool) -> None:
+        self.done += 1
+        self.failed += bool(failed)
+        if self.live:
+            end = "\n" if self.done == self.total else ""
+            self.stream.write("\r" + self.line() + end)
+        else:
+            tenth = 10 * self.done // self.total
+            if tenth == self.shown_tenth:
+                return
+            self.shown_tenth = tenth
+            self.stream.write(self.line() + "\n")
+        self.stream.flush()
+
+
 def pool(jobs: list[Job], workers: int | None = None,
-         report: Callable[[Outcome], None] | None = None) -> list[Outcome]:
+         report: Callable[[Outcome], None] | None = None,
+         progress: str | None = None) -> list[Outcome]:
     """Runs the jobs on workers threads, by default one a core this process may use, each job in
-    its own folder; returns their outcomes in the jobs' order."""
+    its own folder; returns their outcomes in the jobs' order. With a progress label, a bar on
+    stderr counts the jobs done."""
     if not jobs:
         return []
     workers = workers or len(os.sched_getaffinity(0)) or 1
     if workers < 1:
         raise ValueError(f"workers = {workers}")
+    folders = [job.folder.resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise ValueError("two jobs share one folder")
+    bar = Progress(progress, len(jobs)) if progress else None
     with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as executor:
         futures = {executor.submit(_attempt, job): index for index, job in enumerate(jobs)}
         outcomes: list[Outcome | None] = [None] * len(jobs)
@@ -286,5 +325,7 @@ def pool(jobs: list[Job], workers: int | None = None,
             outcome = future.result()
             if report is not None:
                 report(outcome)
+            if bar is not None:
+                bar.step(outcome.failed)
             outcomes[futures[future]] = outcome
     return outcomes

@@ -1,0 +1,12 @@
+"""`sentrim tables`."""
+
+import sys
+
+
+def add_arguments(parser) -> None:
+    pass
+
+
+def main(args) -> int:
+    print("not built yet: tables", file=sys.stderr)
+    return 2
