@@ -338,6 +338,8 @@ def test_run_returns_every_value_printed(tmp_path):
     ("op\necho \"vx = 1.2.3\"", None, "does not parse"),
     ("op\necho \"vx = nan\"", None, "not finite"),
     ("op\necho \"vx = inf\"", None, "not finite"),
+    # a DC solution that every fallback missed, as ngspice words it
+    ("op\necho \"Warning: source stepping failed\"", None, "source stepping failed"),
 ])
 def test_run_errors(tmp_path, control, circuit, words):
     check_environment()

@@ -32,7 +32,9 @@ ERROR_RE = re.compile(
     r"timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|"
     r"unable to open input file|message: .*(failed to|cannot open|mismatched)|"
     r"^\s*too (few|many) parameters for subcircuit|unknown subckt|could not find|singular matrix|"
-    r"^\s*warning: can't find|no circuit loaded",
+    r"^\s*warning: can't find|no circuit loaded|"
+    # the last fallback of a DC solution; ngspice goes on with the failed iterate
+    r"source stepping failed",
     re.IGNORECASE,
 )
 
