@@ -8,9 +8,9 @@ SENTRIM = PYTHONPATH=src $(PYTHON) -m sentrim
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all venv design test signoff clean lock-copy
+.PHONY: all venv tables size design test signoff clean lock-copy
 
-all: venv design signoff
+all: venv size design signoff
 
 venv: $(STAMP)
 
@@ -23,6 +23,16 @@ $(STAMP): pyproject.toml
 design: | $(STAMP)
 	mkdir -p build/layout
 	$(SENTRIM) layout netlist/bias_core.spice layout/bias_core_plan.toml build/layout
+
+# Device tables of every device, corner and temperature (81 ngspice runs) in build/tables.
+tables: | $(STAMP)
+	$(SENTRIM) tables
+
+# The netlist by equations, rebuilt into build/size; signoff's [[rebuilt]] holds the committed one
+# equal to it. `sentrim size specs/bias_1u.toml` alone rewrites netlist/bias_core.spice and the report.
+size: | $(STAMP)
+	mkdir -p build/size
+	$(SENTRIM) size specs/bias_1u.toml --netlist build/size/bias_core.spice --report build/size/model_vs_sim.md
 
 test: venv
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests

@@ -2,10 +2,14 @@
 * line_pct_per_v = 100 (max - min of the output over VDD 1.1 to 1.4 V) / I(1.2 V) / 0.3 V,
 * printed once for each of the 8 outputs, IOUT0 first. One code exists so far (no trim DAC).
 * Loads: diode-connected pfet_01v8_lvt W 2 um, L 1 um from VDD, 0 V source each.
+* VDD rises from 1.1 to 1.4 V in 300 ms, slow enough that gate charging moves no output by 1e-5.
+* A DC sweep took dynamic gmin stepping at nearly every point, and at some points that landed on a
+* false root of the resistor's voltage-dependent body (its node near 4e8 V, line 334 %/V, design
+* notes). A transient point that does not converge cuts its step instead.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2
-VDD vdd 0 {vdd}
+VDD vdd 0 DC {vdd} PWL(0 1.1 300m 1.4)
 XDUT vdd 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
 XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI0 g0 IOUT0 0
@@ -24,7 +28,7 @@ VI6 g6 IOUT6 0
 XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI7 g7 IOUT7 0
 * the normal state, for the first point of the sweep
-.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+.nodeset v(xdut.ng)=0.5 v(xdut.pg)=0.6 v(xdut.ncas)=0.72 v(xdut.pcas)=0.36 v(xdut.nd)=0.49
 .control
 * I(1.2 V) of each output, from the operating point at vdd
 op
@@ -44,7 +48,8 @@ let x6 = i(vi6)
 set i12_6 = "$&x6"
 let x7 = i(vi7)
 set i12_7 = "$&x7"
-dc VDD 1.1 1.4 0.005
+* 3 ms steps, 1/100 of the ramp
+tran 3m 300m 0 3m
 let line_pct_per_v = 100*(vecmax(i(vi0)) - vecmin(i(vi0)))/$i12_0/0.3
 print line_pct_per_v
 let line_pct_per_v = 100*(vecmax(i(vi1)) - vecmin(i(vi1)))/$i12_1/0.3

@@ -7,10 +7,11 @@
 * Needs --schematic (device names). Run as
 *   signoff sim signoff/bias_core.toml line_stages --schematic --at temp=-40,27,85
 * Loads: the receiving block's input diode on each output. No row reads this bench.
+* VDD rises from 1.1 to 1.4 V in 300 ms, as in the line bench and for its reason.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2
-VDD vdd 0 {vdd}
+VDD vdd 0 DC {vdd} PWL(0 1.1 300m 1.4)
 XDUT vdd 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
 XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI0 g0 IOUT0 0
@@ -28,28 +29,34 @@ XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI6 g6 IOUT6 0
 XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI7 g7 IOUT7 0
-.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+.nodeset v(xdut.ng)=0.5 v(xdut.pg)=0.6 v(xdut.ncas)=0.72 v(xdut.pcas)=0.36 v(xdut.nd)=0.49
 .control
-* 1.1 to 1.4 V in 61 points: point 20 is 1.2 V
 save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[id]
-dc VDD 1.1 1.4 0.005
+* each stage's figure at 1.2 V, from the operating point at vdd
+op
+let x = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+set core12 = "$&x"
+let x = (@m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[id])/@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+set feed12 = "$&x"
+let x = i(vi0)/(@m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[id])
+set sink12 = "$&x"
+let x = i(vi0)
+set out12 = "$&x"
+* 3 ms steps, 1/100 of the ramp
+tran 3m 300m 0 3m
 let icore = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 let idiode = @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[id]
 let q = icore
-let q12 = q[20]
-let core_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/q12/0.3
+let core_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/$core12/0.3
 print core_line_pct_per_v
 let q = idiode/icore
-let q12 = q[20]
-let feed_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/q12/0.3
+let feed_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/$feed12/0.3
 print feed_line_pct_per_v
 let q = i(vi0)/idiode
-let q12 = q[20]
-let sink_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/q12/0.3
+let sink_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/$sink12/0.3
 print sink_line_pct_per_v
 let q = i(vi0)
-let q12 = q[20]
-let out_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/q12/0.3
+let out_line_pct_per_v = 100*(vecmax(q) - vecmin(q))/$out12/0.3
 print out_line_pct_per_v
 .endc
 .end

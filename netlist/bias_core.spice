@@ -1,103 +1,112 @@
-* bias_core: constant-gm bias reference, first cut (no trim DAC), SKY130, VDD 1.2 V.
-* Hand-sized; the sizing and the runs behind it are in the design notes
-* ("bias_core, first cut: the hand sizing and the runs behind it").
+* bias_core: constant-gm bias reference, no trim DAC yet, SKY130, VDD 1.2 V.
+* Written by `sentrim size specs/bias_1u.toml` (src/sentrim/size.py) from the device tables;
+* edit the design spec, not this file. The model behind the sizes and its check against
+* ngspice are in reports/model_vs_sim.md.
 * This netlist is the one source of every size: the layout writer reads each finger's W and L
 * and the resistor's W and L from it alone.
 * Ports: VDD VSS IOUT0 ... IOUT7 (NMOS sinks, 1 uA each at tt, 27 C).
 * Gate nets labelled in the layout's top cell: ng pg ncas pcas nd.
 .subckt bias_core VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7
-* Beta-multiplier core: M1 diode (1x) and M2 (4 parallel, K = 4) with R in its source;
+* Beta-multiplier core: M1 diode (1x) and M2 (16 parallel, K = 16) with R1 in its source;
 * low-voltage cascodes M1C, M2C (gate ncas); PMOS mirror M3/M4 with cascodes M3C/M4C (gate pcas).
-XM1 n1d ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
-XM1C ng ncas n1d VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XM2_0 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
-XM2_1 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
-XM2_2 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
-XM2_3 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
-XM2C_0 pg ncas n2d VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XR1 nr VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.9
-XM3 p3d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XM3C pg pcas p3d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-XM4 p4d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XM4C ng pcas p4d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+XM1 n1d ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM1C ng ncas n1d VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XM2_0 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_1 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_2 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_3 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_4 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_5 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_6 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_7 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_8 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_9 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_10 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_11 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_12 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_13 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_14 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2_15 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
+XM2C_0 pg ncas n2d VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XR1 nr VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=165.695
+XM3 p3d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.3 l=13.1
+XM3C pg pcas p3d VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
+XM4 p4d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.3 l=13.1
+XM4C ng pcas p4d VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
 * Cascode bias: pcas from MBN1 (mirror of M1) into the PMOS diode MBP1; ncas from MBP2
-* (mirror of M3) into the NMOS diode MBN2, two 1/12 um devices in series. A 0.42 um wide diode
-* read up to 70 mV apart in VGS between the kit's ngspice and combined libraries; this stack reads
-* within 19 mV (design notes, run P2).
-XMBN1 pcas ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
-XMBP1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
-XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XMBN2_0 ncas ncas nbn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12
-XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12
-* Start-up: while the sense node sn is high, the natives MST1 and MST2 inject from VDD into ng
-* and ncas. The series pair MSN (gate nd) and MSN2 (gate ncas) pulls sn to VSS only once the
-* outputs' diode carries current and the cascode bias is up: nd alone can float high after a fast
-* ramp while ncas is at 0 V. MPU (gate ncas) is the weak pull-up of sn. Running, both natives sit
-* at VGS = -ng or -ncas and are off.
+* (mirror of M3) into the NMOS diode MBN2, two devices in series.
+XMBN1 pcas ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8.25
+XMBP1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
+XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.75 l=8
+XMBN2_0 ncas ncas nbn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.15 l=12
+XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.15 l=12
+* Start-up: while sn is high, the natives MST1 and MST2 inject from VDD into ng and ncas.
+* MSN (gate nd) and MSN2 (gate ncas) in series pull sn low once the outputs' diode
+* carries current and the cascode bias is up; MPU (gate ncas) is the weak pull-up of sn.
 XMST1 VDD sn ng VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 * Fixed PMOS mirror (no trim DAC yet): MO 2x M3 with cascodes MOC feeds the NMOS diode.
-XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XMOC_0 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-XMO_1 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XMOC_1 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.3 l=13.1
+XMOC_0 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
+XMO_1 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.3 l=13.1
+XMOC_1 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
 * Cascoded NMOS diode: MD, 4 fingers, its gate nd at the top of the cascode MDC (gate ncas).
-XMD_0 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMD_1 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMD_2 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMD_3 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMDC_0 nd ncas dd VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMDC_1 nd ncas dd VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMD_0 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMD_1 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMD_2 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMD_3 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMDC_0 nd ncas dd VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMDC_1 nd ncas dd VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
 * Eight cascoded sinks: MSk, 4 fingers of the diode's finger size; MSCk cascodes (gate ncas).
-XMS0_0 s0 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS0_1 s0 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS0_2 s0 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS0_3 s0 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMSC0_0 IOUT0 ncas s0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSC0_1 IOUT0 ncas s0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMS1_0 s1 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS1_1 s1 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS1_2 s1 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS1_3 s1 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMSC1_0 IOUT1 ncas s1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSC1_1 IOUT1 ncas s1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMS2_0 s2 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS2_1 s2 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS2_2 s2 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS2_3 s2 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMSC2_0 IOUT2 ncas s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSC2_1 IOUT2 ncas s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMS3_0 s3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS3_1 s3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS3_2 s3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS3_3 s3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMSC3_0 IOUT3 ncas s3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSC3_1 IOUT3 ncas s3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMS4_0 s4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS4_1 s4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS4_2 s4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS4_3 s4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMSC4_0 IOUT4 ncas s4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSC4_1 IOUT4 ncas s4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMS5_0 s5 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS5_1 s5 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS5_2 s5 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS5_3 s5 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMSC5_0 IOUT5 ncas s5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSC5_1 IOUT5 ncas s5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMS6_0 s6 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS6_1 s6 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS6_2 s6 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS6_3 s6 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMSC6_0 IOUT6 ncas s6 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSC6_1 IOUT6 ncas s6 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMS7_0 s7 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS7_1 s7 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS7_2 s7 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMS7_3 s7 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
-XMSC7_0 IOUT7 ncas s7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSC7_1 IOUT7 ncas s7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMS0_0 s0 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS0_1 s0 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS0_2 s0 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS0_3 s0 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMSC0_0 IOUT0 ncas s0 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMSC0_1 IOUT0 ncas s0 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMS1_0 s1 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS1_1 s1 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS1_2 s1 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS1_3 s1 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMSC1_0 IOUT1 ncas s1 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMSC1_1 IOUT1 ncas s1 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMS2_0 s2 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS2_1 s2 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS2_2 s2 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS2_3 s2 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMSC2_0 IOUT2 ncas s2 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMSC2_1 IOUT2 ncas s2 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMS3_0 s3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS3_1 s3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS3_2 s3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS3_3 s3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMSC3_0 IOUT3 ncas s3 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMSC3_1 IOUT3 ncas s3 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMS4_0 s4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS4_1 s4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS4_2 s4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS4_3 s4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMSC4_0 IOUT4 ncas s4 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMSC4_1 IOUT4 ncas s4 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMS5_0 s5 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS5_1 s5 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS5_2 s5 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS5_3 s5 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMSC5_0 IOUT5 ncas s5 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMSC5_1 IOUT5 ncas s5 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMS6_0 s6 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS6_1 s6 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS6_2 s6 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS6_3 s6 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMSC6_0 IOUT6 ncas s6 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMSC6_1 IOUT6 ncas s6 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMS7_0 s7 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS7_1 s7 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS7_2 s7 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMS7_3 s7 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
+XMSC7_0 IOUT7 ncas s7 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
+XMSC7_1 IOUT7 ncas s7 VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
 .ends bias_core

@@ -115,9 +115,11 @@ def test_layout_of_the_committed_netlist(tmp_path):
     layout.read(str(gds))
     top = layout.cell("bias_core")
     assert top is not None, "no top cell bias_core"
-    # one instance per netlist device, plus the two dummies of the sink row
+    # one instance per netlist device, plus two dummies for each row that names one
     subckt = netlist.read(NETLIST)
-    assert sum(1 for _ in top.each_inst()) == len(subckt.devices) + 2
+    dummies = 2 * sum(1 for row in planmod.parse(PLAN.read_text()).rows if row.dummy)
+    assert dummies == 4
+    assert sum(1 for _ in top.each_inst()) == len(subckt.devices) + dummies
     texts = set()
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each(kdb.Shapes.STexts):

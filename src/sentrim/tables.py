@@ -105,22 +105,22 @@ class Sweep:
 LVT_VGS = Segment(0.0, 1.8, 0.025)
 # from 10 mV: at VDS = 0 the channel carries no current and gm/ID has no value
 LVT_VDS = (Segment(0.01, 0.01, 0.01), Segment(0.025, 0.3, 0.025), Segment(0.35, 1.8, 0.05))
-VSB = (0.0, 0.15, 0.3, 0.5)
+VSB = (0.0, 0.15, 0.3, 0.5, 0.75)
 # The kit's narrow W bins do not join: at L 1 um, tt, 27 C the nfet's current per W falls 39 % from
 # W 0.55 to 0.64 um, and interpolation between 0.42 and 0.84 um read up to 34 % off. Below 0.84 um
 # only those two widths are served.
 WIDTHS = (0.42, 0.84, 1.0, 2.0, 4.0, 8.0)
-NFET_LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0)
+LVT_LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0)
 NATIVE_BINS = ((0.42, 0.5), (0.7, 0.5), (1.0, 0.5), (4.0, 0.5), (10.0, 0.5),
                (0.42, 0.6), (0.7, 0.6), (1.0, 0.6), (0.42, 0.8))
 
 DEVICES: dict[str, Sweep] = {
     "nfet_01v8_lvt": Sweep(
-        model="sky130_fd_pr__nfet_01v8_lvt", polarity=1, widths=WIDTHS, lengths=NFET_LENGTHS,
+        model="sky130_fd_pr__nfet_01v8_lvt", polarity=1, widths=WIDTHS, lengths=LVT_LENGTHS,
         min_length=0.35, vgs=LVT_VGS, vds=LVT_VDS, vsb=VSB, exact_below=0.84),
     "pfet_01v8_lvt": Sweep(
         model="sky130_fd_pr__pfet_01v8_lvt", polarity=-1, widths=WIDTHS,
-        lengths=NFET_LENGTHS + (16.0, 20.0), min_length=0.35, vgs=LVT_VGS, vds=LVT_VDS, vsb=VSB,
+        lengths=LVT_LENGTHS, min_length=0.35, vgs=LVT_VGS, vds=LVT_VDS, vsb=VSB,
         exact_below=0.84),
     "nfet_03v3_nvt": Sweep(
         model="sky130_fd_pr__nfet_03v3_nvt", polarity=1, widths=(0.42, 0.7, 1.0, 4.0, 10.0),

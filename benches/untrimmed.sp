@@ -1,0 +1,45 @@
+* untrimmed: each output and their mean at VDD 1.2 V, the one code that exists
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/bias_core.spice
+.param vdd=1.2
+VDD vdd 0 {vdd}
+XDUT vdd 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
+XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI0 g0 IOUT0 0
+XL1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI1 g1 IOUT1 0
+XL2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI2 g2 IOUT2 0
+XL3 g3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI3 g3 IOUT3 0
+XL4 g4 g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI4 g4 IOUT4 0
+XL5 g5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI5 g5 IOUT5 0
+XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI6 g6 IOUT6 0
+XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+VI7 g7 IOUT7 0
+.nodeset v(xdut.ng)=0.5 v(xdut.pg)=0.6 v(xdut.ncas)=0.72 v(xdut.pcas)=0.36 v(xdut.nd)=0.49
+.control
+op
+let iout_ua = 1e6*i(vi0)
+print iout_ua
+let iout_ua = 1e6*i(vi1)
+print iout_ua
+let iout_ua = 1e6*i(vi2)
+print iout_ua
+let iout_ua = 1e6*i(vi3)
+print iout_ua
+let iout_ua = 1e6*i(vi4)
+print iout_ua
+let iout_ua = 1e6*i(vi5)
+print iout_ua
+let iout_ua = 1e6*i(vi6)
+print iout_ua
+let iout_ua = 1e6*i(vi7)
+print iout_ua
+let iout_mean_ua = 1e6*(i(vi0)+i(vi1)+i(vi2)+i(vi3)+i(vi4)+i(vi5)+i(vi6)+i(vi7))/8
+print iout_mean_ua
+.endc
+.end

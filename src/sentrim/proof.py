@@ -1,0 +1,265 @@
+"""The equation model against ngspice's operating point and mismatch runs: reports/model_vs_sim.md."""
+
+from __future__ import annotations
+
+import math
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from sentrim import corners, ngspice, spec as config, tables
+from sentrim.netlist import MODEL, Design
+
+LIMIT_PCT = 15.0
+GOAL_PCT = 5.0
+WORK = Path("build/size")
+UNTRIMMED_DECK = Path("benches/untrimmed.sp")
+PELGROM_DIODES = 100
+PELGROM_SEED = 1
+TIMEOUT_S = 300
+HEADROOM = (("ss", -40.0), ("sf", -40.0))
+TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).resolve().parent / "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+# what each row of the report compares: label, the model's key, unit
+NODES = (("ng", "ng_v", "V"), ("pg", "pg_v", "V"), ("ncas", "ncas_v", "V"), ("pcas", "pcas_v", "V"),
+         ("nd", "nd_v", "V"))
+CURRENTS = (("core branch, M1", "i_core_ua", "uA"), ("feed mirror, MO", "i_feed_ua", "uA"),
+            ("output, IOUT0", "i_out_ua", "uA"), ("ncas bias, MBP2", "i_ncas_bias_ua", "uA"),
+            ("pcas bias, MBN1", "i_pcas_bias_ua", "uA"), ("supply", "supply_ua", "uA"))
+ROLES = {"XM1": "core diode", "XM1C": "core cascode", "XM2_0": "core, K side", "XM2C_0": "core cascode",
+         "XM3": "core PMOS", "XM3C": "core PMOS cascode", "XM4": "core PMOS", "XM4C": "core PMOS cascode",
+         "XMBN1": "pcas bias", "XMBP2": "ncas bias", "XMO_0": "feed", "XMOC_0": "feed cascode",
+         "XMD_0": "output diode", "XMDC_0": "diode cascode", "XMS0_0": "sink", "XMSC0_0": "sink cascode"}
+
+
+@dataclass
+class Report:
+    text: str
+    misses: list[str]
+
+
+def error_pct(model: float, simulated: float) -> float:
+    """(model - simulated) / |simulated| in %; a simulated zero with a model off it is infinitely off."""
+    if simulated == 0:
+        return 0.0 if model == 0 else math.inf
+    return 100.0 * (model - simulated) / abs(simulated)
+
+
+def verdict(error: float) -> str:
+    size = abs(error)
+    if size <= GOAL_PCT:
+        return "within goal"
+    if size <= LIMIT_PCT:
+        return "within limit"
+    return "MISS"
+
+
+def _vector(name: str, parameter: str, design: Design) -> str:
+    device = design.m3.device if name.startswith(("XM3", "XM4", "XMO", "XMBP")) else design.m1.device
+    return f"@m.xdut.{name.lower()}.m{MODEL[device]}[{parameter}]"
+
+
+def op_values(design: Design) -> list[tuple[str, str]]:
+    """The names the operating-point deck prints and the ngspice expressions behind them."""
+    values = [(f"{node}_v", f"v(xdut.{node})") for node, _, _ in NODES]
+    values += [("nr_v", "v(xdut.nr)"), ("iout0_a", "i(vi0)"), ("supply_a", "i(vblk)")]
+    for name in ROLES:
+        for parameter in ("id", "vds", "vdsat", "gm"):
+            values.append((f"{parameter}_{name.lower()}", _vector(name, parameter, design)))
+    return values
+
+
+def op_deck(design: Design, netlist: Path, corner: config.Corner, temp: float, vdd: float,
+            load: tuple[float, float], nodeset: dict) -> str:
+    return TEMPLATES.get_template("operating_point.sp.j2").render(
+        label=f"{corner.name}, {temp:g} C, {vdd:g} V", header=ngspice.header(corner, temp).rstrip("\n"),
+        netlist=Path(netlist).resolve(), vdd=vdd, load_w=load[0], load_l=load[1], nodeset=nodeset,
+        values=op_values(design))
+
+
+def pelgrom_deck(model: str, w: float, l: float, current: float, corner: config.Corner,
+                 seed: int = PELGROM_SEED) -> str:
+    return TEMPLATES.get_template("pelgrom.sp.j2").render(
+        count=PELGROM_DIODES, model=model, w=w, l=l, current=f"{current:.6g}", pmos=model.startswith(
+            "sky130_fd_pr__pfet"), header=ngspice.header(corner, 27.0, seed=seed).rstrip("\n"))
+
+
+def simulated(figures: dict, design: Design) -> dict:
+    """The simulated counterparts of the model's keys, from one operating-point run."""
+    one = {name: values[0] for name, values in figures.items()}
+    sim = {key: one[f"{node}_v"] for node, key, _ in NODES}
+    sim["nr_mv"] = 1e3 * one["nr_v"]
+    sim["i_core_ua"] = 1e6 * abs(one["id_xm1"])
+    sim["i_feed_ua"] = 1e6 * design.mo.count * abs(one["id_xmo_0"])
+    sim["i_out_ua"] = 1e6 * abs(one["iout0_a"])
+    sim["i_ncas_bias_ua"] = 1e6 * abs(one["id_xmbp2"])
+    sim["i_pcas_bias_ua"] = 1e6 * abs(one["id_xmbn1"])
+    sim["supply_ua"] = 1e6 * abs(one["supply_a"])
+    sim["gm1_us"] = 1e6 * one["gm_xm1"]
+    sim["gm2_us"] = 1e6 * design.m2.count * one["gm_xm2_0"]
+    sim["margin_mv"] = {name: 1e3 * (abs(one[f"vds_{name.lower()}"]) - abs(one[f"vdsat_{name.lower()}"]))
+                        for name in ROLES}
+    return sim
+
+
+def mismatch_figures(outcomes: list[dict], outputs: int) -> dict:
+    """sigma/mean in % of the mean output and of IOUT0, and one branch's sigma in %, over the samples."""
+    rows = []
+    for figures in outcomes:
+        values = figures.get("iout_ua", [])
+        if len(values) != outputs:
+            raise ngspice.RunError(f"a mismatch sample printed {len(values)} output currents, not {outputs}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise ngspice.RunError(f"{len(rows)} mismatch samples: a sigma needs two")
+    means = [statistics.fmean(row) for row in rows]
+    first = [row[0] for row in rows]
+    deviations = [math.sqrt(outputs / (outputs - 1)) * (value / statistics.fmean(row) - 1)
+                  for row in rows for value in row]
+    return {"samples": len(rows), "mean_ua": statistics.fmean(means),
+            "mean_pct": 100 * statistics.stdev(means) / statistics.fmean(means),
+            "iout0_pct": 100 * statistics.stdev(first) / statistics.fmean(first),
+            "branch_pct": 100 * statistics.pstdev(deviations)}
+
+
+def pelgrom_coefficient(figures: dict, w: float, l: float) -> float:
+    values = figures.get("vgs_v", [])
+    if len(values) != PELGROM_DIODES:
+        raise ngspice.RunError(f"the Pelgrom run printed {len(values)} gate voltages, not {PELGROM_DIODES}")
+    return 1e3 * statistics.stdev(values) * math.sqrt(w * l)
+
+
+def report(design: Design, spec, kit, netlist: Path, sized_for: dict, samples: int = 40,
+           workers: int | None = None, work: Path = WORK) -> Report:
+    from sentrim import size as sizing
+    configuration = config.load(tables.CONFIG)
+    target = spec["target"]
+    load = tuple(spec["load"]["pmos"])
+    conditions = [sizing.Condition(*sizing.DESIGN, target["vdd"])]
+    conditions += [sizing.Condition(corner, temp, target["vdd_min"]) for corner, temp in HEADROOM]
+    models = [sizing.operating_point(design, kit, condition, load=sizing.Device(
+        "pfet_01v8_lvt", *load)) for condition in conditions]
+    jobs = []
+    for condition, model in zip(conditions, models):
+        nodeset = {node: round(model[key], 3) for node, key, _ in NODES}
+        text = op_deck(design, netlist, configuration.corner(condition.corner), condition.temp,
+                       condition.vdd, load, nodeset)
+        folder = work / f"op_{condition.corner}_{corners.temp_tag(condition.temp)}"
+        jobs.append(ngspice.Job(f"op {condition.label}", folder,
+                                lambda t=text, f=folder, c=condition: ngspice.run(t, f, TIMEOUT_S,
+                                                                                   expect_temp_c=c.temp)))
+    tt = configuration.corner(sizing.DESIGN[0])
+    deck_text = UNTRIMMED_DECK.read_text()
+    for seed in range(1, samples + 1):
+        header = ngspice.header(tt, sizing.DESIGN[1], seed=seed)
+        text = corners.compose_deck(deck_text, UNTRIMMED_DECK, header, Path(netlist).resolve(),
+                                    Path("netlist/bias_core.spice"), tt)
+        folder = work / f"mismatch_{seed}"
+        jobs.append(ngspice.Job(f"mismatch {seed}", folder, lambda t=text, f=folder: ngspice.run(t, f, TIMEOUT_S)))
+    pelgrom = {"nmos": (design.m1, 1e-6 * spec["core"]["branch_ua"]),
+               "pmos": (design.m3, 1e-6 * spec["core"]["branch_ua"])}
+    for kind, (device, current) in pelgrom.items():
+        text = pelgrom_deck(MODEL[device.device], device.w, device.l, current, tt)
+        folder = work / f"pelgrom_{kind}"
+        jobs.append(ngspice.Job(f"pelgrom {kind}", folder, lambda t=text, f=folder: ngspice.run(t, f, TIMEOUT_S)))
+    outcomes = ngspice.pool(jobs, workers, progress="model against ngspice")
+    failed = [outcome for outcome in outcomes if outcome.failed]
+    if failed:
+        raise ngspice.RunError(f"{len(failed)} of {len(outcomes)} runs failed, first {failed[0].job.name}: "
+                               f"{failed[0].error}")
+    ops = [simulated(outcome.figures, design) for outcome in outcomes[:len(conditions)]]
+    mismatch = mismatch_figures([outcome.figures for outcome in outcomes[len(conditions):-2]],
+                                target["outputs"])
+    measured_pelgrom = {kind: pelgrom_coefficient(outcome.figures, device.w, device.l)
+                        for (kind, (device, _)), outcome in zip(pelgrom.items(), outcomes[-2:])}
+    sigma = sizing.sigma_model(design, models[0], spec)
+    startup = sizing.startup_budget(design, kit, spec, models[0])
+    version = kit.table(design.m1.device, *sizing.DESIGN).ngspice_version
+    return _write(design, spec, conditions, models, ops, mismatch, sigma, measured_pelgrom, startup,
+                  sized_for, samples, version)
+
+
+def _row(label: str, model: float, sim: float, unit: str, digits: int, misses: list[str], where: str) -> str:
+    error = error_pct(model, sim)
+    mark = verdict(error)
+    if mark == "MISS":
+        misses.append(f"{label} at {where}: model {model:.{digits}f} {unit}, ngspice {sim:.{digits}f} {unit}, "
+                      f"{error:+.1f} %")
+    return f"| {label} | {model:.{digits}f} | {sim:.{digits}f} | {unit} | {error:+.1f} | {mark} |"
+
+
+def _write(design, spec, conditions, models, ops, mismatch, sigma, pelgrom, startup, sized_for,
+           samples, version) -> Report:
+    misses: list[str] = []
+    target, matching = spec["target"], spec["matching"]
+    lines = ["# bias_core: the sizing model against ngspice", "",
+             f"Written by `sentrim size {spec.path.as_posix()}`. Every simulated figure is an ngspice run "
+             f"({version}) with the kit's ngspice library: an operating point at each condition below, "
+             f"{samples} mismatch samples (seeds 1 to {samples}) of `benches/untrimmed.sp` at tt, 27 C, and "
+             f"one run of {PELGROM_DIODES} diodes for each Pelgrom coefficient. The model solves the same "
+             "circuit on the device tables (`sentrim tables`) and the resistor's model card. A quantity "
+             f"more than {LIMIT_PCT:g} % off is a miss; the goal is {GOAL_PCT:g} %.", ""]
+    head = ["| quantity | model | ngspice | unit | error % | verdict |", "|---|---|---|---|---|---|"]
+    condition, model, sim = conditions[0], models[0], ops[0]
+    lines += [f"## Operating point at {condition.label}", ""] + head
+    for label, key, unit in CURRENTS:
+        lines.append(_row(label, model[key], sim[key], unit, 4, misses, condition.label))
+    for label, key, unit in NODES:
+        lines.append(_row(label, model[key], sim[key], unit, 4, misses, condition.label))
+    lines.append(_row("resistor drop, nr", model["nr_mv"], sim["nr_mv"], "mV", 2, misses, condition.label))
+    lines.append(_row("gm of M1", model["gm1_us"], sim["gm1_us"], "uS", 4, misses, condition.label))
+    lines.append(_row(f"gm of M2 ({design.m2.count} fingers)", model["gm2_us"], sim["gm2_us"], "uS", 4,
+                      misses, condition.label))
+    for condition, model, sim in zip(conditions[1:], models[1:], ops[1:]):
+        lines += ["", f"## VDS - VDSAT at {condition.label}", "",
+                  "Magnitudes for PMOS. A margin near zero makes a large relative error of a few mV.", ""]
+        lines += head
+        for label, key, unit in NODES:
+            lines.append(_row(label, model[key], sim[key], unit, 4, misses, condition.label))
+        for name, role in ROLES.items():
+            lines.append(_row(f"{name} ({role})", model["margin_mv"][name], sim["margin_mv"][name], "mV", 1,
+                              misses, condition.label))
+    lines += ["", "## Mismatch at tt, 27 C", "",
+              f"Targets: untrimmed output sigma at most {matching['untrimmed_sigma_pct']:g} %, one branch at "
+              f"most {matching['branch_sigma_pct']:g} %. The equations size for the targets over "
+              f"{matching['estimate_factor']:g}, since a {samples}-sample estimate may read that much high. "
+              "Branch sigma follows the matching rows' figure, sqrt(8/7) (I_k / mean - 1).", "",
+              "| figure | model % | ngspice % | target % | verdict |", "|---|---|---|---|---|"]
+    for label, key, limit in (("untrimmed, mean of the 8 outputs", "mean_pct", matching["untrimmed_sigma_pct"]),
+                              ("untrimmed, IOUT0", "iout0_pct", matching["untrimmed_sigma_pct"]),
+                              ("one branch", "branch_pct", matching["branch_sigma_pct"])):
+        met = mismatch[key] <= limit
+        if not met:
+            misses.append(f"{label}: {mismatch[key]:.2f} % over {samples} samples, target {limit:g} %")
+        lines.append(f"| {label} | {sigma[key]:.2f} | {mismatch[key]:.2f} | {limit:g} | "
+                     f"{'met' if met else 'MISS'} |")
+    lines += ["", "The model's shares of the untrimmed sigma, in %: "
+              f"core loop {sigma['core_pct']:.2f} (pair offset {sigma['offset_nmos_mv']:.3f} mV, PMOS "
+              f"mirror {sigma['offset_pmos_mv']:.3f} mV, over a loop slope of {sigma['loop_slope_mv']:.1f} mV), "
+              f"feed mirror {sigma['feed_pct']:.2f}, output diode {sigma['diode_pct']:.2f}, sinks "
+              f"{sigma['branch_pct']:.2f} over sqrt({target['outputs']}). Mean output over the samples "
+              f"{mismatch['mean_ua']:.4f} uA.", "",
+              "| Pelgrom coefficient of VGS | in the spec | measured | unit | device and current |",
+              "|---|---|---|---|---|"]
+    for kind, device in (("nmos", design.m1), ("pmos", design.m3)):
+        lines.append(f"| {device.device} | {matching[f'pelgrom_{kind}_mv_um']:g} | {pelgrom[kind]:.2f} | mV um | "
+                     f"{device.w:g}/{device.l:g} um, {spec['core']['branch_ua']:g} uA |")
+    supply = models[0]["supply_ua"]
+    lines += ["", "## Budgets by the model", "",
+              "| figure | value | limit or goal |", "|---|---|---|",
+              f"| supply at tt, 27 C | {supply:.3f} uA | at most {target['supply_max_ua']:g} uA, goal "
+              f"{target['supply_goal_ua']:g} uA |",
+              f"| injection at the zero state, {startup['condition'].label} | {startup['injection_ua']:.2f} uA | "
+              f"ng needs {startup['need_ng_na']:.1f} nA ({startup['c_ng_ff']:.0f} fF), ncas "
+              f"{startup['need_ncas_na']:.1f} nA ({startup['c_ncas_ff']:.0f} fF) in "
+              f"{spec['startup']['settle_us']:g} us |"]
+    if startup["ratio_ng"] < 1 or startup["ratio_ncas"] < 1:
+        misses.append(f"start-up injection {startup['injection_ua']:.2f} uA is under its budget")
+    if supply > target["supply_max_ua"]:
+        misses.append(f"supply {supply:.3f} uA by the model, over {target['supply_max_ua']:g} uA")
+    lines += ["", "## Misses", ""]
+    lines += [f"1. {miss}" for miss in misses] if misses else ["None."]
+    return Report("\n".join(lines) + "\n", misses)
