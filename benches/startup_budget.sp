@@ -36,7 +36,26 @@ VI7 g7 IOUT7 0
 .ic v(xdut.ng)=0 v(xdut.ncas)=0 v(xdut.nd)=0 v(xdut.pg)={vdd} v(xdut.pcas)={vdd}
 .control
 op
-let cg_ng_ff = 1e15*(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2_3.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn1.msky130_fd_pr__nfet_01v8_lvt[cgg])
+* one term for each of M2's fingers: the list follows netlist/bias_core.spice
+let cg_ng = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_1.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_2.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_3.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_4.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_5.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_6.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_7.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_8.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_9.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_10.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_11.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_12.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_13.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_14.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xm2_15.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng = cg_ng + @m.xdut.xmbn1.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cg_ng_ff = 1e15*cg_ng
 print cg_ng_ff
 let cg_ncas_ff = 1e15*(@m.xdut.xm1c.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm2c_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmbn2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc0_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc0_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc1_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc1_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc2_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc2_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc3_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc3_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc4_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc4_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc5_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc5_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc6_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc6_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc7_0.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmsc7_1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xmpu.msky130_fd_pr__pfet_01v8_lvt[cgg])
 print cg_ncas_ff

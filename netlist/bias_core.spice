@@ -45,7 +45,7 @@ XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.15 l=12
 * carries current and the cascode bias is up; MPU (gate ncas) is the weak pull-up of sn.
 XMST1 VDD sn ng VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
-XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 * Fixed PMOS mirror (no trim DAC yet): MO 2x M3 with cascodes MOC feeds the NMOS diode.

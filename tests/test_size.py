@@ -45,20 +45,20 @@ def edited(tmp_path, pattern, replacement, count=1):
 
 def test_the_committed_spec_reads():
     spec = size.load_spec(SPEC)
-    assert spec["core"]["k"] == 8 and spec["target"]["output_ua"] == 1.0
+    assert spec["core"]["k"] == 16 and spec["target"]["output_ua"] == 1.0
 
 
 BAD_SPECS = [
     ("missing", None, None, "no such design spec"),
     ("garbled", r"^\[core\]$", "[core", "not TOML"),
-    ("unknown key", r"^k = 8$", "k = 8\nkay = 8", "unknown key kay"),
+    ("unknown key", r"^k = 16 ", "kay = 8\nk = 16 ", "unknown key kay"),
     ("unknown section", r"\Z", "\n[extra]\nx = 1\n", "unknown key extra"),
-    ("missing key", r"^k = 8$", "", "missing key k"),
+    ("missing key", r"^k = 16 .*$", "", "missing key k"),
     ("lvt under 0.35 um", r"^l = 1.0 ", "l = 0.3 ", "under its 0.35 um minimum"),
     ("native outside its bins", r"^native = \[0.42, 0.8\]$", "native = [10.0, 0.8]", "nine sizes"),
     ("unknown device", r'^nmos = "nfet_01v8_lvt"$', 'nmos = "nfet_nokit"', "no device the equations know"),
     ("unknown kit", r'^kit = "sky130A"$', 'kit = "nokit"', "kit 'nokit' is not on this machine"),
-    ("table outside its sweep", r"^bias_l = 12.0 ", "bias_l = 20.0 ", "outside the swept"),
+    ("table outside its sweep", r"^bias_l = 12.0 ", "bias_l = 30.0 ", "outside the swept"),
     ("a width the layout cannot draw", r"^resistor_w = 1.41 ", "resistor_w = 1.0 ", "not a width the layout"),
     ("negative current", r"^branch_ua = 0.5 ", "branch_ua = -0.5 ", "not valid here"),
     ("unknown corner", r'^corner = "ss_rhigh"$', 'corner = "nokit_corner"', "is not a corner"),
@@ -274,3 +274,21 @@ def test_core_current_against_n_ut_ln_k_over_r(tmp_path):
     assert 1.1 < n < 1.6
     assert 0.75 < hand / core < 1.25
     assert not 0.75 < 2 * hand / core < 1.25 and not 0.75 < hand / (2 * core) < 1.25
+
+
+def test_a_row_past_the_limit_goes_on_the_misses_with_both_figures():
+    misses = []
+    line = proof._row("ng", 0.58, 0.5, "V", 4, misses, "tt, 27 C, 1.2 V")
+    assert line.endswith("| MISS |")
+    assert misses == ["ng at tt, 27 C, 1.2 V: model 0.5800 V, ngspice 0.5000 V, +16.0 %"]
+    misses = []
+    assert proof._row("ng", 0.57, 0.5, "V", 4, misses, "tt, 27 C, 1.2 V").endswith("| within limit |")
+    assert misses == []
+
+
+def test_the_budget_bench_counts_every_finger_of_m2():
+    # the bench lists M2's fingers by name, so a regenerated netlist with another K must follow
+    fingers = set(re.findall(r"^(XM2_\d+) ", NETLIST.read_text(), flags=re.MULTILINE))
+    bench = (ROOT / "benches" / "startup_budget.sp").read_text()
+    named = {name.upper() for name in re.findall(r"@m\.xdut\.(xm2_\d+)\.", bench)}
+    assert fingers and named == fingers

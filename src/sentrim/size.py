@@ -19,7 +19,8 @@ OK, FAILED, BAD_INPUT = 0, 1, 2
 NETLIST = Path("netlist/bias_core.spice")
 REPORT = Path("reports/model_vs_sim.md")
 DESIGN = ("tt", 27.0)
-# widths of the table's widest swept device stand for wider ones: per um they agree within 1 %
+# the widest swept width's per-um figures stand for wider devices, such as M3 at 14.3 um, whose
+# pg the sizing report holds against ngspice
 WIDEST_TABLE_W = 8.0
 NARROWEST_TABLE_W = 0.84
 SIZE_STEP_UM = 0.05
