@@ -25,7 +25,7 @@ XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI6 g6 IOUT6 0
 XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI7 g7 IOUT7 0
-.nodeset v(xdut.ng)=0.5 v(xdut.pg)=0.6 v(xdut.ncas)=0.72 v(xdut.pcas)=0.36 v(xdut.nd)=0.49
+.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
 .control
 op
 let vgs_xm1_mv = 1000*@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs]
