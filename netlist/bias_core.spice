@@ -46,8 +46,8 @@ XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.15 l=12
 XMST1 VDD sn ng VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
-XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
-XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 * Fixed PMOS mirror (no trim DAC yet): MO 2x M3 with cascodes MOC feeds the NMOS diode.
 XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.3 l=13.1
 XMOC_0 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1

@@ -6,20 +6,20 @@ Written by `sentrim size specs/bias_1u.toml`. Every simulated figure is an ngspi
 
 | quantity | model | ngspice | unit | error % | verdict |
 |---|---|---|---|---|---|
-| core branch, M1 | 0.5000 | 0.4956 | uA | +0.9 | within goal |
-| feed mirror, MO | 1.0003 | 0.9914 | uA | +0.9 | within goal |
-| output, IOUT0 | 1.0006 | 0.9917 | uA | +0.9 | within goal |
+| core branch, M1 | 0.5000 | 0.4957 | uA | +0.9 | within goal |
+| feed mirror, MO | 1.0003 | 0.9915 | uA | +0.9 | within goal |
+| output, IOUT0 | 1.0006 | 0.9918 | uA | +0.9 | within goal |
 | ncas bias, MBP2 | 0.5071 | 0.5000 | uA | +1.4 | within goal |
 | pcas bias, MBN1 | 0.2214 | 0.2180 | uA | +1.5 | within goal |
-| supply | 2.7288 | 2.7328 | uA | -0.1 | within goal |
+| supply | 2.7288 | 2.7329 | uA | -0.1 | within goal |
 | ng | 0.5564 | 0.5550 | V | +0.3 | within goal |
-| pg | 0.5968 | 0.5983 | V | -0.3 | within goal |
+| pg | 0.5968 | 0.5983 | V | -0.2 | within goal |
 | ncas | 0.7491 | 0.7463 | V | +0.4 | within goal |
 | pcas | 0.4733 | 0.4756 | V | -0.5 | within goal |
 | nd | 0.4870 | 0.4861 | V | +0.2 | within goal |
 | resistor drop, nr | 122.40 | 121.33 | mV | +0.9 | within goal |
-| gm of M1 | 6.6054 | 6.6063 | uS | -0.0 | within goal |
-| gm of M2 (16 fingers) | 11.8818 | 11.8600 | uS | +0.2 | within goal |
+| gm of M1 | 6.6054 | 6.6067 | uS | -0.0 | within goal |
+| gm of M2 (16 fingers) | 11.8818 | 11.8605 | uS | +0.2 | within goal |
 
 ## VDS - VDSAT at ss, -40 C, 1.1 V
 
@@ -99,7 +99,7 @@ The model's shares of the untrimmed sigma, in %: core loop 1.34 (pair offset 1.0
 | figure | value | limit or goal |
 |---|---|---|
 | supply at tt, 27 C | 2.729 uA | at most 5 uA, goal 2.5 uA |
-| injection at the zero state, ss_rhigh, -40 C, 1.2 V | 39.41 uA | ng needs 240.1 nA (2158 fF), ncas 106.0 nA (707 fF) in 5 us |
+| injection at the zero state, ss_rhigh, -40 C, 1.2 V | 39.41 uA | ng needs 240.1 nA (2158 fF), ncas 101.8 nA (680 fF) in 5 us |
 
 ## Misses
 
