@@ -135,7 +135,7 @@ def test_sizes_outside_the_models():
     with pytest.raises(TableError, match="nine sizes"):
         tables.check_size("nfet_03v3_nvt", 10.0, 0.8)
     with pytest.raises(TableError, match="outside the swept"):
-        tables.check_size("nfet_01v8_lvt", 1.0, 13.0)
+        tables.check_size("nfet_01v8_lvt", 1.0, 25.0)
     with pytest.raises(TableError, match="narrow W bins"):
         tables.check_size("pfet_01v8_lvt", 0.55, 1.0)
     tables.check_size("nfet_01v8_lvt", 0.84, 0.35)
