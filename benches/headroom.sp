@@ -26,6 +26,10 @@ VI6 g6 IOUT6 0
 XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI7 g7 IOUT7 0
 .nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+* 1e12 ohm from every node to ground: without it the operating point at ss_rhigh, -40 C on the
+* extracted layout missed every fallback in the kit's ngspice library, though its last iterate
+* lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
+.options rshunt=1e12
 .control
 op
 let vgs_xm1_mv = 1000*@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs]

@@ -29,6 +29,10 @@ XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI7 g7 IOUT7 0
 * the normal state, for the first point of the sweep
 .nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+* 1e12 ohm from every node to ground: without it the operating point at ss_rhigh, -40 C on the
+* extracted layout missed every fallback in the kit's ngspice library, though its last iterate
+* lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
+.options rshunt=1e12
 .control
 * I(1.2 V) of each output, from the operating point at vdd
 op

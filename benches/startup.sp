@@ -36,6 +36,10 @@ VI7 g7 IOUT7 0
 .nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
 * zero-current state; with zs = 0 every net starts at 0 V in any case
 .ic v(xdut.ng)=0 v(xdut.ncas)=0 v(xdut.nd)=0 v(xdut.pg)={vdd*zs} v(xdut.pcas)={vdd*zs}
+* 1e12 ohm from every node to ground: without it the operating point at ss_rhigh, -40 C on the
+* extracted layout missed every fallback in the kit's ngspice library, though its last iterate
+* lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
+.options rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

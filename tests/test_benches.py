@@ -315,14 +315,15 @@ def test_t90_zero_when_up_before_ramp_end(tmp_path):
     # the ratio starts at 1 in the operating point, then follows w_5): crossing at
     # 0.30 us x ln 10 = 0.6908 us. Settle: 100 exp(-20 us/0.30 us) = 100 e^-67, i.e. 0 %.
     # (The crossing is interpolated linearly between midpoints at most 10 ns apart; on this
-    # exponential the chord's error is under 1 ns, far inside the 1 %.)
+    # exponential the chord's error is under 1 ns, far inside the 1 %.) The bench's rshunt of
+    # 1e12 ohm on every node moves an output by about 1e-6 of itself, so settle reads up to 1e-4 %.
     hand = {
         "t90_ramp1us_us": 0.0,
-        "settle_ramp1us_pct": (0.0, 1e-6),
+        "settle_ramp1us_pct": (0.0, SHUNT_PCT),
         "t90_ramp1ms_us": 0.0,
-        "settle_ramp1ms_pct": (0.0, 1e-6),
+        "settle_ramp1ms_pct": (0.0, SHUNT_PCT),
         "t90_zero_us": 0.30 * LN10,                    # 0.6908 us
-        "settle_zero_pct": (0.0, 1e-6),
+        "settle_zero_pct": (0.0, SHUNT_PCT),
     }
     figs = run_deck("startup.sp", "startup_up_before_ramp_end.spice", tmp_path, STARTUP_FIGURES)
     compare(startup_rows(figs, hand))
@@ -336,12 +337,14 @@ def test_t90_zero_when_up_before_ramp_end(tmp_path):
 #  startup_never_below.spice: w = 0.98 + 0.02 exp(-t/5 us); settle |w - 1| = 0.02 (1 - e^(-t/5 us)),
 #    largest at the run's end (t >= 200 us): 2 (1 - e^-40) = 2.0000 % in all three runs.
 #  startup_flat_from_zero.spice: w = 1; settle 0 % in all three runs.
+# the largest settle the benches' rshunt of 1e12 ohm leaves on a flat output, in %
+SHUNT_PCT = 1e-4
 NEVER_BELOW_T90 = {"t90_ramp1us_us": 0.0, "t90_ramp1ms_us": 0.0, "t90_zero_us": 0.0}
 
 
 @pytest.mark.parametrize(
     "fixture_name, settle_hand",
-    [("startup_never_below.spice", 2.0), ("startup_flat_from_zero.spice", (0.0, 1e-6))],
+    [("startup_never_below.spice", 2.0), ("startup_flat_from_zero.spice", (0.0, SHUNT_PCT))],
     ids=["droop_2pct", "flat"],
 )
 def test_t90_zero_state_never_below(tmp_path, fixture_name, settle_hand):
