@@ -30,7 +30,7 @@ clarity.
      - tests/test_layout.py (plan and netlist refused apart). Run V1: a layout drawn with L 17.49 um
        against the netlist's 15.9 um fails signoff's LVS with "XR1 is res_xhigh_po W=0.35 L=15.9
        in the schematic and W=0.35 L=17.49 in the layout" (first cut). Fault no_startup caught in
-       runs S3 and S5; tests/test_faults.py holds each patch applicable to the committed files.
+       runs S3 and S10; tests/test_faults.py holds each patch applicable to the committed files.
    * - R3
      - ngspice redraws mismatch at every reset unless the seed is in the netlist.
      - high
@@ -49,19 +49,19 @@ clarity.
      - The natives are 0.42/0.8 um, a size both libraries model. The tables sweep the native in its
        nine bins only, and look-up and the design spec refuse any other size.
      - tests/test_tables.py (W/L 10/0.8 um and L 0.3 um on an lvt device raise a clear error) and
-       tests/test_size.py (a spec with a native of 10/0.8 um exits 2 and writes nothing). Runs S5
-       and C3 load the natives at every corner. Closed.
+       tests/test_size.py (a spec with a native of 10/0.8 um exits 2 and writes nothing). Runs S10
+       and C8 load the natives at every corner. Closed.
    * - R6
      - The resistor corners in the table were not the current's extremes.
      - medium
      - Table holds ss_rlow and ff_rhigh (9 corners).
-     - Every row of run S5 at 9 corners. Untrimmed IOUT0 0.824 uA (ff_rhigh) to 1.234 uA (ss_rlow)
-       at 27 C, run H7.
+     - Every row of run S10 at 9 corners. Untrimmed IOUT0 0.824 uA (ff_rhigh) to 1.234 uA (ss_rlow)
+       at 27 C, run H9.
    * - R7
      - Each sink and DAC unit takes the whole VDD step on its drain.
      - high
      - Cascoded sinks, diode and feed; line budget split by stage.
-     - line_sensitivity in run S5, and per-stage shares in run L3 (core 0.94, feed 0.15, sinks
+     - line_sensitivity in run S10, and per-stage shares in run L4 (core 0.94, feed 0.03, sinks
        0.32 %/V at worst). The DAC's share waits for the DAC.
    * - R8
      - dnl and dac_monotonic ran without mismatch.
@@ -85,21 +85,21 @@ clarity.
      - Headroom planned on 0.4 V and 0.5 V; the kit gives 0.90 to 0.95 V VSG at ss and sf, -40 C.
      - high
      - Low-voltage cascodes with tracking bias; budget from simulated values.
-     - Run H6 (combined library): every current-path device keeps 32 mV or more of VDS - VDSAT
+     - Run H8 (combined library): every current-path device keeps 32 mV or more of VDS - VDSAT
        at ss, sf and fs, -40 C, 1.1 V (M2C at sf); the sizing report (run Z3) holds the equations'
        margins against the ngspice library's within 7.6 % at ss and sf.
    * - R12
      - A native with its gate at VSS leaves the core at 0.65 fA.
      - high
      - Two natives inject into ng and ncas while the sense node is high.
-     - Run B5 (injection budget, at least 178 times the need on ng); the start-up rows in runs S5,
-       G8 and C3; fault no_startup caught in run S5.
+     - Run B6 (injection budget, at least 178 times the need on ng); the start-up rows in runs S10,
+       G8 and C8; fault no_startup caught in run S10.
    * - R13
      - Sinks of several um2 and DAC units of 0.84/4 um mismatch too much.
      - high
      - Sinks of four 3.9/11.75 um fingers, sized by ``sentrim size`` for one branch's sigma (R19).
        The DAC's units come with the DAC.
-     - One branch reads 0.80 % over 40 samples (run Z3) and 0.68 % over signoff's 40 (run M2).
+     - One branch reads 0.80 % over 40 samples (run Z3) and 0.68 % over signoff's 40 (run M3).
        The matching rows wait for the match bench. Open, on signoff/pending.
    * - R14
      - signoff's combined library drops res_xhigh_po's tc1, so its -40 and 85 C figures miss about
@@ -110,7 +110,7 @@ clarity.
        extracted netlist stands in for the temperature rows; a 'tool:' row on signoff/pending.
      - tests/test_ngspice.py: R at 85 C below R at 27 C; header IOUT0 within 1 % of signoff's at
        tt, 27 C. tests/test_size.py: the model's resistor at -40 C is 1.1106 of its 27 C value by
-       hand. Run C3: gm_r_drift, which signoff's library cannot see, decided the core pair's
+       hand. Run C8: gm_r_drift, which signoff's library cannot see, decided the core pair's
        inversion level (runs D1 to D5).
    * - R15
      - One 98 ns step at the end of the 1 us ramp left ng, pg, ncas at 2.1 to 2.5 V on a 1.15 V
@@ -121,7 +121,8 @@ clarity.
      - tests/test_benches.py (1 V above VDD fails, 20 mV passes). Run G0: the old bench fails
        one grid point (919 %) and hangs on another. Run G2 found the same fault in the 1 ms run at
        1 us steps (772 %, 1325 mV excursion), so that run takes 20 ns. Run G3: all 378 points met
-       on the first cut. Run G8 on the sized netlist: G8SHORT
+       on the first cut. Run G11 on the sized netlist: all 81 points
+       met, t90_ramp1us_us at most 9.54 us (ss_rhigh, -40 C, 1.1 V).
    * - R16
      - The untrimmed output varies 9.5 % die to die at tt.
      - high
@@ -130,7 +131,7 @@ clarity.
        measured underestimate. The project row on the trimmed mean at ff_rhigh and ss_rlow comes
        with the trim search.
      - Run Z3 (kit's ngspice library, seeds 1 to 40): 2.38 % for the mean of the 8 outputs and
-       2.60 % for IOUT0 at tt, 27 C, against 1.94 % and 2.05 % by the equations. Run M2
+       2.60 % for IOUT0 at tt, 27 C, against 1.94 % and 2.05 % by the equations. Run M3
        (signoff's 40 samples): 1.75 % and 1.92 %. Closed for the untrimmed sigma; the project row
        is owed with the trim search.
    * - R17
@@ -147,9 +148,9 @@ clarity.
      - Sinks of four 2.5/4 um fingers read 1.77 % per branch against 1.5 %.
      - high
      - ``sentrim size`` sizes the sinks for 1 % over 1.44: four 3.9/11.75 um fingers.
-     - Run Z3: one branch 0.80 % over 40 samples (0.69 % by the equations); run M2: 0.68 %. The
+     - Run Z3: one branch 0.80 % over 40 samples (0.69 % by the equations); run M3: 0.68 %. The
        sinks' longer L raises nd; the least VDS - VDSAT of the sinks and their cascodes at sf, -40 C,
-       1.1 V is 66 mV (run H6). matching_out0..7 wait for the match bench. Open, on
+       1.1 V is 66 mV (run H8). matching_out0..7 wait for the match bench. Open, on
        signoff/pending.
    * - R20
      - With a fixed 10 ns step and the trapezoidal rule an output's current alternates 1.1 and 0.9
@@ -163,33 +164,36 @@ clarity.
      - t90 passes a start-up that collapses or settles in a wrong state.
      - high
      - t90 reads the last time below 0.9 I_op; three settle rows and startup_zero_forced.
-     - tests/test_benches.py (collapse reads 200 us, a 1.5 I_op state reads 50 %). Runs S5, G8, C3.
+     - tests/test_benches.py (collapse reads 200 us, a 1.5 I_op state reads 50 %). Runs S10, G8, C8.
    * - Case 2
      - Nothing checks constant gm; a flat current would pass the tc row.
      - high
      - Bench gmr and row gm_r_drift, 5 % or less.
      - tests/test_gmr.py (a flat 1.00 uA reads 16.6 % and fails). Run C2 found the K = 8 sizing
        at 7.04 % (fs) in the ngspice library while signoff read 4.54 % (run S4); the core pair now
-       sits at gm/ID 13 (runs D1 to D5). Runs S5 and C3: C3GMR
+       sits at gm/ID 13 (runs D1 to D5). Runs S10 and C8: 2.22 % and
+       3.64 %, both at fs.
    * - K1
      - The kit's ngspice library defines the extracted cell res_xhigh_po_0p35 by another model than
        res_xhigh_po at w 0.35 um: 91.44 against 117.07 mV at 1 uA (tt, 27 C).
      - high
      - sentrim maps the cell back to res_xhigh_po at its width, as the combined library does, and
        records the count in results/corners.json.
-     - tests/test_ngspice.py (the mapping, 0p35 and 1p41 cells among them). Run C3 on the
+     - tests/test_ngspice.py (the mapping, 0p35 and 1p41 cells among them). Run C8 on the
        extracted res_xhigh_po_1p41.
    * - K2
      - A DC sweep of VDD took dynamic gmin stepping at nearly every point of this block, in both
        libraries, and at a few points that landed on a false root of res_xhigh_po's
        voltage-dependent body with its node near 3.7e8 V. line_pct_per_v read 332 to 334 %/V at
-       points of a 27-point run (a K = 8 cut, ff_rlow, 85 C) and of the grid run G6 (ff, 10 C), and
+       points of a 27-point run (run E9, a K = 8 cut, ff_rlow, 85 C) and of the grid run G6 (ff, 10 C), and
        line_stages 4629 %/V at tt, 85 C (run L2). The rows' own points had passed by luck.
      - high
      - The line and line_stages benches ramp VDD from 1.1 to 1.4 V over 300 ms in a transient with
        3 ms steps, after the operating point at 1.2 V: a transient point that does not converge
-       cuts its step instead. The nodesets name all five labelled gate nets. ``.options
-       gminsteps=100`` was tried and rejected: the start-up bench's operating point then failed.
-       A DC solution that every fallback missed now voids a sentrim run.
-     - tests/test_ngspice.py (a run that prints "source stepping failed" fails). Run G7: the line
-       bench at 9 corners and six temperatures on the extracted layout.
+       cuts its step instead. ``.options gminsteps=100`` was tried and rejected: the start-up
+       bench's operating point then failed. A DC solution that every fallback missed now voids a
+       sentrim run. It caught the start-up operating point missing every fallback at single
+       cold points on the extracted layout (runs C4, C5, C7), with its last iterate within 1e-4 of
+       the solution; every bench now sets ``.options rshunt=1e12`` and none misses (run O3).
+     - tests/test_ngspice.py (a run that prints "source stepping failed" fails). Run G10: the line
+       bench at 9 corners and six temperatures on the extracted layout, at most 1.25 %/V.

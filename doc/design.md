@@ -2,129 +2,173 @@
 
 `bias_core` is the beta-multiplier core, its start-up, the cascode bias, a fixed PMOS mirror in
 place of the trim DAC and eight cascoded NMOS sinks. The netlist, `netlist/bias_core.spice`, is
-hand-sized and is the one source of every size. Every figure below names the run that made it;
-the runs are listed at the end.
+the one source of every size. It is written by `sentrim size specs/bias_1u.toml` from gm/ID
+tables of the kit's devices; section 2 gives the equations and the choices behind them. Every
+figure below names the run that made it; the runs are listed at the end.
 
 ## 1. Topology
 
-1. Core. NMOS M1 (nfet_01v8_lvt 2/4 um) is the diode; M2 is four parallel 2/4 um devices (K = 4)
-   with R1 in its source, res_xhigh_po 0.35 um wide and 15.9 um long (about 45 squares,
-   90 kohm at 2000 ohm/sq). PMOS mirror M3/M4, pfet_01v8_lvt 8/2 um. The core runs in weak to
-   moderate inversion, so I = n UT ln K / R and gm of M1 tracks 1/R.
-2. Low-voltage cascodes on every mirror. NMOS cascodes M1C, M2C, MDC and MSCk (4/1 um, gate
-   ncas) and PMOS cascodes M3C, M4C, MOC (8/1 um, gate pcas). M1's and the diode's gates sit at
-   the top of their cascodes, so VDS of the mirror devices is set by ncas and pcas, not by VDD.
-3. Cascode bias from two tracking branches. MBN1 (1/4 um, mirror of M1) into the PMOS diode MBP1
-   (0.42/8 um) gives pcas. MBP2 (4/2 um, mirror of M3) into the NMOS diode MBN2 gives ncas. MBN2
-   is two 1/12 um devices in series, MBN2_0 and MBN2_1 (section 6 says why). Both branches count
-   in the supply current.
-4. Fixed PMOS mirror MO (two 8/2 um fingers, 2x M3) with cascodes MOC feeds the cascoded NMOS
-   diode MD (four 2.5/4 um fingers). The trim DAC will replace MO.
-5. Eight sinks MSk, each four 2.5/4 um fingers drawn as separate parallel devices, with two 4/1 um
-   cascode fingers MSCk. Each output sinks 1 uA from the receiving block's PMOS diode.
+1. Core. NMOS M1 is the diode; M2 is sixteen parallel fingers of M1's size (K = 16) with R1, a
+   res_xhigh_po 1.41 um wide, in its source. PMOS mirror M3/M4. The core runs in moderate
+   inversion, so I is near n UT ln K / R and gm of M1 tracks 1/R.
+2. Low-voltage cascodes on every mirror. NMOS cascodes M1C, M2C, MDC and MSCk (gate ncas) and
+   PMOS cascodes M3C, M4C, MOC (gate pcas). M1's and the diode's gates sit at the top of their
+   cascodes, so VDS of the mirror devices is set by ncas and pcas, not by VDD.
+3. Cascode bias from two tracking branches. MBN1 (mirror of M1) into the PMOS diode MBP1 gives
+   pcas. MBP2 (mirror of M3) into the NMOS diode MBN2 gives ncas. MBN2 is two devices in series,
+   MBN2_0 and MBN2_1 (section 7 says why). Both branches count in the supply current.
+4. Fixed PMOS mirror MO (two fingers of M3's size) with cascodes MOC feeds the cascoded NMOS
+   diode MD. The trim DAC will replace MO.
+5. Eight sinks MSk, each four fingers drawn as separate parallel devices, with two cascode
+   fingers MSCk. Each output sinks 1 uA from the receiving block's PMOS diode.
 6. Start-up. Two natives, nfet_03v3_nvt 0.42/0.8 um, inject from VDD into ng (MST1) and into
    ncas (MST2) while the sense node sn is high. 0.42/0.8 um is the longest size that both the
-   kit's combined library and its ngspice library model. MPU (pfet_01v8_lvt 0.42/20 um, gate
-   ncas) pulls sn up. The series pair MSN (gate nd) and MSN2 (gate ncas), nfet_01v8_lvt 2/4 um
+   kit's combined library and its ngspice library model. MPU (pfet_01v8_lvt 1/4 um, gate
+   ncas) pulls sn up. The series pair MSN (gate nd) and MSN2 (gate ncas), nfet_01v8_lvt 4/1 um
    each, pulls it to VSS once the outputs' diode carries current and the cascode bias is up.
-   Running, the natives sit at VGS = -ng (about -0.5 V) and -ncas (about -0.7 V) and are off.
+   Running, the natives sit at VGS = -ng (about -0.55 V) and -ncas (about -0.75 V) and are off.
 
-Six changes came from runs, each a failure of an earlier cut:
+The start-up took its shape in six changes of the hand-sized first cut, each a failure of an
+earlier cut:
 
-1. A single native into ng left the core dead in the zero state at every corner (run A1:
-   t90_zero_us = 200 us, the run length, at tt, 27 C). With ncas at 0 V the NMOS cascodes are
-   off, so ng rises but nothing pulls pg down. MST2 now injects into ncas too.
-2. MSN with its gate on ng let the 1 ms ramp stop half-way at -40 C (run A2: t90_ramp1ms_us =
-   200 us at ss, ss_rhigh and ss_rlow, -40 C). ng rose from the natives alone, MSN released sn,
-   and the core had not yet closed its loop. With its gate on nd, sn is released only when the
-   PMOS side runs.
-3. MSN alone, gate on nd, let the 1 us ramp end in a dead state at ff_rhigh, 27 C on the
-   schematic (run A5: t90_ramp1us_us = 200 us). The ramp coupled nd high while ncas stayed at
-   0 V, so MSN held sn low and the natives off. MSN2 in series, gate ncas, keeps sn high until
-   ncas is up.
-4. A native of L = 0.5 um leaked 19 nA at ff_rhigh, 85 C, 1.4 V with its gate at 14 mV and its
-   source on ng (run A3), which gave line_pct_per_v = 7.8 %/V there. At L = 0.9 um it leaked
-   0.6 pA (run A3). The ngspice library has no 0.42/0.9 um bin ("could not find a valid
-   modelname"), so the natives are now 0.42/0.8 um. They leak at most 3.81 pA in the normal
-   state at 85 C and 1.4 V over the 9 corners (sf; 3.34 pA at ff_rhigh), 5 ppm of the core
-   current (run B2).
-5. MBN2 was one 0.42/8 um diode. In the kit's ngspice library the line figure then read 8.41 %/V
-   at sf, -40 C on the extracted layout, against 8 %/V (run C0), with M2_0 8 mV from saturation
-   at 1.1 V (run P1). At W = 0.42 um the two libraries disagree: a 0.42/8 um diode at 0.22 to
-   0.3 uA reads 22 to 70 mV lower VGS in the ngspice library than in the combined one at tt, sf
-   and ff, and up to 23 mV higher at fs and ss, -40 C. A stack of two 1/12 um devices reads within
-   19 mV in both libraries at every one of those points (run P2). In the combined library it
-   gives the old ncas within 15 mV at sf and ss, -40 C and at tt, 27 C (31 mV higher at ff,
-   85 C), and the line figure in the ngspice library falls to 2.75 %/V at sf, -40 C (run C1).
-6. The 1 ms ramp run once ended with the outputs at 8.3 times I_op (section 5). That was the
+1. A single native into ng left the core dead in the zero state at every corner (run A1). With
+   ncas at 0 V the NMOS cascodes are off, so ng rises but nothing pulls pg down. MST2 now injects
+   into ncas too.
+2. MSN with its gate on ng let the 1 ms ramp stop half-way at -40 C (run A2). With its gate on
+   nd, sn is released only when the PMOS side runs.
+3. MSN alone let the 1 us ramp end in a dead state at ff_rhigh, 27 C (run A5): the ramp coupled
+   nd high while ncas stayed at 0 V. MSN2 in series, gate ncas, keeps sn high until ncas is up.
+4. A native of L 0.5 um leaked 19 nA at ff_rhigh, 85 C, 1.4 V (run A3). At 0.42/0.8 um the
+   natives leak at most 3.81 pA in the normal state at 85 C and 1.4 V (run B2).
+5. MBN2 was one 0.42/8 um diode, which the two libraries model up to 70 mV apart (section 7).
+6. The 1 ms ramp run once ended with the outputs at 8.3 times I_op (section 6). That was the
    bench's time step, not the circuit.
 
-## 2. Headroom at 1.1 V, -40 C (review finding R11)
+## 2. Sizing by equations
 
-Run H1: `signoff sim signoff/bias_core.toml headroom --schematic --corner ss,sf --at temp=-40 --at vdd=1.1`,
-schematic netlist, combined library. The last column is the sf margin in the kit's ngspice
-library (run H3). VGS is VSG for PMOS; margin = |VDS| - |VDSAT|; all in mV.
+`sentrim tables` sweeps nfet_01v8_lvt and pfet_01v8_lvt (W 0.42 to 8 um, L 0.35 to 20 um) and
+nfet_03v3_nvt (its nine modelled sizes) over VGS, VDS and VSB at the 9 corners and -40, 27 and
+85 C, with the kit's ngspice library, into build/tables. `sentrim size` reads the design spec
+`specs/bias_1u.toml` and solves the circuit on those tables.
 
-| device | branch | ss VGS | ss VDS | ss margin | sf VGS | sf VDS | sf margin | sf margin, ngspice library |
-|---|---|---|---|---|---|---|---|---|
-| M1 | core diode | 568 | 200 | 128 | 517 | 199 | 128 | 74 |
-| M1C | core cascode | 549 | 368 | 328 | 495 | 318 | 278 | 334 |
-| M2_0 | core, K side | 519 | 148 | 102 | 469 | 147 | 102 | 47 |
-| M2C_0 | core cascode | 551 | 200 | 159 | 498 | 146 | 105 | 174 |
-| M3 | core PMOS | 703 | 269 | 204 | 758 | 258 | 195 | 216 |
-| M3C | core PMOS cascode | 717 | 434 | 386 | 769 | 500 | 453 | 424 |
-| M4 | core PMOS | 703 | 265 | 201 | 758 | 254 | 192 | 213 |
-| M4C | core PMOS cascode | 720 | 267 | 217 | 772 | 328 | 281 | 265 |
-| MBN1 | pcas bias | 568 | 115 | 46 | 517 | 74 | 4 | 7 |
-| MBP1 | pcas diode | 985 | 985 | 709 | 1026 | 1026 | 777 | 752 |
-| MBP2 | ncas bias | 703 | 351 | 276 | 758 | 406 | 334 | 419 |
-| MBN2_0 | ncas diode, upper | 685 | 685 | 542 | 632 | 632 | 490 | 473 |
-| MO_0 | feed | 703 | 266 | 201 | 758 | 255 | 193 | 214 |
-| MOC_0 | feed cascode | 719 | 308 | 259 | 771 | 369 | 321 | 302 |
-| MD_0 | output diode | 525 | 199 | 147 | 476 | 198 | 147 | 90 |
-| MDC_0 | diode cascode | 549 | 326 | 286 | 496 | 278 | 237 | 296 |
-| MS0_0 | sink | 525 | 197 | 145 | 476 | 195 | 144 | 88 |
-| MSC0_0 | sink cascode | 552 | 164 | 123 | 499 | 111 | 70 | 151 |
+The operating point. The model solves the core's loop VGS1(I) - VGS2(I, VSB = I R) = I R for the
+branch current, with R from the resistor's model card (spread of the corner's r+c file, tc1 and
+tc2 on body and heads). Around it a damped fixed point finds pg, both cascode biases (the stack
+of MBN2 solved device by device), the feed current, nd, the sinks' current and every device's VDS.
 
-ncas sits at 749 mV (ss) and 694 mV (sf) in the combined library and at 711 and 623 mV in the
-ngspice library, where the core current is lower at -40 C (run H3). IOUT0 sits at 361 mV (ss)
-and 306 mV (sf) under its load and carries 836 and 831 nA (run H1). In the combined library
-every device of a current path keeps at least 70 mV of margin (MSC0_0 at sf); in the ngspice
-library at least 47 mV (M2_0 at sf). MBN1, which only sets pcas, is at the edge of saturation at
-sf (4 mV): a lower current in it lifts pcas a little and costs no current accuracy. A shorter
-MBP1 (0.42/4 or 0.42/2 um) raised pcas and made the line figure worse (run A4: 2.3 %/V and
-4.8 %/V at the worst corner against 1.9 %/V), so MBP1 stays 0.42/8 um. MSN is a switch and sits
-in triode by design.
+The sizes follow from the spec in this order.
 
-## 3. Line sensitivity by stage (review finding R7)
+1. Sinks and diode. One branch's sigma is (gm/ID) A_VT / sqrt(W L), with A_VT the VGS Pelgrom
+   coefficient, 5.2 mV um for nfet_01v8_lvt and 11.9 mV um for pfet_01v8_lvt (run M0, 100 diodes
+   a size). The target of 1 % over 1.44 at gm/ID 18 asks for 182 um2 a sink: four fingers of
+   3.9/11.75 um.
+2. Core pair. An offset dV in the loop moves the current by dV / S, where S = -I d/dI of the
+   loop's error, 111 mV here. The core's share of the untrimmed variance (0.42) sets the offset;
+   half goes to the NMOS pair, A_VT sqrt((1 + 1/K) / (W L)), and half to the PMOS mirror, whose
+   current error counts as an offset over M1's gm/ID. At gm/ID 13 (section 2.1) M1 is 2.55/10.5 um.
+3. PMOS mirror. M3, M4 and each feed finger are 14.3/13.1 um at gm/ID 11, set by the larger of
+   the core's offset share and the feed mirror's own share (0.42).
+4. Resistor. Its length solves the whole operating point for a 0.5 uA branch at tt, 27 C:
+   1.41/165.695 um, one of the widths at which Magic draws res_xhigh_po.
+5. Cascodes at L 1 um and gm/ID 24 (NMOS) or 18 (PMOS): 5.4/1 um and 20.7/1 um.
+6. ncas. The equations pick the ncas that gives the NMOS current paths their largest least
+   VDS - VDSAT at sf, -40 C, 1.1 V, then the width of MBN2 (two in series at L 12 um) that
+   makes it: 1.15/12 um. MBP2 runs at M3's W/L: below 0.8 of it no MBN2 of L 12 um lifts ncas to
+   that point.
+7. pcas. MBN1 at half M1's W/L, no narrower than 1 um (1/8.25 um); MBP1 1/8 um.
+8. Start-up. The natives' current at the zero state (ss_rhigh, -40 C) against
+   C_gate dV / 5 us on ng and on ncas (section 5). The natives, MPU and the sense pair are
+   the spec's own sizes.
 
-Run L1: `signoff sim signoff/bias_core.toml line_stages --schematic --at temp=-40,27,85`, 9
-corners x 3 temperatures, each figure in %/V over VDD 1.1 to 1.4 V. Budget: core <= 3, DAC (here
-the fixed mirror) <= 2.5, sinks <= 1 %/V.
+The sizing is deterministic: CI runs it again into build/size, and signoff's [[rebuilt]] holds
+the committed netlist equal to it.
+
+### 2.1 Choices behind the spec
+
+| choice | why | runs |
+|---|---|---|
+| K = 16 | At K = 8 the pair and the PMOS mirror needed more area than L 20 um allows at gm/ID 14.5; K = 16 lifts the loop slope S from 83 to 111 mV | D4, Z3 |
+| M1 at gm/ID 13 | gm R of the IOUT0 load drifts more over -40 to 85 C the weaker the core's inversion (kit's ngspice library, fs): 7.04 % at gm/ID 19, 4.38 % at 15.7 and 2.41 % at 14.3 with K = 8; 4.79 % at 14.5 and 3.62 % at 13 with K = 16. The limit is 5 % | D1 to D5 |
+| estimate factor 1.44 | A 40-sample sigma reads up to 1.2 times the true one at its upper 90 % bound, and the first sizing's samples read 1.19 to 1.23 times the equations' sigma | Z1 |
+| MBN1 no wider than needed | MBN1 at 3/12 um coupled ng's rise into pcas through its gate-drain capacitance and lifted pcas 274 mV above VDD at the zero-state release; at 1/4 um 20 mV | Z0 |
+| MBP1 1/8 um | Under a 0.42/8 um MBP1, MBN1 kept 1.3 mV of VDS - VDSAT at sf, -40 C, 1.1 V in a trial sizing at K = 16, gm/ID 14.5; with 1/8 um 89 mV in the committed sizing | Z2b, Z3 |
+| resistor 1.41 um wide | The layout writer draws res_xhigh_po at Magic's fixed widths only; at 1.41 um its own mismatch is 0.2 % | Z3 |
+| MSN, MSN2 4/1 um | With MPU at 1/4 um and the sense pair at 2/4 um each, sn rose to 0.88 V in the normal state as VDD passed 1.2 V at ff_rhigh, the natives came back on and line read 256 %/V (ff_rhigh, 85 C); at 4/1 um 1.05 %/V | S7, U2 |
+| MPU 1/4 um | With the 0.42/20 um pull-up of the first cut, sn reached only 0.76 V on the extracted layout after a 1 us ramp to 1.1 V at ss_rhigh, -40 C (1.24 V on the schematic), the natives injected little, and t90 took 18.1 us against 3.6 us on the schematic. At 1/8, 1/4 and 1/2 um: 11.3, 9.1 and 8.1 us, for 0.03 uA more supply at tt, 27 C at 1/4 um | U0, U1 |
+
+### 2.2 The equations against ngspice
+
+`reports/model_vs_sim.md` is written by the same run (Z3). At tt, 27 C, 1.2 V every branch
+current, gate voltage, the resistor's drop and gm of M1 and M2 agree with ngspice within 1.5 %
+(goal 5 %, limit 15 %). At ss and sf, -40 C, 1.1 V every VDS - VDSAT agrees within 7.6 % (M2C),
+the rest within 5 %. No quantity misses.
+
+### 2.3 Mismatch
+
+| figure at tt, 27 C | target | equations | kit's ngspice library, 40 samples (Z3) | signoff's 40 samples (M3) |
+|---|---|---|---|---|
+| untrimmed, mean of the 8 outputs | <= 3 % | 1.94 % | 2.38 % | 1.75 % |
+| untrimmed, IOUT0 | <= 3 % | 2.05 % | 2.60 % | 1.92 % |
+| one branch, sqrt(8/7) (I_k / mean - 1) | <= 1 % | 0.69 % | 0.80 % | 0.68 % |
+
+The hand-sized first cut read 14.06 % (mean) in the kit's ngspice library and 10.27 % in
+signoff's samples, with 1.99 % and 1.73 % a branch (runs E0, E0s). Runs on scratch variants of it
+showed where the spread came from: four times the area of M1 and M2 alone gave 13.1 %, four
+times the area of the PMOS mirror alone 8.9 %, both 7.6 % (runs E1 to E3, ngspice library). So the
+PMOS mirror, whose error the loop turns into an offset, weighed most; the equations now budget
+it with the pair.
+
+## 3. Headroom at 1.1 V, -40 C (review finding R11)
+
+Run H8: `signoff sim signoff/bias_core.toml headroom --schematic --corner ss,sf,fs --at temp=-40 --at vdd=1.1`,
+combined library. The last column is the sf margin in the kit's ngspice library from the
+sizing report (run Z3). margin = |VDS| - |VDSAT|, in mV.
+
+| device | branch | ss | sf | fs | sf, ngspice library |
+|---|---|---|---|---|---|
+| M1 | core diode | 116 | 114 | 113 | 105 |
+| M1C | core cascode | 348 | 303 | 359 | 295 |
+| M2_0 | core, K side | 65 | 61 | 65 | 45 |
+| M2C_0 | core cascode | 79 | 32 | 291 | 49 |
+| M3 | core PMOS | 117 | 124 | 115 | |
+| M4C | core PMOS cascode | 257 | 304 | 226 | |
+| MBN1 | pcas bias | 147 | 88 | 354 | 89 |
+| MO_0 | feed | 113 | 119 | 115 | |
+| MD_0 | output diode | 147 | 144 | 144 | |
+| MS0_0 | sink | 144 | 141 | 144 | |
+| MSC0_0 | sink cascode | 117 | 66 | 350 | 108 |
+
+The least margin of a current path is 32 mV, M2C at sf in the combined library, where ncas sits
+higher than in the ngspice library. MSN is a switch and sits in triode by design.
+
+## 4. Line sensitivity by stage (review finding R7)
+
+Run L4: `signoff sim signoff/bias_core.toml line_stages --schematic --at temp=-40,27,85`, 9
+corners x 3 temperatures, in %/V over VDD 1.1 to 1.4 V. Budget: core <= 3, DAC (here the fixed
+mirror) <= 2.5, sinks <= 1 %/V.
 
 | stage | figure | largest | where |
 |---|---|---|---|
-| core, I(M1) | core_line_pct_per_v | 1.44 | ss_rhigh, -40 C |
-| fixed mirror, I(diode)/I(M1) | feed_line_pct_per_v | 0.68 | ff_rlow, 85 C |
-| sinks, I(IOUT0)/I(diode) | sink_line_pct_per_v | 0.74 | ff_rlow, 85 C |
-| whole chain, I(IOUT0) | out_line_pct_per_v | 1.80 | ss_rhigh, -40 C |
+| core, I(M1) | core_line_pct_per_v | 0.94 | ss_rhigh, -40 C |
+| fixed mirror, I(diode)/I(M1) | feed_line_pct_per_v | 0.03 | ss_rlow, 85 C |
+| sinks, I(IOUT0)/I(diode) | sink_line_pct_per_v | 0.32 | sf, -40 C |
+| whole chain, I(IOUT0) | out_line_pct_per_v | 1.25 | sf, -40 C |
 
-## 4. Start-up injection budget (review finding R12)
+## 5. Start-up injection budget (review finding R12)
 
-Run B1: `signoff sim signoff/bias_core.toml startup_budget --schematic --corner ss_rhigh,tt,ff --at temp=-40,27,85`.
-We budget I_inj >= C_gate dV / 5 us at ss_rhigh, -40 C. C_gate is the sum of the gate
-capacitances (Cgg at the operating point) on each net; dV is the net's normal-state voltage.
+Run B6: `signoff sim signoff/bias_core.toml startup_budget --schematic --corner ss_rhigh,tt,ff --at temp=-40,27,85`.
+We budget I_inj >= C_gate dV / 5 us at ss_rhigh, -40 C. C_gate sums the devices' Cgg at the
+operating point on each net; dV is the net's normal-state voltage.
 
 | net | C_gate | dV | C_gate dV / 5 us | I_inj at the zero state | ratio |
 |---|---|---|---|---|---|
-| ng | 218 fF | 560 mV | 24 nA | 47.8 uA | 1960 |
-| ncas | 500 fF | 733 mV | 73 nA | 47.8 uA | 650 |
+| ng | 2283 fF | 586 mV | 268 nA | 47.8 uA | 178 |
+| ncas | 624 fF | 727 mV | 91 nA | 47.8 uA | 527 |
 
-I_inj is the native's current at the first point of the zero-state run, with its gate on sn at
-VDD and its source at 0 V. It falls as the net rises; the start-up rows show the whole
-transient. The wiring's own capacitance is not in C_gate.
+The sizing model reads 2158 fF on ng and 39.4 uA of injection there (run Z3). The bench lists
+M2's fingers by name, and a test holds that list to the netlist.
 
-## 5. The start-up bench
+## 6. The start-up bench
 
 The bench, `benches/startup.sp`, runs three transients: a 1 us ramp, a 1 ms ramp and a forced
 zero state. It writes VDD, the five labelled gate nets and each output over its I_op to one file
@@ -144,7 +188,8 @@ after the review's R15 and R20.
 3. Rail excursion. The post script prints rail_excursion_mv once per run, the largest excursion
    of ng, pg, ncas, pcas or nd above VDD or below VSS. The project row startup_rail_excursion
    holds it at 200 mV or less. Coupling at the release of the forced zero state lifts pcas
-   57.4 mV above VDD 3.6 ns after the release (tt, 27 C, run S3's waveforms), which is real. A
+   57.4 mV above VDD 3.6 ns after the release in the first cut (tt, 27 C, run S3's waveforms),
+   which is real. A
    junction passes under 1e-5 of its 0.6 V current at 200 mV and 85 C, so a net far beyond that
    is the integrator's, not the circuit's.
 
@@ -158,167 +203,233 @@ Runs on the grid of supply and temperature, extracted layout, 9 corners, VDD 1.1
 | G2 | as G1, MBN2 two 1/12 um | one miss: the 1 ms ramp at ss_rhigh, -15 C, 1.15 V settled at 772 % with a rail excursion of 1325 mV |
 | G3 | the committed bench (10 ns, 20 ns in the 1 ms run, gear), MBN2 two 1/12 um | all 378 met |
 
-Run G3, the committed bench on the committed netlist, meets every start-up row at all 378
+G0 to G3 ran on the first cut's netlist.
+
+Run G3, the committed bench on the first cut's netlist, met every start-up row at all 378
 points: t90_ramp1us_us at most 4.61 us (ss_rhigh, -40 C, 1.1 V), t90_ramp1ms_us 0 everywhere,
 t90_zero_us at most 0.85 us (ff_rhigh, 85 C, 1.4 V), settling within 0.0027 % (ff_rlow, 85 C,
 1.2 V) and a rail excursion of at most 64 mV (fs, 10 C, 1.4 V). The grid holds the crossings of
 slow and cold, fast and hot at low supply, and resistor against transistor corners.
 
-Supply and line on the same grid of temperatures, extracted layout (run G5): supply_current at
-tt at most 2.99 uA (85 C, 1.4 V); at any corner at most 3.75 uA (ff_rlow, 85 C, 1.4 V); line at
-most 1.80 %/V (ss_rhigh, -40 C).
+On the sized netlist the start-up is slower, since the core's gate nets carry about ten times
+the capacitance (section 5). Run G11 repeats the bench off the rows' points and at the crossings,
+VDD 1.1, 1.15 and 1.4 V at -40, -15 and 60 C at the 9 corners (81 points). Every start-up row
+is met at every point: t90_ramp1us_us at most 9.54 us (ss_rhigh, -40 C, 1.1 V), t90_ramp1ms_us 0,
+t90_zero_us at most 4.81 us (fs, -40 C, 1.1 V), settling within 0.0048 % (ff_rhigh, 60 C,
+1.15 V), a rail excursion of at most 46.4 mV (ff_rlow, 60 C, 1.4 V).
 
-## 6. Two model libraries
+Run G8, the same at -15 and 60 C before MPU grew, read t90_ramp1us_us up to 12.24 us
+(ss_rhigh, -15 C, 1.1 V), and run U0 18.08 us at ss_rhigh, -40 C, 1.1 V, both on the extracted
+layout. That led to MPU's size (section 2.1).
+
+Supply and line on the grid of temperatures, extracted layout, committed netlist (run G10): the
+supply at tt at most 3.54 uA (85 C, 1.4 V), at any corner at most 4.48 uA (ff_rlow, 85 C,
+1.4 V), where MPU conducts more into the sense pair; line at most 1.25 %/V (sf, -40 C).
+
+
+## 7. Two model libraries
 
 signoff's corner headers come from the kit's combined library; sentrim's from its ngspice
 library (`src/sentrim/ngspice.py`), section by section as sky130.lib.spice writes them, with the
 crossings of MOS and resistor corners composed from the same folder's corner and r+c files. The
-two differ in three ways that matter here.
+tables and the sizing model use the ngspice library too. The two differ in three ways that
+matter here.
 
 1. The resistor's temperature coefficient. In the combined library the body of res_xhigh_po is a
    voltage-dependent expression whose model card tc1 ngspice 45 drops: 1 uA through 0.35/15.9 um
-   reads 117.058, 117.064 and 117.048 mV at -40, 27 and 85 C (tt, run T1). The ngspice library
-   puts tc1 on the instance line and the same resistor reads 129.99, 117.07 and 108.15 mV (run
-   C1, gmr bench). IOUT0 at tt then drifts from 0.737 to 1.280 uA over -40 to 85 C (run C1)
-   instead of 0.834 to 1.149 uA (run S3), both on the extracted layout. The two libraries agree
-   within 0.4 % at 27 C: IOUT0 at tt reads 999.1 nA in sentrim's header (run H3) and 995.4 nA in
-   signoff's (tests/fixtures/signoff_tt_headroom.txt), which tests/test_ngspice.py holds within
-   1 %.
-2. Magic extracts the core resistor as the fixed-width cell res_xhigh_po_0p35. The combined
-   library maps that cell onto res_xhigh_po at w 0.35 um; the ngspice library onto another
-   model, res_xhigh_po__base, which reads 91.44 mV at 1 uA against 117.07 mV (tt, 27 C, run P0).
-   sentrim maps the cell back to res_xhigh_po at its width before it simulates an extracted
-   netlist, so schematic and layout use one model in both tools.
-3. Narrow devices. At W = 0.42 um the two libraries differ in VGS by up to 70 mV (run P2), which
-   moved MBN2 (section 1, change 5). MBP1, MPU and the natives stay at 0.42 um: MBP1 sets only
-   pcas, where the PMOS keep more margin in the ngspice library than in the combined one (run
-   H3), and the natives have no wider size in both libraries that leaks as little.
+   reads 117.058, 117.064 and 117.048 mV at -40, 27 and 85 C (tt, run T1); the ngspice library
+   reads 129.99, 117.07 and 108.15 mV. The two agree within 0.4 % at 27 C (tests/test_ngspice.py).
+2. Magic extracts the core resistor as a fixed-width cell, now res_xhigh_po_1p41. The ngspice
+   library maps such cells onto another model, res_xhigh_po__base, which read 22 % low at
+   0.35 um (run P0). sentrim maps the cell back to res_xhigh_po at its width.
+3. Narrow devices. At W 0.42 um the two libraries differ in VGS by up to 70 mV (run P2), which
+   is why MBN2 is two devices of 1 um or more, and why MBP1 is now 1 um wide.
 
 signoff's temperature rows miss the resistor's drift, so a 'tool:' row on signoff/pending names
 it, and `sentrim corners` with the ngspice library stands in for the temperature rows on the
 extracted netlist.
 
-Run C1: `sentrim corners --corners tt,ff,ss,fs,sf,ss_rhigh,ss_rlow,ff_rhigh,ff_rlow --temps -40,85 --netlist extracted`.
-Every binding row it judges is met. Side by side with signoff's run S3 at the same corners and
--40 and 85 C:
+Run C8: `sentrim corners --corners tt,ff,ss,fs,sf,ss_rhigh,ss_rlow,ff_rhigh,ff_rlow --temps -40,85 --netlist extracted`
+(results/corners.json). Side by side with signoff's run S10 at the same corners and -40 and 85 C:
 
-| row | limit | signoff, combined library (S3) | sentrim, ngspice library (C1) |
+| row | limit | signoff, combined library (S10) | sentrim, ngspice library (C8) |
 |---|---|---|---|
-| supply_current_all (stretch) | <= 5 uA | 3.68 uA, ff_rlow, 85 C | 4.13 uA, ff_rlow, 85 C |
-| line_sensitivity | <= 8 %/V | 1.80 %/V, ss_rhigh, -40 C | 2.75 %/V, sf, -40 C |
-| startup_ramp_1us | <= 20 us | 2.24 us, ss_rhigh, -40 C | 2.13 us, sf, -40 C |
+| supply_current_all (stretch) | <= 5 uA | 4.006 uA, ff_rlow, 85 C | 4.40 uA, ss_rlow, 85 C |
+| line_sensitivity | <= 8 %/V | 1.25 %/V, sf, -40 C | 1.36 %/V, sf, -40 C |
+| startup_ramp_1us | <= 20 us | 6.53 us, ss_rhigh, -40 C | 7.03 us, ss_rhigh, -40 C |
 | startup_ramp_1ms | <= 20 us | 0 us | 0 us |
-| startup_zero_state | <= 20 us | 0.80 us, fs, 85 C | 0.72 us, ff_rhigh, 85 C |
-| startup_settle_* (project) | <= 10 % | 0.0027 %, ff_rlow, 85 C | 0.0017 %, ff_rlow, 85 C |
-| startup_rail_excursion (project) | <= 200 mV | 59.7 mV, fs, -40 C | 61.6 mV, ff_rlow, -40 C |
-| startup_zero_forced (project) | <= 10 % | 0.0054 %, sf, 85 C | 0.0041 %, ff_rhigh, 85 C |
-| gm_r_drift (project) | <= 5 % | 2.42 %, tt | 4.40 %, ff |
+| startup_zero_state | <= 20 us | 4.12 us, ss_rhigh, -40 C | 5.18 us, ss_rhigh, -40 C |
+| startup_settle_* (project) | <= 10 % | 0.0012 %, ff, 85 C | 0.0004 %, sf and ff_rhigh, 85 C |
+| startup_rail_excursion (project) | <= 200 mV | 43.0 mV, ff_rlow, 85 C | 45.6 mV, ff_rhigh, 85 C |
+| startup_zero_forced (project) | <= 10 % | 0.0050 %, ff_rhigh, 85 C | 0.0038 %, ff_rhigh, 85 C |
+| gm_r_drift (project) | <= 5 % | 2.22 %, fs | 3.64 %, fs |
 
-The resistor's drift shows most in gm_r_drift: with it, gm R of the IOUT0 load moves up to
-4.40 % over -40 to 85 C (ff) against 2.42 % without it, inside the 5 % limit but with less
-margin. At tt IOUT0 reads 0.737, 0.999 and 1.280 uA at -40, 27 and 85 C (run C1, gmr bench).
-The supply current rises to 4.13 uA at ff_rlow, 85 C, under the 5 uA of the stretch row.
+Every binding row C8 judges is met. The resistor's drift shows most in gm_r_drift, 3.64 % against
+2.22 % without it, and in the supply, 4.40 uA at ss_rlow, 85 C against the stretch row's 5 uA.
 
-## 7. The sinks' area (review findings R13 and R19)
+## 8. False DC solutions of the resistor (finding K2)
 
-Each sink is four fingers of 2.5/4 um, W L = 40 um2; the diode is the same. The review's 120-die
-run read 1.77 % per branch at this size, over the 1.5 % that the matching rows allow, and four
-2.5/9 um fingers read 0.95 %. We have not resized the sinks: the match bench, the
-common-centroid array and the sink size come together (signoff/pending).
+With the core's resistor inside the loop, ngspice took dynamic gmin stepping at nearly every
+point of a DC sweep of VDD, in both libraries; with R1 replaced by a plain resistor it took
+none. At a few points the stepping ended on a false root of res_xhigh_po's voltage-dependent
+body, with nr near 3.7e8 V and the outputs near 30 pA. The line figure then read 332 to 334 %/V
+at points of a 27-point run of a K = 8 cut (run E9, ff_rlow, 85 C) and of the supply and temperature
+grid (ff, 10 C, run G6), and line_stages read 4629 %/V at tt, 85 C (run L2), while the rows' own
+points passed. One of 40 mismatch samples of an operating point landed there too (run E5).
 
-## 8. Supply current
+The line and line_stages benches now ramp VDD from 1.1 to 1.4 V over 300 ms in a transient
+with 3 ms steps, after the operating point at 1.2 V; a transient point that does not converge
+cuts its step instead of stepping gmin. At 1 V/s the gate charge moves no output by 1e-5. The
+failing point of run G6 reads 0.54 %/V on the new bench. Fixed gmin steps
+(`.options gminsteps=100`) were tried first and rejected: they cleared the sweeps but the
+start-up bench's operating point then failed at tt, 27 C and went on with the failed iterate.
+sentrim now fails a run whose DC solution missed every fallback ("source stepping failed"). That
+caught three more cases of the start-up bench's operating point on the extracted layout in the
+ngspice library, each with its last iterate within 1e-4 of the solution: at ss_rlow, -40 C with
+nodesets on all five gate nets (run C4), at ss_rhigh and ss_rlow, -40 C with nodesets on ng and
+pg and the sense pair at 2/4 um (run C5), and at ss_rhigh, -40 C on the final layout (run C7).
+Nodesets alone did not cure it: which point failed moved with the set and the layout. Every bench
+now sets `.options rshunt=1e12`, 1e12 ohm from every node to ground, 1 pA a volt against
+branches of 0.5 uA; the operating point then converged at all 27 points, and the line bench met
+1.36 %/V at worst (run O3). The nodesets stay on ng and pg.
+
+## 9. Supply current
 
 | corner | idd_ua | run |
 |---|---|---|
-| tt, 27 C (binding, limit 5 uA, goal 2.5 uA) | 2.573 | S3, extracted layout |
-| largest of 9 corners x 3 temperatures (stretch) | 3.681 at ff_rlow, 85 C | S3 |
-| largest of 9 corners at -40 and 85 C, ngspice library | 4.13 at ff_rlow, 85 C | C1 |
+| tt, 27 C (binding, limit 5 uA, goal 2.5 uA) | 2.728 | S10, extracted layout |
+| largest of 9 corners x 3 temperatures (stretch) | 4.006 at ff_rlow, 85 C | S10 |
+| largest on the grid of 9 corners, VDD 1.1 to 1.4 V, -40 to 85 C | 4.484 at ff_rlow, 85 C, 1.4 V (3.536 at tt, 85 C, 1.4 V) | G10 |
+| largest of 9 corners at -40 and 85 C, ngspice library | 4.40 at ss_rlow, 85 C | C8 |
 
-The current at tt, 27 C splits into the core (two branches of about 0.5 uA), the diode (1.0 uA),
-the two cascode-bias branches (about 0.25 uA each, from their ratios to M1 and M3) and the sense
-pull-up. The goal of 2.5 uA is missed. Halving both bias branches gave 2.28 uA, but after a 1 us
-ramp at ss_rlow, -40 C the outputs ended at 7 times I_op (run A7: settle_ramp1us_pct = 607 %),
-so the bias branches stay as they are. Run A7 used the old start-up bench, whose time step G0
-and G2 show can land on such a state by itself, so a halved bias branch deserves another try on
-the committed bench.
+The current at tt, 27 C splits into the core (two branches of 0.496 uA), the diode (0.99 uA), the
+ncas bias (0.50 uA, MBP2 at M3's W/L, section 2) and the pcas bias (0.22 uA), as ngspice reads
+them in run Z3. The goal of 2.5 uA is missed: MBP2's branch was raised from half to all of M3's
+W/L so that ncas reaches the margin balance at sf, -40 C, 1.1 V.
 
-## 9. Untrimmed output current at 27 C
+## 10. Untrimmed output current at 27 C
 
-Run H2: `signoff sim signoff/bias_core.toml headroom --schematic` (9 corners, 27 C, 1.2 V),
+Run H9: `signoff sim signoff/bias_core.toml headroom --schematic` (9 corners, 27 C, 1.2 V),
 IOUT0 in uA:
 
 | tt | ff | ss | fs | sf | ss_rhigh | ss_rlow | ff_rhigh | ff_rlow |
 |---|---|---|---|---|---|---|---|---|
-| 0.995 | 0.993 | 1.001 | 1.010 | 0.993 | 0.841 | 1.233 | 0.835 | 1.221 |
+| 0.990 | 0.985 | 0.996 | 0.992 | 0.989 | 0.832 | 1.234 | 0.824 | 1.218 |
 
-The spread, -16 % to +24 % around tt, is the resistor's: the trim DAC must cover it.
+The spread, -17 % to +25 % around tt, is the resistor's: the trim DAC must cover it, widened by
+3 sigma of the untrimmed spread (section 2.3).
 
-## 10. Layout
+## 11. Layout
 
 `make design` draws the layout from the netlist and the plan `layout/bias_core_plan.toml`. The
 kit's generators in Magic draw every device; the writer adds wires, vias, the array's p-tap
 guard ring, the PMOS row's n-well and the labels. Rows from the bottom: the 36 sink and diode
-fingers with a dummy at each end, their 18 cascodes (both inside one p-tap ring), the core NMOS
-with MBN2's two devices and the resistor, the two natives, the PMOS. Each row's terminals rise on
-metal2 to metal3 tracks in the channel above; nets that span channels run on metal4 spines at the
-left, where every port and the gate nets ng, pg, ncas, pcas and nd are labelled. Size 233.9 um x
-80.9 um; signoff reads 18956 um2 from the bounding box (run S3; the stretch limit is 20000 um2). Resistor sizes are compared by
-signoff's LVS: a layout drawn with L 17.49 um against the netlist's 15.9 um fails with "XR1 is
-res_xhigh_po W=0.35 L=15.9 in the schematic and W=0.35 L=17.49 in the layout" (run V1).
+fingers with a dummy at each end, their 18 cascodes (both inside one p-tap ring), the core pair
+(M1 in the middle of M2's sixteen fingers), the core's cascodes with the bias and sense devices
+and the resistor, the two natives, the PMOS. Size 531.4 um x 107.5 um, 57212 um2 by signoff's
+bounding box (run S10), over the stretch limit of 20000 um2 (on signoff/pending). The sinks' long
+L sets the width: each finger of 3.9/11.75 um is about 13 um wide in the row. Folded into two
+rows of 18 (294.2 um x 122.3 um, 36038 um2), the inner row's N-diff lay more than 15 um from any
+p-tap and DRC failed rule LU.2 at 34 places (runs S5 to S8); a tap strip between the rows is not
+built. Resistor sizes are compared by signoff's LVS (run V1 of the first cut).
 
-## 11. Results on the extracted layout
+## 12. Results on the extracted layout
 
-Run S3, `signoff run signoff/bias_core.toml`, extracted layout (Magic, parasitics "c"), 9
+Run S10, `signoff run signoff/bias_core.toml`, extracted layout (Magic, parasitics "c"), 9
 corners; the T rows at -40, 27 and 85 C, combined library.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| supply_current | <= 5 uA | 2.573 uA | tt, 27 C |
-| line_sensitivity | <= 8 %/V | 1.798 %/V | ss_rhigh, -40 C |
-| startup_ramp_1us | <= 20 us | 2.24 us | ss_rhigh, -40 C |
+| supply_current | <= 5 uA | 2.728 uA | tt, 27 C |
+| line_sensitivity | <= 8 %/V | 1.252 %/V | sf, -40 C |
+| startup_ramp_1us | <= 20 us | 6.53 us | ss_rhigh, -40 C |
 | startup_ramp_1ms | <= 20 us | 0 us | every point |
-| startup_zero_state | <= 20 us | 0.80 us | fs, 85 C |
-| startup_settle_ramp1us, _ramp1ms, _zero (project) | <= 10 % | 0.0087 % | ff, 27 C |
-| startup_rail_excursion (project) | <= 200 mV | 59.8 mV | fs, 27 C |
-| startup_zero_forced (project) | <= 10 % | 0.0054 % | sf, 85 C |
-| gm_r_drift (project) | <= 5 % | 2.42 % | tt |
-| area (stretch) | <= 20000 um2 | 18956 um2 | |
-| supply_current_all (stretch) | <= 5 uA | 3.68 uA | ff_rlow, 85 C |
+| startup_zero_state | <= 20 us | 4.12 us | ss_rhigh, -40 C |
+| startup_settle_ramp1us, _ramp1ms, _zero (project) | <= 10 % | 0.0012 % | ff, 85 C |
+| startup_rail_excursion (project) | <= 200 mV | 43.0 mV | ff_rlow, 85 C |
+| startup_zero_forced (project) | <= 10 % | 0.0050 % | ff_rhigh, 85 C |
+| gm_r_drift (project) | <= 5 % | 2.22 % | fs |
+| area (stretch) | <= 20000 um2 | 57212 um2 | missed |
+| supply_current_all (stretch) | <= 5 uA | 4.006 uA | ff_rlow, 85 C |
 
 Verdict SIGNOFF OPEN: every failure is on signoff/pending (rows and faults with no bench yet).
-The planted fault no_startup (both natives removed from netlist and plan) fails
-startup_zero_state at 26 of 27 points (200 us, the run length; one point starts by leakage in
-17.6 us). gm_r at 27 C reads 1.227 (fs) to 1.372 (sf). DRC, LVS and extraction pass.
+[[rebuilt]] passes: the committed netlist equals the one `make size` wrote. gm_r at 27 C reads
+1.211 (fs) to 1.367. DRC, LVS and extraction pass. The planted fault no_startup (both natives
+removed from netlist and plan) fails startup_zero_state at all 27 points (200 us, the run length).
 
 ## Runs
 
-All on 2026-12-21, ngspice 45, on this machine. signoff's runs use the kit's combined library;
-runs C0, C1, H3, P0 and P2 the kit's ngspice library through sentrim's header.
+On 2026-12-21 (the first cut) and 2026-12-22 (the sizing), ngspice 45, on this machine.
+signoff's runs use the kit's combined library; runs C2, C8, D1 to D5, M0, E0 to E11 and Z1 to Z3
+the kit's ngspice library through sentrim's header.
 
-- A1 to A7: earlier cuts of the netlist in a scratch folder, with the line and startup decks of
-  the time and the corners composed from the kit's files; the figures quoted above are from their
-  printed output. The scratch cuts themselves are not kept.
-- B1, B2, H1, H2, L1: the `signoff sim` commands above on the committed netlist. B2 is
-  `signoff sim signoff/bias_core.toml startup_budget --schematic --at temp=85 --at vdd=1.4`.
-- C0: run C1's command on the cut with MBN2 0.42/8 um.
-- C1: the `sentrim corners` command of section 6 on the committed netlist, results/corners.json.
-- G0 to G3: `signoff sim signoff/bias_core.toml startup --at vdd=1.1,1.15,1.2,1.25,1.3,1.35,1.4 --at temp=-40,-15,10,35,60,85`,
-  with the bench and netlist of the table in section 5. G0 ran on a scratch copy with the old bench.
-- G4: the G3 bench at ss_rhigh, -15 C, 1.15 V alone, maximum steps of 100, 20 and 10 ns in the
-  1 ms run, on a scratch copy (all three settle within 2.4e-5 %).
-- G5: `signoff sim signoff/bias_core.toml supply --at vdd=1.1,1.15,1.2,1.25,1.3,1.35,1.4 --at temp=-40,-15,10,35,60,85`
-  and `signoff sim signoff/bias_core.toml line --at temp=-40,-15,10,35,60,85`.
-- H3: the headroom bench through sentrim's header at ss and sf, -40 C, 1.1 V and at tt, 27 C,
-  1.2 V, schematic.
-- P0: one deck, the kit's ngspice library, tt, 27 C, 1 uA into res_xhigh_po w 0.35 l 15.9 um and
-  into res_xhigh_po_0p35 l 15.9 um.
-- P1: the headroom bench through sentrim's header at sf, -40 C, 1.1 V on the cut with MBN2
-  0.42/8 um.
-- P2: one deck per library and corner with lone nfet_01v8_lvt diodes at 0.22 to 0.3 uA, W 0.42,
-  1, 2, 2.5 and 4 um, and two-device stacks of 1/10 to 1/16 um, at sf, -40 C; tt, 27 C; ss,
-  -40 C; ff, 85 C; fs, -40 C and sf, 85 C.
-- S3: `signoff run signoff/bias_core.toml` on the committed netlist, extracted layout.
-- T1: one scratch deck per temperature (-40, 27, 85 C), combined library, tt, with a lone
-  res_xhigh_po 0.35/15.9 um fed 1 uA.
-- V1: `signoff run signoff/bias_core.toml --only lvs` on a scratch copy whose layout was written
-  from a netlist with XR1 at L 17.49 um.
+- A1 to A7, B2, P0, P2, T1, V1: the first cut's runs, as listed in the design notes of
+  2026-12-21 (git history of this file). Their figures describe the hand-sized netlist.
+- B6, H8, H9, L4, M3: the `signoff sim` commands above on the committed netlist. M3 is
+  `signoff sim signoff/bias_core.toml untrimmed --schematic --samples 40`.
+- C8: the `sentrim corners` command of section 7 on the committed netlist, results/corners.json.
+- D1 to D5: benches/gmr.py through sentrim's header at fs, tt and ff on scratch netlists whose
+  core pair was changed and whose resistor was solved again by the sizing model. D1: K = 8,
+  6.7/8.1 um (gm/ID 19). D2: K = 8, 6.4/16 um (15.7). D3: K = 8, 4.8/16 um (14.3). D4: K = 16,
+  3/9.3 um (14.5), with MBP1 0.42/8 um. D5: K = 16, 2.55/10.55 um (13).
+- G6, G7: `signoff sim signoff/bias_core.toml supply --at vdd=1.1,1.15,1.2,1.25,1.3,1.35,1.4 --at temp=-40,-15,10,35,60,85`
+  and `signoff sim signoff/bias_core.toml line --at temp=-40,-15,10,35,60,85`, extracted layout.
+  G6 ran the K = 8 sizing with the DC-sweep line bench; G7 the sized netlist and the ramp bench,
+  MPU 0.42/20 um.
+- G8: `signoff sim signoff/bias_core.toml startup --at vdd=1.1,1.15,1.4 --at temp=-15,60`,
+  extracted layout, the sized netlist with MPU at 0.42/20 um. G11: the same with
+  `--at temp=-40,-15,60` on the committed netlist.
+- G10: run G7's two commands on the committed netlist.
+- O3: the start-up bench's operating point and the line bench through sentrim's header at the
+  9 corners and -40, 27 and 85 C on the committed extracted layout, with and without
+  `.options rshunt=1e12`: one failed operating point (ss_rhigh, -40 C) without, none with; line at
+  most 1.36 %/V.
+- O2: the start-up bench's operating point and the line bench, through sentrim's header, at the
+  9 corners and -40, 27 and 85 C on the extracted layout of a scratch copy with the sense pair at
+  4/1 um: no failed run with nodesets on ng and pg or on all five gate nets; line at most
+  1.36 %/V (sf, -40 C).
+- U2: `signoff sim ... line --corner ff_rhigh,ff,ff_rlow,fs,tt --at temp=-40,27,85` and
+  `signoff sim ... startup --corner ss_rhigh,ff_rhigh --at temp=-40,85 --at vdd=1.1,1.4` on that
+  copy: line at most 1.05 %/V, t90_ramp1us_us at most 9.54 us (ss_rhigh, -40 C, 1.1 V).
+- U0: `signoff sim signoff/bias_core.toml startup --corner ss_rhigh,ss,sf --at temp=-40 --at vdd=1.1`,
+  extracted layout, MPU 0.42/20 um (18.08 us at ss_rhigh); with `--schematic` 3.62 us; sentrim's
+  header 4.39 us (schematic) and 14.55 us (extracted). U1: the first command on scratch copies
+  with MPU 1/8, 1/4 and 1/2 um, each laid out and extracted again, with
+  `signoff sim ... supply --corner tt,ff_rlow,ss_rlow --at temp=27,85`.
+- L2: `signoff sim signoff/bias_core.toml line_stages --schematic --at temp=-40,27,85` on the
+  K = 8 sizing with the DC-sweep bench.
+- M0: one deck per size with 100 diode-connected devices at 0.5 or 0.25 uA, tt, 27 C, seed 1:
+  nfet_01v8_lvt 4/8, 2/4, 2.5/9 and 2.5/4 um; pfet_01v8_lvt 32/8, 8/2 and 16/4 um. The sizing
+  report measures the coefficients again at M1's and M3's sizes (5.23 and 11.47 mV um, run Z3).
+- S10: `signoff run signoff/bias_core.toml` on the committed netlist, extracted layout.
+- E0 to E11: 40 mismatch samples of benches/untrimmed.sp at tt, 27 C, seeds 1 to 40, through
+  sentrim's header, and `signoff sim ... untrimmed --schematic --samples 40` (E0s), on scratch
+  variants of the first cut (E0): E1 M1 and M2 4/8 um; E2 M3, M4, MO 16/4 um; E3 both; E4 M1 and
+  M2 8/16 um; E5 PMOS 32/8 and NMOS 4/8 um; E6 as E5 with K = 8; E7 as E5 with a 1 um wide
+  resistor; E8 and E9 K = 8 with a 1 um wide resistor, E9 with sinks of 2.5/9 um; E10 and E11
+  the hand-sized forerunners of the equations' design (E11 with small bias devices). Run E5
+  found the false operating point of section 8 in one signoff sample.
+- Z0: `signoff sim ... startup --schematic` on E10 (9 corners) and E11 (tt, ff_rlow, ss_rhigh),
+  -40, 27 and 85 C, on scratch copies.
+- Z1: `sentrim size` with an estimate factor of 1.2, K = 8, M1 at gm/ID 17 and a 1 um wide
+  resistor (report in build/ only): 2.67 %, 2.85 % and 0.99 % over 40 samples against 2.17 %,
+  2.30 % and 0.83 % by the equations.
+- Z2: `sentrim size` with the factor of 1.44, K = 8, gm/ID 19, resistor 1.41 um, the netlist of
+  runs S4, C2, G6 and L2.
+- S4 and C2: runs S10 and C8 on the Z2 netlist (K = 8, one sink row). S4 met every binding row
+  and DRC (gm_r_drift 4.54 %); C2 missed gm_r_drift at 7 of 9 corners, up to 7.04 % at fs, which
+  led to runs D1 to D5.
+- S5 and C3: runs S10 and C8 on the Z3 sizing with MPU at 0.42/20 um, the sense pair at 2/4 um,
+  nodesets on five gate nets and the sinks in two rows. Every spec row met in both; S5 failed DRC
+  (LU.2). C4: run C8 with MPU at 1/4 um; one failed job (section 8).
+- S7 and C5 (S6 was stopped unfinished): MPU at 1/4 um, the sense pair at 2/4 um, nodesets on
+  ng and pg, two sink rows. S7
+  failed line_sensitivity (256 %/V at ff_rhigh, 85 C), two settle rows and DRC; C5 missed line at
+  5 points and lost two start-up operating points.
+- S9 and C7: runs S10 and C8 before the benches' rshunt. C7 lost the start-up operating point at
+  ss_rhigh, -40 C (section 8). S9 passed DRC and LVS, met every spec row and was stopped during
+  its fault runs.
+- S8 and C6: the committed netlist with the sinks in two rows. S8 failed DRC (LU.2, 34 places)
+  and met every spec row; C6 met every binding row.
+- Z2b: `sentrim size` at K = 16 with M1 at gm/ID 14.5 (report in build/ only).
+- Z3: `sentrim size specs/bias_1u.toml`, the committed netlist and reports/model_vs_sim.md.
