@@ -606,7 +606,6 @@ def size(spec: DesignSpec, kit: Kit) -> tuple[Design, dict]:
         trial = _size_resistor(trial, kit, design_point, branch)
         op = operating_point(trial, kit, design_point)
         slope = op["loop_slope_v"]
-        sigma = sigma_model(trial, op, spec)
         resistor_share = 100 * m["pelgrom_resistor_um"] / math.sqrt(trial.r1.w * trial.r1.l) \
             * (1e-3 * op["nr_mv"]) / slope
         design = trial
