@@ -19,6 +19,9 @@ NGSPICE_TIMEOUT_S = 900
 # headers use drops its body's tc1 (117058 against 117048 ohm from 27 to 85 C at tt).
 TEST_CURRENT_A = 1e-6
 OUTPUTS = 8
+BITS = 5
+# the mid code, held until the trim search gives one
+CODE = 16
 
 # Deck values, each printed once by `print NAME` in the deck's .control section.
 VALUES = ("gmr_iout0", "gmr_vsg0", "gmr_gm", "gmr_r", "gmr_gmr")
@@ -71,7 +74,9 @@ def inputs(argv):
 
 
 def deck_text(header, netlist, vdd, temp_c):
+    trims = " ".join(f"TRIM{k}" for k in range(BITS))
     outs = " ".join(f"IOUT{k}" for k in range(OUTPUTS))
+    bits = " ".join(f"b{k}={(CODE >> k) & 1}" for k in range(BITS))
     loads = []
     for k in range(OUTPUTS):
         loads.append(f"XL{k} g{k} g{k} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1")
@@ -83,11 +88,14 @@ def deck_text(header, netlist, vdd, temp_c):
         f".temp {temp_c}",
         f'.include "{netlist}"',
         f"VDD vdd 0 {vdd!r}",
-        f"XDUT vdd 0 {outs} bias_core",
+        f"* trim code {CODE}, each TRIM input at 0 or VDD",
+        f".param {bits}",
+        *(f"ET{k} TRIM{k} 0 vdd 0 {{b{k}}}" for k in range(BITS)),
+        f"XDUT vdd 0 {trims} {outs} bias_core",
         "* loads, the receiving block's input diode",
         *loads,
         "* the normal state, as in benches/line.sp",
-        ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7",
+        ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5",
         "* test resistor, the core's size, terminal b on 0, fed 1 uA: R = V/I",
         f"IRT 0 nrt {TEST_CURRENT_A!r}",
         "XRT nrt 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=15.9",
@@ -145,6 +153,7 @@ def main(argv=None):
     drift_pct = 100 * max(abs(ratios[t] - 1) for t in TEMPS_C if t != REFERENCE_C)
     summary = {
         "vdd_v": vdd,
+        "code": CODE,
         "header": str(header),
         "netlist": str(netlist),
         "temps": {str(t): {"temp_c": r["temp_c"], "iout0_a": r["gmr_iout0"], "vsg0_v": r["gmr_vsg0"],

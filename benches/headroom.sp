@@ -3,12 +3,20 @@
 * vds_DEV_mv (VSD for PMOS; ngspice reports PMOS VSG, VSD and VDSAT as positive) and margin_DEV_mv = |VDS| - |VDSAT| in mV; a negative margin is a
 * device out of saturation. Needs --schematic (device names). Run as
 *   signoff sim signoff/bias_core.toml headroom --schematic --corner ss,sf --at temp=-40 --at vdd=1.1
-* Loads: the receiving block's input diode on each output. No row reads this bench.
+* Loads: the receiving block's input diode on each output. At trim code 31 the DAC's largest
+* current leaves the least headroom to the diode, the sinks and the DAC. No row reads this bench.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2
 VDD vdd 0 {vdd}
-XDUT vdd 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
+* trim code 31, every TRIM input at VDD
+.param b0=1 b1=1 b2=1 b3=1 b4=1
+ET0 TRIM0 0 vdd 0 {b0}
+ET1 TRIM1 0 vdd 0 {b1}
+ET2 TRIM2 0 vdd 0 {b2}
+ET3 TRIM3 0 vdd 0 {b3}
+ET4 TRIM4 0 vdd 0 {b4}
+XDUT vdd 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
 XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI0 g0 IOUT0 0
 XL1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
@@ -25,7 +33,9 @@ XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI6 g6 IOUT6 0
 XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI7 g7 IOUT7 0
-.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+* Normal state. With ng and pg alone, one op at ff_rhigh found a second DC solution with
+* every output near zero.
+.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5
 * 1e12 ohm from every node to ground: without it the operating point at ss_rhigh, -40 C on the
 * extracted layout missed every fallback in the kit's ngspice library, though its last iterate
 * lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
@@ -112,6 +122,18 @@ let vgs_xmoc_0_mv = 1000*@m.xdut.xmoc_0.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let vds_xmoc_0_mv = 1000*@m.xdut.xmoc_0.msky130_fd_pr__pfet_01v8_lvt[vds]
 let margin_xmoc_0_mv = 1000*(@m.xdut.xmoc_0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xmoc_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 print vgs_xmoc_0_mv vds_xmoc_0_mv margin_xmoc_0_mv
+* A unit of the MSB is two devices in series that act as one of twice the length, A in triode
+* from VDD, so only B has a margin. The switch works in triode too, and its drop is the figure.
+let vgs_xmu4_0a_mv = 1000*@m.xdut.xmu4_0a.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let vds_xmu4_0a_mv = 1000*@m.xdut.xmu4_0a.msky130_fd_pr__pfet_01v8_lvt[vds]
+print vgs_xmu4_0a_mv vds_xmu4_0a_mv
+let vgs_xmu4_0b_mv = 1000*@m.xdut.xmu4_0b.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let vds_xmu4_0b_mv = 1000*@m.xdut.xmu4_0b.msky130_fd_pr__pfet_01v8_lvt[vds]
+let margin_xmu4_0b_mv = 1000*(@m.xdut.xmu4_0b.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xmu4_0b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print vgs_xmu4_0b_mv vds_xmu4_0b_mv margin_xmu4_0b_mv
+let vgs_xmsw4_0_mv = 1000*@m.xdut.xmsw4_0.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let vds_xmsw4_0_mv = 1000*@m.xdut.xmsw4_0.msky130_fd_pr__pfet_01v8_lvt[vds]
+print vgs_xmsw4_0_mv vds_xmsw4_0_mv
 let iout_na = 1e9*i(vi0)
 print iout_na
 let vout_mv = 1000*v(IOUT0)

@@ -1,7 +1,8 @@
-* startup: 1 us ramp, 1 ms ramp and forced zero state; waveforms for benches/startup_post.py
-* The deck writes, for each run, VDD, the labelled gate nets and each output over its I_op.
-* startup_post.py reads them and prints t90, settling, the zero-state start and the rail
-* excursion. I_op comes from the DC solution at vdd, reached from nodesets on the normal state.
+* startup: 1 us ramp, 1 ms ramp and forced zero state at trim codes 0, 16 and 31
+* The deck writes, for each run at each code, VDD, the labelled gate nets and each output over
+* its I_op, in startup_RUN_cCODE.txt. startup_post.py reads the nine files and prints t90,
+* settling, the zero-state start and the rail excursion, code by code. I_op comes from the DC
+* solution at vdd and the code, reached from nodesets on the normal state.
 * Gear integration: with the trapezoidal rule a settled output's current alternated 1.1 and
 * 0.9 of I_op from point to point at a fixed 10 ns step.
 * Maximum step 10 ns in runs 1 and 3, 1/100 of the 1 us ramp. Run 2 takes 20 ns: the core turns on
@@ -14,7 +15,14 @@
 .param tr=1u zs=1
 .options method=gear
 VDD vdd 0 PWL(0 {vdd*zs} {tr} {vdd})
-XDUT vdd 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
+* trim inputs at 0 or VDD, so that they follow the ramp, set code by code below
+.param b0=0 b1=0 b2=0 b3=0 b4=1
+ET0 TRIM0 0 vdd 0 {b0}
+ET1 TRIM1 0 vdd 0 {b1}
+ET2 TRIM2 0 vdd 0 {b2}
+ET3 TRIM3 0 vdd 0 {b3}
+ET4 TRIM4 0 vdd 0 {b4}
+XDUT vdd 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
 * loads, the receiving block's input diode
 XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI0 g0 IOUT0 0
@@ -32,94 +40,118 @@ XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI6 g6 IOUT6 0
 XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI7 g7 IOUT7 0
-* normal state, for I_op
-.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+* Normal state, for I_op. With ng and pg alone, one op at ff_rhigh found a second DC solution
+* with every output near zero.
+.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5
 * zero-current state; with zs = 0 every net starts at 0 V in any case
 .ic v(xdut.ng)=0 v(xdut.ncas)=0 v(xdut.nd)=0 v(xdut.pg)={vdd*zs} v(xdut.pcas)={vdd*zs}
 * 1e12 ohm from every node to ground: without it the operating point at ss_rhigh, -40 C on the
 * extracted layout missed every fallback in the kit's ngspice library, though its last iterate
 * lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
 .options rshunt=1e12
+* Only what the post reads is kept: with every node saved, one process held 1.6 GB over its nine
+* runs and eight at once ran the machine out of memory.
+.save v(vdd) v(xdut.ng) v(xdut.pg) v(xdut.ncas) v(xdut.pcas) v(xdut.nd)
+.save i(vi0) i(vi1) i(vi2) i(vi3) i(vi4) i(vi5) i(vi6) i(vi7)
 .control
 set wr_singlescale
 set wr_vecnames
-* I_op with VDD steady
-op
-let x0 = i(vi0)
-set iop0 = "$&x0"
-let x1 = i(vi1)
-set iop1 = "$&x1"
-let x2 = i(vi2)
-set iop2 = "$&x2"
-let x3 = i(vi3)
-set iop3 = "$&x3"
-let x4 = i(vi4)
-set iop4 = "$&x4"
-let x5 = i(vi5)
-set iop5 = "$&x5"
-let x6 = i(vi6)
-set iop6 = "$&x6"
-let x7 = i(vi7)
-set iop7 = "$&x7"
+foreach code 0 16 31
+  let bit0 = $code % 2
+  let bit1 = floor($code/2) % 2
+  let bit2 = floor($code/4) % 2
+  let bit3 = floor($code/8) % 2
+  let bit4 = floor($code/16) % 2
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
 
-* run 1: 0 V to vdd in 1 us, 200 us after the ramp
-alterparam zs=0
-alterparam tr=1u
-reset
-tran 10n 201u 0 10n
-let ng = v(xdut.ng)
-let pg = v(xdut.pg)
-let ncas = v(xdut.ncas)
-let pcas = v(xdut.pcas)
-let nd = v(xdut.nd)
-let r0 = i(vi0)/$iop0
-let r1 = i(vi1)/$iop1
-let r2 = i(vi2)/$iop2
-let r3 = i(vi3)/$iop3
-let r4 = i(vi4)/$iop4
-let r5 = i(vi5)/$iop5
-let r6 = i(vi6)/$iop6
-let r7 = i(vi7)/$iop7
-wrdata startup_ramp1us.txt vdd ng pg ncas pcas nd r0 r1 r2 r3 r4 r5 r6 r7
+  * I_op with VDD steady
+  alterparam zs=1
+  alterparam tr=1u
+  reset
+  op
+  let x0 = i(vi0)
+  set iop0 = "$&x0"
+  let x1 = i(vi1)
+  set iop1 = "$&x1"
+  let x2 = i(vi2)
+  set iop2 = "$&x2"
+  let x3 = i(vi3)
+  set iop3 = "$&x3"
+  let x4 = i(vi4)
+  set iop4 = "$&x4"
+  let x5 = i(vi5)
+  set iop5 = "$&x5"
+  let x6 = i(vi6)
+  set iop6 = "$&x6"
+  let x7 = i(vi7)
+  set iop7 = "$&x7"
 
-* run 2: 0 V to vdd in 1 ms, 200 us after the ramp
-alterparam zs=0
-alterparam tr=1m
-reset
-tran 20n 1.2m 0 20n
-let ng = v(xdut.ng)
-let pg = v(xdut.pg)
-let ncas = v(xdut.ncas)
-let pcas = v(xdut.pcas)
-let nd = v(xdut.nd)
-let r0 = i(vi0)/$iop0
-let r1 = i(vi1)/$iop1
-let r2 = i(vi2)/$iop2
-let r3 = i(vi3)/$iop3
-let r4 = i(vi4)/$iop4
-let r5 = i(vi5)/$iop5
-let r6 = i(vi6)/$iop6
-let r7 = i(vi7)/$iop7
-wrdata startup_ramp1ms.txt vdd ng pg ncas pcas nd r0 r1 r2 r3 r4 r5 r6 r7
+  * run 1: 0 V to vdd in 1 us, 200 us after the ramp
+  alterparam zs=0
+  alterparam tr=1u
+  reset
+  tran 10n 201u 0 10n
+  let ng = v(xdut.ng)
+  let pg = v(xdut.pg)
+  let ncas = v(xdut.ncas)
+  let pcas = v(xdut.pcas)
+  let nd = v(xdut.nd)
+  let r0 = i(vi0)/$iop0
+  let r1 = i(vi1)/$iop1
+  let r2 = i(vi2)/$iop2
+  let r3 = i(vi3)/$iop3
+  let r4 = i(vi4)/$iop4
+  let r5 = i(vi5)/$iop5
+  let r6 = i(vi6)/$iop6
+  let r7 = i(vi7)/$iop7
+  wrdata startup_ramp1us_c{$code}.txt vdd ng pg ncas pcas nd r0 r1 r2 r3 r4 r5 r6 r7
+  destroy all
 
-* run 3: VDD steady, gate nets forced to the zero state, 200 us
-alterparam zs=1
-alterparam tr=1u
-reset
-tran 10n 200u 0 10n
-let ng = v(xdut.ng)
-let pg = v(xdut.pg)
-let ncas = v(xdut.ncas)
-let pcas = v(xdut.pcas)
-let nd = v(xdut.nd)
-let r0 = i(vi0)/$iop0
-let r1 = i(vi1)/$iop1
-let r2 = i(vi2)/$iop2
-let r3 = i(vi3)/$iop3
-let r4 = i(vi4)/$iop4
-let r5 = i(vi5)/$iop5
-let r6 = i(vi6)/$iop6
-let r7 = i(vi7)/$iop7
-wrdata startup_zero.txt vdd ng pg ncas pcas nd r0 r1 r2 r3 r4 r5 r6 r7
+  * run 2: 0 V to vdd in 1 ms, 200 us after the ramp
+  alterparam zs=0
+  alterparam tr=1m
+  reset
+  tran 20n 1.2m 0 20n
+  let ng = v(xdut.ng)
+  let pg = v(xdut.pg)
+  let ncas = v(xdut.ncas)
+  let pcas = v(xdut.pcas)
+  let nd = v(xdut.nd)
+  let r0 = i(vi0)/$iop0
+  let r1 = i(vi1)/$iop1
+  let r2 = i(vi2)/$iop2
+  let r3 = i(vi3)/$iop3
+  let r4 = i(vi4)/$iop4
+  let r5 = i(vi5)/$iop5
+  let r6 = i(vi6)/$iop6
+  let r7 = i(vi7)/$iop7
+  wrdata startup_ramp1ms_c{$code}.txt vdd ng pg ncas pcas nd r0 r1 r2 r3 r4 r5 r6 r7
+  destroy all
+
+  * run 3: VDD steady, gate nets forced to the zero state, 200 us
+  alterparam zs=1
+  alterparam tr=1u
+  reset
+  tran 10n 200u 0 10n
+  let ng = v(xdut.ng)
+  let pg = v(xdut.pg)
+  let ncas = v(xdut.ncas)
+  let pcas = v(xdut.pcas)
+  let nd = v(xdut.nd)
+  let r0 = i(vi0)/$iop0
+  let r1 = i(vi1)/$iop1
+  let r2 = i(vi2)/$iop2
+  let r3 = i(vi3)/$iop3
+  let r4 = i(vi4)/$iop4
+  let r5 = i(vi5)/$iop5
+  let r6 = i(vi6)/$iop6
+  let r7 = i(vi7)/$iop7
+  wrdata startup_zero_c{$code}.txt vdd ng pg ncas pcas nd r0 r1 r2 r3 r4 r5 r6 r7
+  destroy all
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""startup figures from the three waveform files that benches/startup.sp writes."""
+"""startup figures from the nine waveform files that benches/startup.sp writes, three runs at three codes."""
 
 import os
 import sys
@@ -14,12 +14,18 @@ OUTPUTS = 8
 GATE_NETS = ("ng", "pg", "ncas", "pcas", "nd")
 RATIOS = tuple(f"r{k}" for k in range(OUTPUTS))
 
-# file, ramp end and run end in s, figure suffix
+# the trim codes, in the deck's order
+CODES = (0, 16, 31)
+# run, ramp end and run end in s
 RUNS = (
-    ("startup_ramp1us.txt", 1e-6, 201e-6, "ramp1us"),
-    ("startup_ramp1ms.txt", 1e-3, 1.2e-3, "ramp1ms"),
-    ("startup_zero.txt", 0.0, 200e-6, "zero"),
+    ("ramp1us", 1e-6, 201e-6),
+    ("ramp1ms", 1e-3, 1.2e-3),
+    ("zero", 0.0, 200e-6),
 )
+
+
+def run_file(run: str, code: int) -> str:
+    return f"startup_{run}_c{code}.txt"
 
 
 def check_span(path: Path, time: list[float], run_end: float) -> None:
@@ -28,18 +34,24 @@ def check_span(path: Path, time: list[float], run_end: float) -> None:
         raise WaveformError(f"{path}: spans {time[0]:.6g} to {time[-1]:.6g} s, not 0 to {run_end:.6g} s")
 
 
-def figures(folder: Path) -> list[tuple[str, float]]:
+def code_figures(folder: Path, code: int) -> list[tuple[str, float]]:
     found = []
-    for name, ramp_end, run_end, suffix in RUNS:
-        wave = read_waveform(folder / name, ["vdd", *GATE_NETS, *RATIOS])
-        check_span(folder / name, wave["time"], run_end)
+    for run, ramp_end, run_end in RUNS:
+        path = folder / run_file(run, code)
+        wave = read_waveform(path, ["vdd", *GATE_NETS, *RATIOS])
+        check_span(path, wave["time"], run_end)
         ratios = [wave[r] for r in RATIOS]
-        found.append((f"t90_{suffix}_us", t90_us(wave["time"], ratios, ramp_end)))
-        found.append((f"settle_{suffix}_pct", settle_pct(wave["time"], ratios, ramp_end)))
-        if suffix == "zero":
+        found.append((f"t90_{run}_us", t90_us(wave["time"], ratios, ramp_end)))
+        found.append((f"settle_{run}_pct", settle_pct(wave["time"], ratios, ramp_end)))
+        if run == "zero":
             found.append(("zero_start_pct", 100 * min(r[0] for r in ratios)))
         found.append(("rail_excursion_mv", rail_excursion_mv(wave["vdd"], [wave[n] for n in GATE_NETS])))
     return found
+
+
+def figures(folder: Path) -> list[tuple[str, float]]:
+    """Every code's figures, code by code. One missing or garbled file voids them all."""
+    return [figure for code in CODES for figure in code_figures(folder, code)]
 
 
 def main(argv=None) -> int:

@@ -1,14 +1,21 @@
-* supply: VDD current of bias_core with its outputs loaded, largest over the codes
-* Prints idd_ua, the block's own VDD current in uA. The 8 outputs sink into diode-connected
-* pfet_01v8_lvt loads (W 2 um, L 1 um) fed from the bench's VDD, so the delivered 8 uA is not
-* counted. One code exists so far (no trim DAC), so the largest over the codes is that code's.
+* supply: VDD current of bias_core with its outputs loaded, largest over the 32 trim codes
+* Prints idd_ua once, the block's own VDD current in uA at the code that draws most. The 8 outputs
+* sink into diode-connected pfet_01v8_lvt loads (W 2 um, L 1 um) fed from the bench's VDD, so the
+* delivered 8 uA is not counted. Each code's current is echoed to the log.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2
 VDD vdd 0 {vdd}
 * 0 V source that reads the block's own supply current
 VBLK vdd vblk 0
-XDUT vblk 0 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
+* trim inputs at 0 or VDD, set code by code below
+.param b0=0 b1=0 b2=0 b3=0 b4=1
+ET0 TRIM0 0 vdd 0 {b0}
+ET1 TRIM1 0 vdd 0 {b1}
+ET2 TRIM2 0 vdd 0 {b2}
+ET3 TRIM3 0 vdd 0 {b3}
+ET4 TRIM4 0 vdd 0 {b4}
+XDUT vblk 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core
 * loads: the input diode of the receiving block's mirror, through a 0 V source each
 XL0 g0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI0 g0 IOUT0 0
@@ -26,15 +33,39 @@ XL6 g6 g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI6 g6 IOUT6 0
 XL7 g7 g7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 VI7 g7 IOUT7 0
-* the normal state, for the operating point
-.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7
+* Normal state, for each code's operating point. With ng and pg alone, one op at ff_rhigh
+* found a second DC solution with every output near zero.
+.nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5
 * 1e12 ohm from every node to ground: without it the operating point at ss_rhigh, -40 C on the
 * extracted layout missed every fallback in the kit's ngspice library, though its last iterate
 * lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
 .options rshunt=1e12
 .control
-op
-let idd_ua = 1e6*i(vblk)
+set most = -1e30
+foreach bit4 0 1
+  foreach bit3 0 1
+    foreach bit2 0 1
+      foreach bit1 0 1
+        foreach bit0 0 1
+          alterparam b0 = $bit0
+          alterparam b1 = $bit1
+          alterparam b2 = $bit2
+          alterparam b3 = $bit3
+          alterparam b4 = $bit4
+          reset
+          op
+          let code = $bit0 + 2*$bit1 + 4*$bit2 + 8*$bit3 + 16*$bit4
+          let idd = 1e6*i(vblk)
+          echo code $&code: $&idd uA
+          if idd > $most
+            set most = "$&idd"
+          end
+        end
+      end
+    end
+  end
+end
+let idd_ua = $most
 print idd_ua
 .endc
 .end

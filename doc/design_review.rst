@@ -60,14 +60,16 @@ clarity.
    * - R7
      - Each sink and DAC unit takes the whole VDD step on its drain.
      - high
-     - Cascoded sinks, diode and feed; line budget split by stage.
-     - line_sensitivity in run S10, and per-stage shares in run L4 (core 0.94, feed 0.03, sinks
-       0.32 %/V at worst). The DAC's share waits for the DAC.
+     - Cascoded sinks, diode and trim DAC (cascodes MOC); line budget split by stage.
+     - line_sensitivity at code 16 in run S11. Per-stage shares at code 16 in run X4: core 0.496,
+       DAC 0.096, sinks 0.171 %/V at tt, 27 C; run L4 gave the fixed mirror's shares.
    * - R8
      - dnl and dac_monotonic ran without mismatch.
      - high
-     - Rows dnl_mc and dac_monotonic_mc.
-     - Owed with the DAC. Open, on signoff/pending.
+     - Rows dnl_mc and dac_monotonic_mc on 40 samples, with the dac bench (benches/dac.sp, one
+       process, alterparam and reset over 32 codes).
+     - Run X2 (schematic): dnl_mc at most 0.157 LSB, dac_monotonic_mc 31 at every sample. Run S11
+       on the extracted layout. tests/test_dac.py holds the measures.
    * - R9
      - The Verilog-A view was fitted to results CI never makes.
      - medium
@@ -98,9 +100,10 @@ clarity.
      - Sinks of several um2 and DAC units of 0.84/4 um mismatch too much.
      - high
      - Sinks of four 3.9/11.75 um fingers, sized by ``sentrim size`` for one branch's sigma (R19).
-       The DAC's units come with the DAC.
-     - One branch reads 0.80 % over 40 samples (run Z3) and 0.68 % over signoff's 40 (run M3).
-       The matching rows wait for the match bench. Open, on signoff/pending.
+       DAC units of two 1.5/19.95 um devices in series, sized for 1.56 % (R17).
+     - One branch reads 0.73 % over 40 samples (run Z3b) and 0.68 % over signoff's 40 (run M3).
+       Unit sigma 1.55 % over 40 units (run Z3b). The matching rows wait for the match bench, and
+       trim_agree_mc for the search. Open, on signoff/pending.
    * - R14
      - signoff's combined library drops res_xhigh_po's tc1, so its -40 and 85 C figures miss about
        12 % of current drift.
@@ -132,18 +135,24 @@ clarity.
        with the trim search.
      - Run Z3 (kit's ngspice library, seeds 1 to 40): 2.38 % for the mean of the 8 outputs and
        2.60 % for IOUT0 at tt, 27 C, against 1.94 % and 2.05 % by the equations. Run M3
-       (signoff's 40 samples): 1.75 % and 1.92 %. Closed for the untrimmed sigma; the project row
-       is owed with the trim search.
+       (signoff's 40 samples): 1.75 % and 1.92 %. With the DAC at code 16: 2.27 % and 2.47 % (run
+       Z3b), 1.70 % for the mean in signoff's samples (run X3). The range covers ff_rhigh and
+       ss_rlow widened by 3 sigma, by 3.0 % and 4.6 % (run X6, design notes section 13.1). Closed
+       for the untrimmed sigma and the range; the project row is owed with the trim search.
    * - R17
      - A unit sigma of 3 % gives one failing die in nine on dnl_mc.
      - high
-     - Owed with the DAC: sqrt(31) sigma_unit <= 0.125 LSB.
-     - Owed: unit sigma on 40 samples, dnl_mc. Open.
+     - ``sentrim size`` sizes the unit for sqrt(31) sigma_unit <= 0.125 LSB, sigma_unit 2.25 % at
+       the upper 90 % bound of a 40-sample estimate, over the factor of 1.44.
+     - Run Z3b: 1.55 % over 40 units, upper 90 % bound 1.82 %, so 0.102 LSB at the middle step;
+       tests/test_size.py holds the bound by hand. dnl_mc at most 0.157 LSB (run X2).
    * - R18
      - An NMOS pass switch in the DAC collapses at ss and fs, -40 C, 1.1 V.
      - high
-     - Owed with the DAC: PMOS switches with an inverter per bit, or gate switches.
-     - Owed: line_sensitivity with the DAC. Open.
+     - PMOS switches, one a unit, between the unit and the cascode, gate from an inverter per
+       bit; the switch's width from its drop at sf, -40 C, 1.1 V (16.0 mV at code 31, run Z3b).
+     - line_sensitivity at code 16 in run S11; at most 1.549 %/V over 9 corners and 3
+       temperatures on the schematic (run X4). Run X0 found the per-bit switch's leakage.
    * - R19
      - Sinks of four 2.5/4 um fingers read 1.77 % per branch against 1.5 %.
      - high

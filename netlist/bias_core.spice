@@ -1,12 +1,13 @@
-* bias_core: constant-gm bias reference, no trim DAC yet, SKY130, VDD 1.2 V.
+* bias_core: constant-gm bias reference with a 5-bit trim DAC, SKY130, VDD 1.2 V.
 * Written by `sentrim size specs/bias_1u.toml` (src/sentrim/size.py) from the device tables;
 * edit the design spec, not this file. The model behind the sizes and its check against
 * ngspice are in reports/model_vs_sim.md.
 * This netlist is the one source of every size: the layout writer reads each finger's W and L
 * and the resistor's W and L from it alone.
-* Ports: VDD VSS IOUT0 ... IOUT7 (NMOS sinks, 1 uA each at tt, 27 C).
+* Ports: VDD VSS TRIM0 ... TRIM4 IOUT0 ... IOUT7 (TRIM4 the MSB, CMOS levels; NMOS sinks of
+* 1 uA each at tt, 27 C once trimmed).
 * Gate nets labelled in the layout's top cell: ng pg ncas pcas nd.
-.subckt bias_core VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7
+.subckt bias_core VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7
 * Beta-multiplier core: M1 diode (1x) and M2 (16 parallel, K = 16) with R1 in its source;
 * low-voltage cascodes M1C, M2C (gate ncas); PMOS mirror M3/M4 with cascodes M3C/M4C (gate pcas).
 XM1 n1d ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.55 l=10.5
@@ -48,11 +49,117 @@ XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-* Fixed PMOS mirror (no trim DAC yet): MO 2x M3 with cascodes MOC feeds the NMOS diode.
-XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.3 l=13.1
+* Trim DAC: the base MO (2 fingers) and the units MUk_j (2^k for bit k) mirror M3;
+* each unit is two devices in series, MUk_jA from VDD to mk and MUk_jB from mk to uk;
+* the switches MSWk_j (gate tbk, TRIMk inverted by MIPk and MINk) join bit k's units to po,
+* and the cascodes MOC (gate pcas) feed the NMOS diode.
+XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.15 l=13.1
 XMOC_0 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
-XMO_1 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.3 l=13.1
+XMO_1 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.15 l=13.1
 XMOC_1 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
+XMU0_0A m0 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU0_0B u0 pg m0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU1_0A m1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU1_0B u1 pg m1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU1_1A m1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU1_1B u1 pg m1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU2_0A m2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU2_0B u2 pg m2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU2_1A m2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU2_1B u2 pg m2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU2_2A m2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU2_2B u2 pg m2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU2_3A m2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU2_3B u2 pg m2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_0A m3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_0B u3 pg m3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_1A m3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_1B u3 pg m3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_2A m3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_2B u3 pg m3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_3A m3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_3B u3 pg m3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_4A m3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_4B u3 pg m3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_5A m3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_5B u3 pg m3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_6A m3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_6B u3 pg m3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_7A m3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU3_7B u3 pg m3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_0A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_0B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_1A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_1B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_2A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_2B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_3A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_3B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_4A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_4B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_5A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_5B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_6A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_6B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_7A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_7B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_8A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_8B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_9A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_9B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_10A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_10B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_11A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_11B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_12A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_12B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_13A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_13B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_14A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_14B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_15A m4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMU4_15B u4 pg m4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
+XMSW0_0 po tb0 u0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW1_0 po tb1 u1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW1_1 po tb1 u1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW2_0 po tb2 u2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW2_1 po tb2 u2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW2_2 po tb2 u2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW2_3 po tb2 u2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW3_0 po tb3 u3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW3_1 po tb3 u3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW3_2 po tb3 u3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW3_3 po tb3 u3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW3_4 po tb3 u3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW3_5 po tb3 u3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW3_6 po tb3 u3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW3_7 po tb3 u3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_0 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_1 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_2 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_3 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_4 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_5 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_6 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_7 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_8 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_9 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_10 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_11 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_12 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_13 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_14 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMSW4_15 po tb4 u4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMIP0 tb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMIN0 tb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+XMIP1 tb1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMIN1 tb1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+XMIP2 tb2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMIN2 tb2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+XMIP3 tb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMIN3 tb3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+XMIP4 tb4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMIN4 tb4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 * Cascoded NMOS diode: MD, 4 fingers, its gate nd at the top of the cascode MDC (gate ncas).
 XMD_0 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75
 XMD_1 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=11.75

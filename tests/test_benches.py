@@ -1,11 +1,14 @@
-"""Tests of the measurement logic of benches/line.sp and benches/startup.sp with its post script.
+"""Tests of the measurement logic of benches/supply.sp, benches/line.sp and benches/startup.sp with
+its post script.
 
 The deck's line `.include ../netlist/bias_core.spice` is replaced by a fixture subcircuit
 `bias_core` from tests/fixtures/ whose outputs are ideal B-source sinks with a known waveform. The
 deck keeps its `.lib $PDK_ROOT/...` line (the loads are the kit's pfet_01v8_lvt). ngspice -b runs
 the modified deck in a tmp folder, one process per deck, and for startup.sp benches/startup_post.py
 then reads the waveforms the deck wrote there. The `name = value` lines are compared with figures
-computed from the waveform's formula (the arithmetic is in the comments), within 1 %.
+computed from the waveform's formula (the arithmetic is in the comments), within 1 %. A fixture
+may read the trim code the deck applies from its TRIM inputs; the others ignore them, so the
+start-up bench prints the same figures at each of its three codes.
 
 A run that exits non-zero, prints an ngspice error, prints no figure, prints a figure a wrong
 number of times or prints a value that does not parse as a finite number raises BenchError, and
@@ -30,16 +33,20 @@ INCLUDE_LINE = ".include ../netlist/bias_core.spice"
 KIT_LIB = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 NGSPICE_TIMEOUT_S = 300
 
+SUPPLY_FIGURES = {"idd_ua": 1}
 LINE_FIGURES = {"line_pct_per_v": 8}
+# the start-up bench's trim codes, in the order it prints them
+CODES = (0, 16, 31)
 STARTUP_FIGURES = {
-    "t90_ramp1us_us": 1,
-    "settle_ramp1us_pct": 1,
-    "t90_ramp1ms_us": 1,
-    "settle_ramp1ms_pct": 1,
-    "t90_zero_us": 1,
-    "settle_zero_pct": 1,
+    "t90_ramp1us_us": 3,
+    "settle_ramp1us_pct": 3,
+    "t90_ramp1ms_us": 3,
+    "settle_ramp1ms_pct": 3,
+    "t90_zero_us": 3,
+    "settle_zero_pct": 3,
 }
-STARTUP_ALL = STARTUP_FIGURES | {"zero_start_pct": 1, "rail_excursion_mv": 3}
+# rail_excursion_mv once for each run at each code
+STARTUP_ALL = STARTUP_FIGURES | {"zero_start_pct": 3, "rail_excursion_mv": 9}
 POST = {"startup.sp": ROOT / "benches" / "startup_post.py"}
 
 # Limits used only to state which side of a row a fixture's figure falls on.
@@ -203,8 +210,14 @@ def compare(rows):
 
 
 def startup_rows(figs, hand):
-    return [(name, figs[name][0], hand[name], "us" if name.startswith("t90") else "%")
-            for name in STARTUP_FIGURES]
+    """One row for each figure at each code. A hand value is one for every code, or a dict by code."""
+    rows = []
+    for name in STARTUP_FIGURES:
+        for index, code in enumerate(CODES):
+            value = hand[name][code] if isinstance(hand[name], dict) else hand[name]
+            rows.append((f"{name} code {code}", figs[name][index], value,
+                         "us" if name.startswith("t90") else "%"))
+    return rows
 
 
 # --------------------------------------------------------------------------------------------
@@ -226,13 +239,33 @@ def test_parser_rejects_void_output():
 
 
 # --------------------------------------------------------------------------------------------
+# case 0: supply.sp, the largest block current over the 32 codes
+
+
+@pytest.mark.parametrize(
+    "fixture_name, hand_ua",
+    [("supply_largest_first.spice", 4.00), ("supply_largest_last.spice", 3.55),
+     ("supply_largest_inside.spice", 3.00)],
+    ids=["code_0", "code_31", "code_21"],
+)
+def test_supply_largest_code(tmp_path, fixture_name, hand_ua):
+    # Each fixture draws I(code) from VDD to VSS, the code read from its TRIM inputs, with the
+    # largest at code 0, 31 or 21 (the arithmetic is in each fixture's header). The loads' 8 uA
+    # and the fixture's 1 Mohm ties, which carry nothing in the operating point, stay out of
+    # VBLK, and rshunt adds 1.2 pA.
+    figs = run_deck("supply.sp", fixture_name, tmp_path, SUPPLY_FIGURES)
+    compare([("idd_ua", figs["idd_ua"][0], hand_ua, "uA")])
+
+
+# --------------------------------------------------------------------------------------------
 # case 1: line.sp
 
 
 def test_line_linear(tmp_path):
     # Fixture line_linear.spice: I_k = I0_k (1 + a_k (VDD - 1.2 V)), I0_k = (0.65 + 0.1 k) uA,
-    # a_k = 0.01 (k + 1) /V. Linear, so over 1.1 to 1.4 V: max - min = I0_k a_k 0.3 V,
-    # I(1.2 V) = I0_k, line_pct_per_v = 100 I0_k a_k 0.3 / I0_k / 0.3 = 100 a_k.
+    # a_k = 0.01 (k + 1) (code/16) /V. Linear, so over 1.1 to 1.4 V: max - min = I0_k a_k 0.3 V,
+    # I(1.2 V) = I0_k, line_pct_per_v = 100 I0_k a_k 0.3 / I0_k / 0.3 = 100 a_k, k + 1 %/V at
+    # code 16. At code 0 every figure would read 0, at code 31 about twice the hand value.
     hand = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]   # %/V, IOUT0 first
     figs = run_deck("line.sp", "line_linear.spice", tmp_path, LINE_FIGURES)
     compare([(f"line_pct_per_v IOUT{k}", v, hand[k], "%/V")
@@ -301,6 +334,33 @@ def test_t90_rise_smallest_last(tmp_path):
 def test_t90_rise_smallest_first(tmp_path):
     figs = run_deck("startup.sp", "startup_rise_slowest_first.spice", tmp_path, STARTUP_FIGURES)
     compare(startup_rows(figs, RISE_HAND))
+
+
+# Fixture startup_rise_by_code.spice: every output rises as w above with tau = 3 us + 0.1 us x code
+# (3.0, 4.6 and 6.1 us at codes 0, 16 and 31) and I_op (1 + code/31). t90 and settle follow as in
+# RISE_HAND with that tau. An I_op taken at another code would settle the ratios away from 1.
+#   code  tau     t90 run 1   runs 2, 3   settle run 1            run 2                run 3
+#   0     3.0 us   7.9078 us   8.9078 us   100 e^-(19 to 19.1)/3   e^-(18 to 18.02)/3   e^-(18 to 18.1)/3
+#   16    4.6 us  11.5919 us  12.5919 us   (same with 4.6 us)
+#   31    6.1 us  15.0457 us  16.0457 us   (same with 6.1 us)
+BY_CODE_TAU_US = {0: 3.0, 16: 4.6, 31: 6.1}
+
+
+def by_code_hand():
+    hand = {name: {} for name in STARTUP_FIGURES}
+    for code, tau in BY_CODE_TAU_US.items():
+        hand["t90_ramp1us_us"][code] = 2.0 + tau * LN10 - 1.0
+        hand["t90_ramp1ms_us"][code] = 2.0 + tau * LN10
+        hand["t90_zero_us"][code] = 2.0 + tau * LN10
+        hand["settle_ramp1us_pct"][code] = (100 * math.exp(-19.1 / tau), 100 * math.exp(-19.0 / tau))
+        hand["settle_ramp1ms_pct"][code] = (100 * math.exp(-18.02 / tau), 100 * math.exp(-18.0 / tau))
+        hand["settle_zero_pct"][code] = (100 * math.exp(-18.1 / tau), 100 * math.exp(-18.0 / tau))
+    return hand
+
+
+def test_t90_follows_the_code(tmp_path):
+    figs = run_deck("startup.sp", "startup_rise_by_code.spice", tmp_path, STARTUP_FIGURES)
+    compare(startup_rows(figs, by_code_hand()))
 
 
 # --------------------------------------------------------------------------------------------
@@ -376,7 +436,7 @@ def test_collapse_after_ramp(tmp_path):
     figs = run_deck("startup.sp", "startup_collapse.spice", tmp_path, STARTUP_FIGURES)
     compare(startup_rows(figs, hand))
     for name in ("t90_ramp1us_us", "t90_ramp1ms_us", "t90_zero_us"):
-        assert figs[name][0] > T90_LIMIT_US, f"{name} must fail the 20 us row"
+        assert all(v > T90_LIMIT_US for v in figs[name]), f"{name} must fail the 20 us row at every code"
 
 
 # --------------------------------------------------------------------------------------------
@@ -401,9 +461,9 @@ def test_wrong_high_state(tmp_path):
     figs = run_deck("startup.sp", "startup_high_state.spice", tmp_path, STARTUP_FIGURES)
     compare(startup_rows(figs, hand))
     for name in ("settle_ramp1us_pct", "settle_ramp1ms_pct", "settle_zero_pct"):
-        assert figs[name][0] > SETTLE_LIMIT_PCT, f"{name} must fail a 10 % limit"
+        assert all(v > SETTLE_LIMIT_PCT for v in figs[name]), f"{name} must fail a 10 % limit at every code"
     for name in ("t90_ramp1us_us", "t90_ramp1ms_us", "t90_zero_us"):
-        assert figs[name][0] <= T90_LIMIT_US, f"{name} is small in this fixture"
+        assert all(v <= T90_LIMIT_US for v in figs[name]), f"{name} is small in this fixture"
 
 
 # --------------------------------------------------------------------------------------------
@@ -412,8 +472,8 @@ def test_wrong_high_state(tmp_path):
 
 @pytest.mark.parametrize(
     "deck_name, expected",
-    [("line.sp", LINE_FIGURES), ("startup.sp", STARTUP_FIGURES)],
-    ids=["line", "startup"],
+    [("supply.sp", SUPPLY_FIGURES), ("line.sp", LINE_FIGURES), ("startup.sp", STARTUP_FIGURES)],
+    ids=["supply", "line", "startup"],
 )
 def test_garbled_fixture_voids_run(tmp_path, deck_name, expected):
     # Fixture garbled_no_bias_core.spice defines bias_kore, not bias_core: the deck's XDUT has no
@@ -449,9 +509,11 @@ def rail_limit_mv():
 def test_rail_excursion(tmp_path, fixture_name, hand_mv, fails):
     # pcas sits at VDD + a from 10 to 12 us, a = 1 V or 20 mV, and nd 0.3 V or 10 mV below VSS
     # from 30 to 32 us; the flat tops last 1.9 us, far longer than the largest step (20 ns),
-    # so each run samples them. Each run reads 1000 a mV: 1000 mV fails the row, 20 mV passes.
+    # so each run samples them. Each run at each code reads 1000 a mV: 1000 mV fails the row,
+    # 20 mV passes.
     figs = run_deck("startup.sp", fixture_name, tmp_path, STARTUP_ALL)
     values = figs["rail_excursion_mv"]
-    compare([(f"rail_excursion_mv run {k + 1}", v, hand_mv, "mV") for k, v in enumerate(values)])
+    compare([(f"rail_excursion_mv code {CODES[k // 3]} run {k % 3 + 1}", v, hand_mv, "mV")
+             for k, v in enumerate(values)])
     limit = rail_limit_mv()
     assert all((v > limit) == fails for v in values), f"{values} against the {limit} mV row"

@@ -8,6 +8,7 @@ that operating point, its gm from a central difference dI/dVSG over +-1 mV at th
 drain held at the same voltage, times R = V/I of a lone res_xhigh_po (w 0.35, l 15.9) fed 1 uA.
 
 Cases:
+0. The generated deck drives the TRIM inputs at code 16, the mid code, from the deck's VDD.
 1. Committed netlist at tt (header: the kit's .lib line only): the three decks run, the script
    prints gm_r and gm_r_drift_pct, and gm_r at each temperature equals the second simulation's
    within 1 % (a factor of 2 in gm or R is far outside).
@@ -181,11 +182,29 @@ def table(rows):
 
 
 # --------------------------------------------------------------------------------------------
+# case 0: the deck drives the trim inputs at code 16
+
+
+def test_the_deck_holds_code_16():
+    sys.path.insert(0, str(SCRIPT.parent))
+    import gmr
+    lines = gmr.deck_text(Path("/nowhere/header.spice"), Path("/nowhere/bias_core.spice"), 1.2, 27).splitlines()
+    assert ".param b0=0 b1=0 b2=0 b3=0 b4=1" in lines
+    for k in range(5):
+        assert f"ET{k} TRIM{k} 0 vdd 0 {{b{k}}}" in lines
+    xdut = [line for line in lines if line.startswith("XDUT ")]
+    assert xdut == ["XDUT vdd 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 " + " ".join(f"IOUT{k}" for k in range(8))
+                    + " bias_core"]
+    assert ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5" in lines
+
+
+# --------------------------------------------------------------------------------------------
 # case 1: committed netlist at tt
 
 
 def test_committed_netlist_tt(tmp_path):
     figures, summary, _ = run_ok(tmp_path, NETLIST, LIB_LINE + "\n", "committed_tt")
+    assert summary["code"] == 16
     temps = summary["temps"]
     assert figures["gm_r"] == pytest.approx(temps["27"]["gm_r"], rel=1e-5)
     drift = 100 * max(abs(temps[str(t)]["gm_r"] / temps["27"]["gm_r"] - 1) for t in (-40, 85))

@@ -118,7 +118,8 @@ def test_layout_of_the_committed_netlist(tmp_path):
     # one instance per netlist device, plus two dummies for each row that names one
     subckt = netlist.read(NETLIST)
     dummies = 2 * sum(1 for row in planmod.parse(PLAN.read_text()).rows if row.dummy)
-    assert dummies == 2
+    # the sinks' row and the four rows of DAC units
+    assert dummies == 10
     assert sum(1 for _ in top.each_inst()) == len(subckt.devices) + dummies
     texts = set()
     for index in layout.layer_indexes():

@@ -15,6 +15,11 @@ ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "startup_post.py"
 NETS = ("ng", "pg", "ncas", "pcas", "nd")
 STEP = 10e-9
+# the bench's codes in the order the post prints them, and each run's ramp end and run end in s
+CODES = (0, 16, 31)
+RUNS = {"ramp1us": (1e-6, 201e-6), "ramp1ms": (1e-3, 1.2e-3), "zero": (0.0, 200e-6)}
+# a step of 100 ns (1 us in the 1 ms run) for the tests that need no fine grid
+COARSE = 100e-9
 
 
 def grid(stop, step=STEP):
@@ -25,9 +30,22 @@ def alternating(time, amplitude):
     return [1 + amplitude * (-1) ** k for k in range(len(time))]
 
 
+def row_max(figure):
+    """The max of the one row on startup.FIGURE, in the project's table or the locked one."""
+    rows = []
+    for name in ("bias_core.toml", "bias_core.limits.toml"):
+        config = tomllib.loads((ROOT / "signoff" / name).read_text())
+        rows += [row for row in config.get("spec", []) if row["figure"] == f"startup.{figure}"]
+    assert len(rows) == 1, f"{len(rows)} rows hold startup.{figure}"
+    return rows[0]["max"]
+
+
 def rail_limit_mv():
-    config = tomllib.loads((ROOT / "signoff" / "bias_core.toml").read_text())
-    return next(row["max"] for row in config["spec"] if row["figure"] == "startup.rail_excursion_mv")
+    return row_max("rail_excursion_mv")
+
+
+def run_name(run, code):
+    return f"startup_{run}_c{code}.txt"
 
 
 def write_run(path, time, vdd, nets, ratios):
@@ -39,20 +57,25 @@ def write_run(path, time, vdd, nets, ratios):
     path.write_text("\n".join(rows) + "\n")
 
 
-def settled_folder(folder, amplitude=0.0):
-    """Three settled runs at 1.2 V, each output alternating by amplitude about its I_op."""
-    for name, stop in (("startup_ramp1us.txt", 201e-6), ("startup_ramp1ms.txt", 1.2e-3),
-                       ("startup_zero.txt", 200e-6)):
-        step = 1e-6 if "1ms" in name else STEP
-        time = grid(stop, step)
-        vdd = [1.2] * len(time)
-        nets = {"ng": [0.5] * len(time), "pg": [0.7] * len(time), "ncas": [0.7] * len(time),
-                "pcas": [0.4] * len(time), "nd": [0.5] * len(time)}
-        ratios = [alternating(time, amplitude) for _ in range(8)]
-        if name == "startup_zero.txt":
-            for r in ratios:
-                r[0] = 0.0
-        write_run(folder / name, time, vdd, nets, ratios)
+def settled_run(run, amplitude=0.0, step=STEP):
+    """Time, VDD, gate nets and ratios of one settled run at 1.2 V, each output alternating by
+    amplitude about its I_op. The zero run's outputs start at 0."""
+    time = grid(RUNS[run][1], 1e-6 if run == "ramp1ms" else step)
+    vdd = [1.2] * len(time)
+    nets = {"ng": [0.5] * len(time), "pg": [0.7] * len(time), "ncas": [0.7] * len(time),
+            "pcas": [0.4] * len(time), "nd": [0.5] * len(time)}
+    ratios = [alternating(time, amplitude) for _ in range(8)]
+    if run == "zero":
+        for r in ratios:
+            r[0] = 0.0
+    return time, vdd, nets, ratios
+
+
+def settled_folder(folder, amplitude=0.0, step=STEP):
+    """Nine settled runs, the three runs at each of the three codes."""
+    for code in CODES:
+        for run in RUNS:
+            write_run(folder / run_name(run, code), *settled_run(run, amplitude, step))
 
 
 def post(folder):
@@ -93,13 +116,14 @@ def test_post_on_alternating_runs(tmp_path):
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
     for name in ("t90_ramp1us_us", "t90_ramp1ms_us"):
-        assert figures[name] == [0.0]
+        assert figures[name] == [0.0] * 3
     # the zero run starts at 0, so the first midpoint is near 0.5 and the crossing follows at once
-    assert figures["t90_zero_us"][0] < 0.02
+    assert len(figures["t90_zero_us"]) == 3 and max(figures["t90_zero_us"]) < 0.02
     for name in ("settle_ramp1us_pct", "settle_ramp1ms_pct", "settle_zero_pct"):
-        assert figures[name][0] < 1.0
-    assert figures["zero_start_pct"] == [0.0]
-    assert figures["rail_excursion_mv"] == [0.0, 0.0, 0.0]
+        assert len(figures[name]) == 3 and max(figures[name]) < 1.0
+    assert figures["zero_start_pct"] == [0.0] * 3
+    assert figures["rail_excursion_mv"] == [0.0] * 9
+    assert len(figures) == 8
 
 
 # t90 and settling by hand
@@ -163,21 +187,91 @@ def test_excursion_just_past_the_row():
     assert over > limit >= under
 
 
+# the post's figures against their rows, one code at a time
+
+def bad_run(name, run, past):
+    """A run whose figure sits just past its row (past) or just inside it, and that figure."""
+    limit = row_max(name)
+    margin = 1.0 if name == "rail_excursion_mv" else 0.1
+    value = limit + (margin if past else -margin)
+    time, vdd, nets, ratios = settled_run(run, step=COARSE)
+    if name.startswith("t90"):
+        # output 3 rises linearly over 20 us and passes 0.9 at the ramp's end plus value; the
+        # neighbour means there lie on the line, so the crossing reads exactly there
+        start = RUNS[run][0] + value * 1e-6 - 18e-6
+        ratios[3] = [min(1.0, max(0.0, (t - start) / 20e-6)) for t in time]
+    elif name.startswith("settle"):
+        ratios[5] = [r if r == 0.0 else 1 + value / 100 for r in ratios[5]]
+    elif name == "zero_start_pct":
+        for r in ratios:
+            r[0] = value / 100
+    else:
+        # pg above VDD at one point in the middle
+        middle = len(time) // 2
+        nets["pg"][middle] = vdd[middle] + value / 1000
+    return (time, vdd, nets, ratios), value
+
+
+CASES = ([(f"t90_{run}_us", run) for run in RUNS] + [(f"settle_{run}_pct", run) for run in RUNS]
+         + [("zero_start_pct", "zero")] + [("rail_excursion_mv", run) for run in RUNS])
+
+
+@pytest.mark.parametrize("name, run", CASES, ids=[f"{name}-{run}" for name, run in CASES])
+@pytest.mark.parametrize("code", [CODES[0], CODES[-1]], ids=["worst_code_first", "worst_code_last"])
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_a_code_just_past_its_row(tmp_path, name, run, code, past):
+    # One code's run sits just past (or just inside) the row and the other codes are settled.
+    # The post prints that code's figure in its place, and it is the largest printed value, the
+    # one the row meets, whether the bad code comes first or last.
+    settled_folder(tmp_path, step=COARSE)
+    wave, expected = bad_run(name, run, past)
+    write_run(tmp_path / run_name(run, code), *wave)
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)[name]
+    limit = row_max(name)
+    if name == "rail_excursion_mv":
+        assert len(values) == 9
+        index = 3 * CODES.index(code) + list(RUNS).index(run)
+    else:
+        assert len(values) == 3
+        index = CODES.index(code)
+    assert values[index] == pytest.approx(expected, rel=1e-6)
+    assert (values[index] > limit) == past
+    others = values[:index] + values[index + 1:]
+    assert all(v < limit - 0.5 for v in others), values
+    assert max(values) == values[index]
+
+
 # missing and garbled waveforms
 
-def test_missing_waveform_fails(tmp_path):
-    settled_folder(tmp_path)
-    (tmp_path / "startup_ramp1ms.txt").unlink()
+@pytest.mark.parametrize("code", CODES)
+@pytest.mark.parametrize("run", list(RUNS))
+def test_missing_waveform_fails(tmp_path, run, code):
+    # any one run file of any one code missing voids every figure
+    settled_folder(tmp_path, step=COARSE)
+    (tmp_path / run_name(run, code)).unlink()
     done = post(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
-    assert "no such waveform file" in done.stderr
+    assert "no such waveform file" in done.stderr and run_name(run, code) in done.stderr
 
 
+def test_files_of_another_code_do_not_stand_in(tmp_path):
+    # a file under the old one-code name, or of a code the bench does not run, cannot stand in
+    # for a missing code
+    settled_folder(tmp_path, step=COARSE)
+    (tmp_path / run_name("zero", 31)).rename(tmp_path / "startup_zero.txt")
+    write_run(tmp_path / run_name("zero", 30), *settled_run("zero", step=COARSE))
+    done = post(tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+@pytest.mark.parametrize("code", CODES)
 @pytest.mark.parametrize("damage", ["word", "short_row", "no_column", "header_only", "nan", "time_back"])
-def test_garbled_waveform_fails(tmp_path, damage):
-    settled_folder(tmp_path)
-    path = tmp_path / "startup_zero.txt"
+def test_garbled_waveform_fails(tmp_path, damage, code):
+    settled_folder(tmp_path, step=COARSE)
+    path = tmp_path / run_name("zero", code)
     lines = path.read_text().splitlines()
     if damage == "word":
         lines[5] = lines[5].replace(lines[5].split()[3], "abc", 1)
@@ -198,11 +292,12 @@ def test_garbled_waveform_fails(tmp_path, damage):
     assert done.returncode != 0 and done.stdout == ""
 
 
-@pytest.mark.parametrize("name", ["startup_ramp1us.txt", "startup_ramp1ms.txt", "startup_zero.txt"])
-def test_a_run_cut_short_fails(tmp_path, name):
+@pytest.mark.parametrize("code", CODES)
+@pytest.mark.parametrize("run", list(RUNS))
+def test_a_run_cut_short_fails(tmp_path, run, code):
     # a run that stopped at 30 us would settle inside a short window; its file must fail instead
-    settled_folder(tmp_path)
-    path = tmp_path / name
+    settled_folder(tmp_path, step=COARSE)
+    path = tmp_path / run_name(run, code)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     done = post(tmp_path)

@@ -147,7 +147,9 @@ def committed_design():
                   r1=device("XR1"), m3=device("XM3"), mpc=device("XM3C"), mbn1=device("XMBN1"),
                   mbp1=device("XMBP1"), mbp2=device("XMBP2"), mbn2=device("XMBN2_0", 2),
                   native=device("XMST1"), pullup=device("XMPU"), sense=device("XMSN"),
-                  mo=device("XMO_0", sum(1 for name in sizes if re.fullmatch(r"XMO_\d+", name))),
+                  base=device("XMO_0", sum(1 for name in sizes if re.fullmatch(r"XMO_\d+", name))),
+                  unit=device("XMU0_0A"), switch=device("XMSW0_0"), inverter_n=device("XMIN0"),
+                  inverter_p=device("XMIP0"),
                   md=device("XMD_0", 4), mdc=device("XMDC_0", 2), ms=device("XMS0_0", 4),
                   msc=device("XMSC0_0", 2))
 
@@ -292,3 +294,50 @@ def test_the_budget_bench_counts_every_finger_of_m2():
     bench = (ROOT / "benches" / "startup_budget.sp").read_text()
     named = {name.upper() for name in re.findall(r"@m\.xdut\.(xm2_\d+)\.", bench)}
     assert fingers and named == fingers
+
+
+# ---- the trim DAC ----
+
+def test_dac_range_by_hand():
+    # low = 1 / (1.273 x 1.072) / 1.03 = 0.71144 and high = 1 / (0.816 x 0.928) x 1.03 = 1.36019 uA;
+    # 21 nA leaves 33 x 21 + 31 x 21 = 1.344 uA under high, so the LSB steps to 21.5 nA, base 33
+    span = size.dac_range(size.load_spec(SPEC))
+    assert span["codes"] == 31 and span["base_units"] == 33 and span["lsb_ua"] == pytest.approx(0.0215)
+    assert span["low_ua"] == pytest.approx(0.71144, abs=1e-5)
+    assert span["high_ua"] == pytest.approx(1.36019, abs=1e-5)
+    assert span["half_lsb_pct"] == pytest.approx(50 * 0.0215 * 1.273 * 1.072, rel=1e-9)
+    assert span["base_units"] * span["lsb_ua"] <= span["low_ua"]
+    assert (span["base_units"] + 31) * span["lsb_ua"] >= span["high_ua"]
+
+
+@pytest.mark.parametrize("budget, fails", [(1.466, True), (1.468, False)])
+def test_dac_range_just_past_the_half_lsb_budget(tmp_path, budget, fails):
+    text = SPEC.read_text().replace("half_lsb_max_pct = 1.5 ", f"half_lsb_max_pct = {budget} ")
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    spec = size.load_spec(path)
+    if fails:
+        with pytest.raises(size.ModelError, match="half an LSB reads 1.47 %"):
+            size.dac_range(spec)
+    else:
+        assert size.dac_range(spec)["lsb_ua"] == pytest.approx(0.0215)
+
+
+def test_unit_sigma_target_by_hand():
+    # 0.125 LSB over sqrt(31) units
+    assert size.unit_sigma_target(size.load_spec(SPEC)) == pytest.approx(100 * 0.125 / math.sqrt(31))
+
+
+def test_unit_sigma_and_its_bound_by_hand():
+    values = [19.8] * 20 + [20.2] * 20
+    found = proof.unit_sigma({"unit_na": values}, 40)
+    # sample sigma 0.2 x sqrt(40/39) nA over 20 nA; chi-square 10 % point of 39 degrees is 28.196
+    assert found["sigma_pct"] == pytest.approx(1.0127, abs=1e-4)
+    assert found["bound_pct"] == pytest.approx(1.0127 * math.sqrt(39 / 28.196), abs=1e-3)
+    assert found["bound_pct"] / found["sigma_pct"] == pytest.approx(1.176, abs=1e-3)
+
+
+@pytest.mark.parametrize("values", [[20.0] * 39, [], [20.0] * 39 + [0.0]])
+def test_unit_sigma_refuses_a_short_run_or_a_dead_unit(values):
+    with pytest.raises(ngspice.RunError):
+        proof.unit_sigma({"unit_na": values}, 40)

@@ -110,3 +110,68 @@ def rail_excursion_mv(vdd: list[float], nets: list[list[float]]) -> float:
     for v in nets:
         worst = max(worst, max(max(x - top, -x) for x, top in zip(v, vdd)))
     return 1000 * worst
+
+
+# ---- trim DAC ----
+
+DAC_CODES = 32
+
+
+class CodeTableError(ValueError):
+    """A DAC code table that is missing, garbled or incomplete."""
+
+
+def read_codes(path: Path) -> list[float]:
+    """Mean output current at each code 0 to 31, from the wrdata file of benches/dac.sp."""
+    path = Path(path)
+    if not path.is_file():
+        raise CodeTableError(f"{path}: no such code table")
+    lines = [(number, line.split()) for number, line in
+             enumerate(path.read_text(errors="replace").splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise CodeTableError(f"{path}: empty")
+    header_number, header = lines[0]
+    if [name.lower() for name in header] != ["code", "mean"]:
+        raise CodeTableError(f"{path}:{header_number}: header {' '.join(header)!r}, expected 'code mean'")
+    found: dict[int, float] = {}
+    for number, fields in lines[1:]:
+        if len(fields) != 2:
+            raise CodeTableError(f"{path}:{number}: {len(fields)} values, expected a code and a current")
+        try:
+            code, current = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise CodeTableError(f"{path}:{number}: {' '.join(fields)!r} is not two numbers") from None
+        if not (math.isfinite(code) and math.isfinite(current)):
+            raise CodeTableError(f"{path}:{number}: {' '.join(fields)} is not finite")
+        if code != round(code) or not 0 <= code < DAC_CODES:
+            raise CodeTableError(f"{path}:{number}: code {fields[0]} is not one of 0 to {DAC_CODES - 1}")
+        if int(code) in found:
+            raise CodeTableError(f"{path}:{number}: code {int(code)} again")
+        found[int(code)] = current
+    missing = [code for code in range(DAC_CODES) if code not in found]
+    if missing:
+        raise CodeTableError(f"{path}: {len(found)} codes, missing {', '.join(map(str, missing))}")
+    return [found[code] for code in range(DAC_CODES)]
+
+
+def dac_figures(currents: list[float]) -> dict:
+    """Rising steps, DNL in LSB and the LSB of a 32-code curve, LSB = (I(31) - I(0)) / 31.
+
+    A curve with I(31) <= I(0) has no LSB to count DNL in, so it raises rather than divide by
+    zero or flip the sign of every DNL; the rows that read the figures then fail as unrun.
+    """
+    if len(currents) != DAC_CODES:
+        raise CodeTableError(f"{len(currents)} currents, expected {DAC_CODES}")
+    if not all(math.isfinite(value) for value in currents):
+        raise CodeTableError("a current is not finite")
+    lsb = (currents[-1] - currents[0]) / (DAC_CODES - 1)
+    if lsb <= 0:
+        raise CodeTableError(f"I(31) = {currents[-1]:.6g} is not above I(0) = {currents[0]:.6g}: no LSB")
+    steps = [b - a for a, b in zip(currents, currents[1:])]
+    dnl = [step / lsb - 1 for step in steps]
+    return {
+        "lsb": lsb,
+        "rising_steps": sum(step > 0 for step in steps),
+        "dnl": dnl,
+        "dnl_abs_max_lsb": max(abs(value) for value in dnl),
+    }

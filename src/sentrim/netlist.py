@@ -6,7 +6,8 @@ import math
 from dataclasses import dataclass, field
 
 GRID_UM = 0.005
-PORTS = "VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7"
+PORTS = "VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7"
+BITS = 5
 OUTPUTS = 8
 MODEL = {
     "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
@@ -77,7 +78,11 @@ class Design:
     native: Device        # MST1 and MST2
     pullup: Device
     sense: Device         # MSN and MSN2
-    mo: Device            # count = the feed mirror's ratio to M3
+    base: Device          # the trim DAC's base, count = fingers
+    unit: Device          # one of a DAC unit's two series devices; bit k has 2^k units
+    switch: Device        # one for each unit
+    inverter_n: Device
+    inverter_p: Device
     md: Device            # count = fingers
     mdc: Device
     ms: Device            # count = fingers, each sink
@@ -91,6 +96,8 @@ class Design:
             raise DesignError("the output diode must be one sink")
         if self.mbn2.count != 2:
             raise DesignError("MBN2 is two devices in series")
+        if self.unit.count != 1 or self.switch.count != 1:
+            raise DesignError("a DAC unit and its switch are single devices")
 
 
 def _fingers(name: str, count: int, always_suffix: bool = False) -> list[str]:
@@ -133,11 +140,22 @@ def write(design: Design, header: list[str]) -> str:
     lines.append(d.pullup.line("XMPU", "sn ncas VDD VDD"))
     lines.append(d.sense.line("XMSN", "sn nd snx VSS"))
     lines.append(d.sense.line("XMSN2", "snx ncas VSS VSS"))
-    lines.append(f"* Fixed PMOS mirror (no trim DAC yet): MO {d.mo.count}x M3 with cascodes MOC feeds "
-                 "the NMOS diode.")
-    for name in _fingers("XMO", d.mo.count, True):
-        lines.append(d.m3.line(name, "po pg VDD VDD"))
+    lines.append(f"* Trim DAC: the base MO ({d.base.count} fingers) and the units MUk_j (2^k for bit k) mirror M3;")
+    lines.append("* each unit is two devices in series, MUk_jA from VDD to mk and MUk_jB from mk to uk;")
+    lines.append("* the switches MSWk_j (gate tbk, TRIMk inverted by MIPk and MINk) join bit k's units to po,")
+    lines.append("* and the cascodes MOC (gate pcas) feed the NMOS diode.")
+    for name in _fingers("XMO", d.base.count, True):
+        lines.append(d.base.line(name, "po pg VDD VDD"))
         lines.append(d.mpc.line(name.replace("XMO", "XMOC"), "nd pcas po VDD"))
+    for bit in range(BITS):
+        for index in range(2 ** bit):
+            lines.append(d.unit.line(f"XMU{bit}_{index}A", f"m{bit} pg VDD VDD"))
+            lines.append(d.unit.line(f"XMU{bit}_{index}B", f"u{bit} pg m{bit} VDD"))
+    for bit in range(BITS):
+        lines += [d.switch.line(f"XMSW{bit}_{index}", f"po tb{bit} u{bit} VDD") for index in range(2 ** bit)]
+    for bit in range(BITS):
+        lines.append(d.inverter_p.line(f"XMIP{bit}", f"tb{bit} TRIM{bit} VDD VDD"))
+        lines.append(d.inverter_n.line(f"XMIN{bit}", f"tb{bit} TRIM{bit} VSS VSS"))
     lines.append(f"* Cascoded NMOS diode: MD, {d.md.count} fingers, its gate nd at the top of the "
                  "cascode MDC (gate ncas).")
     lines += [d.md.line(name, "dd nd VSS VSS") for name in _fingers("XMD", d.md.count, True)]

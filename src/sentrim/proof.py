@@ -26,12 +26,13 @@ TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).res
 # what each row of the report compares: label, the model's key, unit
 NODES = (("ng", "ng_v", "V"), ("pg", "pg_v", "V"), ("ncas", "ncas_v", "V"), ("pcas", "pcas_v", "V"),
          ("nd", "nd_v", "V"))
-CURRENTS = (("core branch, M1", "i_core_ua", "uA"), ("feed mirror, MO", "i_feed_ua", "uA"),
+CURRENTS = (("core branch, M1", "i_core_ua", "uA"), ("trim DAC at code 16", "i_feed_ua", "uA"),
             ("output, IOUT0", "i_out_ua", "uA"), ("ncas bias, MBP2", "i_ncas_bias_ua", "uA"),
             ("pcas bias, MBN1", "i_pcas_bias_ua", "uA"), ("supply", "supply_ua", "uA"))
 ROLES = {"XM1": "core diode", "XM1C": "core cascode", "XM2_0": "core, K side", "XM2C_0": "core cascode",
          "XM3": "core PMOS", "XM3C": "core PMOS cascode", "XM4": "core PMOS", "XM4C": "core PMOS cascode",
-         "XMBN1": "pcas bias", "XMBP2": "ncas bias", "XMO_0": "feed", "XMOC_0": "feed cascode",
+         "XMBN1": "pcas bias", "XMBP2": "ncas bias", "XMO_0": "DAC base", "XMU4_0B": "DAC unit, bit 4",
+         "XMOC_0": "DAC cascode",
          "XMD_0": "output diode", "XMDC_0": "diode cascode", "XMS0_0": "sink", "XMSC0_0": "sink cascode"}
 
 
@@ -58,7 +59,7 @@ def verdict(error: float) -> str:
 
 
 def _vector(name: str, parameter: str, design: Design) -> str:
-    device = design.m3.device if name.startswith(("XM3", "XM4", "XMO", "XMBP")) else design.m1.device
+    device = design.m3.device if name.startswith(("XM3", "XM4", "XMO", "XMU", "XMBP")) else design.m1.device
     return f"@m.xdut.{name.lower()}.m{MODEL[device]}[{parameter}]"
 
 
@@ -66,7 +67,7 @@ def op_values(design: Design) -> list[tuple[str, str]]:
     """The names the operating-point deck prints and the ngspice expressions behind them."""
     values = [(f"{node}_v", f"v(xdut.{node})") for node, _, _ in NODES]
     values += [("nr_v", "v(xdut.nr)"), ("iout0_a", "i(vi0)"), ("supply_a", "i(vblk)")]
-    for name in ROLES:
+    for name in (*ROLES, "XMU4_0A"):
         for parameter in ("id", "vds", "vdsat", "gm"):
             values.append((f"{parameter}_{name.lower()}", _vector(name, parameter, design)))
     return values
@@ -93,7 +94,8 @@ def simulated(figures: dict, design: Design) -> dict:
     sim = {key: one[f"{node}_v"] for node, key, _ in NODES}
     sim["nr_mv"] = 1e3 * one["nr_v"]
     sim["i_core_ua"] = 1e6 * abs(one["id_xm1"])
-    sim["i_feed_ua"] = 1e6 * design.mo.count * abs(one["id_xmo_0"])
+    # code 16 turns on bit 4's sixteen units only
+    sim["i_feed_ua"] = 1e6 * (design.base.count * abs(one["id_xmo_0"]) + 16 * abs(one["id_xmu4_0a"]))
     sim["i_out_ua"] = 1e6 * abs(one["iout0_a"])
     sim["i_ncas_bias_ua"] = 1e6 * abs(one["id_xmbp2"])
     sim["i_pcas_bias_ua"] = 1e6 * abs(one["id_xmbn1"])
@@ -123,6 +125,29 @@ def mismatch_figures(outcomes: list[dict], outputs: int) -> dict:
             "mean_pct": 100 * statistics.stdev(means) / statistics.fmean(means),
             "iout0_pct": 100 * statistics.stdev(first) / statistics.fmean(first),
             "branch_pct": 100 * statistics.pstdev(deviations)}
+
+
+def unit_deck(design: Design, corner: config.Corner, vdd: float, vsg: float, vsd: float, count: int,
+              seed: int = PELGROM_SEED) -> str:
+    unit = design.unit
+    return TEMPLATES.get_template("unit_sigma.sp.j2").render(
+        count=count, model=MODEL[unit.device], w=unit.w, l=unit.l, vdd=vdd, vsg=f"{vsg:.4f}",
+        vsd=f"{vsd:.4f}", gate=f"{vdd - vsg:.4f}", drain=f"{vdd - vsd:.4f}",
+        header=ngspice.header(corner, 27.0, seed=seed).rstrip("\n"))
+
+
+def unit_sigma(figures: dict, count: int) -> dict:
+    """sigma/mean of the units' currents in %, and its upper 90 % bound over count - 1 degrees."""
+    from scipy.stats import chi2
+    values = figures.get("unit_na", [])
+    if len(values) != count or count < 2:
+        raise ngspice.RunError(f"the unit run printed {len(values)} currents, not {count}")
+    if any(value <= 0 for value in values):
+        raise ngspice.RunError("a DAC unit carried no current")
+    mean = statistics.fmean(values)
+    sigma = 100 * statistics.stdev(values) / mean
+    return {"count": count, "mean_na": mean, "sigma_pct": sigma,
+            "bound_pct": sigma * math.sqrt((count - 1) / chi2.ppf(0.10, count - 1))}
 
 
 def pelgrom_coefficient(figures: dict, w: float, l: float) -> float:
@@ -165,21 +190,30 @@ def report(design: Design, spec, kit, netlist: Path, sized_for: dict, samples: i
         text = pelgrom_deck(MODEL[device.device], device.w, device.l, current, tt)
         folder = work / f"pelgrom_{kind}"
         jobs.append(ngspice.Job(f"pelgrom {kind}", folder, lambda t=text, f=folder: ngspice.run(t, f, TIMEOUT_S)))
+    # the units at the model's gate voltage and drain voltage of code 16
+    unit_vsg = target["vdd"] - models[0]["pg_v"]
+    text = unit_deck(design, tt, target["vdd"], unit_vsg, models[0]["unit_vsd"], samples)
+    folder = work / "dac_units"
+    jobs.append(ngspice.Job("DAC units", folder, lambda t=text, f=folder: ngspice.run(t, f, TIMEOUT_S)))
     outcomes = ngspice.pool(jobs, workers, progress="model against ngspice")
     failed = [outcome for outcome in outcomes if outcome.failed]
     if failed:
         raise ngspice.RunError(f"{len(failed)} of {len(outcomes)} runs failed, first {failed[0].job.name}: "
                                f"{failed[0].error}")
     ops = [simulated(outcome.figures, design) for outcome in outcomes[:len(conditions)]]
-    mismatch = mismatch_figures([outcome.figures for outcome in outcomes[len(conditions):-2]],
+    mismatch = mismatch_figures([outcome.figures for outcome in outcomes[len(conditions):-3]],
                                 target["outputs"])
     measured_pelgrom = {kind: pelgrom_coefficient(outcome.figures, device.w, device.l)
-                        for (kind, (device, _)), outcome in zip(pelgrom.items(), outcomes[-2:])}
+                        for (kind, (device, _)), outcome in zip(pelgrom.items(), outcomes[-3:-1])}
+    units = unit_sigma(outcomes[-1].figures, samples)
+    codes = sized_for["dac"]["codes"]
+    ends = [sizing.operating_point(design, kit, conditions[0], load=sizing.Device("pfet_01v8_lvt", *load),
+                                   code=code) for code in (0, codes)]
     sigma = sizing.sigma_model(design, models[0], spec)
     startup = sizing.startup_budget(design, kit, spec, models[0])
     version = kit.table(design.m1.device, *sizing.DESIGN).ngspice_version
     return _write(design, spec, conditions, models, ops, mismatch, sigma, measured_pelgrom, startup,
-                  sized_for, samples, version)
+                  sized_for, samples, version, units, ends)
 
 
 def _row(label: str, model: float, sim: float, unit: str, digits: int, misses: list[str], where: str) -> str:
@@ -192,7 +226,7 @@ def _row(label: str, model: float, sim: float, unit: str, digits: int, misses: l
 
 
 def _write(design, spec, conditions, models, ops, mismatch, sigma, pelgrom, startup, sized_for,
-           samples, version) -> Report:
+           samples, version, units, ends) -> Report:
     misses: list[str] = []
     target, matching = spec["target"], spec["matching"]
     lines = ["# bias_core: the sizing model against ngspice", "",
@@ -247,19 +281,55 @@ def _write(design, spec, conditions, models, ops, mismatch, sigma, pelgrom, star
     for kind, device in (("nmos", design.m1), ("pmos", design.m3)):
         lines.append(f"| {device.device} | {matching[f'pelgrom_{kind}_mv_um']:g} | {pelgrom[kind]:.2f} | mV um | "
                      f"{device.w:g}/{device.l:g} um, {spec['core']['branch_ua']:g} uA |")
+    dac = sized_for["dac"]
+    unit = design.unit
+    unit_met = units["bound_pct"] <= dac["unit_sigma_max_pct"]
+    if not unit_met:
+        misses.append(f"DAC unit sigma {units['sigma_pct']:.2f} %, upper 90 % bound {units['bound_pct']:.2f} %, "
+                      f"over {dac['unit_sigma_max_pct']:.2f} %")
+    lines += ["", "## Trim DAC", "",
+              f"The range, in uA of output at tt, 27 C, before the tables' error: I(0) at most "
+              f"{dac['low_ua']:.4f} and I({dac['codes']}) at least {dac['high_ua']:.4f}, which cover the design "
+              f"spec's corner spreads {spec['dac']['spread_low']:g} and {spec['dac']['spread_high']:g} each "
+              f"widened by {dac['widen_pct']:.1f} % and by {spec['dac']['model_error_pct']:g} % of model error. "
+              f"The unit's sigma comes from {samples} units at the model's VSG and VSD of code 16, one run "
+              f"(seed {PELGROM_SEED}); its bound is the upper 90 % limit of a {samples}-sample estimate.", "",
+              "| figure | value | limit or target |", "|---|---|---|",
+              f"| LSB, the unit's current by the model | {1e3 * dac['lsb_ua']:.1f} nA | half an LSB "
+              f"{dac['half_lsb_pct']:.2f} % at the high corner, at most {spec['dac']['half_lsb_max_pct']:g} % |",
+              f"| base | {dac['base_units']} units in {design.base.count} fingers of "
+              f"{design.base.w:g}/{design.base.l:g} um | |",
+              f"| I(0), I({dac['codes']}) by the model | {ends[0]['i_out_ua']:.4f}, {ends[1]['i_out_ua']:.4f} uA | "
+              f"{dac['low_ua']:.4f}, {dac['high_ua']:.4f} uA |",
+              f"| unit, two in series | {unit.w:g}/{unit.l:g} um each, {2 * unit.w * unit.l:.1f} um2, gm/ID "
+              f"{dac['unit_gm_id']:.2f} | "
+              f"sized for {dac['unit_sigma_design_pct']:.2f} % |",
+              f"| unit sigma by the model | {100 * dac['unit_gm_id'] * 1e-3 * spec['matching']['pelgrom_pmos_mv_um'] / math.sqrt(2 * unit.w * unit.l):.2f} % | |",
+              f"| unit sigma, {samples} units in ngspice | {units['sigma_pct']:.2f} % (mean "
+              f"{units['mean_na']:.2f} nA) | |",
+              f"| its upper 90 % bound | {units['bound_pct']:.2f} % | at most {dac['unit_sigma_max_pct']:.2f} %, "
+              f"{'met' if unit_met else 'MISS'} |",
+              f"| sigma of DNL at the middle step, from the bound | "
+              f"{math.sqrt(dac['codes']) * units['bound_pct'] / 100:.3f} LSB | "
+              f"{spec['dac']['dnl_sigma_lsb']:g} LSB |",
+              f"| switch {design.switch.w:g}/{design.switch.l:g} um, drop at {dac['headroom'].label}, code "
+              f"{dac['codes']} | {dac['switch_drop_mv']:.1f} mV | at most {spec['dac']['switch_drop_mv']:g} mV |",
+              f"| unit's VDS - VDSAT there | {dac['unit_margin_mv']:.1f} mV | |"]
     supply = models[0]["supply_ua"]
     lines += ["", "## Budgets by the model", "",
               "| figure | value | limit or goal |", "|---|---|---|",
-              f"| supply at tt, 27 C | {supply:.3f} uA | at most {target['supply_max_ua']:g} uA, goal "
-              f"{target['supply_goal_ua']:g} uA |",
+              f"| supply at tt, 27 C, code 16 | {supply:.3f} uA | |",
+              f"| supply at tt, 27 C, code {dac['codes']}, the largest | {ends[1]['supply_ua']:.3f} uA | at most "
+              f"{target['supply_max_ua']:g} uA, goal {target['supply_goal_ua']:g} uA |",
               f"| injection at the zero state, {startup['condition'].label} | {startup['injection_ua']:.2f} uA | "
               f"ng needs {startup['need_ng_na']:.1f} nA ({startup['c_ng_ff']:.0f} fF), ncas "
               f"{startup['need_ncas_na']:.1f} nA ({startup['c_ncas_ff']:.0f} fF) in "
               f"{spec['startup']['settle_us']:g} us |"]
     if startup["ratio_ng"] < 1 or startup["ratio_ncas"] < 1:
         misses.append(f"start-up injection {startup['injection_ua']:.2f} uA is under its budget")
-    if supply > target["supply_max_ua"]:
-        misses.append(f"supply {supply:.3f} uA by the model, over {target['supply_max_ua']:g} uA")
+    if ends[1]["supply_ua"] > target["supply_max_ua"]:
+        misses.append(f"supply {ends[1]['supply_ua']:.3f} uA by the model at code {dac['codes']}, over "
+                      f"{target['supply_max_ua']:g} uA")
     lines += ["", "## Misses", ""]
     lines += [f"1. {miss}" for miss in misses] if misses else ["None."]
     return Report("\n".join(lines) + "\n", misses)

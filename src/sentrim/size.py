@@ -27,8 +27,12 @@ SIZE_STEP_UM = 0.05
 LENGTH_STEP_UM = 0.05
 SOLVE_PASSES = 400
 DAMPING = 0.6
+# the step halves every DAMPING_PASSES passes, which ends a two-pass ring at a kink of the tables
+DAMPING_PASSES = 100
 SIZING_PASSES = 4
 TOLERANCE_V = 1e-7
+# the code of the line bench and of the model's operating point; headroom is checked at the top code
+DAC_CODE = 16
 THERMAL_UM_V = 8.617333e-5  # k/q in V/K
 
 
@@ -88,6 +92,11 @@ SCHEMA = {
     "sinks": {"fingers": _count, "gm_id": _positive},
     "startup_devices": {"native": _size, "pullup": _size, "sense": _size},
     "load": {"pmos": _size},
+    "dac": {"spread_low": _share, "spread_high": _positive, "untrimmed_sigma_pct": _positive,
+            "widen_sigmas": _positive, "model_error_pct": _positive,
+            "lsb_step_ua": _positive, "half_lsb_max_pct": _positive, "dnl_sigma_lsb": _positive,
+            "base_fingers": _count, "switch": _size, "switch_drop_mv": _positive,
+            "inverter_n": _size, "inverter_p": _size},
 }
 DEVICE_KINDS = {"nmos": "nfet_01v8_lvt", "pmos": "pfet_01v8_lvt", "native": "nfet_03v3_nvt",
                 "resistor": "res_xhigh_po"}
@@ -153,6 +162,12 @@ def _check_spec(spec: DesignSpec) -> None:
     ratio = target["output_ua"] / spec["core"]["branch_ua"]
     if abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 1:
         raise SizeError(f"{where}: output_ua / branch_ua = {ratio:g} is not a whole feed-mirror ratio")
+    if spec["target"]["trim_bits"] != netlist.BITS:
+        raise SizeError(f"{where} [target]: trim_bits = {spec['target']['trim_bits']}, but the netlist writer "
+                        f"draws a {netlist.BITS}-bit DAC")
+    if spec["dac"]["spread_high"] <= 1:
+        raise SizeError(f"{where} [dac]: spread_high = {spec['dac']['spread_high']} is the high corner over tt, "
+                        "above 1")
     shares = spec["matching"]
     if shares["share_core"] + shares["share_feed"] + shares["share_diode"] >= 1:
         raise SizeError(f"{where} [matching]: the variance shares add up to 1 or more")
@@ -166,7 +181,10 @@ def _check_spec(spec: DesignSpec) -> None:
              "startup_devices.native": ("native", spec["startup_devices"]["native"]),
              "startup_devices.pullup": ("pmos", spec["startup_devices"]["pullup"]),
              "startup_devices.sense": ("nmos", spec["startup_devices"]["sense"]),
-             "load.pmos": ("pmos", spec["load"]["pmos"])}
+             "load.pmos": ("pmos", spec["load"]["pmos"]),
+             "dac.switch": ("pmos", spec["dac"]["switch"]),
+             "dac.inverter_n": ("nmos", spec["dac"]["inverter_n"]),
+             "dac.inverter_p": ("pmos", spec["dac"]["inverter_p"])}
     lengths = {"cascode.l": ("nmos", spec["cascode"]["l"]), "cascode.bias_l": ("nmos", spec["cascode"]["bias_l"]),
                "cascode.bias_pmos_l": ("pmos", spec["cascode"]["bias_pmos_l"]),
                "pcas.mbn1_l": ("nmos", spec["pcas"]["mbn1_l"])}
@@ -327,16 +345,17 @@ def _margin(bench: Bench, device: Device, vgs: float, vds: float, vsb: float) ->
 
 
 def operating_point(design: Design, kit: Kit, condition: Condition, ncas: float | None = None,
-                    load: Device | None = None) -> dict:
-    """Branch currents, node voltages, gm and VDS - VDSAT of bias_core at condition, solved on the
-    tables. With ncas given, the cascode bias is held there instead of solved."""
+                    load: Device | None = None, code: int = DAC_CODE) -> dict:
+    """Branch currents, node voltages, gm and VDS - VDSAT of bias_core at condition and trim code,
+    solved on the tables. With ncas given, the cascode bias is held there instead of solved."""
     d, bench, vdd = design, Bench(kit, condition), condition.vdd
     load = load or Device("pfet_01v8_lvt", 2.0, 1.0)
     resistor = kit.resistor_ohm(d.r1.w, d.r1.l, condition.corner, condition.temp)
     v = {"vds1": 0.15, "vds2": 0.12, "vsd3": 0.25, "vsd4": 0.25, "ncas": 0.65 if ncas is None else ncas,
-         "pcas": 0.35, "vsd_mo": 0.25, "vds_d": 0.15, "vds_s": 0.15, "current": 0.5e-6}
-    for _ in range(SOLVE_PASSES):
+         "pcas": 0.35, "vsd_mo": 0.25, "drop": 0.0, "vds_d": 0.15, "vds_s": 0.15, "current": 0.5e-6}
+    for solve_pass in range(SOLVE_PASSES):
         old = dict(v)
+        damping = DAMPING / 2 ** (solve_pass // DAMPING_PASSES)
 
         def loop(current: float) -> float:
             vgs1 = bench.vgs(d.m1, current, v["vds1"])
@@ -372,10 +391,11 @@ def operating_point(design: Design, kit: Kit, condition: Condition, ncas: float 
         # pcas: MBN1 into the diode MBP1
         pcas_current = bench.current(d.mbn1, vgs1, v["pcas"])
         new_pcas = vdd - bench.diode_vgs(d.mbp1, pcas_current)
-        # feed mirror, diode and sinks
-        feed = Device(d.m3.device, d.m3.w, d.m3.l, d.mo.count)
-        feed_cascode = Device(d.mpc.device, d.mpc.w, d.mpc.l, d.mo.count)
-        feed_current = bench.current(feed, vsg3, v["vsd_mo"])
+        # trim DAC at code, diode and sinks; a unit's drain lies its switch's drop above po
+        feed_cascode = Device(d.mpc.device, d.mpc.w, d.mpc.l, d.base.count)
+        unit_current, unit_middle = _series_current(bench, d.unit, vsg3, v["vsd_mo"] - v["drop"])
+        feed_current = bench.current(d.base, vsg3, v["vsd_mo"]) + code * unit_current
+        switch_drop = _switch_drop(bench, d.switch, vdd - (v["vsd_mo"] - v["drop"]), unit_current)
         nd = bench.vgs(d.md, feed_current, v["vds_d"])
         po = v["pcas"] + bench.vgs(feed_cascode, feed_current, (vdd - v["vsd_mo"]) - nd, v["vsd_mo"])
         dd = v["ncas"] - bench.vgs(d.mdc, feed_current, nd - v["vds_d"], v["vds_d"])
@@ -383,9 +403,9 @@ def operating_point(design: Design, kit: Kit, condition: Condition, ncas: float 
         vout = vdd - bench.diode_vgs(load, sink_current)
         s = v["ncas"] - bench.vgs(d.msc, sink_current, vout - v["vds_s"], v["vds_s"])
         update = dict(vds1=n1d, vds2=n2d - drop, vsd3=vdd - p3d, vsd4=vdd - p4d, ncas=new_ncas,
-                      pcas=new_pcas, vsd_mo=vdd - po, vds_d=dd, vds_s=s)
+                      pcas=new_pcas, vsd_mo=vdd - po, drop=switch_drop, vds_d=dd, vds_s=s)
         # a damped step: the plain fixed point can ring between the cascode's two sides
-        v.update({key: old[key] + DAMPING * (value - old[key]) for key, value in update.items()})
+        v.update({key: old[key] + damping * (value - old[key]) for key, value in update.items()})
         v["current"] = current
         if all(abs(v[key] - old[key]) < (TOLERANCE_V if key != "current" else 1e-13) for key in v):
             break
@@ -405,7 +425,8 @@ def operating_point(design: Design, kit: Kit, condition: Condition, ncas: float 
         "XM4C": (d.mpc, (vdd - v["vsd4"]) - pcas_v, (vdd - v["vsd4"]) - vgs1, v["vsd4"]),
         "XMBN1": (d.mbn1, vgs1, pcas_v, 0.0),
         "XMBP2": (d.mbp2, vsg3, vdd - ncas_v, 0.0),
-        "XMO_0": (d.m3, vsg3, v["vsd_mo"], 0.0),
+        "XMO_0": (Device(d.base.device, d.base.w, d.base.l), vsg3, v["vsd_mo"], 0.0),
+        "XMU4_0B": (d.unit, vsg3 - unit_middle, v["vsd_mo"] - v["drop"] - unit_middle, unit_middle),
         "XMOC_0": (d.mpc, (vdd - v["vsd_mo"]) - pcas_v, (vdd - v["vsd_mo"]) - nd, v["vsd_mo"]),
         "XMD_0": (Device(d.md.device, d.md.w, d.md.l), nd, v["vds_d"], 0.0),
         "XMDC_0": (Device(d.mdc.device, d.mdc.w, d.mdc.l), ncas_v - v["vds_d"], nd - v["vds_d"], v["vds_d"]),
@@ -418,6 +439,7 @@ def operating_point(design: Design, kit: Kit, condition: Condition, ncas: float 
     return {
         "condition": condition, "resistor_ohm": resistor,
         "i_core_ua": 1e6 * current, "i_feed_ua": 1e6 * feed_current, "i_out_ua": 1e6 * sink_current,
+        "code": code, "i_unit_na": 1e9 * unit_current, "switch_drop_mv": 1e3 * v["drop"],
         "i_ncas_bias_ua": 1e6 * bias_current, "i_pcas_bias_ua": 1e6 * pcas_current,
         "supply_ua": 1e6 * supply,
         "ng_v": vgs1, "pg_v": pg, "ncas_v": ncas_v, "pcas_v": pcas_v, "nd_v": nd, "nr_mv": 1e3 * drop,
@@ -425,12 +447,44 @@ def operating_point(design: Design, kit: Kit, condition: Condition, ncas: float 
         "gm1_us": 1e6 * gm1, "gm2_us": 1e6 * gm2,
         "gm_id_m1": gm1 / current, "gm_id_m2": gm2 / current,
         "gm_id_m3": bench.quantity("gm_id", d.m3, vsg3, v["vsd3"]),
+        "unit_vsd": v["vsd_mo"] - v["drop"],
         "gm_id_md": bench.quantity("gm_id", Device(d.md.device, d.md.w, d.md.l), nd, v["vds_d"]),
         "gm_id_ms": bench.quantity("gm_id", Device(d.ms.device, d.ms.w, d.ms.l), nd, v["vds_s"]),
         "margin_mv": margins,
         "points": points,
         "loop_slope_v": _loop_slope(bench, d, resistor, current, v),
     }
+
+
+def _series_current(bench: Bench, device: Device, vsg: float, vsd: float) -> tuple[float, float]:
+    """Current and middle node, below VDD, of two devices in series with one gate, at VSD vsd."""
+    def balance(middle: float) -> float:
+        return bench.current(device, vsg, middle) - bench.current(device, vsg - middle, vsd - middle, middle)
+
+    low, high = 1e-4, vsd - 0.01
+    if high <= low:
+        raise ModelError(f"{bench.condition.label}: {1e3 * vsd:.1f} mV across a DAC unit leaves no room")
+    try:
+        middle = brentq(balance, low, high, xtol=1e-10)
+    except TableError:
+        raise
+    except ValueError:
+        raise ModelError(f"{bench.condition.label}: no middle node for a DAC unit at VSD {vsd:.3f} V") from None
+    return bench.current(device, vsg, middle), middle
+
+
+def _switch_drop(bench: Bench, switch: Device, vsg: float, current: float) -> float:
+    """The on switch's VDS at current, gate at VSS and source at VDD - vsg below VDD."""
+    first = bench.current(switch, vsg, 0.01)
+    if first >= current:
+        return 0.01 * current / first  # under the sweep's first VDS: the channel is a plain resistor
+    try:
+        return brentq(lambda vds: bench.current(switch, vsg, vds) - current, 0.01, 0.3, xtol=1e-10)
+    except TableError:
+        raise
+    except ValueError:
+        raise ModelError(f"{bench.condition.label}: a DAC switch cannot carry {1e9 * current:.1f} nA "
+                         f"with {vsg:.3f} V on its gate") from None
 
 
 def _loop_slope(bench: Bench, d: Design, resistor: float, current: float, v: dict) -> float:
@@ -493,7 +547,8 @@ def sigma_model(design: Design, op: dict, spec: DesignSpec) -> dict:
     resistor = a_r / math.sqrt(d.r1.w * d.r1.l) * (1e-3 * op["nr_mv"]) / slope
     core = 100 * math.sqrt(offset_n ** 2 + offset_p ** 2) / slope
     core = math.hypot(core, 100 * resistor)
-    feed = 100 * op["gm_id_m3"] * a_p * math.sqrt(1 / area3 + 1 / (d.mo.count * area3))
+    # the base and M3; the code's units add under 0.2 % at code 16
+    feed = 100 * op["gm_id_m3"] * a_p * math.sqrt(1 / area3 + 1 / (d.base.count * d.base.w * d.base.l))
     diode = 100 * op["gm_id_md"] * a_n / math.sqrt(d.md.count * d.md.w * d.md.l)
     branch = 100 * op["gm_id_ms"] * a_n / math.sqrt(d.ms.count * d.ms.w * d.ms.l)
     mean = math.sqrt(core ** 2 + feed ** 2 + diode ** 2 + branch ** 2 / d_outputs(spec))
@@ -599,18 +654,139 @@ def size(spec: DesignSpec, kit: Kit) -> tuple[Design, dict]:
         mbn1 = _ratioed(nmos, pcas["mbn1_ratio"] * w1 / l1, pcas["mbn1_l"])
         mbp2 = _ratioed(pmos, cascode["bias_ratio"] * w3 / l3, cascode["bias_pmos_l"])
         mbn2 = Device(nmos, 1.0, cascode["bias_l"], 2)
+        # the first pass starts from a base of M3's size and the widest unit the sweep holds
+        dac_devices = {key: getattr(design, key) for key in DAC_ROLES} if design else dict(
+            base=Device(pmos, w3, l3, spec["dac"]["base_fingers"]), unit=Device(pmos, 1.0, 20.0),
+            switch=Device(pmos, *spec["dac"]["switch"]), inverter_n=Device(nmos, *spec["dac"]["inverter_n"]),
+            inverter_p=Device(pmos, *spec["dac"]["inverter_p"]))
         trial = Design(m1=m1, m2=Device(nmos, w1, l1, k), r1=Device("res_xhigh_po", core["resistor_w"], 20.0),
-                       m3=m3, mbn1=mbn1, mbp2=mbp2, mbn2=mbn2, mo=Device(pmos, w3, l3, ratio), **fixed)
+                       m3=m3, mbn1=mbn1, mbp2=mbp2, mbn2=mbn2, **dac_devices, **fixed)
         trial = _size_resistor(trial, kit, design_point, branch)
         trial = _size_ncas(trial, kit, spec)
         trial = _size_resistor(trial, kit, design_point, branch)
+        trial, dac_figures = _size_dac(trial, kit, spec, design_point)
         op = operating_point(trial, kit, design_point)
         slope = op["loop_slope_v"]
         resistor_share = 100 * m["pelgrom_resistor_um"] / math.sqrt(trial.r1.w * trial.r1.l) \
             * (1e-3 * op["nr_mv"]) / slope
         design = trial
     return design, {"sigma_design_pct": sigma_design, "branch_target_pct": branch_target,
-                    "sink_area_um2": sink_area}
+                    "sink_area_um2": sink_area, "dac": dac_figures}
+
+
+DAC_ROLES = ("base", "unit", "switch", "inverter_n", "inverter_p")
+
+
+def dac_range(spec: DesignSpec) -> dict:
+    """The LSB and the base in units, in uA of output at tt, 27 C: I(0) must reach down to the
+    target at the high corner and I(top) up to it at the low corner, each widened by the untrimmed
+    sigma and by the model's error, with half an LSB at the high corner within its budget."""
+    dac, target = spec["dac"], spec["target"]
+    codes = 2 ** target["trim_bits"] - 1
+    widen = dac["widen_sigmas"] * dac["untrimmed_sigma_pct"] / 100
+    if widen >= 1:
+        raise ModelError(f"a range widened by {100 * widen:.0f} % reaches zero current")
+    allowance = 1 + dac["model_error_pct"] / 100
+    low = target["output_ua"] / (dac["spread_high"] * (1 + widen)) / allowance
+    high = target["output_ua"] / (dac["spread_low"] * (1 - widen)) * allowance
+    step = dac["lsb_step_ua"]
+    lsb = math.ceil((high - low) / codes / step - 1e-9) * step
+    for _ in range(1000):
+        base = math.floor(low / lsb + 1e-9)
+        if (base + codes) * lsb >= high - 1e-12:
+            break
+        lsb += step
+    else:
+        raise ModelError("no LSB on its step covers the range")
+    half = 50 * lsb * dac["spread_high"] * (1 + widen) / target["output_ua"]
+    if half > dac["half_lsb_max_pct"]:
+        raise ModelError(f"half an LSB reads {half:.2f} % at the high corner, over its "
+                         f"{dac['half_lsb_max_pct']:g} % budget")
+    return {"codes": codes, "lsb_ua": round(lsb, 6), "base_units": base, "low_ua": low, "high_ua": high,
+            "half_lsb_pct": half, "widen_pct": 100 * widen}
+
+
+def unit_sigma_target(spec: DesignSpec) -> float:
+    """sigma of one unit in %, from the DNL budget of the middle step, which sums every unit."""
+    return 100 * spec["dac"]["dnl_sigma_lsb"] / math.sqrt(2 ** spec["target"]["trim_bits"] - 1)
+
+
+def _width_for(bench: Bench, device_name: str, current: float, vgs: float, vds: float, length: float) -> float:
+    w = 1.0
+    for _ in range(8):
+        # narrower than the tables' narrow bins, the density of 0.84 um stands in while searching
+        probe = max(w, NARROWEST_TABLE_W)
+        w = current * probe / bench.current(Device(device_name, probe, length), vgs, vds)
+    return w
+
+
+def _size_dac(design: Design, kit: Kit, spec: DesignSpec, design_point: Condition) -> tuple[Design, dict]:
+    """Base and unit from the range and the unit sigma at M3's gate voltage; the switch's width for
+    its drop at the headroom corner and the top code."""
+    dac, m = spec["dac"], spec["matching"]
+    pmos = DEVICE_KINDS["pmos"]
+    span = dac_range(spec)
+    op = operating_point(design, kit, design_point)
+    bench = Bench(kit, design_point)
+    vsg = design_point.vdd - op["pg_v"]
+    vsd = op["unit_vsd"]
+    unit_current = 1e-6 * span["lsb_ua"]
+    sigma_max = unit_sigma_target(spec)
+    sigma = sigma_max / m["estimate_factor"]
+    a_p = 1e-3 * m["pelgrom_pmos_mv_um"]
+    low, high = 2.0, tables.DEVICES[pmos].lengths[-1]
+
+    def width(length: float) -> float:
+        w = 1.0
+        for _ in range(8):
+            probe = max(w, NARROWEST_TABLE_W)
+            w = unit_current * probe / _series_current(bench, Device(pmos, probe, length), vsg, vsd)[0]
+        return w
+
+    def gm_id(w: float, length: float) -> float:
+        probe = Device(pmos, max(w, NARROWEST_TABLE_W), length)
+        current, middle = _series_current(bench, probe, vsg, vsd)
+        step = 1e-4
+        upper = _series_current(bench, probe, vsg + step, vsd)[0]
+        return (upper - current) / step / current
+
+    # two devices in series match as one of twice the length
+    def short(length: float) -> float:
+        w = width(length)
+        return 2 * w * length - (100 * gm_id(w, length) * a_p / sigma) ** 2
+
+    if short(high) < 0:
+        # the combined library models no longer lvt device; the report measures what remains
+        length = high
+    else:
+        length = low if short(low) >= 0 else brentq(short, low, high, xtol=1e-3)
+        length = min(netlist.snap(length, LENGTH_STEP_UM), high)
+    width_um = netlist.snap(width(length), SIZE_STEP_UM)
+    if width_um < NARROWEST_TABLE_W:
+        raise ModelError(f"the DAC unit's W {width_um:g} um lies under the tables' {NARROWEST_TABLE_W:g} um")
+    unit = Device(pmos, width_um, length)
+    fingers = dac["base_fingers"]
+    base_current = span["base_units"] * unit_current / fingers
+    base_w = netlist.snap(_width_for(bench, pmos, base_current, vsg, op["points"]["XMO_0"][2], design.m3.l),
+                          SIZE_STEP_UM)
+    trial = replace(design, base=Device(pmos, base_w, design.m3.l, fingers), unit=unit)
+    target = spec["target"]
+    headroom = Condition(spec["cascode"]["corner"], target["temp_min"], target["vdd_min"])
+    switch_l = dac["switch"][1]
+    widths = [dac["switch"][0]] + [w for w in tables.WIDTHS if w > dac["switch"][0] and w >= NARROWEST_TABLE_W]
+    for switch_w in widths:
+        trial = replace(trial, switch=Device(pmos, switch_w, switch_l))
+        top = operating_point(trial, kit, headroom, code=span["codes"])
+        if top["switch_drop_mv"] <= dac["switch_drop_mv"]:
+            break
+    else:
+        raise ModelError(f"{headroom.label}: no DAC switch up to W {widths[-1]:g} um keeps its drop within "
+                         f"{dac['switch_drop_mv']:g} mV")
+    return trial, {**span, "unit_sigma_max_pct": sigma_max, "unit_sigma_design_pct": sigma,
+                   "unit_area_um2": 2 * unit.w * unit.l, "headroom": headroom,
+                   "switch_drop_mv": top["switch_drop_mv"],
+                   "unit_margin_mv": top["margin_mv"]["XMU4_0B"],
+                   "unit_gm_id": gm_id(unit.w, unit.l)}
 
 
 def _ratioed(device_name: str, aspect: float, length: float) -> Device:
@@ -729,13 +905,14 @@ def startup_budget(design: Design, kit: Kit, spec: DesignSpec, op: dict) -> dict
 
 def netlist_text(design: Design, spec_path: Path) -> str:
     header = [
-        "bias_core: constant-gm bias reference, no trim DAC yet, SKY130, VDD 1.2 V.",
+        "bias_core: constant-gm bias reference with a 5-bit trim DAC, SKY130, VDD 1.2 V.",
         f"Written by `sentrim size {spec_path.as_posix()}` (src/sentrim/size.py) from the device tables;",
         "edit the design spec, not this file. The model behind the sizes and its check against",
         "ngspice are in reports/model_vs_sim.md.",
         "This netlist is the one source of every size: the layout writer reads each finger's W and L",
         "and the resistor's W and L from it alone.",
-        "Ports: VDD VSS IOUT0 ... IOUT7 (NMOS sinks, 1 uA each at tt, 27 C).",
+        "Ports: VDD VSS TRIM0 ... TRIM4 IOUT0 ... IOUT7 (TRIM4 the MSB, CMOS levels; NMOS sinks of",
+        "1 uA each at tt, 27 C once trimmed).",
         "Gate nets labelled in the layout's top cell: ng pg ncas pcas nd.",
     ]
     return netlist.write(design, header)

@@ -110,6 +110,7 @@ VSB = (0.0, 0.15, 0.3, 0.5, 0.75)
 # W 0.55 to 0.64 um, and interpolation between 0.42 and 0.84 um read up to 34 % off. Below 0.84 um
 # only those two widths are served.
 WIDTHS = (0.42, 0.84, 1.0, 2.0, 4.0, 8.0)
+# 20 um at most: the kit's combined library, which signoff simulates, models no longer lvt device
 LVT_LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0)
 NATIVE_BINS = ((0.42, 0.5), (0.7, 0.5), (1.0, 0.5), (4.0, 0.5), (10.0, 0.5),
                (0.42, 0.6), (0.7, 0.6), (1.0, 0.6), (0.42, 0.8))

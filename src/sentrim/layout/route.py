@@ -26,6 +26,7 @@ VIA2_CUT = 0.28
 VIA3_PAD = 0.40        # metal3 and metal4 around a via3 (contact area 0.32)
 VIA3_CUT = 0.32
 TRACK_PITCH = 0.8      # metal3 tracks
+M3_SPACE = 0.3         # metal3 least spacing
 SPINE_PITCH = 1.0      # metal4 spines
 CHANNEL_MARGIN = 0.6   # from a row's top to its first track, and from the last track to the next row
 SPINE_TO_ROWS = 2.0    # from the last spine to the rows
@@ -126,7 +127,9 @@ def route(plan, subckt, footprints, kinds_of):
         for (name, device, is_dummy), fp in zip(entries, prints):
             cx = snap(x - fp.bbox[0])
             cy = snap(y + height / 2 - (fp.bbox[1] + fp.bbox[3]) / 2)
-            nets = {role: ("VSS" if is_dummy else net) for role, net in device.nets.items()}
+            # a dummy is off with every terminal on its body's rail: VDD in a PMOS row's n-well
+            rail = "VDD" if device.model.startswith("sky130_fd_pr__pfet") else "VSS"
+            nets = {role: (rail if is_dummy else net) for role, net in device.nets.items()}
             if in_array:
                 nets.pop("b", None)          # the array's ring holds the bodies
             placed.append(Placed(name, fp, cx, cy, nets))
@@ -206,6 +209,13 @@ def route(plan, subckt, footprints, kinds_of):
                 _via1(d, px, py)
                 d.paint("metal2", px - M2_W / 2, py, px + M2_W / 2, ty)
                 _via2(d, px, ty)
+            # two via2 pads of one net closer than metal spacing allows, as on a dummy whose
+            # terminals are all on one rail: one plate of metal2 and metal3 covers both
+            close = sorted(xs)
+            for a, b in zip(close, close[1:]):
+                if b - a < VIA2_PAD + M3_SPACE:
+                    for layer in ("metal2", "metal3"):
+                        d.paint(layer, a - VIA2_PAD / 2, ty - VIA2_PAD / 2, b + VIA2_PAD / 2, ty + VIA2_PAD / 2)
             if net in spine_x:
                 xs.append(spine_x[net])
                 _via3(d, spine_x[net], ty)

@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# Writes tests/faults/no_startup.patch from the committed netlist and layout plan; run it from the
+# project's root whenever either file's lines move.
+set -euo pipefail
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+mkdir -p "$work/a/layout" "$work/a/netlist"
+cp layout/bias_core_plan.toml "$work/a/layout/"
+cp netlist/bias_core.spice "$work/a/netlist/"
+cp -r "$work/a" "$work/b"
+python3 - "$work/b" <<'PY'
+import sys
+from pathlib import Path
+root = Path(sys.argv[1])
+plan = root / "layout" / "bias_core_plan.toml"
+text = plan.read_text()
+row = '''# The start-up natives (3.3 V devices in thick oxide), in a row of their own.
+[[row]]
+name = "startup"
+gap = 1.5
+devices = [
+    "XMST1", "XMST2",
+]
+
+'''
+if row not in text:
+    sys.exit("no_startup.sh: the plan's start-up row is not where the patch expects it")
+plan.write_text(text.replace(row, ""))
+netlist = root / "netlist" / "bias_core.spice"
+lines = netlist.read_text().splitlines(keepends=True)
+kept = [line for line in lines if not line.startswith(("XMST1 ", "XMST2 "))]
+if len(kept) != len(lines) - 2:
+    sys.exit("no_startup.sh: the netlist does not hold XMST1 and XMST2 once each")
+netlist.write_text("".join(kept))
+PY
+(
+    printf '%s\n' "Deliberate test bug (planted fault no_startup): removes the start-up natives XMST1 and" \
+        "XMST2 from the netlist and their row from the layout plan, so that schematic and layout lose" \
+        "them alike. Without them the core stays in its zero-current state; signoff must fail" \
+        "startup_zero_state. Applied by signoff to a copy of the project, never to the project." \
+        "Written by tests/faults/no_startup.sh."
+    cd "$work"
+    for file in layout/bias_core_plan.toml netlist/bias_core.spice; do
+        diff -u "a/$file" "b/$file" | sed -e "s|^--- a/\([^\t]*\).*|--- a/\1|" -e "s|^+++ b/\([^\t]*\).*|+++ b/\1|" || true
+    done
+) > tests/faults/no_startup.patch.new
+mv tests/faults/no_startup.patch.new tests/faults/no_startup.patch

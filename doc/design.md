@@ -1,7 +1,7 @@
 # bias_core design notes
 
-`bias_core` is the beta-multiplier core, its start-up, the cascode bias, a fixed PMOS mirror in
-place of the trim DAC and eight cascoded NMOS sinks. The netlist, `netlist/bias_core.spice`, is
+`bias_core` is the beta-multiplier core, its start-up, the cascode bias, a 5-bit PMOS trim DAC
+and eight cascoded NMOS sinks. The netlist, `netlist/bias_core.spice`, is
 the one source of every size. It is written by `sentrim size specs/bias_1u.toml` from gm/ID
 tables of the kit's devices; section 2 gives the equations and the choices behind them. Every
 figure below names the run that made it; the runs are listed at the end.
@@ -17,8 +17,9 @@ figure below names the run that made it; the runs are listed at the end.
 3. Cascode bias from two tracking branches. MBN1 (mirror of M1) into the PMOS diode MBP1 gives
    pcas. MBP2 (mirror of M3) into the NMOS diode MBN2 gives ncas. MBN2 is two devices in series,
    MBN2_0 and MBN2_1 (section 7 says why). Both branches count in the supply current.
-4. Fixed PMOS mirror MO (two fingers of M3's size) with cascodes MOC feeds the cascoded NMOS
-   diode MD. The trim DAC will replace MO.
+4. Trim DAC (section 13). The base MO (two fingers) and 31 binary units MUk_j mirror M3 and feed
+   the cascoded NMOS diode MD through the cascodes MOC. TRIMk, inverted per bit, switches bit k's
+   2^k units by one PMOS switch each.
 5. Eight sinks MSk, each four fingers drawn as separate parallel devices, with two cascode
    fingers MSCk. Each output sinks 1 uA from the receiving block's PMOS diode.
 6. Start-up. Two natives, nfet_03v3_nvt 0.42/0.8 um, inject from VDD into ng (MST1) and into
@@ -357,6 +358,87 @@ Verdict SIGNOFF OPEN: every failure is on signoff/pending (rows and faults with 
 1.211 (fs) to 1.367. DRC, LVS and extraction pass. The planted fault no_startup (both natives
 removed from netlist and plan) fails startup_zero_state at all 27 points (200 us, the run length).
 
+## 13. Trim DAC
+
+The DAC sets the diode's current, so every output is u (B + code), with u the unit's current
+and B the base in units. Each unit is two pfet_01v8_lvt of 1.5/19.95 um in series (MUk_jA from
+VDD, MUk_jB to the switch): the kit's combined library, which signoff simulates, models no lvt
+device longer than 20.2 um, and a single 1.5/40 um unit stopped every signoff run. Bit k's units
+share their middle node mk and their drain uk. Each unit has its own switch MSWk_j, 0.42/4 um,
+between uk and po, gate tbk. The inverters MIPk and MINk, 0.42/4 um each, turn TRIMk at VDD into
+tbk at VSS. The cascodes MOC (gate pcas) hold po about 0.27 V under VDD whatever the code.
+
+Three choices came from runs on the first DAC (run X0, kit's ngspice library, fs, 85 C, 1.4 V):
+
+1. One 1/1 um switch for each bit leaked about 6 nA when off and gave DNL 1.0. Leakage that
+   scales with the bit's weight bends no step, so each unit now has its own switch.
+2. 1/0.5 um inverters drew about 0.3 uA a bit through the off device. At 0.42/4 um the block
+   draws 3.1 uA at tt, 27 C at its largest code.
+3. An NMOS pass switch (R18) was not tried again. The PMOS switch sits between the unit and the
+   cascode, where its gate sees almost the whole supply.
+
+### 13.1 Range and LSB
+
+`sentrim size` takes the corners' spread from the design spec and widens it by 3 sigma of the
+untrimmed mean (2.4 %, run Z3) and by 3 % for the tables' error. I(0) must then reach 1 uA at
+ss_rlow and I(31) at ff_rhigh. The spreads are the first sized DAC's output at code 16 over tt,
+0.816 at ff_rhigh and 1.273 at ss_rlow (run X1), wider than the fixed mirror's 0.832 and 1.246
+(run H9). The equations give an LSB of 21.5 nA and a base of 33 units, and half an LSB at the
+widened high corner is 1.47 % of 1 uA.
+
+| figure | tt | ss_rlow | ff_rhigh | run |
+|---|---|---|---|---|
+| I(0), uA | 0.701 | 0.872 | 0.586 | X2, combined library |
+| I(31), uA | 1.352 | 1.628 | 1.163 | X2 |
+| LSB, % of 1 uA | 2.10 | 2.44 | 1.86 | X2 |
+| I(0), I(31), uA | 0.703, 1.354 | 0.893, 1.720 | 0.577, 1.105 | X6, kit's ngspice library |
+
+A die at ss_rlow 3 sigma high (3 x 2.27 %, run Z3b) reads I(0) = 0.893 x 1.068 = 0.954 uA in
+the kit's ngspice library, under 1 uA, and a die at ff_rhigh 3 sigma low reads I(31) = 1.105 x
+0.932 = 1.030 uA, over it. So the range covers both corners widened by 3 sigma, by 4.6 % at
+ss_rlow and by 3.0 % at ff_rhigh. signoff's samples read a smaller sigma, 1.70 % (run X3).
+
+### 13.2 Unit matching and DNL
+
+The middle step, 15 to 16, swaps 15 units for 16 others, so sigma(DNL) there is sqrt(31) times
+the unit's sigma. We budget 0.125 LSB, a unit sigma of 2.25 % at the upper 90 % bound of a
+40-sample estimate. The equations size the unit for 1.56 % (the budget over 1.44) at the unit's
+gm/ID of 10.1, which needs 59.8 um2 of gate in the two devices.
+
+| figure | value | run |
+|---|---|---|
+| unit sigma, 40 units at code 16's bias, kit's ngspice library | 1.55 % | Z3b |
+| its upper 90 % bound | 1.82 %, within 2.25 % | Z3b |
+| sigma of DNL at the middle step, from the bound | 0.102 LSB | Z3b |
+| dnl_mc, worst of signoff's 40 samples, tt, 27 C | 0.157 LSB | X2 |
+| dnl, worst of 9 corners at -40, 27, 85 C | 0.0049 LSB (fs, 27 C) | X2 |
+| dac_monotonic, dac_monotonic_mc | 31 of 31 at every point and sample | X2 |
+
+### 13.3 Headroom, line and supply
+
+The switch drops 16.0 mV at sf, -40 C, 1.1 V at code 31, and the unit keeps 74 mV of VDS - VDSAT
+there by the model (reports/model_vs_sim.md). At tt, 27 C and code 16 the line sensitivity splits
+into core 0.496, DAC 0.096 and sinks 0.171 %/V, 0.763 %/V in all (run X4), so the DAC uses a
+twenty-fifth of its 2.5 %/V share. Over the 9 corners at -40, 27 and 85 C the line bench reads at
+most 1.549 %/V (sf, -40 C, run X4). The supply at tt, 27 C is largest at code 31, 3.090 uA (run
+X4), within 5 uA and over the 2.5 uA goal; over the 9 corners and 3 temperatures it reaches
+4.519 uA (ff_rlow, 85 C).
+
+### 13.4 Found off the rows' grid
+
+The DAC's 32-code sweep in the kit's ngspice library over VDD 1.1, 1.2 and 1.4 V, -40, 27 and
+85 C at the 9 corners (run X6) found two things that no row sees.
+
+1. At ff_rhigh and 1.4 V the low codes step by about half an LSB (DNL -0.46 at 27 C, 0.38 to
+   0.40 at -40, 27 and 85 C). At code 0 nd sits lowest, MSN pulls sn less firmly against MPU, and
+   the natives pass a little current: I(0) reads 0.631 uA at 1.4 V against 0.577 uA at 1.2 V.
+   A trimmed die at ff_rhigh sits near code 25, where the steps are whole. This is not mended.
+2. Some operating points land on a second DC solution with the PMOS side off and the natives
+   holding ng up: one code in 864 at 1.2 V (ss_rlow, 27 C, code 9), and one at ss, -40 C, 1.1 V.
+   A transient from that state returns to the normal state within 50 us, so it is no state of
+   the circuit. A nodeset on pcas moved which point failed. signoff's library showed none in
+   the 27 points and 40 samples of run X2.
+
 ## Runs
 
 On 2026-12-21 (the first cut) and 2026-12-22 (the sizing), ngspice 45, on this machine.
@@ -432,4 +514,24 @@ the kit's ngspice library through sentrim's header.
 - S8 and C6: the committed netlist with the sinks in two rows. S8 failed DRC (LU.2, 34 places)
   and met every spec row; C6 met every binding row.
 - Z2b: `sentrim size` at K = 16 with M1 at gm/ID 14.5 (report in build/ only).
-- Z3: `sentrim size specs/bias_1u.toml`, the committed netlist and reports/model_vs_sim.md.
+- Z3: `sentrim size specs/bias_1u.toml` before the DAC, the netlist of runs S10 and C8.
+- Z3b: `sentrim size specs/bias_1u.toml` with the DAC, the committed netlist and
+  reports/model_vs_sim.md.
+- X0: 32-code sweeps (alterparam, reset, op per code) through sentrim's header on a hand-drawn
+  first DAC (units 1.3/37 um, one 1/1 um switch a bit, 1/0.5 um inverters) at the 9 corners and
+  fs, ff_rlow at 85 C, 1.4 V; the same after one 0.42/4 um switch a unit and 0.42/4 um inverters.
+- X1: the same sweep at tt, ss_rlow, ff_rhigh, sf and fs, 27 C, on the first DAC that the
+  equations sized (single units of 1.4/42.2 um, spreads of run H9), and on two later sizings
+  whose units the kit's ngspice library models to L 100 um but the combined library does not.
+- X2: `signoff sim signoff/bias_core.toml dac --schematic` (9 corners at -40, 27 and 85 C, and
+  40 samples at tt) on the committed netlist.
+- X3: `signoff sim signoff/bias_core.toml untrimmed --schematic --samples 40` on the committed
+  netlist.
+- X4: `signoff sim signoff/bias_core.toml BENCH --schematic` for supply, line, line_stages,
+  headroom, startup_budget and gmr on the committed netlist (gm_r_drift at most 3.25 %, fs).
+- X5: `signoff run signoff/bias_core.toml --only drc,lvs,pex` on the committed netlist: all
+  pass, 551.4 um x 182.9 um.
+- X6: the X0 sweep on the committed netlist at the 9 corners, -40, 27 and 85 C, VDD 1.1, 1.2 and
+  1.4 V, with nodesets on ng, pg, ncas, nd and pcas, and at 1.2 V without pcas.
+- U4: 40 units of candidate sizes (1.3/37, 1.5/42, 1.2/34 um and others) at M3's gate voltage,
+  four seeds, through sentrim's header: 1.3/37 um read 1.62 to 2.04 %.
