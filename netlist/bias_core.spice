@@ -47,8 +47,8 @@ XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.15 l=12
 XMST1 VDD sn ng VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
-XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 * Trim DAC: the base MO (2 fingers) and the units MUk_j (2^k for bit k) mirror M3;
 * each unit is two devices in series, MUk_jA from VDD to mk and MUk_jB from mk to uk;
 * the switches MSWk_j (gate tbk, TRIMk inverted by MIPk and MINk) join bit k's units to po,

@@ -226,8 +226,8 @@ def test_lsb_of_a_real_run(tmp_path):
     assert fixture[0].startswith("# written by")
     (tmp_path / TABLE).write_text("\n".join(fixture[1:]) + "\n")
     # from the fixture's rows for codes 0 and 31
-    i0_a, i31_a = 7.0138961286e-07, 1.3517748388e-06
-    # (1.3517748388 - 0.70138961286) uA / 31 = 0.65038522594 uA / 31 = 0.0209801686 uA
+    i0_a, i31_a = 7.0138961291e-07, 1.3517748391e-06
+    # (1.3517748391 - 0.70138961291) uA / 31 = 0.65038522619 uA / 31 = 0.0209801686 uA
     lsb_hand_ua = 0.0209801686
     found = post_figures(tmp_path)
     assert found["i0_ua"] == pytest.approx(1e6 * i0_a, rel=1e-6)

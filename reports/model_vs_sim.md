@@ -6,20 +6,20 @@ Written by `sentrim size specs/bias_1u.toml`. Every simulated figure is an ngspi
 
 | quantity | model | ngspice | unit | error % | verdict |
 |---|---|---|---|---|---|
-| core branch, M1 | 0.5000 | 0.4956 | uA | +0.9 | within goal |
-| trim DAC at code 16 | 1.0546 | 1.0390 | uA | +1.5 | within goal |
-| output, IOUT0 | 1.0549 | 1.0393 | uA | +1.5 | within goal |
+| core branch, M1 | 0.5000 | 0.4957 | uA | +0.9 | within goal |
+| trim DAC at code 16 | 1.0546 | 1.0391 | uA | +1.5 | within goal |
+| output, IOUT0 | 1.0549 | 1.0394 | uA | +1.5 | within goal |
 | ncas bias, MBP2 | 0.5071 | 0.5000 | uA | +1.4 | within goal |
 | pcas bias, MBN1 | 0.2214 | 0.2180 | uA | +1.5 | within goal |
-| supply | 2.7831 | 2.7804 | uA | +0.1 | within goal |
+| supply | 2.7831 | 2.7805 | uA | +0.1 | within goal |
 | ng | 0.5564 | 0.5550 | V | +0.3 | within goal |
-| pg | 0.5968 | 0.5983 | V | -0.3 | within goal |
+| pg | 0.5968 | 0.5983 | V | -0.2 | within goal |
 | ncas | 0.7491 | 0.7463 | V | +0.4 | within goal |
 | pcas | 0.4733 | 0.4756 | V | -0.5 | within goal |
-| nd | 0.4899 | 0.4887 | V | +0.2 | within goal |
+| nd | 0.4899 | 0.4888 | V | +0.2 | within goal |
 | resistor drop, nr | 122.40 | 121.33 | mV | +0.9 | within goal |
-| gm of M1 | 6.6054 | 6.6063 | uS | -0.0 | within goal |
-| gm of M2 (16 fingers) | 11.8818 | 11.8600 | uS | +0.2 | within goal |
+| gm of M1 | 6.6054 | 6.6067 | uS | -0.0 | within goal |
+| gm of M2 (16 fingers) | 11.8818 | 11.8605 | uS | +0.2 | within goal |
 
 ## VDS - VDSAT at ss, -40 C, 1.1 V
 
@@ -119,7 +119,7 @@ The range, in uA of output at tt, 27 C, before the tables' error: I(0) at most 0
 |---|---|---|
 | supply at tt, 27 C, code 16 | 2.783 uA | |
 | supply at tt, 27 C, code 31, the largest | 3.104 uA | at most 5 uA, goal 2.5 uA |
-| injection at the zero state, ss_rhigh, -40 C, 1.2 V | 39.41 uA | ng needs 240.1 nA (2158 fF), ncas 102.1 nA (681 fF) in 5 us |
+| injection at the zero state, ss_rhigh, -40 C, 1.2 V | 39.41 uA | ng needs 240.1 nA (2158 fF), ncas 106.5 nA (711 fF) in 5 us |
 
 ## Misses
 
