@@ -654,7 +654,7 @@ def size(spec: DesignSpec, kit: Kit) -> tuple[Design, dict]:
         mbn1 = _ratioed(nmos, pcas["mbn1_ratio"] * w1 / l1, pcas["mbn1_l"])
         mbp2 = _ratioed(pmos, cascode["bias_ratio"] * w3 / l3, cascode["bias_pmos_l"])
         mbn2 = Device(nmos, 1.0, cascode["bias_l"], 2)
-        # the first pass starts from a base of M3's size and the widest unit the sweep holds
+        # the first pass starts from a base of M3's size and the longest unit the sweep holds
         dac_devices = {key: getattr(design, key) for key in DAC_ROLES} if design else dict(
             base=Device(pmos, w3, l3, spec["dac"]["base_fingers"]), unit=Device(pmos, 1.0, 20.0),
             switch=Device(pmos, *spec["dac"]["switch"]), inverter_n=Device(nmos, *spec["dac"]["inverter_n"]),

@@ -41,7 +41,11 @@ PY
         "Written by tests/faults/no_startup.sh."
     cd "$work"
     for file in layout/bias_core_plan.toml netlist/bias_core.spice; do
-        diff -u "a/$file" "b/$file" | sed -e "s|^--- a/\([^\t]*\).*|--- a/\1|" -e "s|^+++ b/\([^\t]*\).*|+++ b/\1|" || true
+        # diff exits 1 when the files differ, which they must, and 2 on trouble
+        status=0
+        diff -u "a/$file" "b/$file" > "$work/patch.diff" || status=$?
+        [ "$status" -eq 1 ] || { echo "no_startup.sh: diff of $file exited $status" >&2; exit 1; }
+        sed -e "s|^--- a/\([^\t]*\).*|--- a/\1|" -e "s|^+++ b/\([^\t]*\).*|+++ b/\1|" "$work/patch.diff"
     done
 ) > tests/faults/no_startup.patch.new
 mv tests/faults/no_startup.patch.new tests/faults/no_startup.patch

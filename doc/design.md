@@ -25,7 +25,7 @@ figure below names the run that made it; the runs are listed at the end.
 6. Start-up. Two natives, nfet_03v3_nvt 0.42/0.8 um, inject from VDD into ng (MST1) and into
    ncas (MST2) while the sense node sn is high. 0.42/0.8 um is the longest size that both the
    kit's combined library and its ngspice library model. MPU (pfet_01v8_lvt 1/4 um, gate
-   ncas) pulls sn up. The series pair MSN (gate nd) and MSN2 (gate ncas), nfet_01v8_lvt 4/1 um
+   ncas) pulls sn up. The series pair MSN (gate nd) and MSN2 (gate ncas), nfet_01v8_lvt 8/1 um
    each, pulls it to VSS once the outputs' diode carries current and the cascode bias is up.
    Running, the natives sit at VGS = -ng (about -0.55 V) and -ncas (about -0.75 V) and are off.
 
@@ -67,8 +67,8 @@ The sizes follow from the spec in this order.
    loop's error, 111 mV here. The core's share of the untrimmed variance (0.42) sets the offset;
    half goes to the NMOS pair, A_VT sqrt((1 + 1/K) / (W L)), and half to the PMOS mirror, whose
    current error counts as an offset over M1's gm/ID. At gm/ID 13 (section 2.1) M1 is 2.55/10.5 um.
-3. PMOS mirror. M3, M4 and each feed finger are 14.3/13.1 um at gm/ID 11, set by the larger of
-   the core's offset share and the feed mirror's own share (0.42).
+3. PMOS mirror. M3 and M4 are 14.3/13.1 um at gm/ID 11, set by the larger of the core's offset
+   share and the feed's own share (0.42).
 4. Resistor. Its length solves the whole operating point for a 0.5 uA branch at tt, 27 C:
    1.41/165.695 um, one of the widths at which Magic draws res_xhigh_po.
 5. Cascodes at L 1 um and gm/ID 24 (NMOS) or 18 (PMOS): 5.4/1 um and 20.7/1 um.
@@ -80,6 +80,10 @@ The sizes follow from the spec in this order.
 8. Start-up. The natives' current at the zero state (ss_rhigh, -40 C) against
    C_gate dV / 5 us on ng and on ncas (section 5). The natives, MPU and the sense pair are
    the spec's own sizes.
+9. Trim DAC (section 13). The LSB and the base from the corners' spread widened by 3 sigma; the
+   base's two fingers at M3's L for 33 units; each unit's two series devices from the unit sigma
+   at M3's gate voltage; the switch's width from its drop at sf, -40 C, 1.1 V and code 31. The
+   inverters are the spec's own sizes.
 
 The sizing is deterministic: CI runs it again into build/size, and signoff's [[rebuilt]] holds
 the committed netlist equal to it.
@@ -94,23 +98,25 @@ the committed netlist equal to it.
 | MBN1 no wider than needed | MBN1 at 3/12 um coupled ng's rise into pcas through its gate-drain capacitance and lifted pcas 274 mV above VDD at the zero-state release; at 1/4 um 20 mV | Z0 |
 | MBP1 1/8 um | Under a 0.42/8 um MBP1, MBN1 kept 1.3 mV of VDS - VDSAT at sf, -40 C, 1.1 V in a trial sizing at K = 16, gm/ID 14.5; with 1/8 um 89 mV in the committed sizing | Z2b, Z3 |
 | resistor 1.41 um wide | The layout writer draws res_xhigh_po at Magic's fixed widths only; at 1.41 um its own mismatch is 0.2 % | Z3 |
-| MSN, MSN2 4/1 um | With MPU at 1/4 um and the sense pair at 2/4 um each, sn rose to 0.88 V in the normal state as VDD passed 1.2 V at ff_rhigh, the natives came back on and line read 256 %/V (ff_rhigh, 85 C); at 4/1 um 1.05 %/V | S7, U2 |
+| MSN, MSN2 8/1 um | With MPU at 1/4 um and the sense pair at 2/4 um each, sn rose to 0.88 V in the normal state as VDD passed 1.2 V at ff_rhigh, the natives came back on and line read 256 %/V (ff_rhigh, 85 C); at 4/1 um 1.05 %/V. With the DAC at code 0, 4/1 um let the natives bend the low codes at ff_rhigh, 1.4 V (section 13.4); 8/1 um | S7, U2, X6, X7 |
 | MPU 1/4 um | With the 0.42/20 um pull-up of the first cut, sn reached only 0.76 V on the extracted layout after a 1 us ramp to 1.1 V at ss_rhigh, -40 C (1.24 V on the schematic), the natives injected little, and t90 took 18.1 us against 3.6 us on the schematic. At 1/8, 1/4 and 1/2 um: 11.3, 9.1 and 8.1 us, for 0.03 uA more supply at tt, 27 C at 1/4 um | U0, U1 |
 
 ### 2.2 The equations against ngspice
 
-`reports/model_vs_sim.md` is written by the same run (Z3). At tt, 27 C, 1.2 V every branch
-current, gate voltage, the resistor's drop and gm of M1 and M2 agree with ngspice within 1.5 %
-(goal 5 %, limit 15 %). At ss and sf, -40 C, 1.1 V every VDS - VDSAT agrees within 7.6 % (M2C),
-the rest within 5 %. No quantity misses.
+`reports/model_vs_sim.md` is written by the same run (Z3b). At tt, 27 C, 1.2 V every branch
+current, gate voltage, the resistor's drop and gm of M1 and M2 agree with ngspice within 1.5 %,
+the DAC's current at code 16 included (goal 5 %, limit 15 %). No quantity misses. Before the DAC
+(run Z3) the margins at ss and sf, -40 C, 1.1 V agreed within 7.6 % (M2C).
 
 ### 2.3 Mismatch
 
-| figure at tt, 27 C | target | equations | kit's ngspice library, 40 samples (Z3) | signoff's 40 samples (M3) |
+| figure at tt, 27 C, code 16 | target | equations | kit's ngspice library, 40 samples (Z3b) | signoff's 40 samples (X3) |
 |---|---|---|---|---|
-| untrimmed, mean of the 8 outputs | <= 3 % | 1.94 % | 2.38 % | 1.75 % |
-| untrimmed, IOUT0 | <= 3 % | 2.05 % | 2.60 % | 1.92 % |
-| one branch, sqrt(8/7) (I_k / mean - 1) | <= 1 % | 0.69 % | 0.80 % | 0.68 % |
+| untrimmed, mean of the 8 outputs | <= 3 % | 1.99 % | 2.27 % | 1.70 % |
+| untrimmed, IOUT0 | <= 3 % | 2.09 % | 2.47 % | not split out |
+| one branch, sqrt(8/7) (I_k / mean - 1) | <= 1 % | 0.68 % | 0.73 % | not split out |
+
+With the fixed mirror in place of the DAC, runs Z3 and M3 read 2.38 % and 1.75 % for the mean.
 
 The hand-sized first cut read 14.06 % (mean) in the kit's ngspice library and 10.27 % in
 signoff's samples, with 1.99 % and 1.73 % a branch (runs E0, E0s). Runs on scratch variants of it
@@ -310,29 +316,37 @@ W/L so that ncas reaches the margin balance at sf, -40 C, 1.1 V.
 
 ## 10. Untrimmed output current at 27 C
 
-Run H9: `signoff sim signoff/bias_core.toml headroom --schematic` (9 corners, 27 C, 1.2 V),
-IOUT0 in uA:
+Run X9: `signoff sim signoff/bias_core.toml untrimmed --schematic --samples 0` (9 corners, 27 C,
+1.2 V, code 16), the mean of the 8 outputs in uA:
 
 | tt | ff | ss | fs | sf | ss_rhigh | ss_rlow | ff_rhigh | ff_rlow |
 |---|---|---|---|---|---|---|---|---|
-| 0.990 | 0.985 | 0.996 | 0.992 | 0.989 | 0.832 | 1.234 | 0.824 | 1.218 |
+| 1.038 | 1.049 | 1.026 | 1.054 | 1.020 | 0.862 | 1.263 | 0.884 | 1.288 |
 
-The spread, -17 % to +25 % around tt, is the resistor's: the trim DAC must cover it, widened by
-3 sigma of the untrimmed spread (section 2.3).
+The spread, -17 % to +24 % around tt, is the resistor's. In signoff's combined library it is
+narrower at ff_rhigh than in the kit's ngspice library, where code 16 reads 0.850 uA against
+1.039 uA at tt (run X6). The trim DAC covers the wider of the two, widened by 3 sigma
+(section 13.1). Before the DAC, with the fixed mirror, run H9 read IOUT0 0.990 uA at tt, 0.824
+uA at ff_rhigh and 1.234 uA at ss_rlow.
 
 ## 11. Layout
 
 `make design` draws the layout from the netlist and the plan `layout/bias_core_plan.toml`. The
 kit's generators in Magic draw every device; the writer adds wires, vias, the array's p-tap
-guard ring, the PMOS row's n-well and the labels. Rows from the bottom: the 36 sink and diode
+guard ring, the PMOS rows' n-wells and the labels. Rows from the bottom: the 36 sink and diode
 fingers with a dummy at each end, their 18 cascodes (both inside one p-tap ring), the core pair
-(M1 in the middle of M2's sixteen fingers), the core's cascodes with the bias and sense devices
-and the resistor, the two natives, the PMOS. Size 531.4 um x 107.5 um, 57212 um2 by signoff's
-bounding box (run S10), over the stretch limit of 20000 um2 (on signoff/pending). The sinks' long
-L sets the width: each finger of 3.9/11.75 um is about 13 um wide in the row. Folded into two
-rows of 18 (294.2 um x 122.3 um, 36038 um2), the inner row's N-diff lay more than 15 um from any
-p-tap and DRC failed rule LU.2 at 34 places (runs S5 to S8); a tap strip between the rows is not
-built. Resistor sizes are compared by signoff's LVS (run V1 of the first cut).
+(M1 in the middle of M2's sixteen fingers), the core's cascodes with the bias, sense and trim
+inverter devices and the resistor, the two natives, the core's PMOS with the DAC's base and
+cascodes, the DAC's 31 switches with the inverters' PMOS, and four rows of DAC units. Each unit
+row holds a quarter of bit 4's and bit 3's units, mirrored about its centre, one unit of bit 2
+and a dummy unit at each end, all terminals of a PMOS dummy on VDD. Every TRIM input is a port
+labelled on metal4. Size 551.4 um x 185.5 um, 102370 um2 by signoff's bounding box (run X5),
+five times the stretch limit of 20000 um2 (on signoff/pending). The DAC's rows added 45000 um2:
+the units' 40 um of length each sets their rows' width. Before the DAC the block was 531.4 um x
+107.5 um. Folded into two rows of 18 (294.2 um x 122.3 um, 36038 um2), the sinks' inner row lay
+more than 15 um from any p-tap and DRC failed rule LU.2 at 34 places (runs S5 to S8); a tap
+strip between the rows is not built. Resistor sizes are compared by signoff's LVS (run V1 of the
+first cut).
 
 ## 12. Results on the extracted layout
 
@@ -429,15 +443,20 @@ X4), within 5 uA and over the 2.5 uA goal; over the 9 corners and 3 temperatures
 The DAC's 32-code sweep in the kit's ngspice library over VDD 1.1, 1.2 and 1.4 V, -40, 27 and
 85 C at the 9 corners (run X6) found two things that no row sees.
 
-1. At ff_rhigh and 1.4 V the low codes step by about half an LSB (DNL -0.46 at 27 C, 0.38 to
-   0.40 at -40, 27 and 85 C). At code 0 nd sits lowest, MSN pulls sn less firmly against MPU, and
-   the natives pass a little current: I(0) reads 0.631 uA at 1.4 V against 0.577 uA at 1.2 V.
-   A trimmed die at ff_rhigh sits near code 25, where the steps are whole. This is not mended.
+1. With the sense pair at 4/1 um, the low codes at ff_rhigh and 1.4 V stepped by about half an
+   LSB (DNL -0.46 at 27 C, 0.38 to 0.40 at -40 and 85 C). At code 0 nd sits lowest, MSN pulled sn
+   less firmly against MPU, and the natives passed a little current: I(0) read 0.631 uA at 1.4 V
+   against 0.577 uA at 1.2 V. MSN and MSN2 are now 8/1 um, and the same sweep reads DNL 0.002
+   there (run X7). On the schematic, start-up at ss_rhigh, ff_rhigh and sf, -40 and 85 C, 1.1 and
+   1.4 V took t90 at most 12.9 us after the 1 us ramp with the wider pair (run X8). A weaker MPU
+   (1/8 um) also cured the steps but took 14.1 us there.
 2. Some operating points land on a second DC solution with the PMOS side off and the natives
-   holding ng up: one code in 864 at 1.2 V (ss_rlow, 27 C, code 9), and one at ss, -40 C, 1.1 V.
-   A transient from that state returns to the normal state within 50 us, so it is no state of
-   the circuit. A nodeset on pcas moved which point failed. signoff's library showed none in
-   the 27 points and 40 samples of run X2.
+   holding ng up. Run X6 found one code in 864 at 1.2 V (ss_rlow, 27 C, code 9) and one at ss,
+   -40 C, 1.1 V; on the committed netlist run X7 found none in 864 at 1.2 V and two at 1.1 V (ss,
+   27 C and tt, -40 C). A transient from that state returns to the normal state within 50 us, so
+   it is no state of the circuit. A nodeset on pcas moved which point failed. The dac bench would
+   read such a code as a falling step and fail its rows, never pass them. signoff's library
+   showed none in the 27 points and 40 samples of run X2.
 
 ## Runs
 
@@ -530,8 +549,20 @@ the kit's ngspice library through sentrim's header.
 - X4: `signoff sim signoff/bias_core.toml BENCH --schematic` for supply, line, line_stages,
   headroom, startup_budget and gmr on the committed netlist (gm_r_drift at most 3.25 %, fs).
 - X5: `signoff run signoff/bias_core.toml --only drc,lvs,pex` on the committed netlist: all
-  pass, 551.4 um x 182.9 um.
-- X6: the X0 sweep on the committed netlist at the 9 corners, -40, 27 and 85 C, VDD 1.1, 1.2 and
+  pass, 551.4 um x 185.5 um.
+- Runs X2 to X4 ran on commit e6bd437, whose netlist differs from the committed one in the sense
+  pair only (4/1 um). At 1.2 V that moves nothing we print: the dac sweep at tt, 27 C agrees to
+  1e-9 (tests/fixtures/dac_tt_codes.txt, written again on the committed netlist).
+- X6: the X0 sweep on the netlist of commit e6bd437 (sense pair 4/1 um, otherwise the committed
+  one) at the 9 corners, -40, 27 and 85 C, VDD 1.1, 1.2 and
   1.4 V, with nodesets on ng, pg, ncas, nd and pcas, and at 1.2 V without pcas.
+- X7: the X6 sweep with nodesets on ng, pg, ncas and nd, on the committed netlist (sense pair
+  8/1 um), and the same at ff_rhigh, ff, ff_rlow, fs and ss_rlow, 27 C, 1.4 V with pcas too.
+- X8: `signoff sim signoff/bias_core.toml startup --schematic --corner ss_rhigh,ff_rhigh,sf
+  --at temp=-40,85 --at vdd=1.1,1.4` on scratch copies with the sense pair at 8/1 um and with
+  MPU at 1/8 um. Two of the 24 runs were killed by the machine's memory before the bench saved
+  only the post's vectors (ss_rhigh, -40 C, 1.4 V and ff_rhigh, 85 C, 1.4 V).
+- X9: `signoff sim signoff/bias_core.toml untrimmed --schematic --samples 0` on the committed
+  netlist.
 - U4: 40 units of candidate sizes (1.3/37, 1.5/42, 1.2/34 um and others) at M3's gate voltage,
   four seeds, through sentrim's header: 1.3/37 um read 1.62 to 2.04 %.
