@@ -5,8 +5,11 @@
 *   v_ng_mv, v_ncas_mv     the normal-state voltage of each net, mV
 *   iinj_ng_na, iinj_ncas_na  the natives' current into each net at the start of the zero-state
 *                          run (gate nets forced to the zero-current state), nA
-*   need_ng_na, need_ncas_na  C_gate dV / 5 us for each net, nA
-*   ileak_ng_pa, ileak_ncas_pa  each native's drain current in the normal state, off, pA
+*   cg_pg_ff, v_pg_mv      the same for pg, whose dV is VDD - pg
+*   ipull_pg_na            MSTP's current out of pg at the start of the zero-state run, nA
+*   need_ng_na, need_ncas_na, need_pg_na  C_gate dV / 5 us for each net, nA
+*   ileak_ng_pa, ileak_ncas_pa, ileak_pg_pa  each start-up device's drain current in the normal
+*                          state, off, pA
 *   v_sn_mv                the sense node in the normal state, mV
 * Needs --schematic (device names). Run as
 *   signoff sim signoff/bias_core.toml startup_budget --schematic --corner ss_rhigh --at temp=-40
@@ -78,16 +81,29 @@ print v_ng_mv v_ncas_mv
 let need_ng_na = 1e9*cg_ng_ff*1e-15*v(xdut.ng)/5e-6
 let need_ncas_na = 1e9*cg_ncas_ff*1e-15*v(xdut.ncas)/5e-6
 print need_ng_na need_ncas_na
+* pg: the core's PMOS, MBP2, the DAC's base and both devices of every unit
+let cg_pg = @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut.xmbp2.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut.xmo_0.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut.xmo_1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+foreach unit 0_0 1_0 1_1 2_0 2_1 2_2 2_3 3_0 3_1 3_2 3_3 3_4 3_5 3_6 3_7 4_0 4_1 4_2 4_3 4_4 4_5 4_6 4_7 4_8 4_9 4_10 4_11 4_12 4_13 4_14 4_15
+  let cg_pg = cg_pg + @m.xdut.xmu{$unit}a.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut.xmu{$unit}b.msky130_fd_pr__pfet_01v8_lvt[cgg]
+end
+let cg_pg_ff = 1e15*cg_pg
+let v_pg_mv = 1000*v(xdut.pg)
+let need_pg_na = 1e9*cg_pg*(v(vdd) - v(xdut.pg))/5e-6
+print cg_pg_ff v_pg_mv need_pg_na
+let ileak_pg_pa = 1e12*@m.xdut.xmstp.msky130_fd_pr__nfet_01v8_lvt[id]
+print ileak_pg_pa
 let ileak_ng_pa = 1e12*@m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id]
 let ileak_ncas_pa = 1e12*@m.xdut.xmst2.msky130_fd_pr__nfet_03v3_nvt[id]
 let v_sn_mv = 1000*v(xdut.sn)
 print ileak_ng_pa ileak_ncas_pa v_sn_mv
-save all @m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xmst2.msky130_fd_pr__nfet_03v3_nvt[id]
+save all @m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xmst2.msky130_fd_pr__nfet_03v3_nvt[id] @m.xdut.xmstp.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 1n 20n
 let i1 = @m.xdut.xmst1.msky130_fd_pr__nfet_03v3_nvt[id]
 let i2 = @m.xdut.xmst2.msky130_fd_pr__nfet_03v3_nvt[id]
 let iinj_ng_na = 1e9*i1[0]
 let iinj_ncas_na = 1e9*i2[0]
-print iinj_ng_na iinj_ncas_na
+let i3 = @m.xdut.xmstp.msky130_fd_pr__nfet_01v8_lvt[id]
+let ipull_pg_na = 1e9*i3[0]
+print iinj_ng_na iinj_ncas_na ipull_pg_na
 .endc
 .end

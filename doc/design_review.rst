@@ -61,15 +61,15 @@ clarity.
      - Each sink and DAC unit takes the whole VDD step on its drain.
      - high
      - Cascoded sinks, diode and trim DAC (cascodes MOC); line budget split by stage.
-     - line_sensitivity at code 16 in run S11. Per-stage shares at code 16 in run X4: core 0.496,
+     - line_sensitivity at code 16 in run S12, at most 1.549 %/V (sf, -40 C). Per-stage shares at code 16 in run X4: core 0.496,
        DAC 0.096, sinks 0.171 %/V at tt, 27 C; run L4 gave the fixed mirror's shares.
    * - R8
      - dnl and dac_monotonic ran without mismatch.
      - high
      - Rows dnl_mc and dac_monotonic_mc on 40 samples, with the dac bench (benches/dac.sp, one
        process, alterparam and reset over 32 codes).
-     - Run X2 (schematic): dnl_mc at most 0.157 LSB, dac_monotonic_mc 31 at every sample. Run S11
-       on the extracted layout. tests/test_dac.py holds the measures.
+     - Run X2 (schematic): dnl_mc at most 0.157 LSB, dac_monotonic_mc 31 at every sample. Run S12
+       on the extracted layout: dnl_mc at most 0.152 LSB, dnl 0.0044 LSB, both monotonic rows 31. tests/test_dac.py holds the measures.
    * - R9
      - The Verilog-A view was fitted to results CI never makes.
      - medium
@@ -93,9 +93,12 @@ clarity.
    * - R12
      - A native with its gate at VSS leaves the core at 0.65 fA.
      - high
-     - Two natives inject into ng and ncas while the sense node is high.
-     - Run B6 (injection budget, at least 178 times the need on ng); the start-up rows in runs S10,
-       G8 and C8; fault no_startup caught in run S10.
+     - Two natives inject into ng and ncas while the sense node is high. Since the DAC, MSTP
+       also pulls pg down then.
+     - Run B6 (injection budget, at least 178 times the need on ng); run B7 (MSTP 43 times the
+       need on pg at ss_rhigh, -40 C); the start-up rows in runs S10, S12 (before MSTP), G8, G12,
+       G13 and C8; fault no_startup caught in run S10, not finished in run S12. No whole run
+       after MSTP yet.
    * - R13
      - Sinks of several um2 and DAC units of 0.84/4 um mismatch too much.
      - high
@@ -151,8 +154,8 @@ clarity.
      - high
      - PMOS switches, one a unit, between the unit and the cascode, gate from an inverter per
        bit; the switch's width from its drop at sf, -40 C, 1.1 V (16.0 mV at code 31, run Z3b).
-     - line_sensitivity at code 16 in run S11; at most 1.549 %/V over 9 corners and 3
-       temperatures on the schematic (run X4). Run X0 found the per-bit switch's leakage.
+     - line_sensitivity at code 16 in runs X4 (schematic) and S12 (extracted), at most 1.549 %/V
+       over 9 corners and 3 temperatures. Run X0 found the per-bit switch's leakage.
    * - R19
      - Sinks of four 2.5/4 um fingers read 1.77 % per branch against 1.5 %.
      - high

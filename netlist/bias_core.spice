@@ -41,7 +41,8 @@ XMBP1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
 XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.75 l=8
 XMBN2_0 ncas ncas nbn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.15 l=12
 XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.15 l=12
-* Start-up: while sn is high, the natives MST1 and MST2 inject from VDD into ng and ncas.
+* Start-up: while sn is high, the natives MST1 and MST2 inject from VDD into ng and ncas,
+* and MSTP pulls pg down, which carries the DAC's units.
 * MSN (gate nd) and MSN2 (gate ncas) in series pull sn low once the outputs' diode
 * carries current and the cascode bias is up; MPU (gate ncas) is the weak pull-up of sn.
 XMST1 VDD sn ng VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
@@ -49,6 +50,7 @@ XMST2 VDD sn ncas VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+XMSTP pg sn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 * Trim DAC: the base MO (2 fingers) and the units MUk_j (2^k for bit k) mirror M3;
 * each unit is two devices in series, MUk_jA from VDD to mk and MUk_jB from mk to uk;
 * the switches MSWk_j (gate tbk, TRIMk inverted by MIPk and MINk) join bit k's units to po,

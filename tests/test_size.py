@@ -146,7 +146,7 @@ def committed_design():
     return Design(m1=device("XM1"), m2=device("XM2_0", k), m1c=device("XM1C"), m2c=device("XM2C_0"),
                   r1=device("XR1"), m3=device("XM3"), mpc=device("XM3C"), mbn1=device("XMBN1"),
                   mbp1=device("XMBP1"), mbp2=device("XMBP2"), mbn2=device("XMBN2_0", 2),
-                  native=device("XMST1"), pullup=device("XMPU"), sense=device("XMSN"),
+                  native=device("XMST1"), pullup=device("XMPU"), sense=device("XMSN"), pulldown=device("XMSTP"),
                   base=device("XMO_0", sum(1 for name in sizes if re.fullmatch(r"XMO_\d+", name))),
                   unit=device("XMU0_0A"), switch=device("XMSW0_0"), inverter_n=device("XMIN0"),
                   inverter_p=device("XMIP0"),

@@ -78,6 +78,7 @@ class Design:
     native: Device        # MST1 and MST2
     pullup: Device
     sense: Device         # MSN and MSN2
+    pulldown: Device      # MSTP
     base: Device          # the trim DAC's base, count = fingers
     unit: Device          # one of a DAC unit's two series devices; bit k has 2^k units
     switch: Device        # one for each unit
@@ -132,7 +133,8 @@ def write(design: Design, header: list[str]) -> str:
     lines.append(d.mbp2.line("XMBP2", "ncas pg VDD VDD"))
     lines.append(d.mbn2.line("XMBN2_0", "ncas ncas nbn2 VSS"))
     lines.append(d.mbn2.line("XMBN2_1", "nbn2 ncas VSS VSS"))
-    lines.append("* Start-up: while sn is high, the natives MST1 and MST2 inject from VDD into ng and ncas.")
+    lines.append("* Start-up: while sn is high, the natives MST1 and MST2 inject from VDD into ng and ncas,")
+    lines.append("* and MSTP pulls pg down, which carries the DAC's units.")
     lines.append("* MSN (gate nd) and MSN2 (gate ncas) in series pull sn low once the outputs' diode")
     lines.append("* carries current and the cascode bias is up; MPU (gate ncas) is the weak pull-up of sn.")
     lines.append(d.native.line("XMST1", "VDD sn ng VSS"))
@@ -140,6 +142,7 @@ def write(design: Design, header: list[str]) -> str:
     lines.append(d.pullup.line("XMPU", "sn ncas VDD VDD"))
     lines.append(d.sense.line("XMSN", "sn nd snx VSS"))
     lines.append(d.sense.line("XMSN2", "snx ncas VSS VSS"))
+    lines.append(d.pulldown.line("XMSTP", "pg sn VSS VSS"))
     lines.append(f"* Trim DAC: the base MO ({d.base.count} fingers) and the units MUk_j (2^k for bit k) mirror M3;")
     lines.append("* each unit is two devices in series, MUk_jA from VDD to mk and MUk_jB from mk to uk;")
     lines.append("* the switches MSWk_j (gate tbk, TRIMk inverted by MIPk and MINk) join bit k's units to po,")

@@ -324,9 +324,14 @@ def _write(design, spec, conditions, models, ops, mismatch, sigma, pelgrom, star
               f"| injection at the zero state, {startup['condition'].label} | {startup['injection_ua']:.2f} uA | "
               f"ng needs {startup['need_ng_na']:.1f} nA ({startup['c_ng_ff']:.0f} fF), ncas "
               f"{startup['need_ncas_na']:.1f} nA ({startup['c_ncas_ff']:.0f} fF) in "
+              f"{spec['startup']['settle_us']:g} us |",
+              f"| pull-down of pg at the zero state, {startup['condition'].label} | {startup['pulldown_ua']:.2f} uA | "
+              f"pg needs {startup['need_pg_na']:.1f} nA ({startup['c_pg_ff']:.0f} fF) in "
               f"{spec['startup']['settle_us']:g} us |"]
     if startup["ratio_ng"] < 1 or startup["ratio_ncas"] < 1:
         misses.append(f"start-up injection {startup['injection_ua']:.2f} uA is under its budget")
+    if startup["ratio_pg"] < 1:
+        misses.append(f"start-up pull-down {startup['pulldown_ua']:.2f} uA is under its budget")
     if ends[1]["supply_ua"] > target["supply_max_ua"]:
         misses.append(f"supply {ends[1]['supply_ua']:.3f} uA by the model at code {dac['codes']}, over "
                       f"{target['supply_max_ua']:g} uA")

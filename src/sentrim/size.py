@@ -90,7 +90,7 @@ SCHEMA = {
                 "bias_pmos_l": _positive, "bias_l": _positive},
     "pcas": {"mbn1_ratio": _positive, "mbn1_l": _positive, "mbp1": _size},
     "sinks": {"fingers": _count, "gm_id": _positive},
-    "startup_devices": {"native": _size, "pullup": _size, "sense": _size},
+    "startup_devices": {"native": _size, "pullup": _size, "sense": _size, "pulldown": _size},
     "load": {"pmos": _size},
     "dac": {"spread_low": _share, "spread_high": _positive, "untrimmed_sigma_pct": _positive,
             "widen_sigmas": _positive, "model_error_pct": _positive,
@@ -181,6 +181,7 @@ def _check_spec(spec: DesignSpec) -> None:
              "startup_devices.native": ("native", spec["startup_devices"]["native"]),
              "startup_devices.pullup": ("pmos", spec["startup_devices"]["pullup"]),
              "startup_devices.sense": ("nmos", spec["startup_devices"]["sense"]),
+             "startup_devices.pulldown": ("nmos", spec["startup_devices"]["pulldown"]),
              "load.pmos": ("pmos", spec["load"]["pmos"]),
              "dac.switch": ("pmos", spec["dac"]["switch"]),
              "dac.inverter_n": ("nmos", spec["dac"]["inverter_n"]),
@@ -632,6 +633,7 @@ def size(spec: DesignSpec, kit: Kit) -> tuple[Design, dict]:
         native=Device(native, *starting["native"]),
         pullup=Device(pmos, *starting["pullup"]),
         sense=Device(nmos, *starting["sense"]),
+        pulldown=Device(nmos, *starting["pulldown"]),
     )
     # a first guess of the loop slope, n UT ln K in weak inversion, replaced by the model's below
     slope = 1.3 * THERMAL_UM_V * (DESIGN[1] + 273.15) * math.log(k)
@@ -873,7 +875,7 @@ def _size_ncas(design: Design, kit: Kit, spec: DesignSpec) -> Design:
 
 
 def startup_budget(design: Design, kit: Kit, spec: DesignSpec, op: dict) -> dict:
-    """The natives' current in the zero state against C_gate dV / settle_us on ng and on ncas."""
+    """The start-up devices' current in the zero state against C_gate dV / settle_us on ng, ncas and pg."""
     start = spec["startup"]
     condition = Condition(start["corner"], start["temp"], spec["target"]["vdd"])
     bench = Bench(kit, condition)
@@ -893,14 +895,23 @@ def startup_budget(design: Design, kit: Kit, spec: DesignSpec, op: dict) -> dict
                                     op["ncas_v"], op["ncas_v"]) \
         + design_bench.quantity("cgg_w", d.sense, op["ncas_v"], 0.05) \
         + design_bench.quantity("cgg_w", d.pullup, spec["target"]["vdd"] - op["ncas_v"], 0.05)
+    # pg: the core's PMOS, MBP2, the DAC's base and both devices of each of its 2^bits - 1 units
+    unit_vsg, unit_middle = points["XM3"][1], points["XMU4_0B"][3]
+    units = 2 ** netlist.BITS - 1
+    c_pg = cgg("XM3", d.m3) + cgg("XM4", d.m3) + cgg("XMBP2", d.mbp2) + cgg("XMO_0", d.base) \
+        + units * (design_bench.quantity("cgg_w", d.unit, unit_vsg, unit_middle) + cgg("XMU4_0B", d.unit))
     vdd = spec["target"]["vdd"]
     injection = bench.current(d.native, vdd, vdd)
+    # the pull-down at the end of pg's fall, where its drain sits lowest
+    pulldown = bench.current(d.pulldown, vdd, op["pg_v"])
     settle = 1e-6 * start["settle_us"]
     need_ng = c_ng * op["ng_v"] / settle
     need_ncas = c_ncas * op["ncas_v"] / settle
-    return {"condition": condition, "c_ng_ff": 1e15 * c_ng, "c_ncas_ff": 1e15 * c_ncas,
-            "injection_ua": 1e6 * injection, "need_ng_na": 1e9 * need_ng, "need_ncas_na": 1e9 * need_ncas,
-            "ratio_ng": injection / need_ng, "ratio_ncas": injection / need_ncas}
+    need_pg = c_pg * (vdd - op["pg_v"]) / settle
+    return {"condition": condition, "c_ng_ff": 1e15 * c_ng, "c_ncas_ff": 1e15 * c_ncas, "c_pg_ff": 1e15 * c_pg,
+            "injection_ua": 1e6 * injection, "pulldown_ua": 1e6 * pulldown,
+            "need_ng_na": 1e9 * need_ng, "need_ncas_na": 1e9 * need_ncas, "need_pg_na": 1e9 * need_pg,
+            "ratio_ng": injection / need_ng, "ratio_ncas": injection / need_ncas, "ratio_pg": pulldown / need_pg}
 
 
 def netlist_text(design: Design, spec_path: Path) -> str:
@@ -942,7 +953,8 @@ def needed_tables(spec: DesignSpec) -> list[tuple[str, str, float]]:
     points = set(TABLE_POINTS) | {(spec["cascode"]["corner"], spec["target"]["temp_min"])}
     wanted = [(device, corner, temp) for device in (DEVICE_KINDS["nmos"], DEVICE_KINDS["pmos"])
               for corner, temp in sorted(points)]
-    wanted.append((DEVICE_KINDS["native"], spec["startup"]["corner"], float(spec["startup"]["temp"])))
+    start = (spec["startup"]["corner"], float(spec["startup"]["temp"]))
+    wanted += [(DEVICE_KINDS["native"], *start), (DEVICE_KINDS["nmos"], *start)]
     return wanted
 
 

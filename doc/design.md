@@ -229,6 +229,33 @@ Run G8, the same at -15 and 60 C before MPU grew, read t90_ramp1us_us up to 12.2
 (ss_rhigh, -15 C, 1.1 V), and run U0 18.08 us at ss_rhigh, -40 C, 1.1 V, both on the extracted
 layout. That led to MPU's size (section 2.1).
 
+With the trim DAC, pg carries 8633 fF of gate at ss_rhigh, -40 C (run B7), four times ng's,
+and only M2's current pulled it down while the natives held ng near 0.55 V. After a 1 us ramp to 1.1 V at ss_rhigh, -40 C pg fell by about
+46 mV/us and the smallest output reached 90 % only 21.9 us after the ramp (run G12, extracted,
+limit 20 us). At the rows' 1.2 V the same point read 14.98 us (run S12). We added MSTP, an
+NMOS of 1/1 um from pg to VSS with its gate on sn, so that pg is pulled down while the start-up
+is on. We budget it like the natives. At the zero state at ss_rhigh, -40 C, 1.2 V it draws
+57.4 uA against the 1.32 uA that pg needs to fall in 5 us (run B7; the sizing model reads
+52.8 uA). In the normal state at ff, 85 C, 1.4 V sn sits 14.3 mV above VSS and MSTP draws
+26 pA out of pg, 5e-5 of the core branch (run B7).
+
+Run G13 compared three pull-downs and one other cure on scratch copies, laid out and extracted,
+at -40 C and 1.1 V. The figures are the largest over codes 0, 16 and 31.
+
+| change | t90 after the 1 us ramp, ss_rhigh / sf | t90 from the zero state, ss_rhigh |
+|---|---|---|
+| none (committed before MSTP) | 21.9 / 21.6 us | 13.3 us |
+| MST1's drain on pg instead of VDD | 47.7 / 45.1 us | 45.1 us |
+| MSTP 0.42/4 um | 7.1 / 13.3 us | 2.3 us |
+| MSTP 2/4 um | 6.1 / 8.5 us | 0.93 us |
+| MSTP 1/1 um (built) | 4.9 / 7.2 us | 0.83 us |
+
+MSTP alone cannot start the core. In the zero state ng is at VSS, so MBN1 is off and pcas stays
+near VDD, which holds the PMOS cascodes off. The fault no_startup, which removes both natives,
+must therefore still fail startup_zero_state. The converse is a gap. Without MSTP the start-up
+meets every row at 1.2 V and misses 20 us only at 1.1 V, and no row runs at 1.1 V, so no planted
+fault or row of CI would notice MSTP missing. The grid runs outside CI stand for that.
+
 Supply and line on the grid of temperatures, extracted layout, committed netlist (run G10): the
 supply at tt at most 3.54 uA (85 C, 1.4 V), at any corner at most 4.48 uA (ff_rlow, 85 C,
 1.4 V), where MPU conducts more into the sense pair; line at most 1.25 %/V (sf, -40 C).
@@ -350,8 +377,30 @@ first cut).
 
 ## 12. Results on the extracted layout
 
-Run S10, `signoff run signoff/bias_core.toml`, extracted layout (Magic, parasitics "c"), 9
-corners; the T rows at -40, 27 and 85 C, combined library.
+Run S12 on the DAC before MSTP (section 6), extracted layout (Magic, parasitics "c"), 9 corners,
+the T rows at -40, 27 and 85 C, combined library.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| supply_current, largest of 32 codes | <= 5 uA | 3.090 uA | tt, 27 C |
+| dac_monotonic, dac_monotonic_mc | >= 31 | 31 | every point and sample |
+| dnl | <= 0.5 LSB | 0.0044 LSB | ss_rhigh, -40 C |
+| dnl_mc | <= 0.5 LSB | 0.152 LSB | tt, sample 2 |
+| line_sensitivity, code 16 | <= 8 %/V | 1.549 %/V | sf, -40 C |
+| startup_ramp_1us, codes 0, 16, 31 | <= 20 us | 14.98 us | ss_rhigh, -40 C |
+| startup_ramp_1ms | <= 20 us | 0 us | every point |
+| startup_zero_state | <= 20 us | 11.17 us | ss_rhigh, -40 C |
+| startup_settle_ramp1us (project) | <= 10 % | 6.39 % | ss_rhigh, -40 C |
+| startup_settle_zero (project) | <= 10 % | 2.93 % | ss_rhigh, -40 C |
+| startup_rail_excursion (project) | <= 200 mV | 51.8 mV | ff_rhigh, 85 C |
+| startup_zero_forced (project) | <= 10 % | 0.0070 % | ff_rhigh, 85 C |
+| gm_r_drift (project), code 16 | <= 5 % | 3.25 % | fs |
+| area (stretch) | <= 20000 um2 | 102368 um2 | missed |
+| supply_current_all (stretch) | <= 5 uA | 4.520 uA | ff_rlow, 85 C |
+
+The fault no_startup did not finish within its 60 minutes while other runs shared the machine,
+so S12's verdict was SIGNOFF FAIL. signoff/bias_core.toml now sets patience = 3. The table below
+is run S10, before the DAC.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -564,5 +613,20 @@ the kit's ngspice library through sentrim's header.
   only the post's vectors (ss_rhigh, -40 C, 1.4 V and ff_rhigh, 85 C, 1.4 V).
 - X9: `signoff sim signoff/bias_core.toml untrimmed --schematic --samples 0` on the committed
   netlist.
+- S12: `signoff run signoff/bias_core.toml` on commit 6a4c27d (the DAC, sense pair 8/1 um,
+  before MSTP). Lock, [[rebuilt]], DRC, LVS and extraction passed and every built spec row was
+  met. The fault no_startup ran out of its 60 minutes with runs G12 and G13 on the machine, so
+  the verdict read SIGNOFF FAIL. A whole run after MSTP has not been made yet.
+- G12: `signoff sim signoff/bias_core.toml startup --corner ss_rhigh,ss,sf,tt --at temp=-40
+  --at vdd=1.1,1.15`, extracted layout, commit 6a4c27d.
+- G13: the first command of G12 at 1.1 V on scratch copies of commit 6a4c27d, each laid out and
+  extracted again (DRC, LVS and extraction passed in each), with MST1's drain on pg, or with
+  MSTP of 0.42/4, 2/4 or 1/1 um.
+- B7: `signoff sim signoff/bias_core.toml startup_budget --schematic --corner ff,ss_rhigh
+  --at temp=-40,85 --at vdd=1.2,1.4` on the committed netlist.
+- Z3c: `sentrim size specs/bias_1u.toml` with MSTP, the committed netlist and
+  reports/model_vs_sim.md.
+- X10: `signoff sim signoff/bias_core.toml dac --schematic --corner tt --samples 0` on the
+  committed netlist, tests/fixtures/dac_tt_codes.txt; within 5.3e-6 of run X2's curve.
 - U4: 40 units of candidate sizes (1.3/37, 1.5/42, 1.2/34 um and others) at M3's gate voltage,
   four seeds, through sentrim's header: 1.3/37 um read 1.62 to 2.04 %.

@@ -18,8 +18,8 @@ Written by `sentrim size specs/bias_1u.toml`. Every simulated figure is an ngspi
 | pcas | 0.4733 | 0.4756 | V | -0.5 | within goal |
 | nd | 0.4899 | 0.4888 | V | +0.2 | within goal |
 | resistor drop, nr | 122.40 | 121.33 | mV | +0.9 | within goal |
-| gm of M1 | 6.6054 | 6.6067 | uS | -0.0 | within goal |
-| gm of M2 (16 fingers) | 11.8818 | 11.8605 | uS | +0.2 | within goal |
+| gm of M1 | 6.6054 | 6.6068 | uS | -0.0 | within goal |
+| gm of M2 (16 fingers) | 11.8818 | 11.8606 | uS | +0.2 | within goal |
 
 ## VDS - VDSAT at ss, -40 C, 1.1 V
 
@@ -85,11 +85,11 @@ Targets: untrimmed output sigma at most 3 %, one branch at most 1 %. The equatio
 
 | figure | model % | ngspice % | target % | verdict |
 |---|---|---|---|---|
-| untrimmed, mean of the 8 outputs | 1.99 | 2.27 | 3 | met |
-| untrimmed, IOUT0 | 2.09 | 2.47 | 3 | met |
-| one branch | 0.68 | 0.73 | 1 | met |
+| untrimmed, mean of the 8 outputs | 1.99 | 2.26 | 3 | met |
+| untrimmed, IOUT0 | 2.09 | 2.35 | 3 | met |
+| one branch | 0.68 | 0.71 | 1 | met |
 
-The model's shares of the untrimmed sigma, in %: core loop 1.34 (pair offset 1.036 mV, PMOS mirror 1.041 mV, over a loop slope of 111.2 mV), feed mirror 1.27, output diode 0.68, sinks 0.68 over sqrt(8). Mean output over the samples 1.0338 uA.
+The model's shares of the untrimmed sigma, in %: core loop 1.34 (pair offset 1.036 mV, PMOS mirror 1.041 mV, over a loop slope of 111.2 mV), feed mirror 1.27, output diode 0.68, sinks 0.68 over sqrt(8). Mean output over the samples 1.0337 uA.
 
 | Pelgrom coefficient of VGS | in the spec | measured | unit | device and current |
 |---|---|---|---|---|
@@ -120,6 +120,7 @@ The range, in uA of output at tt, 27 C, before the tables' error: I(0) at most 0
 | supply at tt, 27 C, code 16 | 2.783 uA | |
 | supply at tt, 27 C, code 31, the largest | 3.104 uA | at most 5 uA, goal 2.5 uA |
 | injection at the zero state, ss_rhigh, -40 C, 1.2 V | 39.41 uA | ng needs 240.1 nA (2158 fF), ncas 106.5 nA (711 fF) in 5 us |
+| pull-down of pg at the zero state, ss_rhigh, -40 C, 1.2 V | 52.78 uA | pg needs 1183.9 nA (9814 fF) in 5 us |
 
 ## Misses
 
