@@ -226,9 +226,9 @@ def test_lsb_of_a_real_run(tmp_path):
     assert fixture[0].startswith("# written by")
     (tmp_path / TABLE).write_text("\n".join(fixture[1:]) + "\n")
     # from the fixture's rows for codes 0 and 31
-    i0_a, i31_a = 7.0138961291e-07, 1.3517748391e-06
-    # (1.3517748391 - 0.70138961291) uA / 31 = 0.65038522619 uA / 31 = 0.0209801686 uA
-    lsb_hand_ua = 0.0209801686
+    i0_a, i31_a = 7.0139334249e-07, 1.3517816464e-06
+    # (1.3517816464 - 0.70139334249) uA / 31 = 0.65038830391 uA / 31 = 0.0209802679 uA
+    lsb_hand_ua = 0.0209802679
     found = post_figures(tmp_path)
     assert found["i0_ua"] == pytest.approx(1e6 * i0_a, rel=1e-6)
     assert found["i31_ua"] == pytest.approx(1e6 * i31_a, rel=1e-6)

@@ -250,6 +250,11 @@ at -40 C and 1.1 V. The figures are the largest over codes 0, 16 and 31.
 | MSTP 2/4 um | 6.1 / 8.5 us | 0.93 us |
 | MSTP 1/1 um (built) | 4.9 / 7.2 us | 0.83 us |
 
+On the committed netlist run G14 repeats the start-up at 1.1 V at ss_rhigh, sf and ff_rlow,
+-40 and 85 C, extracted. Every start-up row is met there: t90_ramp1us_us at most 7.23 us (sf,
+-40 C), t90_zero_us at most 0.83 us, settling within 2.71 % and a rail excursion of at most
+36.7 mV. The full grid of runs G8 and G11 has not been run since MSTP.
+
 MSTP alone cannot start the core. In the zero state ng is at VSS, so MBN1 is off and pcas stays
 near VDD, which holds the PMOS cascodes off. The fault no_startup, which removes both natives,
 must therefore still fail startup_zero_state. The converse is a gap. Without MSTP the start-up
@@ -622,6 +627,8 @@ the kit's ngspice library through sentrim's header.
 - G13: the first command of G12 at 1.1 V on scratch copies of commit 6a4c27d, each laid out and
   extracted again (DRC, LVS and extraction passed in each), with MST1's drain on pg, or with
   MSTP of 0.42/4, 2/4 or 1/1 um.
+- G14: `signoff sim signoff/bias_core.toml startup --corner ss_rhigh,sf,ff_rlow --at temp=-40,85
+  --at vdd=1.1`, extracted layout, commit efd5197.
 - B7: `signoff sim signoff/bias_core.toml startup_budget --schematic --corner ff,ss_rhigh
   --at temp=-40,85 --at vdd=1.2,1.4` on the committed netlist.
 - Z3c: `sentrim size specs/bias_1u.toml` with MSTP, the committed netlist and
