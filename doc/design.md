@@ -404,7 +404,12 @@ the T rows at -40, 27 and 85 C, combined library.
 | supply_current_all (stretch) | <= 5 uA | 4.520 uA | ff_rlow, 85 C |
 
 The fault no_startup did not finish within its 60 minutes while other runs shared the machine,
-so S12's verdict was SIGNOFF FAIL. signoff/bias_core.toml now sets patience = 3. The table below
+so S12's verdict was SIGNOFF FAIL. signoff/bias_core.toml now sets patience = 3. Run S13, the
+spec rows alone on the committed netlist with MSTP, met every built row again: supply 3.090 uA,
+dnl 0.0131 LSB (ss_rhigh, 27 C), dnl_mc 0.175 LSB (tt, sample 21), both monotonic rows 31, line
+1.550 %/V (sf, -40 C), startup_ramp_1us 2.58 us (sf, -40 C), startup_zero_state 0.57 us
+(ss_rlow, -40 C), settling within 3.88 %, rail excursion 38.2 mV (sf, 85 C), gm_r_drift 3.25 %
+(fs). Its faults were not run. The table below
 is run S10, before the DAC.
 
 | row | limit | worst | where |
@@ -627,6 +632,8 @@ the kit's ngspice library through sentrim's header.
 - G13: the first command of G12 at 1.1 V on scratch copies of commit 6a4c27d, each laid out and
   extracted again (DRC, LVS and extraction passed in each), with MST1's drain on pg, or with
   MSTP of 0.42/4, 2/4 or 1/1 um.
+- S13: `signoff run signoff/bias_core.toml --only spec,rebuilt,drc,lvs,pex` on commit efd5197,
+  in a scratch clone: rebuilt, DRC, LVS and extraction passed, verdict SIGNOFF PARTIAL.
 - G14: `signoff sim signoff/bias_core.toml startup --corner ss_rhigh,sf,ff_rlow --at temp=-40,85
   --at vdd=1.1`, extracted layout, commit efd5197.
 - B7: `signoff sim signoff/bias_core.toml startup_budget --schematic --corner ff,ss_rhigh
