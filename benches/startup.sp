@@ -1,20 +1,34 @@
 * startup: 1 us ramp, 1 ms ramp and forced zero state at trim codes 0, 16 and 31
 * The deck writes, for each run at each code, VDD, the labelled gate nets and each output over
 * its I_op, in startup_RUN_cCODE.txt. startup_post.py reads the nine files and prints t90,
-* settling, the zero-state start and the rail excursion, code by code. I_op comes from the DC
-* solution at vdd and the code, reached from nodesets on the normal state.
+* settling, the zero-state start, the rail excursion and the 1 ms ramp's peak, code by code.
+* I_op comes from the DC solution at vdd and the code, reached from nodesets on the normal state.
 * Gear integration: with the trapezoidal rule a settled output's current alternated 1.1 and
 * 0.9 of I_op from point to point at a fixed 10 ns step.
-* Maximum step 10 ns in runs 1 and 3, 1/100 of the 1 us ramp. Run 2 takes 20 ns: the core turns on
-* within about 80 ns during the 1 ms ramp, and one 166 ns step there once landed on a state with
-* ng, pg and ncas 1 V above VDD (ss_rhigh, -15 C, 1.15 V).
+* Time steps. The circuit switches in a few places only: the 1 us ramp, the turn-on after the
+* ramp or the release, and the moment the core turns on during the 1 ms ramp. Breakpoints force
+* small steps there, since after each one ngspice cuts its step to a tenth, and a breakpoint every
+* q keeps the step near q/2 or under. Elsewhere gear's error control runs under a loose maximum
+* step. Run 2 first runs with the loose step to find where the core turns on and where its
+* outputs last rise through 90 %, then again with the steps forced around both. The steps are proved by halving them and on the grid of
+* supply and temperature (runs N3 to N5 of the design notes). They cut the deck from 300,300
+* timepoints a point to about 18,000.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2
 * tr: the ramp time; zs = 1 holds VDD steady from t = 0 and forces the zero state
 .param tr=1u zs=1
 .options method=gear
+* KLU takes about 70 % of Sparse 1.3's time a timepoint here (run N1)
+.options klu
 VDD vdd 0 PWL(0 {vdd*zs} {tr} {vdd})
+* two windows of breakpoints, every bq from bt for bn periods of four and every cq from ct for
+* cn periods; their nodes carry nothing else
+.param bt=1 bq=20n bn=1 ct=1 cq=40n cn=1
+VBRK brk 0 PULSE(0 1 {bt} {bq} {bq} {bq} {4*bq} {bn})
+RBRK brk 0 1k
+VBRK2 brk2 0 PULSE(0 1 {ct} {cq} {cq} {cq} {4*cq} {cn})
+RBRK2 brk2 0 1k
 * trim inputs at 0 or VDD, so that they follow the ramp, set code by code below
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 ET0 TRIM0 0 vdd 0 {b0}
@@ -56,6 +70,25 @@ VI7 g7 IOUT7 0
 .control
 set wr_singlescale
 set wr_vecnames
+* loose maximum steps, run by run
+set loose1 = 400n
+set loose2 = 2u
+set loose3 = 400n
+* forced steps: breakpoint spacing and the windows they cover. Run 1 holds its ramp to 1/100 of
+* the ramp time, 10 ns, and the turn-on after it to about twice that.
+set ramp1 = 18n
+set ramp_window1 = 1.5u
+set step1 = 40n
+set window1 = 11u
+set step2 = 100n
+set before2 = 10u
+set window2 = 40u
+set step3 = 40n
+set window3 = 5u
+let ramp_periods1 = floor($ramp_window1/(4*$ramp1))
+let periods1 = floor(($window1 - $ramp_window1)/(4*$step1))
+let periods2 = floor($window2/(4*$step2))
+let periods3 = floor($window3/(4*$step3))
 foreach code 0 16 31
   let bit0 = $code % 2
   let bit1 = floor($code/2) % 2
@@ -71,6 +104,8 @@ foreach code 0 16 31
   * I_op with VDD steady
   alterparam zs=1
   alterparam tr=1u
+  alterparam bt=1
+  alterparam ct=1
   reset
   op
   let x0 = i(vi0)
@@ -89,12 +124,20 @@ foreach code 0 16 31
   set iop6 = "$&x6"
   let x7 = i(vi7)
   set iop7 = "$&x7"
+  let xm = (x0+x1+x2+x3+x4+x5+x6+x7)/8
+  set iopm = "$&xm"
 
   * run 1: 0 V to vdd in 1 us, 200 us after the ramp
   alterparam zs=0
   alterparam tr=1u
+  alterparam bt=0
+  alterparam bq=$ramp1
+  alterparam bn=$&ramp_periods1
+  alterparam ct=$ramp_window1
+  alterparam cq=$step1
+  alterparam cn=$&periods1
   reset
-  tran 10n 201u 0 10n
+  tran 10n 201u 0 $loose1
   let ng = v(xdut.ng)
   let pg = v(xdut.pg)
   let ncas = v(xdut.ncas)
@@ -111,11 +154,43 @@ foreach code 0 16 31
   wrdata startup_ramp1us_c{$code}.txt vdd ng pg ncas pcas nd r0 r1 r2 r3 r4 r5 r6 r7
   destroy all
 
-  * run 2: 0 V to vdd in 1 ms, 200 us after the ramp
+  * run 2: 0 V to vdd in 1 ms, 200 us after the ramp. The first pass finds where the mean output
+  * first passes 1 % of I_op and where it last rises through 90 %; the second forces the steps
+  * around both. A first pass that never turns on is the run.
   alterparam zs=0
   alterparam tr=1m
+  alterparam bt=1
+  alterparam ct=1
   reset
-  tran 20n 1.2m 0 20n
+  tran 1u 1.2m 0 $loose2
+  let ratio = (i(vi0)+i(vi1)+i(vi2)+i(vi3)+i(vi4)+i(vi5)+i(vi6)+i(vi7))/8/$iopm
+  let on = ratio gt 0.01
+  let turn_on = vecmin(time*on + 1*(1-on))
+  if turn_on < 1
+    let below = ratio lt 0.9
+    let start = turn_on - $before2
+    let last = vecmax(time*below) - $before2
+    if start < 0
+      let start = 0
+    end
+    if last < 0
+      let last = 0
+    end
+    echo run 2 at code $code turns on at $&turn_on s, steps forced from $&start s and $&last s
+    set start2 = "$&start"
+    set last2 = "$&last"
+    destroy all
+    alterparam bt=$start2
+    alterparam bq=$step2
+    alterparam bn=$&periods2
+    alterparam ct=$last2
+    alterparam cq=$step2
+    alterparam cn=$&periods2
+    reset
+    tran 1u 1.2m 0 $loose2
+  else
+    echo run 2 at code $code does not turn on
+  end
   let ng = v(xdut.ng)
   let pg = v(xdut.pg)
   let ncas = v(xdut.ncas)
@@ -135,8 +210,12 @@ foreach code 0 16 31
   * run 3: VDD steady, gate nets forced to the zero state, 200 us
   alterparam zs=1
   alterparam tr=1u
+  alterparam ct=1
+  alterparam bt=0
+  alterparam bq=$step3
+  alterparam bn=$&periods3
   reset
-  tran 10n 200u 0 10n
+  tran 10n 200u 0 $loose3
   let ng = v(xdut.ng)
   let pg = v(xdut.pg)
   let ncas = v(xdut.ncas)

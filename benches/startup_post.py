@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from sentrim.measure import (WaveformError, rail_excursion_mv, read_waveform,  # noqa: E402
-                             settle_pct, t90_us)
+from sentrim.measure import (WaveformError, peak_pct, rail_excursion_mv,  # noqa: E402
+                             read_waveform, settle_pct, t90_us)
 
 OUTPUTS = 8
 GATE_NETS = ("ng", "pg", "ncas", "pcas", "nd")
@@ -45,6 +45,8 @@ def code_figures(folder: Path, code: int) -> list[tuple[str, float]]:
         found.append((f"settle_{run}_pct", settle_pct(wave["time"], ratios, ramp_end)))
         if run == "zero":
             found.append(("zero_start_pct", 100 * min(r[0] for r in ratios)))
+        if run == "ramp1ms":
+            found.append(("peak_ramp1ms_pct", peak_pct(wave["time"], ratios, ramp_end)))
         found.append(("rail_excursion_mv", rail_excursion_mv(wave["vdd"], [wave[n] for n in GATE_NETS])))
     return found
 

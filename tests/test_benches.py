@@ -310,9 +310,9 @@ def test_line_parabola(tmp_path):
 #   run 1 (ramp 0 to 1.2 V in 1 us): crossing at 2 + 11.5129 = 13.5129 us -> t90 = 12.5129 us
 #   run 2 (ramp in 1 ms): crossing at 1002 + 11.5129 us -> t90 = 13.5129 us
 #   run 3 (zero state, from t = 0): crossing at 13.5129 us -> t90 = 13.5129 us
-# settle: the slowest output's 100 exp(-(t_w - t_start)/5 us) at the window's first point t_w,
-# the midpoint of two neighbouring time points, which lies between the window's start and one
-# maximum step later (10 ns in runs 1, 3; 20 ns in run 2); runs 1 and 3 keep wider brackets:
+# settle: the slowest output's 100 exp(-(t_w - t_start)/5 us) at the window's start, which the
+# measure interpolates between two neighbouring midpoints; the brackets allow t_w up to 0.1 us
+# (runs 1, 3) or 0.02 us (run 2) past the start:
 #   run 1: t_w - 2 us in 19 to 19.1 us -> 100 e^-3.80 = 2.2371 down to 100 e^-3.82 = 2.1928 %
 #   run 2: t_w - 1002 us in 18 to 18.02 us -> 100 e^-3.600 = 2.7324 down to 100 e^-3.604 = 2.7215 %
 #   run 3: t_w in 20 to 20.1 us         -> 100 e^-3.60 = 2.7324 down to 100 e^-3.62 = 2.6783 %
@@ -437,6 +437,24 @@ def test_collapse_after_ramp(tmp_path):
     compare(startup_rows(figs, hand))
     for name in ("t90_ramp1us_us", "t90_ramp1ms_us", "t90_zero_us"):
         assert all(v > T90_LIMIT_US for v in figs[name]), f"{name} must fail the 20 us row at every code"
+
+
+def test_a_core_that_never_turns_on(tmp_path):
+    # Fixture startup_dead.spice: the outputs carry nothing in any transient. Every t90 reads the
+    # run's length after its ramp, 200 us, and every settle 100 %; the 1 ms ramp's first pass
+    # finds no turn-on and is kept as the run, so its file still spans 0 to 1.2 ms.
+    hand = {
+        "t90_ramp1us_us": 200.0,
+        "settle_ramp1us_pct": 100.0,
+        "t90_ramp1ms_us": 200.0,
+        "settle_ramp1ms_pct": 100.0,
+        "t90_zero_us": 200.0,
+        "settle_zero_pct": 100.0,
+    }
+    figs = run_deck("startup.sp", "startup_dead.spice", tmp_path, STARTUP_FIGURES)
+    compare(startup_rows(figs, hand))
+    log = (tmp_path / "startup_dead" / "ngspice.stdout").read_text()
+    assert log.count("does not turn on") == len(CODES), "run 2 kept a first pass that turned on"
 
 
 # --------------------------------------------------------------------------------------------

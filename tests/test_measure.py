@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from sentrim.measure import (WaveformError, pair_means, rail_excursion_mv, read_waveform,
-                             settle_pct, smallest, t90_us)
+from sentrim.measure import (WaveformError, pair_means, peak_pct, rail_excursion_mv,
+                             read_waveform, settle_pct, smallest, t90_us)
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "startup_post.py"
@@ -123,7 +123,9 @@ def test_post_on_alternating_runs(tmp_path):
         assert len(figures[name]) == 3 and max(figures[name]) < 1.0
     assert figures["zero_start_pct"] == [0.0] * 3
     assert figures["rail_excursion_mv"] == [0.0] * 9
-    assert len(figures) == 8
+    # the neighbour means of the alternation are 1.0 through the 1 ms ramp
+    assert figures["peak_ramp1ms_pct"] == [pytest.approx(100.0)] * 3
+    assert len(figures) == 9
 
 
 # t90 and settling by hand
@@ -157,10 +159,39 @@ def test_settle_picks_the_worst_in_either_order():
     assert settle_pct(time, [far, near], 1e-6) == pytest.approx(7.0, rel=1e-9)
 
 
+def test_settle_reads_the_window_start_between_loose_steps():
+    # r = 1 + 0.05 exp(-t/4 us) at a 1 us step: the window opens at 21 us, between two points
+    # (midpoints 20.5 and 21.5 us), where the error is 5 exp(-21/4) % = 0.0262 %. The first
+    # midpoint after the start, 21.5 us, would read 0.0233 %, 11 % low.
+    time = grid(201e-6, 1e-6)
+    r = [1 + 0.05 * math.exp(-t / 4e-6) for t in time]
+    hand = 5 * math.exp(-21 / 4)
+    assert settle_pct(time, [r], 1e-6) == pytest.approx(hand, rel=0.02)
+
+
 def test_settle_needs_its_window():
     time = grid(10e-6)
     with pytest.raises(WaveformError):
         settle_pct(time, [[1.0] * len(time)], 1e-6)
+
+
+# the 1 ms ramp's peak
+
+def test_peak_reads_the_ramp_only_in_either_order():
+    # output a peaks at 1.3 during the ramp; output b reaches 2.0 only after it, which the peak
+    # leaves out
+    time = grid(20e-6, 1e-6)
+    a = [1.3 if k == 5 else 1.0 for k in range(len(time))]
+    b = [2.0 if k == 15 else 0.5 for k in range(len(time))]
+    # neighbour means around 5 us read (1.0 + 1.3) / 2 = 1.15
+    assert peak_pct(time, [a, b], 10e-6) == pytest.approx(115.0)
+    assert peak_pct(time, [b, a], 10e-6) == pytest.approx(115.0)
+
+
+def test_peak_needs_a_point_in_the_ramp():
+    time = [2e-6, 3e-6, 4e-6]
+    with pytest.raises(WaveformError):
+        peak_pct(time, [[1.0, 1.0, 1.0]], 1e-6)
 
 
 # rail excursion

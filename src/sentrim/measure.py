@@ -90,7 +90,11 @@ def t90_us(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> f
 
 
 def settle_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> float:
-    """Largest |ratio - 1| of any output from 20 us after ramp_end_s to the end, in percent."""
+    """Largest |ratio - 1| of any output from 20 us after ramp_end_s to the end, in percent.
+
+    The window's first value is interpolated at its start: the deck's steps are loose there, and
+    the first point after the start would read a decaying error up to one step late, and low.
+    """
     start = ramp_end_s + SETTLE_DELAY_S
     worst = None
     for r in ratios:
@@ -98,8 +102,21 @@ def settle_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) 
         window = [abs(v - 1) for t, v in zip(mid_time, values) if t >= start]
         if not window:
             raise WaveformError(f"the run ends at {time[-1]:.3g} s, before its settling window at {start:.3g} s")
+        after = next(k for k, t in enumerate(mid_time) if t >= start)
+        if after > 0:
+            t0, t1 = mid_time[after - 1], mid_time[after]
+            v0, v1 = values[after - 1], values[after]
+            window.append(abs(v0 + (v1 - v0) * (start - t0) / (t1 - t0) - 1))
         worst = max(window) if worst is None else max(worst, max(window))
     return 100 * worst
+
+
+def peak_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> float:
+    """Largest ratio of any output up to ramp_end_s, in percent of I_op."""
+    peaks = [value for r in ratios for t, value in zip(*pair_means(time, r)) if t <= ramp_end_s]
+    if not peaks:
+        raise WaveformError(f"no point before the ramp's end at {ramp_end_s:.3g} s")
+    return 100 * max(peaks)
 
 
 def rail_excursion_mv(vdd: list[float], nets: list[list[float]]) -> float:
