@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -20,11 +21,13 @@ def run(deck_text, tmp_path, name="deck.sp"):
         pytest.fail("PDK_ROOT is not set: the decks load the kit from it", pytrace=False)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH", pytrace=False)
+    # a folder a deck, so that a run beside it never reads a .spiceinit half written
+    folder = tmp_path / Path(name).stem
+    folder.mkdir()
     # one thread a ngspice run
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    path = tmp_path / name
-    path.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / name).write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=300)
     out = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"^\s*error", out, re.I | re.M):
         raise AssertionError(f"ngspice failed on {name}:\n{out[-2000:]}")
@@ -44,11 +47,17 @@ def bench(name, tmp_path):
     return run(text, tmp_path, name)
 
 
+def side_by_side(*runs):
+    """Each (function, arguments...) in a thread of its own; their results in order."""
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(*call) for call in runs]
+        return [future.result() for future in futures]
+
+
 def test_line_stages_whole_chain_equals_the_line_bench(tmp_path):
     """out_line_pct_per_v of line_stages and line_pct_per_v of IOUT0 in the line bench are two
     simulations of one figure (same sweep, same loads): they agree within 0.1 %."""
-    stages = bench("line_stages.sp", tmp_path)
-    line = bench("line.sp", tmp_path)
+    stages, line = side_by_side((bench, "line_stages.sp", tmp_path), (bench, "line.sp", tmp_path))
     assert stages["out_line_pct_per_v"][0] == pytest.approx(line["line_pct_per_v"][0], rel=1e-3)
     # the stage shares multiply to the whole: (1 + a)(1 + b)(1 + c) ~ 1 + a + b + c for small
     # shares; their sum bounds the whole chain's figure from above, to first order
@@ -71,7 +80,6 @@ def test_startup_budget_against_a_lone_native(tmp_path):
     """The natives' current at the zero state: sn at VDD (1.2 V), source at 0 V, drain at VDD.
     A second deck with one lone nfet_03v3_nvt 0.42/0.8 um at VGS = VDS = 1.2 V must read the same
     current within 1 %; and need = C dV / 5 us is recomputed from the printed C and V."""
-    f = bench("startup_budget.sp", tmp_path)
     lone = f"""lone native at VGS = VDS = 1.2 V
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 XN d g 0 0 sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
@@ -84,7 +92,7 @@ print inat_na
 .endc
 .end
 """
-    g = run(lone, tmp_path, "lone.sp")
+    f, g = side_by_side((bench, "startup_budget.sp", tmp_path), (run, lone, tmp_path, "lone.sp"))
     assert f["iinj_ng_na"][0] == pytest.approx(g["inat_na"][0], rel=0.01)
     assert f["iinj_ncas_na"][0] == pytest.approx(g["inat_na"][0], rel=0.01)
     for net in ("ng", "ncas"):

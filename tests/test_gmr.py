@@ -6,6 +6,8 @@ against a second simulation that does not use the bench's deck: the lone load pf
 (W 2 um, L 1 um) fed by an ideal sink equal to the IOUT0 current the bench measured, its VSG from
 that operating point, its gm from a central difference dI/dVSG over +-1 mV at that VSG with the
 drain held at the same voltage, times R = V/I of a lone res_xhigh_po (w 0.35, l 15.9) fed 1 uA.
+One ngspice process holds the second simulation at all three temperatures, `option temp` between
+them, and its log must show each analysis at its own temperature.
 
 Cases:
 0. The generated deck drives the TRIM inputs at code 16, the mid code, from the deck's VDD.
@@ -28,6 +30,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -72,6 +75,10 @@ def plain_env():
     return env
 
 
+def temp_tag(temp_c):
+    return f"m{-temp_c}" if temp_c < 0 else f"{temp_c}"
+
+
 def figures_of(stdout):
     found = {}
     for line in stdout.splitlines():
@@ -109,7 +116,7 @@ def run_ok(tmp_path, netlist, header_text, label):
         assert math.isfinite(figures[name]), f"{name} = {found[name][0]} is not finite"
     summary = json.loads((folder / "gmr.json").read_text())
     for t in TEMPS:
-        log = (folder / f"gmr_{'m40' if t < 0 else t}" / "run.log").read_text()
+        log = (folder / f"gmr_{temp_tag(t)}" / "run.log").read_text()
         assert re.search(rf"Doing analysis at TEMP = {t}\.0+ ", log), f"deck at {t} C ran elsewhere"
     return figures, summary, folder
 
@@ -141,44 +148,70 @@ def ngspice(folder, name, text):
     return values
 
 
-def reference_gm_r(folder, temp_c, current_a):
-    """Second simulation: gm of the lone load at `current_a` by finite difference, R by V/I.
+def reference_gm_r(folder, currents):
+    """Second simulation at each temperature of currents ({temp_c: A}), one ngspice process.
 
-    Deck A: the load diode-connected, fed by an ideal sink of current_a -> VSG; the lone
-    resistor fed 1 uA -> R. Deck B: the load's gate and drain held at VDD - VSG; gate stepped
-    +-1 mV; gm = |dI| / 2 mV (the drain held, so gds does not enter).
+    Circuit A: the load diode-connected, fed by an ideal sink of the current -> VSG; the lone
+    resistor fed 1 uA -> R. Circuit B: a second lone load, its gate and drain held at VDD - VSG;
+    gate stepped +-1 mV; gm = |dI| / 2 mV (the drain held, so gds does not enter).
     """
-    tag = f"{'m40' if temp_c < 0 else temp_c}"
-    deck_a = "\n".join([
-        f"* reference A at {temp_c} C", LIB_LINE, f".temp {temp_c}",
+    first = next(iter(currents.values()))
+    control = []
+    for temp_c, current_a in currents.items():
+        tag = temp_tag(temp_c)
+        control += [
+            f"option temp={temp_c}",
+            f"alter ia = {current_a!r}",
+            "op",
+            f"let ref_vsg_{tag} = v(vdd) - v(ga)", f"let ref_r_{tag} = v(nrt)/1e-6",
+            f"print ref_vsg_{tag}", f"print ref_r_{tag}",
+            f"let gate = 1.2 - ref_vsg_{tag}",
+            "alter vgh = gate",
+            "alter vd = gate",
+            "dc VG -1e-3 1e-3 1e-3",
+            f"let ref_id_lo_{tag} = abs(i(vd)[0])", f"let ref_id_mid_{tag} = abs(i(vd)[1])",
+            f"let ref_id_hi_{tag} = abs(i(vd)[2])",
+            f"print ref_id_lo_{tag}", f"print ref_id_mid_{tag}", f"print ref_id_hi_{tag}",
+        ]
+    deck = "\n".join([
+        f"* reference at {', '.join(f'{t} C' for t in currents)}", LIB_LINE,
         "VDD vdd 0 1.2",
+        "* A, VSG of the load and R",
         "XA ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1",
-        f"IA ga 0 {current_a!r}",
+        f"IA ga 0 {first!r}",
         "IRT 0 nrt 1e-6",
         "XRT nrt 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=15.9",
-        ".control", "op", "let ref_vsg = v(vdd) - v(ga)", "let ref_r = v(nrt)/1e-6",
-        "print ref_vsg", "print ref_r", ".endc", ".end", ""])
-    a = ngspice(folder, f"ref_a_{tag}.sp", deck_a)
-    vg = 1.2 - a["ref_vsg"]
-    deck_b = "\n".join([
-        f"* reference B at {temp_c} C", LIB_LINE, f".temp {temp_c}",
-        "VDD vdd 0 1.2",
+        "* B, the gate at VGH + VG so that the sweep of VG is the step alone",
         "XB db gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1",
-        f"VG gb 0 {vg!r}",
-        f"VD db 0 {vg!r}",
-        ".control",
-        f"dc VG {vg - 1e-3!r} {vg + 1e-3!r} 1e-3",
-        "let ref_id_lo = abs(i(vd)[0])", "let ref_id_mid = abs(i(vd)[1])",
-        "let ref_id_hi = abs(i(vd)[2])",
-        "print ref_id_lo", "print ref_id_mid", "print ref_id_hi", ".endc", ".end", ""])
-    b = ngspice(folder, f"ref_b_{tag}.sp", deck_b)
-    assert b["ref_id_mid"] == pytest.approx(current_a, rel=2e-3), "deck B missed the bias point"
-    gm = abs(b["ref_id_lo"] - b["ref_id_hi"]) / 2e-3
-    return {"vsg": a["ref_vsg"], "gm": gm, "r": a["ref_r"], "gm_r": gm * a["ref_r"]}
+        "VG gb gh 0",
+        "VGH gh 0 0.6",
+        "VD db 0 0.6",
+        ".control", *control, ".endc", ".end", ""])
+    found = ngspice(folder, "reference.sp", deck)
+    # an op and a dc sweep a temperature, in the order of currents
+    log = (folder / "reference.sp.log").read_text()
+    ran = [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+) ", log)]
+    assert ran == [t for t in currents for _ in range(2)], f"reference analyses ran at {ran} C"
+    result = {}
+    for temp_c, current_a in currents.items():
+        tag = temp_tag(temp_c)
+        vsg, r = found[f"ref_vsg_{tag}"], found[f"ref_r_{tag}"]
+        assert found[f"ref_id_mid_{tag}"] == pytest.approx(current_a, rel=2e-3), \
+            f"circuit B missed the bias point at {temp_c} C"
+        gm = abs(found[f"ref_id_lo_{tag}"] - found[f"ref_id_hi_{tag}"]) / 2e-3
+        result[temp_c] = {"vsg": vsg, "gm": gm, "r": r, "gm_r": gm * r}
+    return result
 
 
 def table(rows):
     print("\n" + "\n".join(rows))
+
+
+@pytest.fixture
+def beside():
+    """A second thread, for a simulation that waits on nothing of the test's own run."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        yield pool
 
 
 # --------------------------------------------------------------------------------------------
@@ -209,10 +242,11 @@ def test_committed_netlist_tt(tmp_path):
     assert figures["gm_r"] == pytest.approx(temps["27"]["gm_r"], rel=1e-5)
     drift = 100 * max(abs(temps[str(t)]["gm_r"] / temps["27"]["gm_r"] - 1) for t in (-40, 85))
     assert figures["gm_r_drift_pct"] == pytest.approx(drift, rel=1e-4)
+    refs = reference_gm_r(tmp_path / "reference", {t: temps[str(t)]["iout0_a"] for t in TEMPS})
     rows, bad = [], []
     for t in TEMPS:
         got = temps[str(t)]
-        ref = reference_gm_r(tmp_path / "reference", t, got["iout0_a"])
+        ref = refs[t]
         rows.append(f"{t:+4d} C  IOUT0 {got['iout0_a'] * 1e6:.4f} uA  gm {got['gm_s'] * 1e6:.4f} uS"
                     f" (fd {ref['gm'] * 1e6:.4f})  R {got['r_ohm'] / 1e3:.3f} kohm"
                     f" (ref {ref['r'] / 1e3:.3f})  gm*R {got['gm_r']:.5f} (ref {ref['gm_r']:.5f})")
@@ -231,7 +265,7 @@ def test_committed_netlist_tt(tmp_path):
 # case 2: a flat 1.00 uA block drifts; the deck's temperature takes
 
 
-def test_flat_current_drifts(tmp_path):
+def test_flat_current_drifts(tmp_path, beside):
     # Weak-inversion estimate: gm = I/(n UT), so gm(-40 C)/gm(27 C) = 300.15/233.15 = 1.29, a 29 %
     # drift. The load at 1 uA (W/L = 2) sits in moderate inversion: at tt, 27 C, gm/I = 11.2 /V
     # against 1/(n UT) of about 30 /V, so the simulated drift is smaller. At tt it gave
@@ -239,6 +273,9 @@ def test_flat_current_drifts(tmp_path):
     # simulation (lone load at 1.00 uA) gave 16.54 %. Still more than three times the 5 % limit.
     # A signoff-style header that sets its own temperature: the deck's `.temp T` after it must win.
     header = LIB_LINE + "\n.temp 27\n"
+    check_environment()
+    # the second simulation needs nothing of the bench's run, so it runs beside it
+    second = beside.submit(reference_gm_r, tmp_path / "reference", {t: 1e-6 for t in TEMPS})
     figures, summary, _ = run_ok(tmp_path, FIXTURES / "gmr_flat_1ua.spice", header, "flat")
     temps = summary["temps"]
     rows = []
@@ -256,7 +293,7 @@ def test_flat_current_drifts(tmp_path):
     # The drift is far above the 5 % limit.
     assert figures["gm_r_drift_pct"] > 2 * DRIFT_LIMIT_PCT
     # and equals the second simulation's (the lone load at 1.00 uA) within 0.5 percentage point
-    ref = {t: reference_gm_r(tmp_path / "reference", t, 1e-6)["gm_r"] for t in TEMPS}
+    ref = {t: found["gm_r"] for t, found in second.result().items()}
     ref_drift = 100 * max(abs(ref[t] / ref[27] - 1) for t in (-40, 85))
     print(f"second simulation: drift {ref_drift:.3f} %")
     assert figures["gm_r_drift_pct"] == pytest.approx(ref_drift, abs=0.5)
