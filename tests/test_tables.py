@@ -57,7 +57,7 @@ def folder(tmp_path_factory):
     return out
 
 
-def direct_deck(points):
+def direct_deck(points, parameters=("gm",)):
     """Each point on a device of its own, one operating point."""
     lines = ["* table points, one device each", ngspice.header(spec.load(CONFIG).corner("tt"), 27)]
     prints = []
@@ -68,8 +68,9 @@ def direct_deck(points):
             lines += [f"VG{k} g{k} 0 {vgs}", f"VD{k} d{k} 0 {vds}", f"VB{k} 0 b{k} {vsb}"]
         else:
             lines += [f"VG{k} 0 g{k} {vgs}", f"VD{k} 0 d{k} {vds}", f"VB{k} b{k} 0 {vsb}"]
-        prints += [f"let id{k} = abs(i(vd{k}))", f"print id{k}",
-                   f"let gm{k} = @m.x{k}.m{sweep.model}[gm]", f"print gm{k}"]
+        prints += [f"let id{k} = abs(i(vd{k}))", f"print id{k}"]
+        for parameter in parameters:
+            prints += [f"let {parameter}{k} = @m.x{k}.m{sweep.model}[{parameter}]", f"print {parameter}{k}"]
     return "\n".join(lines + [".control", "op", *prints, ".endc", ".end", ""])
 
 
@@ -82,6 +83,194 @@ def test_table_points_match_direct_operating_points(folder, tmp_path):
         gm = table.lookup("gm_id", **point) * current
         assert current == pytest.approx(values[f"id{k}"][0], rel=0.01), (device, point)
         assert gm == pytest.approx(values[f"gm{k}"][0], rel=0.01), (device, point)
+
+
+NFET, PFET, NATIVE = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
+AXES = ("w", "l", "vgs", "vds", "vsb")
+ALL = AXES
+AROUND = ("vgs", "vds", "vsb")
+# moderate and strong inversion, in /V
+GM_ID_RANGE = (4.0, 20.0)
+VDS_OVER_VDSAT = 0.05
+
+# (device, axes off the grid, w, l, vgs, vds, vsb) on the committed grids. One axis at a time
+# with the others on grid lines, then all at once.
+OFF_GRID = [
+    (NFET, ("w",), 1.4, 2.0, 0.55, 0.6, 0.0),
+    (NFET, ("w",), 2.8, 4.0, 0.75, 0.6, 0.0),
+    (NFET, ("w",), 5.7, 1.0, 0.6, 0.6, 0.3),
+    (NFET, ("l",), 2.0, 1.2, 0.6, 0.6, 0.0),
+    (NFET, ("l",), 2.0, 2.5, 0.55, 0.6, 0.0),
+    (NFET, ("l",), 2.0, 5.0, 0.7, 0.6, 0.0),
+    (NFET, ("l",), 2.0, 10.0, 0.55, 0.6, 0.0),
+    (NFET, ("l",), 2.0, 14.0, 0.8, 0.6, 0.0),
+    (NFET, ("vgs",), 2.0, 2.0, 0.5125, 0.6, 0.0),
+    (NFET, ("vgs",), 2.0, 8.0, 0.5625, 0.6, 0.0),
+    (NFET, ("vgs",), 2.0, 1.0, 0.6375, 0.6, 0.0),
+    (NFET, ("vgs",), 2.0, 4.0, 0.8125, 0.6, 0.0),
+    (NFET, ("vds",), 2.0, 2.0, 0.55, 0.1625, 0.0),
+    (NFET, ("vds",), 2.0, 8.0, 0.6, 0.2375, 0.0),
+    (NFET, ("vds",), 2.0, 1.0, 0.55, 0.425, 0.0),
+    (NFET, ("vds",), 2.0, 4.0, 0.75, 0.875, 0.0),
+    (NFET, ("vsb",), 2.0, 2.0, 0.6, 0.6, 0.075),
+    (NFET, ("vsb",), 2.0, 4.0, 0.55, 0.6, 0.225),
+    (NFET, ("vsb",), 2.0, 8.0, 0.7, 0.6, 0.4),
+    (NFET, ("vsb",), 2.0, 1.0, 0.65, 0.6, 0.625),
+    (NFET, ALL, 1.4, 10.0, 0.5625, 0.425, 0.225),
+    (NFET, ALL, 5.7, 1.2, 0.7125, 0.775, 0.075),
+    (NFET, ALL, 2.8, 14.0, 0.6375, 0.2125, 0.4),
+    (PFET, ("w",), 1.4, 2.0, 0.6, 0.6, 0.0),
+    (PFET, ("w",), 2.8, 8.0, 0.75, 0.6, 0.0),
+    (PFET, ("w",), 5.7, 1.0, 0.55, 0.6, 0.3),
+    (PFET, ("l",), 2.0, 1.2, 0.65, 0.6, 0.0),
+    (PFET, ("l",), 2.0, 2.5, 0.55, 0.6, 0.0),
+    (PFET, ("l",), 2.0, 5.0, 0.6, 0.6, 0.0),
+    (PFET, ("l",), 2.0, 10.0, 0.8, 0.6, 0.0),
+    (PFET, ("l",), 2.0, 14.0, 0.6, 0.6, 0.0),
+    (PFET, ("vgs",), 2.0, 2.0, 0.5125, 0.6, 0.0),
+    (PFET, ("vgs",), 2.0, 12.0, 0.5875, 0.6, 0.0),
+    (PFET, ("vgs",), 2.0, 1.0, 0.6625, 0.6, 0.0),
+    (PFET, ("vgs",), 2.0, 4.0, 0.8375, 0.6, 0.0),
+    (PFET, ("vds",), 2.0, 2.0, 0.55, 0.1875, 0.0),
+    (PFET, ("vds",), 2.0, 8.0, 0.65, 0.2625, 0.0),
+    (PFET, ("vds",), 2.0, 1.0, 0.6, 0.475, 0.0),
+    (PFET, ("vds",), 2.0, 4.0, 0.8, 1.025, 0.0),
+    (PFET, ("vsb",), 2.0, 2.0, 0.6, 0.6, 0.075),
+    (PFET, ("vsb",), 2.0, 4.0, 0.55, 0.6, 0.225),
+    (PFET, ("vsb",), 2.0, 8.0, 0.7, 0.6, 0.4),
+    (PFET, ("vsb",), 2.0, 1.0, 0.65, 0.6, 0.625),
+    (PFET, ALL, 1.4, 10.0, 0.6125, 0.425, 0.225),
+    (PFET, ALL, 5.7, 1.2, 0.7125, 0.775, 0.075),
+    (PFET, ALL, 2.8, 14.0, 0.5625, 0.2125, 0.4),
+    (NATIVE, ("vgs",), 0.42, 0.8, 0.1625, 0.6, 0.0),
+    (NATIVE, ("vgs",), 1.0, 0.5, 0.0375, 0.6, 0.0),
+    (NATIVE, ("vgs",), 0.7, 0.6, 0.2625, 0.6, 0.0),
+    (NATIVE, ("vgs",), 4.0, 0.5, 0.1875, 0.6, 0.0),
+    (NATIVE, ("vds",), 0.42, 0.8, 0.2, 0.425, 0.0),
+    (NATIVE, ("vds",), 1.0, 0.6, 0.1, 0.2125, 0.0),
+    (NATIVE, ("vds",), 10.0, 0.5, 0.2, 1.175, 0.0),
+    (NATIVE, ("vsb",), 0.42, 0.8, 0.3, 0.6, 0.4),
+    (NATIVE, ("vsb",), 0.42, 0.5, 0.1, 0.6, 0.225),
+    (NATIVE, ("vsb",), 4.0, 0.5, 0.2, 0.6, 0.625),
+    (NATIVE, AROUND, 0.42, 0.8, 0.2375, 0.725, 0.075),
+    (NATIVE, AROUND, 0.42, 0.8, 0.5625, 0.625, 0.525),
+    (NATIVE, AROUND, 0.7, 0.5, 0.0625, 0.3625, 0.075),
+]
+
+# Known misses of the look-up by (device, w, l, vgs, vds, vsb, quantity). The tables stay on
+# their grids for now, since a new W or L line re-sizes the netlist.
+MISSES = {
+    (NFET, 5.7, 1.0, 0.6, 0.6, 0.3, "id_w"):
+        "id_w reads 1.86 % under ngspice. At L 1 um the nfet's id/W rises 4 % from W 4 to 5 um and "
+        "stays flat to 8 um, where the look-up runs straight in log W",
+    (NFET, 2.0, 1.2, 0.6, 0.6, 0.0, "id_w"):
+        "id_w reads 1.48 % under ngspice. The nfet's id/W bends between L 1 and 1.5 um, where the "
+        "look-up runs straight in log L",
+    (NFET, 5.7, 1.2, 0.7125, 0.775, 0.075, "id_w"):
+        "id_w reads 1.47 % under ngspice with W between 4 and 8 um and L between 1 and 1.5 um at once",
+    (PFET, 5.7, 1.0, 0.55, 0.6, 0.3, "id_w"):
+        "id_w reads 1.33 % over ngspice. At L 1 um the pfet's id/W falls 25 % from W 4 to 7 um and "
+        "stays flat to 8 um, where the look-up runs straight in log W",
+    (PFET, 5.7, 1.2, 0.7125, 0.775, 0.075, "id_w"):
+        "id_w reads 1.45 % over ngspice with W between 4 and 8 um at L 1.2 um",
+}
+
+
+def off_grid_axes(device, w, l, vgs, vds, vsb) -> set[str]:
+    """The axes on which the point falls between lines of the device's committed grids."""
+    grids = tables.DEVICES[device].grids()
+    found = set()
+    for axis, value in zip(AXES, (w, l, vgs, vds, vsb)):
+        grid = grids[axis]
+        if not grid[0] <= value <= grid[-1]:
+            raise ValueError(f"{device}: {axis} {value:g} is outside the swept {grid[0]:g} to {grid[-1]:g}")
+        if np.min(np.abs(grid - value)) > 1e-9:
+            found.add(axis)
+    return found
+
+
+def off_grid_cases():
+    cases = []
+    for point in OFF_GRID:
+        device, axes, *where = point
+        for quantity in ("id_w", "gm_id"):
+            reason = MISSES.get((device, *where, quantity))
+            marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+            name = "-".join([device, "+".join(axes), *(f"{value:g}" for value in where), quantity])
+            cases.append(pytest.param(point, quantity, marks=marks, id=name))
+    return cases
+
+
+@pytest.fixture(scope="module")
+def grid_tables(tmp_path_factory):
+    """The three devices' tables at tt, 27 C on their committed grids."""
+    check_environment()
+    out = tmp_path_factory.mktemp("grid_tables")
+    devices = [NFET, PFET, NATIVE]
+    tables.build(devices, ["tt"], [27], folder=out, progress=False, config=CONFIG)
+    return {device: tables.load(device, "tt", 27, out) for device in devices}
+
+
+@pytest.fixture(scope="module")
+def off_grid_ngspice(tmp_path_factory):
+    """ID/W, gm/ID and VDSAT of each off-grid point from one direct operating point."""
+    check_environment()
+    points = [(device, *where) for device, _, *where in OFF_GRID]
+    folder = tmp_path_factory.mktemp("off_grid")
+    values = ngspice.run(direct_deck(points, ("gm", "vdsat")), folder, TIMEOUT_S, expect_temp_c=27)
+    figures = {}
+    for k, point in enumerate(OFF_GRID):
+        current = values[f"id{k}"][0]
+        figures[point] = {"id_w": current / point[2], "gm_id": values[f"gm{k}"][0] / current,
+                          "vdsat": values[f"vdsat{k}"][0]}
+    return figures
+
+
+def test_off_grid_axes_names_each_axis_between_lines():
+    assert off_grid_axes(NFET, 2.0, 2.0, 0.55, 0.6, 0.0) == set()
+    assert off_grid_axes(NFET, 2.0, 2.0, 0.551, 0.6, 0.0) == {"vgs"}
+    assert off_grid_axes(NFET, 2.0, 2.0, 0.549, 0.6, 0.0) == {"vgs"}
+    assert off_grid_axes(PFET, 1.4, 1.2, 0.55, 0.625, 0.075) == {"w", "l", "vds", "vsb"}
+    assert off_grid_axes(NATIVE, 0.42, 0.8, -0.6, 0.01, 0.0) == set()
+    for point in ((NFET, 2.0, 2.0, 1.801, 0.6, 0.0), (NFET, 2.0, 2.0, 0.55, 0.6, -0.001),
+                  (PFET, 8.01, 2.0, 0.55, 0.6, 0.0), (NATIVE, 0.42, 0.8, -0.601, 0.6, 0.0)):
+        with pytest.raises(ValueError, match="outside the swept"):
+            off_grid_axes(*point)
+
+
+def test_off_grid_points_lie_between_grid_lines_where_the_circuit_works(grid_tables, off_grid_ngspice):
+    wrong = []
+    for device, table in grid_tables.items():
+        committed = tables.DEVICES[device].grids()
+        if any(not np.array_equal(table.grids[axis], committed[axis]) for axis in AXES):
+            wrong.append(f"{device}: the table is not on the committed grids")
+    for point in OFF_GRID:
+        device, axes, w, l, vgs, vds, vsb = point
+        found = off_grid_axes(device, w, l, vgs, vds, vsb)
+        if found != set(axes):
+            wrong.append(f"{point}: off the grid in {sorted(found)}, not {sorted(axes)}")
+        figures = off_grid_ngspice[point]
+        if not GM_ID_RANGE[0] <= figures["gm_id"] <= GM_ID_RANGE[1]:
+            wrong.append(f"{point}: gm/ID {figures['gm_id']:.1f} /V")
+        if vds - figures["vdsat"] < VDS_OVER_VDSAT:
+            wrong.append(f"{point}: VDS {vds:g} V within {VDS_OVER_VDSAT:g} V of VDSAT {figures['vdsat']:.3f} V")
+        if device != NATIVE and not (1.0 <= w <= 8.0 and 1.0 <= l <= 16.0):
+            wrong.append(f"{point}: W/L {w:g}/{l:g} um outside W 1 to 8 um, L 1 to 16 um")
+    for device, axes in ((NFET, AXES), (PFET, AXES), (NATIVE, AROUND)):
+        for axis in axes:
+            count = sum(1 for point in OFF_GRID if point[0] == device and point[1] == (axis,))
+            if count < 3:
+                wrong.append(f"{device}: {count} points off the grid in {axis} alone")
+    known = {(device, *where, quantity) for device, _, *where in OFF_GRID for quantity in ("id_w", "gm_id")}
+    wrong += [f"miss {key} names no case" for key in MISSES if key not in known]
+    assert not wrong, "\n".join(wrong)
+
+
+@pytest.mark.parametrize("point, quantity", off_grid_cases())
+def test_lookup_off_the_grid_within_a_percent_of_ngspice(grid_tables, off_grid_ngspice, point, quantity):
+    device, _, w, l, vgs, vds, vsb = point
+    read = grid_tables[device].lookup(quantity, w=w, l=l, vgs=vgs, vds=vds, vsb=vsb)
+    assert read == pytest.approx(off_grid_ngspice[point][quantity], rel=0.01)
 
 
 def test_table_records_its_run(folder):
@@ -234,6 +423,33 @@ def test_ensure_builds_only_the_missing_tables(folder, monkeypatch):
     # the small lvt table is on other grids than the device's own
     assert sorted(plan.path.name for plan in planned) == [
         "nfet_01v8_lvt_ss_27.npz", "nfet_01v8_lvt_tt_27.npz", "nfet_03v3_nvt_ss_27.npz"]
+
+
+def test_ensure_each_builds_the_missing_triples_in_one_pool(folder, monkeypatch):
+    calls = []
+    monkeypatch.setattr(tables, "_run", lambda plans, workers, progress: calls.append(plans) or [])
+    wanted = [(NATIVE, "tt", 27.0), (NFET, "sf", -40.0), (PFET, "tt", 27), (NFET, "sf", -40),
+              (NATIVE, "ss_rhigh", -40.0)]
+    tables.ensure_each(wanted, folder=folder, config=CONFIG)
+    # one call in the listed order, each table once
+    assert [[plan.path.name for plan in plans] for plans in calls] == [[
+        "nfet_01v8_lvt_sf_m40.npz", "pfet_01v8_lvt_tt_27.npz", "nfet_03v3_nvt_ss_rhigh_m40.npz"]]
+    calls.clear()
+    tables.ensure_each([(NATIVE, "tt", 27)], folder=folder, config=CONFIG)
+    assert calls == [[]]
+
+
+@pytest.mark.parametrize("wanted, message", [
+    ([(NFET, "tt", 27), ("no_such_fet", "tt", 27)], "unknown device"),
+    ([(NFET, "tt", 27), (NFET, "xx", 27)], "no corner 'xx'"),
+    ([(NFET, "tt", float("nan"))], "not a temperature"),
+], ids=["device", "corner", "temperature"])
+def test_ensure_each_refuses_bad_triples_before_running(wanted, message, tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "_run", lambda *args: pytest.fail("ran the tables"))
+    out = tmp_path / "tables"
+    with pytest.raises(TableError, match=message):
+        tables.ensure_each(wanted, folder=out, config=CONFIG)
+    assert not out.exists()
 
 
 def test_a_failed_run_raises_run_error(tmp_path, monkeypatch, capsys):

@@ -967,12 +967,7 @@ def main(args) -> int:
         if args.jobs is not None and args.jobs < 1:
             raise SizeError(f"--jobs {args.jobs}: not a count of runs")
         folder = Path(args.tables)
-        wanted = needed_tables(spec)
-        for device in sorted({device for device, _, _ in wanted}):
-            points = sorted({(corner, temp) for name, corner, temp in wanted if name == device})
-            for temp in sorted({temp for _, temp in points}):
-                tables.ensure([device], [corner for corner, at in points if at == temp], [temp],
-                              folder=folder, workers=args.jobs)
+        tables.ensure_each(needed_tables(spec), folder=folder, workers=args.jobs)
     except (SizeError, TableError) as error:
         print(f"sentrim size: {error}", file=sys.stderr)
         return BAD_INPUT

@@ -640,6 +640,18 @@ def ensure(devices, corners, temps, folder: str | Path = FOLDER, workers: int | 
     _run([plan for plan in plans if not _current(plan.path, plan.device)], workers, progress)
 
 
+def ensure_each(wanted, folder: str | Path = FOLDER, workers: int | None = None, progress: bool = True,
+                config: str | Path = CONFIG) -> None:
+    """Makes the missing tables among (device, corner, temp) triples, all in one pool."""
+    plans, seen = [], set()
+    for device, corner, temp in wanted:
+        for plan in _plans([device], [corner], [temp], folder, config, KIT):
+            if plan.path not in seen:
+                seen.add(plan.path)
+                plans.append(plan)
+    _run([plan for plan in plans if not _current(plan.path, plan.device)], workers, progress)
+
+
 # ---- command line ----
 
 def add_arguments(parser) -> None:
