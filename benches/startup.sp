@@ -5,14 +5,13 @@
 * I_op comes from the DC solution at vdd and the code, reached from nodesets on the normal state.
 * Gear integration: with the trapezoidal rule a settled output's current alternated 1.1 and
 * 0.9 of I_op from point to point at a fixed 10 ns step.
-* Time steps. The circuit switches in a few places only: the 1 us ramp, the turn-on after the
-* ramp or the release, and the moment the core turns on during the 1 ms ramp. Breakpoints force
-* small steps there, since after each one ngspice cuts its step to a tenth, and a breakpoint every
-* q keeps the step near q/2 or under. Elsewhere gear's error control runs under a loose maximum
-* step. Run 2 first runs with the loose step to find where the core turns on and where its
-* outputs last rise through 90 %, then again with the steps forced around both. The steps are proved by halving them and on the grid of
-* supply and temperature (runs N3 to N5 of the design notes). They cut the deck from 300,300
-* timepoints a point to about 18,000.
+* Time steps. Breakpoints force small steps where the circuit switches, in the 1 us ramp, the
+* turn-on after it or after the release, and the turn-on inside the 1 ms ramp. After each
+* breakpoint ngspice cuts its step to a tenth, so one every q keeps the step near q/2. Elsewhere
+* gear's error control runs under a loose maximum step. Run 2 runs twice, first with the loose
+* step to find where the core turns on and where its outputs last rise through 90 %. Halving
+* every step and the grid of supply and temperature prove them (runs N3 to N6 of the design
+* notes). The deck holds about 24,000 timepoints a point, against 300,300 at fixed 10 ns steps.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2
@@ -23,7 +22,7 @@
 .options klu
 VDD vdd 0 PWL(0 {vdd*zs} {tr} {vdd})
 * two windows of breakpoints, every bq from bt for bn periods of four and every cq from ct for
-* cn periods; their nodes carry nothing else
+* cn periods, on nodes that carry nothing else
 .param bt=1 bq=20n bn=1 ct=1 cq=40n cn=1
 VBRK brk 0 PULSE(0 1 {bt} {bq} {bq} {bq} {4*bq} {bn})
 RBRK brk 0 1k
@@ -74,8 +73,8 @@ set wr_vecnames
 set loose1 = 400n
 set loose2 = 2u
 set loose3 = 400n
-* forced steps: breakpoint spacing and the windows they cover. Run 1 holds its ramp to 1/100 of
-* the ramp time, 10 ns, and the turn-on after it to about twice that.
+* breakpoint spacing and windows, run 1's ramp at 1/100 of the ramp time and its turn-on at
+* about twice that
 set ramp1 = 18n
 set ramp_window1 = 1.5u
 set step1 = 40n
@@ -155,8 +154,8 @@ foreach code 0 16 31
   destroy all
 
   * run 2: 0 V to vdd in 1 ms, 200 us after the ramp. The first pass finds where the mean output
-  * first passes 1 % of I_op and where it last rises through 90 %; the second forces the steps
-  * around both. A first pass that never turns on is the run.
+  * first passes 1 % of I_op and where it last rises through 90 %, and the second forces the
+  * steps around both. A first pass that never turns on is the run.
   alterparam zs=0
   alterparam tr=1m
   alterparam bt=1

@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-One row per finding of the plan's review (R1 to R20), of the project's second round (Case 1 and
-Case 2) and of the work since (K1 and K2). A finding is closed only by the test or run in its last
+One row per finding of the plan's reviews (R1 to R24), of the project's second round (Case 1 and
+Case 2), of the work since (K1 and K2) and of the fresh review of the start-up pull-down MSTP,
+made by reading after MSTP was built (M1 to M8). A finding is closed only by the test or run in its last
 column. Runs are named as in the design notes (section Runs). Severity: high, a row could pass on
 a broken block or fail on a good one; medium, a figure is wrong but no row turns; low, cost or
 clarity.
@@ -97,8 +98,8 @@ clarity.
        also pulls pg down then.
      - Run B6 (injection budget, at least 178 times the need on ng); run B7 (MSTP 43 times the
        need on pg at ss_rhigh, -40 C); the start-up rows in runs S10, S12 (before MSTP), G8, G12,
-       G13 and C8; fault no_startup caught in run S10, not finished in run S12. No whole run
-       after MSTP yet.
+       G13, C8 and, with MSTP, N5 (378 points) and Y1; fault no_startup caught in runs S10 and
+       Y1 (33 of 45 values fail, 200 us at tt, -40 C), not finished in run S12.
    * - R13
      - Sinks of several um2 and DAC units of 0.84/4 um mismatch too much.
      - high
@@ -122,13 +123,15 @@ clarity.
      - One 98 ns step at the end of the 1 us ramp left ng, pg, ncas at 2.1 to 2.5 V on a 1.15 V
        supply.
      - high
-     - Maximum step 10 ns in the 1 us ramp and zero-state runs and 20 ns in the 1 ms run; the
-       bench prints rail_excursion_mv, held at 200 mV or less by a project row.
+     - Breakpoints hold the 1 us ramp's step to 10 ns (9.2 ns at most) and force steps near
+       20 ns through the turn-on after it and near 50 ns around the 1 ms run's turn-on, which a
+       first pass finds; the bench prints rail_excursion_mv, held at 200 mV or less by a project
+       row.
      - tests/test_benches.py (1 V above VDD fails, 20 mV passes). Run G0: the old bench fails
        one grid point (919 %) and hangs on another. Run G2 found the same fault in the 1 ms run at
-       1 us steps (772 %, 1325 mV excursion), so that run takes 20 ns. Run G3: all 378 points met
-       on the first cut. Run G11 on the sized netlist: all 81 points
-       met, t90_ramp1us_us at most 9.54 us (ss_rhigh, -40 C, 1.1 V).
+       1 us steps (772 %, 1325 mV excursion). Run G3: all 378 points met on the first cut with
+       10 and 20 ns steps. Run N5, the present bench on the sized netlist with MSTP: all 378
+       points met, rail excursion at most 38.7 mV.
    * - R16
      - The untrimmed output varies 9.5 % die to die at tt.
      - high
@@ -172,6 +175,44 @@ clarity.
        points, which cancel such an alternation.
      - tests/test_measure.py: a settled run with a +-10 % alternation reads t90 = 0 and settles
        under 1 %, also at +-12 %, where a raw point falls below 0.9.
+   * - R21
+     - The start-up deck holds 300,300 timepoints a point, 725 s on a busy machine, and CI runs
+       54 points of it; CI did not finish in 117 minutes on 8 cores.
+     - high
+     - Breakpoints force small steps only where the circuit switches, gear's error control runs
+       under a loose step elsewhere, KLU solves the matrix; the deck is budgeted in timepoints in
+       the CI budget of the design notes, with each bench's runs and core-seconds.
+     - Run N3: 23,832 timepoints a point, 20 s alone on a core against 302 s for the 10 ns bench
+       (run N1). Run Y1: ``taskset -c 0,1 bash .ci/run`` on a clean clone passed in 38.8 min.
+       Closed.
+   * - R22
+     - A study against the reference at the rows' 27 points only would catch a deck with G2's
+       rate of false states one time in four, and run 2's t90 reads 0 there.
+     - high
+     - Each step proved by halving at the worst points, the candidate alone on the 378-point
+       grid, and the 1 ms run's peak printed as peak_ramp1ms_pct.
+     - Run N3: halving moved t90 by 0.0016 us, settling by 0.020 % points, the rail excursion by
+       0.07 mV and the peak by 0.002 % of I_op at ss_rhigh and sf, -40 C, 1.1 V, ff_rlow, 85 C,
+       1.4 V and ss_rhigh, -40 C, 1.2 V. Runs N4 and N4r: equal verdicts at the 27 points, t90
+       within 0.0018 us. Run N5: all 378 points met. Run N6: the grid's largest peak, 107.3 % at
+       ss_rhigh, -40 C, 1.4 V, reads 0.78 % of I_op under the 10 ns bench; no row reads it.
+       Closed.
+   * - R23
+     - patience = 3 and 50 minutes let one hung start-up run hold CI 150 minutes, past CI's limit.
+     - high
+     - patience = 1; each bench's minutes three times its longest run on 2 busy cores.
+     - The CI budget of the design notes (run Y1): startup 4 minutes (longest run 71.7 s, in the
+       fault), dac 2, supply 3, line and gmr 1. Closed.
+   * - R24
+     - Thinner table grids re-size the netlist, so a study's reference would belong to another
+       design.
+     - medium
+     - The grids are kept: ``make size`` took 326 s on 2 cores (run Y1), within 10 minutes, and a
+       grid study showed only L 12 um could go (run Q1, section 14 of the design notes). The netlist and layout are unchanged, so every run of the start-up
+       study ran the committed design.
+     - tests/test_tables.py: the look-up against direct operating points at 59 off-grid points,
+       id_w and gm_id; 5 id_w cases miss 1 % (worst -1.86 %) and stand as expected failures and
+       on signoff/pending. Open for those five.
    * - Case 1
      - t90 passes a start-up that collapses or settles in a wrong state.
      - high
@@ -209,3 +250,59 @@ clarity.
        the solution; every bench now sets ``.options rshunt=1e12`` and none misses (run O3).
      - tests/test_ngspice.py (a run that prints "source stepping failed" fails). Run G10: the line
        bench at 9 corners and six temperatures on the extracted layout, at most 1.25 %/V.
+   * - M1
+     - Without MSTP, or with one far too weak, the start-up misses 20 us only at 1.1 V (21.9 us at
+       ss_rhigh, -40 C, run G12), and no row or fault of CI ran at 1.1 V.
+     - high
+     - Project row startup_ramp_1us_low_supply (t90 after the 1 us ramp at 1.1 V, -40 C, ss_rhigh
+       and sf, at most 20 us) and the planted fault no_pulldown, MSTP removed.
+     - Run N5: the committed netlist reads 4.86 and 7.23 us there. Run F2: no_pulldown reads up
+       to 22.01 us, 4 of 6 values over 20 us. Closed once CI catches it (run Y2).
+   * - M2
+     - The fault no_startup left MSTP in, and at 85 C MSTP and leakage lifted the faulted block
+       out of the zero state at fs, ff, ff_rhigh and ff_rlow (7.5 to 13.8 us, run Y1).
+     - medium
+     - The patch now removes MST1, MST2 and MSTP, the start-up devices.
+     - Run F1: the faulted block stays in the zero state (200 us) at all 9 corners at 85 C.
+       Closed once CI catches it (run Y2).
+   * - M3
+     - MSTP pulls pg to VSS within about 0.2 us, so the outputs may overshoot after the ramp and
+       the release, and nothing reads that peak. The settle rows rose from 0.0012 % (S10) to
+       3.87 % (Y1) at ff_rhigh, 85 C, from above.
+     - medium
+     - Not done: print the peak after the 1 us ramp and the release, and weigh MSTP's size against
+       it (2/4 um is the first candidate, run G13).
+     - Owed: the start-up at ff and ff_rhigh, 85 C, 1.4 V, code 31, and at ss_rhigh, -40 C,
+       1.1 V, with the peak printed. Open.
+   * - M4
+     - MSTP's leakage in the normal state is shown at ff, code 16 only (26 pA, run B7), not at
+       code 0 at ff_rhigh, 1.4 V, where the sense pair is weakest (run X6).
+     - medium
+     - None yet; a circuit change only if sn sits above 100 mV there.
+     - Owed: run X7's 32-code sweep on the present netlist at the fast corners, 27 and 85 C,
+       1.4 V, printing v(sn). Open.
+   * - M5
+     - The sizing budget of MSTP takes the gate charge at the design point and the currents at
+       ss_rhigh, -40 C (9814 fF and 603 mV in the model against 8633 fF and 765 mV in run B7).
+     - low
+     - Not done: evaluate both at the start-up condition.
+     - Owed: a tests/test_size.py case holding the model's need on pg within 10 % of the bench.
+       Open.
+   * - M6
+     - The design notes left MSTP out of the topology and called no whole run after MSTP.
+     - low
+     - Mended in the design notes (sections 1, 6, 13.4 and the runs).
+     - Closed.
+   * - M7
+     - The notes quoted "33 of 45 values" for no_startup, which does not add up over 27 points
+       and 3 codes.
+     - low
+     - The notes count from the post scripts' prints: 69 of 81 values at 200 us.
+     - Closed.
+   * - M8
+     - dnl and dnl_mc moved from S12 to Y1 (0.0044 to 0.0131 LSB, 0.152 to 0.175 LSB) though
+       only MSTP changed.
+     - low
+     - None: MSTP adds a device to each mismatch draw, which the sizing report shows too (run
+       Z3c); the nominal dnl move is not explained.
+     - Owed: the dac bench at ss_rhigh, 27 C on efd5197 with MSTP's gate tied to VSS. Open.

@@ -160,9 +160,9 @@ def test_settle_picks_the_worst_in_either_order():
 
 
 def test_settle_reads_the_window_start_between_loose_steps():
-    # r = 1 + 0.05 exp(-t/4 us) at a 1 us step: the window opens at 21 us, between two points
-    # (midpoints 20.5 and 21.5 us), where the error is 5 exp(-21/4) % = 0.0262 %. The first
-    # midpoint after the start, 21.5 us, would read 0.0233 %, 11 % low.
+    # r = 1 + 0.05 exp(-t/4 us) at a 1 us step. The window opens at 21 us, between the midpoints
+    # 20.5 and 21.5 us, where the error is 5 exp(-21/4) % = 0.0262 %. The first midpoint after
+    # the start, 21.5 us, would read 0.0233 %, 11 % low.
     time = grid(201e-6, 1e-6)
     r = [1 + 0.05 * math.exp(-t / 4e-6) for t in time]
     hand = 5 * math.exp(-21 / 4)
@@ -178,8 +178,7 @@ def test_settle_needs_its_window():
 # the 1 ms ramp's peak
 
 def test_peak_reads_the_ramp_only_in_either_order():
-    # output a peaks at 1.3 during the ramp; output b reaches 2.0 only after it, which the peak
-    # leaves out
+    # output a peaks at 1.3 during the ramp, output b reaches 2.0 only after it
     time = grid(20e-6, 1e-6)
     a = [1.3 if k == 5 else 1.0 for k in range(len(time))]
     b = [2.0 if k == 15 else 0.5 for k in range(len(time))]

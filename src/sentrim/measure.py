@@ -92,7 +92,7 @@ def t90_us(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> f
 def settle_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> float:
     """Largest |ratio - 1| of any output from 20 us after ramp_end_s to the end, in percent.
 
-    The window's first value is interpolated at its start: the deck's steps are loose there, and
+    The window's first value is interpolated at its start. The deck's steps are loose there, and
     the first point after the start would read a decaying error up to one step late, and low.
     """
     start = ramp_end_s + SETTLE_DELAY_S

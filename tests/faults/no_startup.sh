@@ -25,20 +25,24 @@ devices = [
 '''
 if row not in text:
     sys.exit("no_startup.sh: the plan's start-up row is not where the patch expects it")
-plan.write_text(text.replace(row, ""))
+text = text.replace(row, "")
+entry = '"XMSN2", "XMSTP", "XR1",'
+if text.count(entry) != 1:
+    sys.exit("no_startup.sh: the plan's core_n row does not hold XMSTP where the patch expects it")
+plan.write_text(text.replace(entry, '"XMSN2", "XR1",'))
 netlist = root / "netlist" / "bias_core.spice"
 lines = netlist.read_text().splitlines(keepends=True)
-kept = [line for line in lines if not line.startswith(("XMST1 ", "XMST2 "))]
-if len(kept) != len(lines) - 2:
-    sys.exit("no_startup.sh: the netlist does not hold XMST1 and XMST2 once each")
+kept = [line for line in lines if not line.startswith(("XMST1 ", "XMST2 ", "XMSTP "))]
+if len(kept) != len(lines) - 3:
+    sys.exit("no_startup.sh: the netlist does not hold XMST1, XMST2 and XMSTP once each")
 netlist.write_text("".join(kept))
 PY
 (
-    printf '%s\n' "Deliberate test bug (planted fault no_startup): removes the start-up natives XMST1 and" \
-        "XMST2 from the netlist and their row from the layout plan, so that schematic and layout lose" \
-        "them alike. Without them the core stays in its zero-current state; signoff must fail" \
-        "startup_zero_state. Applied by signoff to a copy of the project, never to the project." \
-        "Written by tests/faults/no_startup.sh."
+    printf '%s\n' "Deliberate test bug (planted fault no_startup): removes the start-up devices, the natives" \
+        "XMST1 and XMST2 and the pull-down XMSTP, from the netlist and the layout plan, so that" \
+        "schematic and layout lose them alike. Without them the core stays in its zero-current state" \
+        "and signoff must fail startup_zero_state. Applied by signoff to a copy of the project, never" \
+        "to the project. Written by tests/faults/no_startup.sh."
     cd "$work"
     for file in layout/bias_core_plan.toml netlist/bias_core.spice; do
         # diff exits 1 when the files differ, which they must, and 2 on trouble

@@ -27,7 +27,9 @@ figure below names the run that made it; the runs are listed at the end.
    kit's combined library and its ngspice library model. MPU (pfet_01v8_lvt 1/4 um, gate
    ncas) pulls sn up. The series pair MSN (gate nd) and MSN2 (gate ncas), nfet_01v8_lvt 8/1 um
    each, pulls it to VSS once the outputs' diode carries current and the cascode bias is up.
-   Running, the natives sit at VGS = -ng (about -0.55 V) and -ncas (about -0.75 V) and are off.
+   MSTP (nfet_01v8_lvt 1/1 um, gate sn) pulls pg, which carries the DAC's units, down while sn
+   is high (section 6). Running, the natives sit at VGS = -ng (about -0.55 V) and -ncas (about
+   -0.75 V) and are off, and MSTP's gate sits near VSS.
 
 The start-up took its shape in six changes of the hand-sized first cut, each a failure of an
 earlier cut:
@@ -186,12 +188,13 @@ after the review's R15 and R20.
    output's current alternated 1.1 and 0.9 of I_op from point to point. The measure also takes
    the mean of neighbouring points before it looks for the 0.9 crossing or the settling error,
    which cancels such an alternation and moves a smooth waveform by less than one step.
-2. Time step. The maximum step is 10 ns in the 1 us ramp run and the zero-state run, 1/100 of
-   the ramp, and 20 ns in the 1 ms ramp run. With 1 us in the 1 ms run, one 166 ns step at
-   VDD = 0.79 V landed on a state with ng at 2.11 V, pg at 1.76 V and ncas at 1.72 V; the
-   outputs then sat at 8.3 times I_op to the end (run G2, ss_rhigh, -15 C, 1.15 V). There the
-   core turns on within about 80 ns (10 to 90 %), and with 20 ns the same point settles within
-   2.4e-5 % (run G4).
+2. Time step. Breakpoints force small steps where the circuit switches, and gear's error
+   control runs under a loose maximum step elsewhere (section 6.1). The supply ramp of the 1 us
+   run takes steps of 10 ns at most, 1/100 of the ramp. With 1 us steps in the 1 ms run, one
+   166 ns step at VDD = 0.79 V landed on a state with ng at 2.11 V, pg at 1.76 V and ncas at
+   1.72 V, and the outputs sat at 8.3 times I_op to the end (run G2, ss_rhigh, -15 C, 1.15 V, the
+   first cut). So the 1 ms run finds where the core turns on in a first pass and runs again with
+   steps of about 50 ns forced around that time.
 3. Rail excursion. The post script prints rail_excursion_mv once per run, the largest excursion
    of ng, pg, ncas, pcas or nd above VDD or below VSS. The project row startup_rail_excursion
    holds it at 200 mV or less. Coupling at the release of the forced zero state lifts pcas
@@ -208,11 +211,11 @@ Runs on the grid of supply and temperature, extracted layout, 9 corners, VDD 1.1
 | G0 | the old bench (100 ns in the 1 us runs, 1 us in the 1 ms run, trapezoidal), MBN2 0.42/8 um | settle_ramp1us_pct 919 % at ss_rhigh, -40 C, 1.15 V; the run at ss, -15 C, 1.25 V did not finish in 20 minutes |
 | G1 | 10 ns, 1 us in the 1 ms run, gear, MBN2 0.42/8 um | all 378 met; t90_ramp1us_us at most 4.28 us (ss_rhigh, -40 C, 1.1 V), rail excursion at most 65 mV |
 | G2 | as G1, MBN2 two 1/12 um | one miss: the 1 ms ramp at ss_rhigh, -15 C, 1.15 V settled at 772 % with a rail excursion of 1325 mV |
-| G3 | the committed bench (10 ns, 20 ns in the 1 ms run, gear), MBN2 two 1/12 um | all 378 met |
+| G3 | 10 ns, 20 ns in the 1 ms run, gear, MBN2 two 1/12 um | all 378 met |
 
 G0 to G3 ran on the first cut's netlist.
 
-Run G3, the committed bench on the first cut's netlist, met every start-up row at all 378
+Run G3, the 10 ns bench on the first cut's netlist, met every start-up row at all 378
 points: t90_ramp1us_us at most 4.61 us (ss_rhigh, -40 C, 1.1 V), t90_ramp1ms_us 0 everywhere,
 t90_zero_us at most 0.85 us (ff_rhigh, 85 C, 1.4 V), settling within 0.0027 % (ff_rlow, 85 C,
 1.2 V) and a rail excursion of at most 64 mV (fs, 10 C, 1.4 V). The grid holds the crossings of
@@ -253,18 +256,94 @@ at -40 C and 1.1 V. The figures are the largest over codes 0, 16 and 31.
 On the committed netlist run G14 repeats the start-up at 1.1 V at ss_rhigh, sf and ff_rlow,
 -40 and 85 C, extracted. Every start-up row is met there: t90_ramp1us_us at most 7.23 us (sf,
 -40 C), t90_zero_us at most 0.83 us, settling within 2.71 % and a rail excursion of at most
-36.7 mV. The full grid of runs G8 and G11 has not been run since MSTP.
+36.7 mV. Run N5 covers the full grid since MSTP, with the present bench (section 6.1).
 
-MSTP alone cannot start the core. In the zero state ng is at VSS, so MBN1 is off and pcas stays
-near VDD, which holds the PMOS cascodes off. The fault no_startup, which removes both natives,
-must therefore still fail startup_zero_state. The converse is a gap. Without MSTP the start-up
-meets every row at 1.2 V and misses 20 us only at 1.1 V, and no row runs at 1.1 V, so no planted
-fault or row of CI would notice MSTP missing. The grid runs outside CI stand for that.
+The fault no_startup removed the two natives only until run Y1. There it failed
+startup_zero_state at 69 of its 81 values (200 us, the run length), but at 85 C MSTP, held on by
+the high sn, and the leakage of the fast NMOS corners lifted the faulted block out of the zero
+state within 7.5 us (fs) to 13.8 us (ff, ff_rhigh, ff_rlow). With MSTP pulling pg to VSS, MBP2
+lifts ncas and only pcas is left, which MBN1's off current seeds when hot (the fresh review of
+MSTP, finding M2). The fault now removes MSTP with the natives, and the faulted block stays in
+the zero state at all 9 corners at 85 C (run F1).
+
+MSTP itself is held by a project row. Without it the start-up meets every row at the table's
+1.2 V and misses 20 us only at 1.1 V. The row startup_ramp_1us_low_supply holds t90 after the
+1 us ramp at 1.1 V and -40 C, at ss_rhigh and sf, to 20 us: 4.86 and 7.23 us on the committed
+netlist (run N5). The planted fault no_pulldown removes MSTP, and the row then reads up to
+22.01 us at ss_rhigh and 21.63 us at sf, 4 of its 6 values over 20 us (run F2).
 
 Supply and line on the grid of temperatures, extracted layout, committed netlist (run G10): the
 supply at tt at most 3.54 uA (85 C, 1.4 V), at any corner at most 4.48 uA (ff_rlow, 85 C,
 1.4 V), where MPU conducts more into the sense pair; line at most 1.25 %/V (sf, -40 C).
 
+
+### 6.1 Time steps and their proof
+
+Runs G0 to G14 and S10 to S13 ran the earlier bench: 10 ns steps in runs 1 and 3 and 20 ns in
+run 2, at three codes, 300,300 timepoints a point. On the extracted layout one point (ss_rhigh,
+-40 C, 1.2 V) took 302 s alone on a core here, 1.0 ms a timepoint (run N1); the review measured
+725 s on a busy machine. The present bench spends its timepoints where the circuit switches.
+
+Where the circuit switches. In the 1 ms ramp the mean output first passes 1 % of I_op between
+253 us (0.30 V on the ramp, ff_rhigh, 85 C) and 746 us (0.90 V, sf, -40 C) (run N0, code 16, 9
+corners at -40 and 85 C, 1.2 V). At -40 C it rises fastest within 0.1 us of that time, at up to
+1.9 I_op a us; at 85 C it rises slowly, at 0.004 I_op a us at most. A window fixed in time would
+have to span the ramp from 0.3 to 0.95 V at every corner, so the deck finds its own corner's
+turn-on in a first pass with loose steps. With 1 us steps that pass ended in the normal state at
+all 15 points of run N0 at 1.15 V, G2's point among them, in about 1,230 timepoints.
+
+Breakpoints. After each breakpoint ngspice cuts its step to a tenth of the shorter of the last
+step and the next interval, and then lets it double each step. A breakpoint every q costs about
+4.5 timepoints a q and keeps the step near q/2 (run N1, on an RC circuit). The deck draws its
+breakpoints with two PULSE sources on nodes of their own; delay, period and count place each
+window.
+
+| run | forced spacing and window | loose maximum step | timepoints, code 16 |
+|---|---|---|---|
+| 1, 1 us ramp | 18 ns from 0 to 1.44 us, 40 ns from 1.5 to 11 us | 400 ns | 1,911 |
+| 2, 1 ms ramp, first pass | none | 2 us | 648 |
+| 2, second pass | 100 ns over 40 us from 10 us before the first pass's turn-on, and again from 10 us before its last rise through 90 % | 2 us | 4,473 |
+| 3, zero state | 40 ns from 0 to 5 us | 400 ns | 1,098 |
+
+Over the three codes that is 23,832 timepoints a point, against 300,300, at ss_rhigh, -40 C,
+1.2 V (run N3). The largest step in the 1 us ramp is 9.2 ns. KLU (`.options klu`) takes 0.92 ms a
+timepoint there against 1.30 ms for Sparse 1.3, with equal timepoints and iterations (run N1).
+One point takes 20 s alone on a core here and 29 to 38 s with eight runs on eight cores (run N3).
+
+A first candidate with 1 us loose steps in runs 1 and 3 damped the slow settling tail, whose time
+constant is about 2.6 us: 10 us into the zero-state run the output read 1.062 of I_op against
+1.071 for the 10 ns bench, and settle_zero_pct 0.62 % against 0.75 % (run N2). At 200 ns it read
+0.75 %, and 400 ns holds within the tolerances below. The settling measure now interpolates its
+window's first value at the window's start: between loose steps the first point after the start
+reads a decaying error up to one step late, and low.
+
+The study, every run on the extracted layout of the committed netlist. Tolerances: t90 within
+0.1 us or 3 %, whichever is larger, settling within 0.5 % points, rail excursion within 10 mV.
+
+| run | what | points | largest difference | verdicts |
+|---|---|---|---|---|
+| N3 | every spacing and loose step halved | ss_rhigh and sf, -40 C, 1.1 V; ff_rlow, 85 C, 1.4 V; ss_rhigh, -40 C, 1.2 V | t90 0.0016 us, settle 0.020 % points, rail 0.07 mV, 1 ms ramp's peak 0.002 % of I_op | equal |
+| N3r | the 10 ns bench | the same four points | t90 0.0039 us, settle 0.018 % points, rail 0 mV | equal |
+| N4, N4r | the 10 ns bench | the rows' 27 points | t90 0.0018 us, settle 0.029 % points, rail 0.0001 mV, peak 0.0013 % of I_op | equal |
+| N5 | the bench alone | 378: 9 corners, VDD 1.1 to 1.4 V by 0.05 V, -40 to 85 C by 25 C | | every start-up row met at every point |
+| N6 | halved, and the 10 ns bench | ss_rhigh, -40 C, 1.4 V, the grid's largest peak | t90 0.0014 us, settle 0.017 % points, rail 0 mV; peak 0.47 and 0.78 % of I_op | equal |
+
+On the grid (run N5) t90_ramp1us_us reads at most 7.23 us (sf, -40 C, 1.1 V), inside the forced
+window, t90_ramp1ms_us 0 everywhere, t90_zero_us at most 0.83 us (ss_rlow, -40 C, 1.1 V), the
+settling at most 4.03 % (ff_rhigh, 85 C, 1.4 V) and the rail excursion at most 38.7 mV
+(ff_rhigh, 10 C, 1.35 V). One point took 29 s on average with eight runs on eight cores. This is
+also the grid of supply and temperature for the start-up rows with MSTP, which run G14 left open.
+
+The 1 ms run's t90 reads 0 at every row point, so it tests nothing of that run. The post script
+also prints peak_ramp1ms_pct, the largest output over its I_op during the 1 ms ramp, which no
+row reads. It reads 100.01 to 100.11 % at the rows' 27 points (run N4), equal within 0.002 % of
+I_op when the steps are halved. On the grid it reaches 107.33 % at ss_rhigh, -40 C, 1.4 V, a
+spike at the moment the core turns on (0.89 V on the ramp, codes 16 and 31). There the bench
+reads it low: 107.80 % with the steps halved and 108.11 % with the 10 ns bench (run N6), 0.78 %
+of I_op apart, while t90, settling and rail excursion agree within 0.001 us, 0.02 % points and
+0 mV. Halving the second pass's spacing to 50 ns would cost about 45 % more timepoints a point,
+and no row reads the peak, so we left it. We kept codes 0, 16 and 31 in every run; no 32-code
+start-up run was made.
 
 ## 7. Two model libraries
 
@@ -382,35 +461,39 @@ first cut).
 
 ## 12. Results on the extracted layout
 
-Run S12 on the DAC before MSTP (section 6), extracted layout (Magic, parasitics "c"), 9 corners,
-the T rows at -40, 27 and 85 C, combined library.
+Run Y1, the whole `signoff run` of CI on commit fa7f873 (the DAC, MSTP and the present start-up
+bench), extracted layout (Magic, parasitics "c"), 9 corners, the T rows at -40, 27 and 85 C,
+combined library.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | supply_current, largest of 32 codes | <= 5 uA | 3.090 uA | tt, 27 C |
 | dac_monotonic, dac_monotonic_mc | >= 31 | 31 | every point and sample |
-| dnl | <= 0.5 LSB | 0.0044 LSB | ss_rhigh, -40 C |
-| dnl_mc | <= 0.5 LSB | 0.152 LSB | tt, sample 2 |
-| line_sensitivity, code 16 | <= 8 %/V | 1.549 %/V | sf, -40 C |
-| startup_ramp_1us, codes 0, 16, 31 | <= 20 us | 14.98 us | ss_rhigh, -40 C |
+| dnl | <= 0.5 LSB | 0.0131 LSB | ss_rhigh, 27 C |
+| dnl_mc | <= 0.5 LSB | 0.175 LSB | tt, sample 21 |
+| line_sensitivity, code 16 | <= 8 %/V | 1.550 %/V | sf, -40 C |
+| startup_ramp_1us, codes 0, 16, 31 | <= 20 us | 2.58 us | sf, -40 C |
 | startup_ramp_1ms | <= 20 us | 0 us | every point |
-| startup_zero_state | <= 20 us | 11.17 us | ss_rhigh, -40 C |
-| startup_settle_ramp1us (project) | <= 10 % | 6.39 % | ss_rhigh, -40 C |
-| startup_settle_zero (project) | <= 10 % | 2.93 % | ss_rhigh, -40 C |
-| startup_rail_excursion (project) | <= 200 mV | 51.8 mV | ff_rhigh, 85 C |
+| startup_zero_state | <= 20 us | 0.57 us | ss_rlow, -40 C |
+| startup_settle_ramp1us (project) | <= 10 % | 3.57 % | ff_rhigh, 85 C |
+| startup_settle_ramp1ms (project) | <= 10 % | 0.0013 % | ff, 85 C |
+| startup_settle_zero (project) | <= 10 % | 3.87 % | ff_rhigh, 85 C |
+| startup_rail_excursion (project) | <= 200 mV | 38.1 mV | sf, 85 C |
 | startup_zero_forced (project) | <= 10 % | 0.0070 % | ff_rhigh, 85 C |
 | gm_r_drift (project), code 16 | <= 5 % | 3.25 % | fs |
 | area (stretch) | <= 20000 um2 | 102368 um2 | missed |
 | supply_current_all (stretch) | <= 5 uA | 4.520 uA | ff_rlow, 85 C |
 
-The fault no_startup did not finish within its 60 minutes while other runs shared the machine,
-so S12's verdict was SIGNOFF FAIL. signoff/bias_core.toml now sets patience = 3. Run S13, the
-spec rows alone on the committed netlist with MSTP, met every built row again: supply 3.090 uA,
-dnl 0.0131 LSB (ss_rhigh, 27 C), dnl_mc 0.175 LSB (tt, sample 21), both monotonic rows 31, line
-1.550 %/V (sf, -40 C), startup_ramp_1us 2.58 us (sf, -40 C), startup_zero_state 0.57 us
-(ss_rlow, -40 C), settling within 3.88 %, rail excursion 38.2 mV (sf, 85 C), gm_r_drift 3.25 %
-(fs). Its faults were not run. The table below
-is run S10, before the DAC.
+[[rebuilt]], DRC, LVS and extraction passed; the lock check reads N/A in a clone with no
+../shared beside it. The planted
+fault no_startup was caught (section 14). Verdict SIGNOFF OPEN: every failure is on
+signoff/pending, the trim and match rows and two faults with no bench yet. The same rows read
+alike in run S13 with the 10 ns bench.
+
+Run S12, on the DAC before MSTP, read startup_ramp_1us 14.98 us and startup_zero_state 11.17 us
+at ss_rhigh, -40 C, and settling up to 6.39 %; its fault no_startup ran out of its 60 minutes
+with runs G12 and G13 on the machine, so S12's verdict was SIGNOFF FAIL. The table below is run
+S10, before the DAC.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -426,10 +509,8 @@ is run S10, before the DAC.
 | area (stretch) | <= 20000 um2 | 57212 um2 | missed |
 | supply_current_all (stretch) | <= 5 uA | 4.006 uA | ff_rlow, 85 C |
 
-Verdict SIGNOFF OPEN: every failure is on signoff/pending (rows and faults with no bench yet).
-[[rebuilt]] passes: the committed netlist equals the one `make size` wrote. gm_r at 27 C reads
-1.211 (fs) to 1.367. DRC, LVS and extraction pass. The planted fault no_startup (both natives
-removed from netlist and plan) fails startup_zero_state at all 27 points (200 us, the run length).
+S10's verdict was SIGNOFF OPEN, with gm_r at 27 C from 1.211 (fs) to 1.367, and its fault
+no_startup failed startup_zero_state at all 27 points (200 us, the run length).
 
 ## 13. Trim DAC
 
@@ -515,7 +596,71 @@ The DAC's 32-code sweep in the kit's ngspice library over VDD 1.1, 1.2 and 1.4 V
    27 C and tt, -40 C). A transient from that state returns to the normal state within 50 us, so
    it is no state of the circuit. A nodeset on pcas moved which point failed. The dac bench would
    read such a code as a falling step and fail its rows, never pass them. signoff's library
-   showed none in the 27 points and 40 samples of run X2.
+   showed none in the 27 points and 40 samples of run X2. Runs X6 and X7 came before MSTP.
+   With MSTP a high sn pulls pg down, which should keep the PMOS side from staying off there.
+   That is the fresh review's reasoning, and we have not run the sweep again.
+
+## 14. CI budget
+
+CI, `.ci/run`, must finish within 60 minutes on 2 cores; CI's own limit is 120 minutes. Run Y1
+is `taskset -c 0,1 bash .ci/run` on a clean clone of fa7f873 with an empty HOME, while run N5
+kept six other cores of the machine busy. It passed in 2329 s (38.8 min), SIGNOFF OPEN.
+
+| stage | Y1, 2 cores |
+|---|---|
+| tools, kit, `make venv` | 14 s |
+| `make test`, 363 tests | 206 s |
+| `make size`, 8 tables, the equations and the report's 46 runs | 326 s |
+| `make design` | 3 s |
+| signoff: lock, rebuilt, extraction, LVS, DRC | 37 s |
+| signoff: spec | 1183 s |
+| signoff: faults | 595 s |
+| all | 2329 s |
+
+`make size` builds its eight device tables in one pool, about 20 s less on 2 cores than the five
+pools it used before (run Q2). Of its 258 to 295 s there, the tables took 62 to 76 s, the
+equations 137 to 155 s in one Python process and the report's runs 56 to 69 s. We kept the
+table grids. Against direct operating points at the off-grid points of tests/test_tables.py and
+over the region where the circuit works (run Q1), a VGS step of 50 mV read id_w 2.66 % off, the
+fine VDS step at 50 mV 2.13 %, a VSB point dropped 1.8 to 4.2 %, a W line dropped up to 14.8 %;
+only the L line at 12 um could go (0.53 %). A thinner grid would also re-size the netlist.
+
+Each bench's runs in the sign-off, with the seconds of one run on 2 busy cores from the times
+of its run folder's files (run Y1). A bench's minutes are three times its longest run, rounded
+up, with patience = 1, so one hung run fails within 4 minutes and leaves CI its verdict.
+
+| bench | runs in spec | runs in faults | seconds a run, mean and longest | core-seconds in all | minutes |
+|---|---|---|---|---|---|
+| startup | 27, 9 corners at -40, 27, 85 C | 27, no_startup | 34.9 and 58.7 (spec), 42.4 and 71.7 (fault) | 943 and 1144 | 4 |
+| startup at 1.1 V, -40 C | 2, ss_rhigh and sf | 2, no_pulldown | not in Y1 | | 4 |
+| dac | 67, 27 points and 40 samples | 0 | 15.4 and 37.8 | 1031 | 2 |
+| supply | 28, tt and the stretch row's 27 points | 0 | 10.3 and 44.0 | 289 | 3 |
+| line | 27 | 0 | 1.9 and 2.7 | 52 | 1 |
+| gmr | 9, each three temperatures | 0 | about 2 and 3 | 25 | 1 |
+| headroom, line_stages, startup_budget, untrimmed | none, no row reads them | 0 | 0.6 to 0.8 and 1.2, schematic, `--samples 40` | | 1 |
+
+In the fault stage signoff kept two runs going at once on the 2 cores: 1144 core-seconds of
+no_startup took 584 s. The faulted copy of Y1, the natives removed and MSTP kept, wrote about as
+many timepoints a point as the good block, about 21,000, since it still turned on during the
+ramps at most points.
+
+Since Y1 the project adds the row startup_ramp_1us_low_supply, two start-up runs in spec, and
+the fault no_pulldown, two start-up runs and one `make design` in faults (section 6).
+
+The start-up deck holds 23,832 timepoints a point (section 6.1), against 300,300 in the earlier
+bench, whose one point took 302 s alone on a core (run N1) and 650 to 725 s on a busy 8-core
+machine. The largest minutes times patience, 4 minutes, plus the rest of CI is far inside
+CI's 120 minutes.
+
+Room for the work to come. Y1 leaves 21 minutes of the 60. The trim bench runs a search and a
+32-code sweep on each of 9 corners, 40 samples at tt and 40 samples at each of ff_rhigh and
+ss_rlow, 129 runs, and res_half_length runs it at 9 corners more. At the dac bench's 15 s a
+run that is about 2,100 core-seconds, 17 minutes on 2 cores; the match bench and mirror_finger
+add 80 operating points. That fits with little to spare, so the trim bench's cost per code is
+the next place to look. Each code's `reset` and `op` there takes 0.3 s, most of it dynamic gmin
+stepping that res_xhigh_po's voltage-dependent body forces (section 8). A DC sweep of a code
+voltage through B-source trim inputs did not help: 8.8 s for the 32 codes against 10.2 s, with
+16,448 iterations, gmin stepping at every point (run N7, ss_rhigh, -40 C, extracted).
 
 ## Runs
 
@@ -626,7 +771,7 @@ the kit's ngspice library through sentrim's header.
 - S12: `signoff run signoff/bias_core.toml` on commit 6a4c27d (the DAC, sense pair 8/1 um,
   before MSTP). Lock, [[rebuilt]], DRC, LVS and extraction passed and every built spec row was
   met. The fault no_startup ran out of its 60 minutes with runs G12 and G13 on the machine, so
-  the verdict read SIGNOFF FAIL. A whole run after MSTP has not been made yet.
+  the verdict read SIGNOFF FAIL. Run Y1 is the first whole run after MSTP.
 - G12: `signoff sim signoff/bias_core.toml startup --corner ss_rhigh,ss,sf,tt --at temp=-40
   --at vdd=1.1,1.15`, extracted layout, commit 6a4c27d.
 - G13: the first command of G12 at 1.1 V on scratch copies of commit 6a4c27d, each laid out and
@@ -644,3 +789,35 @@ the kit's ngspice library through sentrim's header.
   committed netlist, tests/fixtures/dac_tt_codes.txt; within 5.3e-6 of run X2's curve.
 - U4: 40 units of candidate sizes (1.3/37, 1.5/42, 1.2/34 um and others) at M3's gate voltage,
   four seeds, through sentrim's header: 1.3/37 um read 1.62 to 2.04 %.
+- N0: start-up probes of the 1 ms run at code 16, extracted layout: `signoff sim` of a probe
+  deck with 20 ns steps at the 9 corners, -40 and 85 C, 1.2 V (turn-on times and, at six corners
+  and three temperatures, waveforms), and with 1 us steps at ss_rhigh, ss, sf, tt and ff_rlow,
+  -40, -15 and 85 C, 1.15 V.
+- N1: timepoints and time of the 10 ns bench at ss_rhigh, -40 C, 1.2 V, extracted, alone on a
+  core (302 s); run 1's first 20 us at code 16 with Sparse 1.3 and with KLU (2,018 timepoints,
+  2.62 and 1.86 s); the breakpoint pattern of a PULSE source on an RC circuit.
+- N2: first candidates at ss_rhigh, -40 C, 1.2 V: loose steps of 1 us in all runs, with trtol 1,
+  2 and 7, and of 200 ns in runs 1 and 3.
+- N3: `signoff sim signoff/bias_core.toml startup` at ss_rhigh and sf, -40 C, 1.1 V, ff_rlow,
+  85 C, 1.4 V and ss_rhigh, -40 C, 1.2 V, extracted, with the present bench, with every spacing
+  and loose step halved, and (N3r) with the 10 ns bench; a copy printing its timepoints.
+- N4: `signoff sim signoff/bias_core.toml startup`, the rows' 27 points, extracted. N4r: the
+  10 ns bench at the same points.
+- N5: `signoff sim signoff/bias_core.toml startup --at vdd=1.1,1.15,1.2,1.25,1.3,1.35,1.4
+  --at temp=-40,-15,10,35,60,85`, 9 corners, 378 points, extracted, commit c180633.
+- N6: the present bench at ss_rhigh, -40 C, 1.4 V with every step halved and with the 10 ns
+  bench, the grid's largest peak of the 1 ms run.
+- N7: the dac bench's 32 codes at ss_rhigh, -40 C, extracted, by `reset` and `op` and by a DC
+  sweep of a code voltage through B-source trim inputs, each alone on a core.
+- Q1: tables of the three devices at tt, 27 C with grid lines dropped, against one direct
+  operating point a device at the 59 off-grid points of tests/test_tables.py and over the
+  working region (gm/ID 4 to 20 /V, VDS 50 mV over VDSAT to 1.2 V, W 1 to 8 um, L 1 to 16 um).
+- Q2: `taskset -c 0,1 make size` in fresh clones with no build/, twice with the tables built in
+  five pools and twice in one; netlist and report equal to the committed ones each time.
+- F1: `signoff sim signoff/bias_core.toml startup --at temp=85` at the 9 corners on a copy
+  with tests/faults/no_startup.patch applied (natives and MSTP removed), laid out and extracted.
+- F2: `signoff sim signoff/bias_core.toml startup --corner ss_rhigh,sf --at temp=-40 --at vdd=1.1`
+  on a copy with tests/faults/no_pulldown.patch applied, laid out and extracted.
+- Y1: `taskset -c 0,1 bash .ci/run` on a clean clone of fa7f873 with an empty HOME, while run N5
+  used six other cores: passed in 2329 s, SIGNOFF OPEN, no_startup caught.
+
