@@ -31,13 +31,14 @@ def alternating(time, amplitude):
 
 
 def row_max(figure):
-    """The max of the one row on startup.FIGURE, in the project's table or the locked one."""
+    """The tightest max of the rows on startup.FIGURE, in the project's table or the locked one."""
     rows = []
     for name in ("bias_core.toml", "bias_core.limits.toml"):
         config = tomllib.loads((ROOT / "signoff" / name).read_text())
         rows += [row for row in config.get("spec", []) if row["figure"] == f"startup.{figure}"]
-    assert len(rows) == 1, f"{len(rows)} rows hold startup.{figure}"
-    return rows[0]["max"]
+    assert rows, f"no row holds startup.{figure}"
+    assert all("max" in row for row in rows), f"a row on startup.{figure} has no max"
+    return min(row["max"] for row in rows)
 
 
 def rail_limit_mv():

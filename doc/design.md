@@ -314,8 +314,8 @@ A first candidate with 1 us loose steps in runs 1 and 3 damped the slow settling
 constant is about 2.6 us: 10 us into the zero-state run the output read 1.062 of I_op against
 1.071 for the 10 ns bench, and settle_zero_pct 0.62 % against 0.75 % (run N2). At 200 ns it read
 0.75 %, and 400 ns holds within the tolerances below. The settling measure now interpolates its
-window's first value at the window's start: between loose steps the first point after the start
-reads a decaying error up to one step late, and low.
+window's first value at the window's start, since between loose steps the first point after the
+start reads a decaying error up to one step late, and low.
 
 The study, every run on the extracted layout of the committed netlist. Tolerances: t90 within
 0.1 us or 3 %, whichever is larger, settling within 0.5 % points, rail excursion within 10 mV.
@@ -484,11 +484,10 @@ combined library.
 | area (stretch) | <= 20000 um2 | 102368 um2 | missed |
 | supply_current_all (stretch) | <= 5 uA | 4.520 uA | ff_rlow, 85 C |
 
-[[rebuilt]], DRC, LVS and extraction passed; the lock check reads N/A in a clone with no
-../shared beside it. The planted
-fault no_startup was caught (section 14). Verdict SIGNOFF OPEN: every failure is on
-signoff/pending, the trim and match rows and two faults with no bench yet. The same rows read
-alike in run S13 with the 10 ns bench.
+[[rebuilt]], DRC, LVS and extraction passed, and the lock check read N/A in a clone with no
+../shared beside it. The planted fault no_startup was caught (section 6). Verdict SIGNOFF OPEN,
+with every failure on signoff/pending, the trim and match rows and two faults with no bench yet.
+The same rows read alike in run S13 with the 10 ns bench.
 
 Run S12, on the DAC before MSTP, read startup_ramp_1us 14.98 us and startup_zero_state 11.17 us
 at ss_rhigh, -40 C, and settling up to 6.39 %; its fault no_startup ran out of its 60 minutes
@@ -664,7 +663,8 @@ voltage through B-source trim inputs did not help: 8.8 s for the 32 codes agains
 
 ## Runs
 
-On 2026-12-21 (the first cut) and 2026-12-22 (the sizing), ngspice 45, on this machine.
+On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC) and 2026-12-22 and 23 (runs
+N0 to N7, F1, F2, Q1, Q2 and Y1, the CI budget), ngspice 45, on this machine, an 8-core one.
 signoff's runs use the kit's combined library; runs C2, C8, D1 to D5, M0, E0 to E11 and Z1 to Z3
 the kit's ngspice library through sentrim's header.
 
