@@ -18,8 +18,6 @@
 * tr: the ramp time; zs = 1 holds VDD steady from t = 0 and forces the zero state
 .param tr=1u zs=1
 .options method=gear
-* KLU takes about 70 % of Sparse 1.3's time a timepoint here (run N1)
-.options klu
 VDD vdd 0 PWL(0 {vdd*zs} {tr} {vdd})
 * two windows of breakpoints, every bq from bt for bn periods of four and every cq from ct for
 * cn periods, on nodes that carry nothing else

@@ -179,10 +179,10 @@ clarity.
      - The start-up deck holds 300,300 timepoints a point, 725 s on a busy machine, and CI runs
        54 points of it; CI did not finish in 117 minutes on 8 cores.
      - high
-     - Breakpoints force small steps only where the circuit switches, gear's error control runs
-       under a loose step elsewhere, KLU solves the matrix; the deck is budgeted in timepoints in
-       the CI budget of the design notes, with each bench's runs and core-seconds.
-     - Run N3: 23,832 timepoints a point, 20 s alone on a core against 302 s for the 10 ns bench
+     - Breakpoints force small steps only where the circuit switches, and gear's error control
+       runs under a loose step elsewhere. The deck is budgeted in timepoints in the CI budget of
+       the design notes, with each bench's runs and core-seconds.
+     - Run N3: 23,832 timepoints a point, 27 s alone on a core against 302 s for the 10 ns bench
        (run N1). Run Y1: ``taskset -c 0,1 bash .ci/run`` on a clean clone passed in 38.8 min.
        Closed.
    * - R22

@@ -306,9 +306,11 @@ window.
 | 3, zero state | 40 ns from 0 to 5 us | 400 ns | 1,098 |
 
 Over the three codes that is 23,832 timepoints a point, against 300,300, at ss_rhigh, -40 C,
-1.2 V (run N3). The largest step in the 1 us ramp is 9.2 ns. KLU (`.options klu`) takes 0.92 ms a
-timepoint there against 1.30 ms for Sparse 1.3, with equal timepoints and iterations (run N1).
-One point takes 20 s alone on a core here and 29 to 38 s with eight runs on eight cores (run N3).
+1.2 V (run N3). The largest step in the 1 us ramp is 9.2 ns. One point takes 27 s alone on a
+core here (run N1). KLU took 0.92 ms a timepoint against 1.30 ms for Sparse 1.3 on run 1's
+first 20 us at fixed 10 ns steps and about a fifth off the whole present deck, but it lost two
+operating points in sentrim's header (section 7), so the deck keeps Sparse 1.3. The study's runs
+N2 to N6 ran on KLU; its figures and Sparse's agree within 1e-7 at ss_rhigh, -40 C (run N1).
 
 A first candidate with 1 us loose steps in runs 1 and 3 damped the slow settling tail, whose time
 constant is about 2.6 us: 10 us into the zero-state run the output read 1.062 of I_op against
@@ -367,23 +369,33 @@ signoff's temperature rows miss the resistor's drift, so a 'tool:' row on signof
 it, and `sentrim corners` with the ngspice library stands in for the temperature rows on the
 extracted netlist.
 
-Run C8: `sentrim corners --corners tt,ff,ss,fs,sf,ss_rhigh,ss_rlow,ff_rhigh,ff_rlow --temps -40,85 --netlist extracted`
-(results/corners.json). Side by side with signoff's run S10 at the same corners and -40 and 85 C:
+Run C9: `sentrim corners --corners tt,ff,ss,fs,sf,ss_rhigh,ss_rlow,ff_rhigh,ff_rlow --temps -40,85 --netlist extracted`
+on the committed netlist with the DAC and MSTP and the present start-up bench
+(results/corners.json). Side by side with signoff's run Y1 at the same corners and -40 and 85 C:
 
-| row | limit | signoff, combined library (S10) | sentrim, ngspice library (C8) |
+| row | limit | signoff, combined library (Y1) | sentrim, ngspice library (C9) |
 |---|---|---|---|
-| supply_current_all (stretch) | <= 5 uA | 4.006 uA, ff_rlow, 85 C | 4.40 uA, ss_rlow, 85 C |
-| line_sensitivity | <= 8 %/V | 1.25 %/V, sf, -40 C | 1.36 %/V, sf, -40 C |
-| startup_ramp_1us | <= 20 us | 6.53 us, ss_rhigh, -40 C | 7.03 us, ss_rhigh, -40 C |
+| supply_current_all (stretch) | <= 5 uA | 4.520 uA, ff_rlow, 85 C | 4.938 uA, ss_rlow, 85 C |
+| dnl | <= 0.5 LSB | 0.0131 LSB, ss_rhigh, 27 C (27 points) | 0.0059 LSB, fs, -40 C |
+| line_sensitivity | <= 8 %/V | 1.550 %/V, sf, -40 C | 1.665 %/V, sf, -40 C |
+| startup_ramp_1us | <= 20 us | 2.58 us, sf, -40 C | 2.30 us, ss_rhigh, -40 C |
 | startup_ramp_1ms | <= 20 us | 0 us | 0 us |
-| startup_zero_state | <= 20 us | 4.12 us, ss_rhigh, -40 C | 5.18 us, ss_rhigh, -40 C |
-| startup_settle_* (project) | <= 10 % | 0.0012 %, ff, 85 C | 0.0004 %, sf and ff_rhigh, 85 C |
-| startup_rail_excursion (project) | <= 200 mV | 43.0 mV, ff_rlow, 85 C | 45.6 mV, ff_rhigh, 85 C |
-| startup_zero_forced (project) | <= 10 % | 0.0050 %, ff_rhigh, 85 C | 0.0038 %, ff_rhigh, 85 C |
-| gm_r_drift (project) | <= 5 % | 2.22 %, fs | 3.64 %, fs |
+| startup_zero_state | <= 20 us | 0.57 us, ss_rlow, -40 C | 0.69 us, ss_rlow, -40 C |
+| startup_settle_* (project) | <= 10 % | 3.87 %, ff_rhigh, 85 C | 4.42 %, fs, 85 C |
+| startup_rail_excursion (project) | <= 200 mV | 38.1 mV, sf, 85 C | 34.7 mV, ff_rhigh, -40 C |
+| startup_zero_forced (project) | <= 10 % | 0.0070 %, ff_rhigh, 85 C | 0.0054 %, ff_rhigh, 85 C |
+| gm_r_drift (project) | <= 5 % | 3.25 %, fs | 3.99 %, ff |
 
-Every binding row C8 judges is met. The resistor's drift shows most in gm_r_drift, 3.64 % against
-2.22 % without it, and in the supply, 4.40 uA at ss_rlow, 85 C against the stretch row's 5 uA.
+Every binding row C9 judges is met; the row on the start-up at 1.1 V is left to signoff, since
+`sentrim corners` runs each corner at its own supply. The resistor's drift shows most in the
+supply, 4.938 uA at ss_rlow, 85 C against the stretch row's 5 uA, and in gm_r_drift, 3.99 %
+against 3.25 % without it. Run C8 on the fixed-mirror design read 4.40 uA and 3.64 %.
+
+A first run of C9 with the start-up bench on KLU lost the operating point at ss and ss_rlow,
+-40 C. Dynamic and true gmin stepping and source stepping failed there, and only ngspice's
+transient operating point found a solution, which sentrim counts as a void run. With Sparse 1.3
+the same decks converged by dynamic gmin stepping, and their figures agree with KLU's within
+1e-7 at ss_rhigh, -40 C (run N1). So the deck keeps Sparse 1.3.
 
 ## 8. False DC solutions of the resistor (finding K2)
 
@@ -418,7 +430,7 @@ branches of 0.5 uA; the operating point then converged at all 27 points, and the
 | tt, 27 C (binding, limit 5 uA, goal 2.5 uA) | 2.728 | S10, extracted layout |
 | largest of 9 corners x 3 temperatures (stretch) | 4.006 at ff_rlow, 85 C | S10 |
 | largest on the grid of 9 corners, VDD 1.1 to 1.4 V, -40 to 85 C | 4.484 at ff_rlow, 85 C, 1.4 V (3.536 at tt, 85 C, 1.4 V) | G10 |
-| largest of 9 corners at -40 and 85 C, ngspice library | 4.40 at ss_rlow, 85 C | C8 |
+| largest of 9 corners at -40 and 85 C, ngspice library | 4.938 at ss_rlow, 85 C | C9 |
 
 The current at tt, 27 C splits into the core (two branches of 0.496 uA), the diode (0.99 uA), the
 ncas bias (0.50 uA, MBP2 at M3's W/L, section 2) and the pcas bias (0.22 uA), as ngspice reads
@@ -672,7 +684,9 @@ the kit's ngspice library through sentrim's header.
   2026-12-21 (git history of this file). Their figures describe the hand-sized netlist.
 - B6, H8, H9, L4, M3: the `signoff sim` commands above on the committed netlist. M3 is
   `signoff sim signoff/bias_core.toml untrimmed --schematic --samples 40`.
-- C8: the `sentrim corners` command of section 7 on the committed netlist, results/corners.json.
+- C8: the `sentrim corners` command of section 7 on the netlist of the fixed mirror.
+- C9: the same on the committed netlist and the present start-up bench, results/corners.json;
+  a first try with the bench on KLU lost two operating points (section 7).
 - D1 to D5: benches/gmr.py through sentrim's header at fs, tt and ff on scratch netlists whose
   core pair was changed and whose resistor was solved again by the sizing model. D1: K = 8,
   6.7/8.1 um (gm/ID 19). D2: K = 8, 6.4/16 um (15.7). D3: K = 8, 4.8/16 um (14.3). D4: K = 16,
@@ -795,7 +809,9 @@ the kit's ngspice library through sentrim's header.
   -40, -15 and 85 C, 1.15 V.
 - N1: timepoints and time of the 10 ns bench at ss_rhigh, -40 C, 1.2 V, extracted, alone on a
   core (302 s); run 1's first 20 us at code 16 with Sparse 1.3 and with KLU (2,018 timepoints,
-  2.62 and 1.86 s); the breakpoint pattern of a PULSE source on an RC circuit.
+  2.62 and 1.86 s); the present deck there with KLU and with Sparse 1.3 (31 and 35 s beside one
+  other run, 27 s alone with Sparse 1.3); the breakpoint pattern of a PULSE source on an RC
+  circuit.
 - N2: first candidates at ss_rhigh, -40 C, 1.2 V: loose steps of 1 us in all runs, with trtol 1,
   2 and 7, and of 200 ns in runs 1 and 3.
 - N3: `signoff sim signoff/bias_core.toml startup` at ss_rhigh and sf, -40 C, 1.1 V, ff_rlow,
