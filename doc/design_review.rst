@@ -183,8 +183,8 @@ clarity.
        runs under a loose step elsewhere. The deck is budgeted in timepoints in the CI budget of
        the design notes, with each bench's runs and core-seconds.
      - Run N3: 23,832 timepoints a point, 27 s alone on a core against 302 s for the 10 ns bench
-       (run N1). Run Y1: ``taskset -c 0,1 bash .ci/run`` on a clean clone passed in 38.8 min.
-       Closed.
+       (run N1). Run Y2: ``taskset -c 0,1 bash .ci/run`` on a clean clone passed in 33.3 min,
+       and in 38.8 min with six other cores busy (run Y1). Closed.
    * - R22
      - A study against the reference at the rows' 27 points only would catch a deck with G2's
        rate of false states one time in four, and run 2's t90 reads 0 there.
@@ -201,13 +201,13 @@ clarity.
      - patience = 3 and 50 minutes let one hung start-up run hold CI 150 minutes, past CI's limit.
      - high
      - patience = 1; each bench's minutes three times its longest run on 2 busy cores.
-     - The CI budget of the design notes (run Y1): startup 4 minutes (longest run 71.7 s, in the
-       fault), dac 2, supply 3, line and gmr 1. Closed.
+     - The CI budget of the design notes (runs Y1 and Y2): startup 4 minutes (longest run 71.7 s,
+       in a fault), dac 2, supply 3, line and gmr 1. Closed.
    * - R24
      - Thinner table grids re-size the netlist, so a study's reference would belong to another
        design.
      - medium
-     - The grids are kept: ``make size`` took 326 s on 2 cores (run Y1), within 10 minutes, and a
+     - The grids are kept: ``make size`` took 278 s on 2 cores (run Y2), within 10 minutes, and a
        grid study showed only L 12 um could go (run Q1, section 14 of the design notes). The netlist and layout are unchanged, so every run of the start-up
        study ran the committed design.
      - tests/test_tables.py: the look-up against direct operating points at 59 off-grid points,
@@ -257,14 +257,14 @@ clarity.
      - Project row startup_ramp_1us_low_supply (t90 after the 1 us ramp at 1.1 V, -40 C, ss_rhigh
        and sf, at most 20 us) and the planted fault no_pulldown, MSTP removed.
      - Run N5: the committed netlist reads 4.86 and 7.23 us there. Run F2: no_pulldown reads up
-       to 22.01 us, 4 of 6 values over 20 us. Closed once CI catches it (run Y2).
+       to 22.01 us, 4 of 6 values over 20 us, and CI caught it (run Y2). Closed.
    * - M2
      - The fault no_startup left MSTP in, and at 85 C MSTP and leakage lifted the faulted block
        out of the zero state at fs, ff, ff_rhigh and ff_rlow (7.5 to 13.8 us, run Y1).
      - medium
      - The patch now removes MST1, MST2 and MSTP, the start-up devices.
-     - Run F1: the faulted block stays in the zero state (200 us) at all 9 corners at 85 C.
-       Closed once CI catches it (run Y2).
+     - Run F1: the faulted block stays in the zero state (200 us) at all 9 corners at 85 C. In
+       run Y2 it read 200 us at all 27 points. Closed.
    * - M3
      - MSTP pulls pg to VSS within about 0.2 us, so the outputs may overshoot after the ramp and
        the release, and nothing reads that peak. The settle rows rose from 0.0012 % (S10) to

@@ -2,42 +2,27 @@
 # Writes tests/faults/no_pulldown.patch from the committed netlist and layout plan; run it from the
 # project's root whenever either file's lines move.
 set -euo pipefail
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/a/layout" "$work/a/netlist"
-cp layout/bias_core_plan.toml "$work/a/layout/"
-cp netlist/bias_core.spice "$work/a/netlist/"
-cp -r "$work/a" "$work/b"
-python3 - "$work/b" <<'PY'
+source "$(dirname "${BASH_SOURCE[0]}")/write_patch.sh"
+edit='
 import sys
 from pathlib import Path
 root = Path(sys.argv[1])
 plan = root / "layout" / "bias_core_plan.toml"
 text = plan.read_text()
-entry = '"XMSN2", "XMSTP", "XR1",'
+entry = "\"XMSN2\", \"XMSTP\", \"XR1\","
 if text.count(entry) != 1:
-    sys.exit("no_pulldown.sh: the plan's core_n row does not hold XMSTP where the patch expects it")
-plan.write_text(text.replace(entry, '"XMSN2", "XR1",'))
+    sys.exit("no_pulldown.sh: the plan'"'"'s core_n row does not hold XMSTP where the patch expects it")
+plan.write_text(text.replace(entry, "\"XMSN2\", \"XR1\","))
 netlist = root / "netlist" / "bias_core.spice"
 lines = netlist.read_text().splitlines(keepends=True)
 kept = [line for line in lines if not line.startswith("XMSTP ")]
 if len(kept) != len(lines) - 1:
     sys.exit("no_pulldown.sh: the netlist does not hold XMSTP once")
 netlist.write_text("".join(kept))
-PY
-(
-    printf '%s\n' "Deliberate test bug (planted fault no_pulldown): removes the start-up pull-down XMSTP" \
-        "from the netlist and from the plan's core_n row, so that schematic and layout lose it alike." \
-        "Without it pg falls slowly after a 1 us ramp to 1.1 V at -40 C, and signoff must fail" \
-        "startup_ramp_1us_low_supply. Applied by signoff to a copy of the project, never to the" \
-        "project. Written by tests/faults/no_pulldown.sh."
-    cd "$work"
-    for file in layout/bias_core_plan.toml netlist/bias_core.spice; do
-        # diff exits 1 when the files differ, which they must, and 2 on trouble
-        status=0
-        diff -u "a/$file" "b/$file" > "$work/patch.diff" || status=$?
-        [ "$status" -eq 1 ] || { echo "no_pulldown.sh: diff of $file exited $status" >&2; exit 1; }
-        sed -e "s|^--- a/\([^\t]*\).*|--- a/\1|" -e "s|^+++ b/\([^\t]*\).*|+++ b/\1|" "$work/patch.diff"
-    done
-) > tests/faults/no_pulldown.patch.new
-mv tests/faults/no_pulldown.patch.new tests/faults/no_pulldown.patch
+'
+header="Deliberate test bug (planted fault no_pulldown): removes the start-up pull-down XMSTP
+from the netlist and from the plan's core_n row, so that schematic and layout lose it alike.
+Without it pg falls slowly after a 1 us ramp to 1.1 V at -40 C, and signoff must fail
+startup_ramp_1us_low_supply. Applied by signoff to a copy of the project, never to the
+project. Written by tests/faults/no_pulldown.sh."
+write_patch no_pulldown "$edit" "$header"

@@ -2,19 +2,14 @@
 # Writes tests/faults/no_startup.patch from the committed netlist and layout plan; run it from the
 # project's root whenever either file's lines move.
 set -euo pipefail
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/a/layout" "$work/a/netlist"
-cp layout/bias_core_plan.toml "$work/a/layout/"
-cp netlist/bias_core.spice "$work/a/netlist/"
-cp -r "$work/a" "$work/b"
-python3 - "$work/b" <<'PY'
+source "$(dirname "${BASH_SOURCE[0]}")/write_patch.sh"
+edit='
 import sys
 from pathlib import Path
 root = Path(sys.argv[1])
 plan = root / "layout" / "bias_core_plan.toml"
 text = plan.read_text()
-row = '''# The start-up natives (3.3 V devices in thick oxide), in a row of their own.
+row = """# The start-up natives (3.3 V devices in thick oxide), in a row of their own.
 [[row]]
 name = "startup"
 gap = 1.5
@@ -22,34 +17,24 @@ devices = [
     "XMST1", "XMST2",
 ]
 
-'''
+"""
 if row not in text:
-    sys.exit("no_startup.sh: the plan's start-up row is not where the patch expects it")
+    sys.exit("no_startup.sh: the plan'"'"'s start-up row is not where the patch expects it")
 text = text.replace(row, "")
-entry = '"XMSN2", "XMSTP", "XR1",'
+entry = "\"XMSN2\", \"XMSTP\", \"XR1\","
 if text.count(entry) != 1:
-    sys.exit("no_startup.sh: the plan's core_n row does not hold XMSTP where the patch expects it")
-plan.write_text(text.replace(entry, '"XMSN2", "XR1",'))
+    sys.exit("no_startup.sh: the plan'"'"'s core_n row does not hold XMSTP where the patch expects it")
+plan.write_text(text.replace(entry, "\"XMSN2\", \"XR1\","))
 netlist = root / "netlist" / "bias_core.spice"
 lines = netlist.read_text().splitlines(keepends=True)
 kept = [line for line in lines if not line.startswith(("XMST1 ", "XMST2 ", "XMSTP "))]
 if len(kept) != len(lines) - 3:
     sys.exit("no_startup.sh: the netlist does not hold XMST1, XMST2 and XMSTP once each")
 netlist.write_text("".join(kept))
-PY
-(
-    printf '%s\n' "Deliberate test bug (planted fault no_startup): removes the start-up devices, the natives" \
-        "XMST1 and XMST2 and the pull-down XMSTP, from the netlist and the layout plan, so that" \
-        "schematic and layout lose them alike. Without them the core stays in its zero-current state" \
-        "and signoff must fail startup_zero_state. Applied by signoff to a copy of the project, never" \
-        "to the project. Written by tests/faults/no_startup.sh."
-    cd "$work"
-    for file in layout/bias_core_plan.toml netlist/bias_core.spice; do
-        # diff exits 1 when the files differ, which they must, and 2 on trouble
-        status=0
-        diff -u "a/$file" "b/$file" > "$work/patch.diff" || status=$?
-        [ "$status" -eq 1 ] || { echo "no_startup.sh: diff of $file exited $status" >&2; exit 1; }
-        sed -e "s|^--- a/\([^\t]*\).*|--- a/\1|" -e "s|^+++ b/\([^\t]*\).*|+++ b/\1|" "$work/patch.diff"
-    done
-) > tests/faults/no_startup.patch.new
-mv tests/faults/no_startup.patch.new tests/faults/no_startup.patch
+'
+header="Deliberate test bug (planted fault no_startup): removes the start-up devices, the natives
+XMST1 and XMST2 and the pull-down XMSTP, from the netlist and the layout plan, so that
+schematic and layout lose them alike. Without them the core stays in its zero-current state
+and signoff must fail startup_zero_state. Applied by signoff to a copy of the project, never
+to the project. Written by tests/faults/no_startup.sh."
+write_patch no_startup "$edit" "$header"

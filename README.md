@@ -40,8 +40,9 @@ bash .ci/run                       # what CI runs
 ```
 
 CI, `.ci/run`, must finish within 60 minutes on 2 cores. On a clean clone with an empty HOME it
-took 38.8 minutes on 2 cores (`taskset -c 0,1 bash .ci/run`, run Y1 of the design notes). The
-design notes' CI budget gives each stage's time and each bench's runs and minutes.
+took 33.3 minutes on 2 cores (`taskset -c 0,1 bash .ci/run`, run Y2 of the design notes) and
+15.7 minutes on all 8 cores of this machine (run Y3). The design notes' CI budget gives each
+stage's time and each bench's runs and minutes.
 
 Sign-off:
 

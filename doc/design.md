@@ -270,7 +270,8 @@ MSTP itself is held by a project row. Without it the start-up meets every row at
 1.2 V and misses 20 us only at 1.1 V. The row startup_ramp_1us_low_supply holds t90 after the
 1 us ramp at 1.1 V and -40 C, at ss_rhigh and sf, to 20 us: 4.86 and 7.23 us on the committed
 netlist (run N5). The planted fault no_pulldown removes MSTP, and the row then reads up to
-22.01 us at ss_rhigh and 21.63 us at sf, 4 of its 6 values over 20 us (run F2).
+22.01 us at ss_rhigh and 21.63 us at sf, 4 of its 6 values over 20 us (runs F2 and Y2). In run
+Y2 no_startup read 200 us at all 27 points.
 
 Supply and line on the grid of temperatures, extracted layout, committed netlist (run G10): the
 supply at tt at most 3.54 uA (85 C, 1.4 V), at any corner at most 4.48 uA (ff_rlow, 85 C,
@@ -473,9 +474,9 @@ first cut).
 
 ## 12. Results on the extracted layout
 
-Run Y1, the whole `signoff run` of CI on commit fa7f873 (the DAC, MSTP and the present start-up
+Run Y2, the whole `signoff run` of CI on commit d1bf5ad (the DAC, MSTP and the present start-up
 bench), extracted layout (Magic, parasitics "c"), 9 corners, the T rows at -40, 27 and 85 C,
-combined library.
+combined library. Run Y1 on fa7f873 read the same to four digits.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -487,6 +488,7 @@ combined library.
 | startup_ramp_1us, codes 0, 16, 31 | <= 20 us | 2.58 us | sf, -40 C |
 | startup_ramp_1ms | <= 20 us | 0 us | every point |
 | startup_zero_state | <= 20 us | 0.57 us | ss_rlow, -40 C |
+| startup_ramp_1us_low_supply (project), 1.1 V, -40 C | <= 20 us | 7.23 us | sf |
 | startup_settle_ramp1us (project) | <= 10 % | 3.57 % | ff_rhigh, 85 C |
 | startup_settle_ramp1ms (project) | <= 10 % | 0.0013 % | ff, 85 C |
 | startup_settle_zero (project) | <= 10 % | 3.87 % | ff_rhigh, 85 C |
@@ -497,8 +499,9 @@ combined library.
 | supply_current_all (stretch) | <= 5 uA | 4.520 uA | ff_rlow, 85 C |
 
 [[rebuilt]], DRC, LVS and extraction passed, and the lock check read N/A in a clone with no
-../shared beside it. The planted fault no_startup was caught (section 6). Verdict SIGNOFF OPEN,
-with every failure on signoff/pending, the trim and match rows and two faults with no bench yet.
+../shared beside it. The planted faults no_startup and no_pulldown were caught (section 6).
+Verdict SIGNOFF OPEN, with every failure on signoff/pending, the trim and match rows and two
+faults with no bench yet.
 The same rows read alike in run S13 with the 10 ns bench.
 
 Run S12, on the DAC before MSTP, read startup_ramp_1us 14.98 us and startup_zero_state 11.17 us
@@ -613,20 +616,23 @@ The DAC's 32-code sweep in the kit's ngspice library over VDD 1.1, 1.2 and 1.4 V
 
 ## 14. CI budget
 
-CI, `.ci/run`, must finish within 60 minutes on 2 cores; CI's own limit is 120 minutes. Run Y1
-is `taskset -c 0,1 bash .ci/run` on a clean clone of fa7f873 with an empty HOME, while run N5
-kept six other cores of the machine busy. It passed in 2329 s (38.8 min), SIGNOFF OPEN.
+CI, `.ci/run`, must finish within 60 minutes on 2 cores; CI's own limit is 120 minutes. Run Y2
+is `taskset -c 0,1 bash .ci/run` on a clean clone of d1bf5ad with an empty HOME, the machine
+otherwise idle. It passed in 1997 s (33.3 min), SIGNOFF OPEN, with no_startup and no_pulldown
+caught. Run Y3, the same on all 8 cores, passed in 943 s (15.7 min). Run Y1, on fa7f873 before
+the start-up row at 1.1 V, the fault no_pulldown and the return to Sparse 1.3, ran while run N5
+kept six other cores busy.
 
-| stage | Y1, 2 cores |
-|---|---|
-| tools, kit, `make venv` | 14 s |
-| `make test`, 363 tests | 206 s |
-| `make size`, 8 tables, the equations and the report's 46 runs | 326 s |
-| `make design` | 3 s |
-| signoff: lock, rebuilt, extraction, LVS, DRC | 37 s |
-| signoff: spec | 1183 s |
-| signoff: faults | 595 s |
-| all | 2329 s |
+| stage | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
+|---|---|---|---|
+| tools, kit, `make venv` | 17 s | 16 s | 14 s |
+| `make test` | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
+| `make size`, 8 tables, the equations and the report's 46 runs | 278 s | 173 s | 326 s |
+| `make design` | 4 s | 3 s | 3 s |
+| signoff: lock, rebuilt, extraction, LVS, DRC | 23 s | 12 s | 37 s |
+| signoff: spec | 978 s | 242 s | 1183 s |
+| signoff: faults | 459 s | 237 s | 595 s |
+| all | 1997 s | 943 s | 2329 s |
 
 `make size` builds its eight device tables in one pool, about 20 s less on 2 cores than the five
 pools it used before (run Q2). Of its 258 to 295 s there, the tables took 62 to 76 s, the
@@ -637,38 +643,38 @@ fine VDS step at 50 mV 2.13 %, a VSB point dropped 1.8 to 4.2 %, a W line droppe
 only the L line at 12 um could go (0.53 %). A thinner grid would also re-size the netlist.
 
 Each bench's runs in the sign-off, with the seconds of one run on 2 busy cores from the times
-of its run folder's files (run Y1). A bench's minutes are three times its longest run, rounded
-up, with patience = 1, so one hung run fails within 4 minutes and leaves CI its verdict.
+of its run folder's files (run Y2). A bench's minutes are three times its longest run in Y1 or
+Y2, rounded up, with patience = 1, so one hung run fails within 4 minutes and leaves CI its
+verdict.
 
-| bench | runs in spec | runs in faults | seconds a run, mean and longest | core-seconds in all | minutes |
-|---|---|---|---|---|---|
-| startup | 27, 9 corners at -40, 27, 85 C | 27, no_startup | 34.9 and 58.7 (spec), 42.4 and 71.7 (fault) | 943 and 1144 | 4 |
-| startup at 1.1 V, -40 C | 2, ss_rhigh and sf | 2, no_pulldown | not in Y1 | | 4 |
-| dac | 67, 27 points and 40 samples | 0 | 15.4 and 37.8 | 1031 | 2 |
-| supply | 28, tt and the stretch row's 27 points | 0 | 10.3 and 44.0 | 289 | 3 |
-| line | 27 | 0 | 1.9 and 2.7 | 52 | 1 |
-| gmr | 9, each three temperatures | 0 | about 2 and 3 | 25 | 1 |
-| headroom, line_stages, startup_budget, untrimmed | none, no row reads them | 0 | 0.6 to 0.8 and 1.2, schematic, `--samples 40` | | 1 |
+| bench | runs in spec | runs in faults | seconds a run, mean and longest (Y2) | core-seconds in all (Y2) | longest in Y1 | minutes |
+|---|---|---|---|---|---|---|
+| startup | 27, 9 corners at -40, 27, 85 C, and 2 at 1.1 V, -40 C | 27, no_startup, and 2, no_pulldown | 29.4 and 35.5 (spec), 33.1 and 51.3 (no_startup), 69.7 and 69.9 (no_pulldown) | 852, 895 and 139 | 71.7 | 4 |
+| dac | 67, 27 points and 40 samples | 0 | 10.9 and 25.0 | 733 | 37.8 | 2 |
+| supply | 28, tt and the stretch row's 27 points | 0 | 11.0 and 27.0 | 307 | 44.0 | 3 |
+| line | 27 | 0 | 1.0 and 1.3 | 26 | 2.7 | 1 |
+| gmr | 9, each three temperatures | 0 | about 2 and 3 | about 25 | 3 | 1 |
+| headroom, line_stages, startup_budget, untrimmed | none, no row reads them | 0 | 0.6 to 0.8 and 1.2, schematic, `--samples 40` | | | 1 |
 
-In the fault stage signoff kept two runs going at once on the 2 cores: 1144 core-seconds of
-no_startup took 584 s. The faulted copy of Y1, the natives removed and MSTP kept, wrote about as
-many timepoints a point as the good block, about 21,000, since it still turned on during the
-ramps at most points.
-
-Since Y1 the project adds the row startup_ramp_1us_low_supply, two start-up runs in spec, and
-the fault no_pulldown, two start-up runs and one `make design` in faults (section 6).
+In the fault stage signoff keeps two runs going at once, on 2 cores and on 8 alike: 895
+core-seconds of no_startup took 448 s in Y2, and 430 core-seconds took 223 s in Y3. So the
+faults do not speed up with more cores, and on 8 cores they take as long as the whole spec stage. no_pulldown's two runs are the slowest of all, about 70 s each,
+against 31 and 34 s for the good block at the same points, with as many timepoints (about
+21,500 written). We have not looked into why. In Y1 the faulted
+copy of no_startup, MSTP kept, still turned on during the ramps at most points and took about as
+many timepoints as the good block.
 
 The start-up deck holds 23,832 timepoints a point (section 6.1), against 300,300 in the earlier
 bench, whose one point took 302 s alone on a core (run N1) and 650 to 725 s on a busy 8-core
 machine. The largest minutes times patience, 4 minutes, plus the rest of CI is far inside
 CI's 120 minutes.
 
-Room for the work to come. Y1 leaves 21 minutes of the 60. The trim bench runs a search and a
+Room for the work to come. Y2 leaves 27 minutes of the 60. The trim bench runs a search and a
 32-code sweep on each of 9 corners, 40 samples at tt and 40 samples at each of ff_rhigh and
 ss_rlow, 129 runs, and res_half_length runs it at 9 corners more. At the dac bench's 15 s a
-run that is about 2,100 core-seconds, 17 minutes on 2 cores; the match bench and mirror_finger
-add 80 operating points. That fits with little to spare, so the trim bench's cost per code is
-the next place to look. Each code's `reset` and `op` there takes 0.3 s, most of it dynamic gmin
+run, Y1's busy figure, that is about 2,100 core-seconds, 17 minutes on 2 cores, and the match
+bench and mirror_finger add 80 operating points. That fits, with little to spare on a busy
+machine, so the trim bench's cost per code is the next place to look. Each code's `reset` and `op` there takes 0.3 s, most of it dynamic gmin
 stepping that res_xhigh_po's voltage-dependent body forces (section 8). A DC sweep of a code
 voltage through B-source trim inputs did not help: 8.8 s for the 32 codes against 10.2 s, with
 16,448 iterations, gmin stepping at every point (run N7, ss_rhigh, -40 C, extracted).
@@ -676,7 +682,7 @@ voltage through B-source trim inputs did not help: 8.8 s for the 32 codes agains
 ## Runs
 
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC) and 2026-12-22 and 23 (runs
-N0 to N7, F1, F2, Q1, Q2 and Y1, the CI budget), ngspice 45, on this machine, an 8-core one.
+N0 to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget), ngspice 45, on this machine, an 8-core one.
 signoff's runs use the kit's combined library; runs C2, C8, D1 to D5, M0, E0 to E11 and Z1 to Z3
 the kit's ngspice library through sentrim's header.
 
@@ -836,4 +842,8 @@ the kit's ngspice library through sentrim's header.
   on a copy with tests/faults/no_pulldown.patch applied, laid out and extracted.
 - Y1: `taskset -c 0,1 bash .ci/run` on a clean clone of fa7f873 with an empty HOME, while run N5
   used six other cores: passed in 2329 s, SIGNOFF OPEN, no_startup caught.
+- Y2: `taskset -c 0,1 bash .ci/run` on a clean clone of d1bf5ad with an empty HOME, the machine
+  otherwise idle: passed in 1997 s, SIGNOFF OPEN, no_startup and no_pulldown caught.
+- Y3: `bash .ci/run` on a clean clone of d1bf5ad with an empty HOME on all 8 cores: passed in
+  943 s, SIGNOFF OPEN, no_startup and no_pulldown caught.
 
