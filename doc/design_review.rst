@@ -208,8 +208,9 @@ clarity.
        design.
      - medium
      - The grids are kept: ``make size`` took 278 s on 2 cores (run Y2), within 10 minutes, and a
-       grid study showed only L 12 um could go (run Q1, section 14 of the design notes). The netlist and layout are unchanged, so every run of the start-up
-       study ran the committed design.
+       grid study showed only L 12 um could go (run Q1, section 14 of the design notes). The
+       netlist and layout are unchanged, so every run of the start-up study ran the committed
+       design.
      - tests/test_tables.py: the look-up against direct operating points at 59 off-grid points,
        id_w and gm_id; 5 id_w cases miss 1 % (worst -1.86 %) and stand as expected failures and
        on signoff/pending. Open for those five.
