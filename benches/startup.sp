@@ -11,7 +11,8 @@
 * gear's error control runs under a loose maximum step. Run 2 runs twice, first with the loose
 * step to find where the core turns on and where its outputs last rise through 90 %. Halving
 * every step and the grid of supply and temperature prove them (runs N3 to N6 of the design
-* notes). The deck holds about 24,000 timepoints a point, against 300,300 at fixed 10 ns steps.
+* notes). The deck holds 23,832 timepoints a point at ss_rhigh, -40 C (run N3), against 300,300
+* at fixed 10 ns steps (run N1).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias_core.spice
 .param vdd=1.2
