@@ -1,0 +1,226 @@
+"""The trim search, the exhaustive sweep, and one die's run of both."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Sequence
+
+BITS = 5
+CODES = 1 << BITS
+OUTPUTS = 8
+TARGET_A = 1e-6
+DECK = Path("benches/trim.sp")
+TABLE = "trim_codes.txt"
+# the last row of the table reads code 0 again
+ROWS = CODES + 1
+NETS = ("ng", "pg", "ncas", "pcas", "nd")
+COLUMNS = ("row", "code", *(f"out{k}" for k in range(OUTPUTS)), "vdd", *NETS)
+# a gate net this far outside the rails is the solver's, not the circuit's
+RAIL_MARGIN_V = 0.2
+# the repeat of code 0 must read the same die to a part in 1e9
+REPEAT_TOLERANCE = 1e-9
+
+
+class TrimError(ValueError):
+    """A curve or a code table that cannot be trimmed: missing, garbled, or of another die."""
+
+
+# ---- the search and the sweep ----
+
+def _finite(values: Sequence[float], what: str) -> None:
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise TrimError(f"{what}: a value is not a finite number")
+
+
+def nearest(means: dict[int, float] | Sequence[float], target: float) -> int:
+    """The code whose mean is nearest target; the lower code on an exact tie."""
+    pairs = sorted(means.items()) if isinstance(means, dict) else list(enumerate(means))
+    if not pairs:
+        raise TrimError("no code to choose from")
+    _finite([value for _, value in pairs] + [target], "nearest")
+    return min(pairs, key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+
+
+@dataclass(frozen=True)
+class Search:
+    code: int
+    points: tuple[int, ...]
+
+
+def search(mean_at: Callable[[int], float], target: float, bits: int = BITS) -> Search:
+    """Successive approximation: a bit stays while the mean stays at or below target, then the
+    nearer of c and c + 1. Each code is read once; c + 1 was read as a rejected trial unless c is
+    the top code, so the search reads 5 points, or 6 when it ends at c = 0."""
+    _finite([target], "target")
+    read: dict[int, float] = {}
+
+    def mean(code: int) -> float:
+        if code not in read:
+            value = mean_at(code)
+            _finite([value], f"the mean at code {code}")
+            read[code] = value
+        return read[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if mean(trial) <= target:
+            code = trial
+    candidates = [code] + ([code + 1] if code + 1 < (1 << bits) else [])
+    chosen = nearest({candidate: mean(candidate) for candidate in candidates}, target)
+    return Search(chosen, tuple(read))
+
+
+def sweep(means: Sequence[float], target: float) -> int:
+    """The exhaustive sweep: the code nearest target over all codes, the lower on a tie."""
+    if len(means) != CODES:
+        raise TrimError(f"{len(means)} means, expected {CODES}")
+    return nearest(list(means), target)
+
+
+@dataclass(frozen=True)
+class Trim:
+    """One die: the outputs at every code, the search's code and the sweep's."""
+    target: float
+    outputs: tuple[tuple[float, ...], ...]
+    search: Search
+    sweep_code: int
+
+    @property
+    def means(self) -> list[float]:
+        return [sum(row) / len(row) for row in self.outputs]
+
+    @property
+    def code(self) -> int:
+        return self.search.code
+
+    @property
+    def code_diff(self) -> int:
+        return self.search.code - self.sweep_code
+
+    @property
+    def mean(self) -> float:
+        return self.means[self.code]
+
+    @property
+    def residual_pct(self) -> float:
+        return 100 * (self.mean - self.target) / self.target
+
+    @property
+    def lsb(self) -> float:
+        means = self.means
+        return (means[-1] - means[0]) / (CODES - 1)
+
+    @property
+    def residual_lsb(self) -> float | None:
+        """The residual in LSB, None on a curve with I(31) <= I(0), which has no LSB."""
+        return (self.mean - self.target) / self.lsb if self.lsb > 0 else None
+
+    @property
+    def end(self) -> tuple[int, float] | None:
+        """For a target outside I(0) to I(31): the end code and the shortfall in A, target less
+        the end's mean; None inside."""
+        means = self.means
+        if self.target < means[0]:
+            return 0, self.target - means[0]
+        if self.target > means[-1]:
+            return CODES - 1, self.target - means[-1]
+        return None
+
+
+def trim(outputs: Sequence[Sequence[float]], target: float = TARGET_A) -> Trim:
+    """The search and the sweep on one die's outputs, outputs[code][k] in A."""
+    if len(outputs) != CODES:
+        raise TrimError(f"{len(outputs)} codes of outputs, expected {CODES}")
+    rows = tuple(tuple(row) for row in outputs)
+    for code, row in enumerate(rows):
+        if not row:
+            raise TrimError(f"code {code}: no output")
+        _finite(row, f"code {code}")
+    _finite([target], "target")
+    if target <= 0:
+        raise TrimError(f"target {target} A is not a positive current")
+    means = [sum(row) / len(row) for row in rows]
+    return Trim(target, rows, search(lambda code: means[code], target), sweep(means, target))
+
+
+# ---- the deck's table ----
+
+@dataclass(frozen=True)
+class Table:
+    outputs: tuple[tuple[float, ...], ...]
+    repeat: tuple[float, ...]
+    worst_net: tuple[str, int, float, float]
+
+
+def read_table(path: Path) -> Table:
+    """The code table that benches/trim.sp writes: 32 codes and the repeat of code 0."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"{path}: no such code table")
+    lines = [(number, line.split()) for number, line in
+             enumerate(path.read_text(errors="replace").splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise TrimError(f"{path}: empty")
+    number, header = lines[0]
+    if [name.lower() for name in header] != list(COLUMNS):
+        raise TrimError(f"{path}:{number}: header {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
+    if len(lines) - 1 != ROWS:
+        raise TrimError(f"{path}: {len(lines) - 1} rows, expected {ROWS}")
+    rows = []
+    for row, (number, fields) in enumerate(lines[1:]):
+        if len(fields) != len(COLUMNS):
+            raise TrimError(f"{path}:{number}: {len(fields)} values, expected {len(COLUMNS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise TrimError(f"{path}:{number}: {' '.join(fields)!r} is not all numbers") from None
+        if not all(math.isfinite(value) for value in values):
+            raise TrimError(f"{path}:{number}: a value is not finite")
+        if values[0] != row or values[1] != row % CODES:
+            raise TrimError(f"{path}:{number}: row {fields[0]}, code {fields[1]}, expected row {row}, "
+                            f"code {row % CODES}")
+        rows.append(dict(zip(COLUMNS, values)))
+    outputs = tuple(tuple(row[f"out{k}"] for k in range(OUTPUTS)) for row in rows)
+    first, again = outputs[0], outputs[-1]
+    for k, (a, b) in enumerate(zip(first, again)):
+        if abs(b - a) > REPEAT_TOLERANCE * max(abs(a), abs(b)):
+            raise TrimError(f"{path}: IOUT{k} at code 0 read {a:.9e} A, then {b:.9e} A after the other "
+                            "codes: not one die")
+    worst = None
+    for row in rows:
+        for net in NETS:
+            excursion = max(row[net] - row["vdd"], -row[net])
+            if worst is None or excursion > worst[3]:
+                worst = (net, int(row["code"]), row[net], excursion)
+    if worst[3] > RAIL_MARGIN_V:
+        net, code, volts, _ = worst
+        raise TrimError(f"{path}: {net} at {volts:.3f} V at code {code}, more than {RAIL_MARGIN_V} V "
+                        "outside the rails")
+    return Table(outputs[:CODES], again, worst)
+
+
+def trim_table(path: Path, target: float = TARGET_A) -> Trim:
+    return trim(read_table(path).outputs, target)
+
+
+# ---- one die in one ngspice process ----
+
+def deck(root: Path, header_text: str, netlist: Path, corner) -> str:
+    """benches/trim.sp with the header's models, the netlist under test and the corner's supply."""
+    from sentrim import corners
+    path = Path(root) / DECK
+    if not path.is_file():
+        raise TrimError(f"the trim deck {path} does not exist")
+    return corners.compose_deck(path.read_text(), path, header_text, Path(netlist),
+                                Path(root) / corners.SCHEMATIC, corner)
+
+
+def run(deck_text: str, folder: Path, timeout_s: float, target: float = TARGET_A,
+        temp_c: float = 27.0) -> Trim:
+    """One ngspice process reads every code of one die; the search and the sweep read its table."""
+    from sentrim import ngspice
+    ngspice.run(deck_text, folder, timeout_s, expect_temp_c=temp_c)
+    return trim_table(Path(folder) / TABLE, target)
