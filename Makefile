@@ -8,7 +8,7 @@ SENTRIM = PYTHONPATH=src $(PYTHON) -m sentrim
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all venv tables size design test signoff clean lock-copy
+.PHONY: all venv tables size design test signoff clean lock-copy trim-speed
 
 all: venv size design signoff
 
@@ -36,6 +36,12 @@ size: | $(STAMP)
 
 test: venv
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+
+# Wall time of one die's 33 trim points in one ngspice process, with alterparam and reset, and a
+# process a point, run one after another. A benchmark, not a test. The seconds and ratios go into
+# build/trim_speed.json.
+trim-speed: | $(STAMP)
+	PYTHONPATH=src $(PYTHON) scripts/trim_speed.py
 
 # signoff/pending is printed after the verdict, and the verdict's exit status is kept: a missing
 # list is reported by cat and changes nothing.

@@ -34,7 +34,8 @@ VI7 g7 IOUT7 0
 .options rshunt=1e12
 .control
 * The code moves by alter of the sources that drive the trim inputs, with no reset. A reset
-* loads the circuit again, and the die took 14.7 s so against 6.3 s, with equal currents.
+* loads the circuit again, and a die took 10.9 s that way against 5.7 s, with equal currents
+* (run J4 of the design notes).
 * Row 32 reads code 0 again after 32 operating points, and must equal row 0.
 * Vectors made before the first op live in the constants plot. A let in a later plot writes to
 * a constant of the same name, so the table's names differ from theirs.

@@ -20,8 +20,13 @@ clarity.
    * - R1
      - The trim search rounds down and misses the nearest code (code_diff = -1 at ff_rlow).
      - high
-     - Not built yet: the search ends by taking c or c + 1, whichever is nearer.
-     - Owed: trim.py tests, rows trim_agree and trim_agree_mc. Open, on signoff/pending.
+     - The search ends by taking c or c + 1, whichever is nearer, the lower on a tie, in
+       src/sentrim/trim.py, which signoff's trim bench and ``sentrim trim`` share.
+     - tests/test_trim.py: targets 0.1 LSB either side of a midpoint, below I(0), above I(31), an
+       exact tie, 1000 random monotonic curves, a non-monotonic curve whose code_diff is printed,
+       and the residual of one run against a hand calculation. Run J6: trim_agree 0 at 9
+       corners, trim_agree_mc 0 on 40 samples, and 0 on the 80 samples of ff_rhigh and ss_rlow.
+       Closed.
    * - R2
      - A fault copy with a stale build, or a check inside ``make design``, hides a fault.
      - high
@@ -38,7 +43,10 @@ clarity.
      - sentrim's header writes ``.option seed=N`` for a mismatch sample; the sizing report's 40
        samples (seeds 1 to 40) and its Pelgrom runs use it.
      - tests/test_ngspice.py: one device of an ss_rhigh sample reads equal currents across a reset
-       with the seed line and different ones without it. Closed.
+       with the seed line and different ones without it. The trim deck steps the code by
+       ``alter`` with no reset (run J4, half the time) and reads code 0 again at its end, and a
+       run whose two readings differ by more than a part in 1e9 is void (tests/test_trim.py).
+       Closed.
    * - R4
      - dev_k counted I_k in the mean, so its sigma read sqrt(7/8) of one branch's.
      - high
@@ -106,8 +114,8 @@ clarity.
      - Sinks of four 3.9/11.75 um fingers, sized by ``sentrim size`` for one branch's sigma (R19).
        DAC units of two 1.5/19.95 um devices in series, sized for 1.56 % (R17).
      - One branch reads 0.73 % over 40 samples (run Z3b) and 0.68 % over signoff's 40 (run M3).
-       Unit sigma 1.55 % over 40 units (run Z3b). The matching rows wait for the match bench, and
-       trim_agree_mc for the search. Open, on signoff/pending.
+       Unit sigma 1.55 % over 40 units (run Z3b). trim_agree_mc met, 0 on 40 samples (run J6).
+       The matching rows wait for the match bench. Open, on signoff/pending.
    * - R14
      - signoff's combined library drops res_xhigh_po's tc1, so its -40 and 85 C figures miss about
        12 % of current drift.
@@ -137,14 +145,14 @@ clarity.
      - high
      - ``sentrim size`` sizes the core pair, K (now 16), the PMOS mirror and the feed mirror for
        3 % over a factor of 1.44, the upper bound of a 40-sample estimate times the equations'
-       measured underestimate. The project row on the trimmed mean at ff_rhigh and ss_rlow comes
-       with the trim search.
+       measured underestimate. A project row holds the trimmed mean at ff_rhigh and ss_rlow.
      - Run Z3 (kit's ngspice library, seeds 1 to 40): 2.38 % for the mean of the 8 outputs and
        2.60 % for IOUT0 at tt, 27 C, against 1.94 % and 2.05 % by the equations. Run M3
        (signoff's 40 samples): 1.75 % and 1.92 %. With the DAC at code 16: 2.27 % and 2.47 % (run
        Z3b), 1.70 % for the mean in signoff's samples (run X3). The range covers ff_rhigh and
-       ss_rlow widened by 3 sigma, by 3.0 % and 4.6 % (run X6, design notes section 13.1). Closed
-       for the untrimmed sigma and the range; the project row is owed with the trim search.
+       ss_rlow widened by 3 sigma, by 3.0 % and 4.6 % (run X6, design notes section 13.1). The
+       project row trimmed_mean_mc_ends, 40 samples each at ff_rhigh and ss_rlow, read 0.9878 to
+       1.0115 uA, codes 20 to 25 and 3 to 7 (run J6). Closed.
    * - R17
      - A unit sigma of 3 % gives one failing die in nine on dnl_mc.
      - high
@@ -226,7 +234,8 @@ clarity.
      - tests/test_gmr.py (a flat 1.00 uA reads 16.6 % and fails). Run C2 found the K = 8 sizing
        at 7.04 % (fs) in the ngspice library while signoff read 4.54 % (run S4); the core pair now
        sits at gm/ID 13 (runs D1 to D5). Runs S10 and C8: 2.22 % and
-       3.64 %, both at fs.
+       3.64 %, both at fs. The bench now holds the code of the 27 C trim search: 3.42 % in run J6
+       and 4.69 % in run C10, both at ff_rhigh.
    * - K1
      - The kit's ngspice library defines the extracted cell res_xhigh_po_0p35 by another model than
        res_xhigh_po at w 0.35 um: 91.44 against 117.07 mV at 1 uA (tt, 27 C).

@@ -1,7 +1,8 @@
 """Tests of benches/gmr.py: gm of the IOUT0 load times R of res_xhigh_po, at -40, 27 and 85 C.
 
 Method: the script runs outside signoff, `python3 benches/gmr.py --header H --netlist N --vdd 1.2
---dir D` (no SIGNOFF_* variable set), one ngspice process per deck. Its figures are checked
+--dir D` (no SIGNOFF_* variable set). It runs the trim search at 27 C (benches/trim.sp, all 32
+codes in one ngspice process), then one ngspice process per temperature at that code. Its figures are checked
 against a second simulation that does not use the bench's deck: the lone load pfet_01v8_lvt
 (W 2 um, L 1 um) fed by an ideal sink equal to the IOUT0 current the bench measured, its VSG from
 that operating point, its gm from a central difference dI/dVSG over +-1 mV at that VSG with the
@@ -10,10 +11,13 @@ One ngspice process holds the second simulation at all three temperatures, `opti
 them, and its log must show each analysis at its own temperature.
 
 Cases:
-0. The generated deck drives the TRIM inputs at code 16, the mid code, from the deck's VDD.
+0. The generated deck drives the TRIM inputs at the code it is given, from the deck's VDD. Code 19
+   (10011) reads differently with its bits reversed, so a swapped bit order shows.
 1. Committed netlist at tt (header: the kit's .lib line only): the three decks run, the script
-   prints gm_r and gm_r_drift_pct, and gm_r at each temperature equals the second simulation's
-   within 1 % (a factor of 2 in gm or R is far outside).
+   prints code, gm_r and gm_r_drift_pct, and gm_r at each temperature equals the second
+   simulation's within 1 % (a factor of 2 in gm or R is far outside). The held code is the one
+   that sentrim's search finds in the trim run's own table, and IOUT0 of the 27 C deck equals that
+   table's IOUT0 at the code within 0.1 %, where one code away is about 2 %.
 2. Fixture gmr_flat_1ua.spice (eight ideal 1.00 uA sinks) with a signoff-style header that holds
    its own `.temp 27`: VSG of the load at a fixed 1.00 uA must change with each deck's
    temperature (the deck's .temp overrides the header's), and the drift must be far above 5 %.
@@ -35,6 +39,8 @@ from pathlib import Path
 
 import pytest
 
+from sentrim import trim
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "gmr.py"
 NETLIST = ROOT / "netlist" / "bias_core.spice"
@@ -48,7 +54,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
              "set ngbehavior=hsa"]
 
 FIGURE_RE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-FIGURES = ("gm_r", "gm_r_drift_pct")
+FIGURES = ("code", "gm_r", "gm_r_drift_pct")
 
 
 # --------------------------------------------------------------------------------------------
@@ -115,6 +121,8 @@ def run_ok(tmp_path, netlist, header_text, label):
         figures[name] = float(found[name][0])
         assert math.isfinite(figures[name]), f"{name} = {found[name][0]} is not finite"
     summary = json.loads((folder / "gmr.json").read_text())
+    log = (folder / "trim" / "run.log").read_text()
+    assert re.search(r"Doing analysis at TEMP = 27\.0+ ", log), "the trim search ran elsewhere than 27 C"
     for t in TEMPS:
         log = (folder / f"gmr_{temp_tag(t)}" / "run.log").read_text()
         assert re.search(rf"Doing analysis at TEMP = {t}\.0+ ", log), f"deck at {t} C ran elsewhere"
@@ -215,20 +223,24 @@ def beside():
 
 
 # --------------------------------------------------------------------------------------------
-# case 0: the deck drives the trim inputs at code 16
+# case 0: the deck drives the trim inputs at the code given
 
 
-def test_the_deck_holds_code_16():
+def test_the_deck_holds_the_code_given():
     sys.path.insert(0, str(SCRIPT.parent))
     import gmr
-    lines = gmr.deck_text(Path("/nowhere/header.spice"), Path("/nowhere/bias_core.spice"), 1.2, 27).splitlines()
-    assert ".param b0=0 b1=0 b2=0 b3=0 b4=1" in lines
+    lines = gmr.deck_text(Path("/nowhere/header.spice"), Path("/nowhere/bias_core.spice"), 1.2, 27,
+                          19).splitlines()
+    assert ".param b0=1 b1=1 b2=0 b3=0 b4=1" in lines
     for k in range(5):
         assert f"ET{k} TRIM{k} 0 vdd 0 {{b{k}}}" in lines
     xdut = [line for line in lines if line.startswith("XDUT ")]
     assert xdut == ["XDUT vdd 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 " + " ".join(f"IOUT{k}" for k in range(8))
                     + " bias_core"]
     assert ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5" in lines
+    for code in (-1, 32):
+        with pytest.raises(ValueError):
+            gmr.deck_text(Path("/nowhere/header.spice"), Path("/nowhere/bias_core.spice"), 1.2, 27, code)
 
 
 # --------------------------------------------------------------------------------------------
@@ -236,9 +248,17 @@ def test_the_deck_holds_code_16():
 
 
 def test_committed_netlist_tt(tmp_path):
-    figures, summary, _ = run_ok(tmp_path, NETLIST, LIB_LINE + "\n", "committed_tt")
-    assert summary["code"] == 16
+    figures, summary, folder = run_ok(tmp_path, NETLIST, LIB_LINE + "\n", "committed_tt")
+    searched = trim.trim_table(folder / "trim" / trim.TABLE)
+    code = searched.code
+    assert summary["code"] == figures["code"] == code
     temps = summary["temps"]
+    # The held code reaches the decks. The trim deck's 1 pA/V shunts move IOUT0 by about 5e-5.
+    at_code = searched.outputs[code][0]
+    assert temps["27"]["iout0_a"] == pytest.approx(at_code, rel=1e-3), "IOUT0 at 27 C is not the held code's"
+    for other in (code - 1, code + 1):
+        if 0 <= other < trim.CODES:
+            assert abs(searched.outputs[other][0] / at_code - 1) > 1e-2, f"code {other} reads as code {code}"
     assert figures["gm_r"] == pytest.approx(temps["27"]["gm_r"], rel=1e-5)
     drift = 100 * max(abs(temps[str(t)]["gm_r"] / temps["27"]["gm_r"] - 1) for t in (-40, 85))
     assert figures["gm_r_drift_pct"] == pytest.approx(drift, rel=1e-4)
@@ -253,7 +273,8 @@ def test_committed_netlist_tt(tmp_path):
         if abs(got["gm_r"] / ref["gm_r"] - 1) > 0.01:
             bad.append(rows[-1])
         assert got["vsg0_v"] == pytest.approx(ref["vsg"], abs=1e-3), f"VSG at {t} C"
-    rows.append(f"gm_r = {figures['gm_r']:.5f}, gm_r_drift_pct = {figures['gm_r_drift_pct']:.3f} %")
+    rows.append(f"code {code}, gm_r = {figures['gm_r']:.5f}, "
+                f"gm_r_drift_pct = {figures['gm_r_drift_pct']:.3f} %")
     table(rows)
     assert not bad, "gm*R off the second simulation by more than 1 %:\n" + "\n".join(bad)
     # a sane bias: IOUT0 within 0.5 to 1.5 uA at every temperature

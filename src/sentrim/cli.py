@@ -8,13 +8,12 @@ import sys
 import traceback
 from pathlib import Path
 
-from sentrim import __version__, corners, size, tables
+from sentrim import __version__, corners, size, tables, trim
 
 OK, FAILED, BAD_INPUT = 0, 1, 2
 
 # commands with no code yet
 NOT_BUILT = {
-    "trim": "trim search against the exhaustive sweep",
     "mc": "mismatch runs",
     "check": "every figure of results/ against the limits table",
 }
@@ -64,6 +63,15 @@ def _parser() -> argparse.ArgumentParser:
         "netlist and the model-versus-simulation report.",
     )
     size.add_arguments(size_parser)
+
+    trim_parser = commands.add_parser(
+        "trim",
+        help="the trim search on one die at 27 C, against the exhaustive 32-code sweep",
+        description="Runs one die's 32 codes in one ngspice process with the kit's ngspice library, "
+        "picks the code by the successive-approximation search and checks it against the sweep. "
+        "Exit 1 when they disagree or the target lies outside the DAC's range.",
+    )
+    trim.add_arguments(trim_parser)
 
     for name, does in NOT_BUILT.items():
         commands.add_parser(name, help=f"{does} (not built yet)", description=f"{does}. Not built yet.")
@@ -147,6 +155,8 @@ def main(argv: list[str] | None = None) -> int:
         return tables.main(args)
     if args.command == "size":
         return size.main(args)
+    if args.command == "trim":
+        return trim.main(args)
     _say(f"sentrim: unknown command {args.command}")
     return BAD_INPUT
 

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
@@ -224,3 +225,134 @@ def run(deck_text: str, folder: Path, timeout_s: float, target: float = TARGET_A
     from sentrim import ngspice
     ngspice.run(deck_text, folder, timeout_s, expect_temp_c=temp_c)
     return trim_table(Path(folder) / TABLE, target)
+
+
+# ---- `sentrim trim` ----
+
+CONFIG = "signoff/bias_core.toml"
+WORK = "build/trim"
+TEMP_C = 27.0
+TIMEOUT_S = 600
+OK, FAILED, BAD_INPUT = 0, 1, 2
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+CURRENT_RE = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)\s*([fpnum]?)\s*a?\s*$", re.IGNORECASE)
+
+
+class InputError(Exception):
+    """Bad input: exit 2."""
+
+
+def parse_current(text: str) -> float:
+    """A current such as 1.0u, 1uA, 1000n or 1e-6, in A."""
+    match = CURRENT_RE.match(text)
+    if match is None:
+        raise InputError(f"--target {text!r} is not a current: give it as 1.0u, 1uA, 1000n or 1e-6")
+    value = float(match.group(1)) * SCALE[match.group(2).lower()]
+    if not math.isfinite(value) or value <= 0:
+        raise InputError(f"--target {text!r} is not a positive current")
+    return value
+
+
+def add_arguments(parser) -> None:
+    parser.add_argument("--target", default="1.0u", metavar="CURRENT",
+                        help="the mean output to trim to, default 1.0u (A)")
+    parser.add_argument("--corner", required=True, metavar="NAME", help="a corner of the limits table, e.g. ss")
+    parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic",
+                        help="schematic: netlist/bias_core.spice; extracted: build/extracted/bias_core.spice")
+    parser.add_argument("--sample", type=int, metavar="K",
+                        help="mismatch sample K, from 1; the die's ngspice seed is S + K - 1")
+    parser.add_argument("--seed", type=int, metavar="S", help="the seed of sample 1")
+    parser.add_argument("--config", default=CONFIG, metavar="FILE", help=f"sign-off configuration, default {CONFIG}")
+    parser.add_argument("--work", default=WORK, metavar="DIR", help=f"folder of the run's folder, default {WORK}")
+
+
+@dataclass(frozen=True)
+class Request:
+    target: float
+    corner: object
+    netlist_kind: str
+    source: Path
+    seed: int | None
+    sample: int | None
+    folder: Path
+
+
+def request(args, root: Path) -> Request:
+    from sentrim import corners, spec
+    target = parse_current(args.target)
+    config = spec.load(Path(root) / args.config, root)
+    names = [corner.name for corner in config.corners]
+    if args.corner not in names:
+        raise InputError(f"unknown corner {args.corner!r}; the table has {', '.join(names)}")
+    corner = config.corner(args.corner)
+    if args.sample is not None and args.seed is None:
+        raise InputError(f"--sample {args.sample} needs --seed: a mismatch sample is drawn from a seed")
+    if args.sample is not None and args.sample < 1:
+        raise InputError(f"--sample {args.sample}: samples count from 1")
+    if args.seed is not None and args.seed < 0:
+        raise InputError(f"--seed {args.seed}: a seed is a count from 0")
+    sample = args.sample if args.sample is not None else (1 if args.seed is not None else None)
+    seed = None if args.seed is None else args.seed + sample - 1
+    source = Path(root) / (corners.SCHEMATIC if args.netlist == "schematic" else corners.EXTRACTED)
+    if not source.is_file():
+        hint = f": run `{corners.EXTRACT_COMMAND}`" if args.netlist == "extracted" else ""
+        raise InputError(f"the {args.netlist} netlist {source} does not exist{hint}")
+    tag = f"{corner.name}_{args.netlist}" + ("" if seed is None else f"_seed{seed}")
+    return Request(target, corner, args.netlist, source, seed, sample, Path(root) / args.work / tag)
+
+
+def report(found: Trim, req: Request) -> tuple[str, int]:
+    die = "nominal die" if req.seed is None else f"mismatch sample {req.sample}, ngspice seed {req.seed}"
+    ua = 1e6
+    outputs = " ".join(f"{ua * value:.4f}" for value in found.outputs[found.code])
+    lines = [
+        f"sentrim trim: corner {req.corner.name}, {TEMP_C:g} C, {req.netlist_kind} netlist, "
+        f"kit ngspice library, {die}, target {ua * req.target:.4f} uA",
+        f"  search  code {found.code} after {len(found.search.points)} points "
+        f"({' '.join(str(code) for code in found.search.points)})",
+        f"  outputs IOUT0 to IOUT7 at code {found.code}: {outputs} uA",
+    ]
+    lsb = found.residual_lsb
+    lsb_text = (f"{lsb:+.3f} LSB of {1e9 * found.lsb:.2f} nA" if lsb is not None
+                else f"no LSB, I(31) {ua * found.means[-1]:.4f} uA is not above I(0) {ua * found.means[0]:.4f} uA")
+    lines.append(f"  mean    {ua * found.mean:.4f} uA, residual {found.residual_pct:+.3f} % ({lsb_text})")
+    status = OK
+    if found.code_diff == 0:
+        lines.append(f"  sweep   code {found.sweep_code}: agrees")
+    else:
+        lines.append(f"  sweep   code {found.sweep_code}: DISAGREES, code_diff {found.code_diff:+d}")
+        status = FAILED
+    end = found.end
+    if end is not None:
+        code, short = end
+        lines.append(f"  range   the target lies outside I(0) {ua * found.means[0]:.4f} to I(31) "
+                     f"{ua * found.means[-1]:.4f} uA: end code {code}, short by {ua * short:+.4f} uA "
+                     f"({100 * short / req.target:+.2f} %)")
+        status = FAILED
+    return "\n".join(lines), status
+
+
+def main(args) -> int:
+    import sys
+    from sentrim import corners, ngspice, spec
+    root = Path.cwd().resolve()
+    try:
+        req = request(args, root)
+        header_text = ngspice.header(req.corner, TEMP_C, seed=req.seed)
+        netlist_text, _ = ngspice.map_resistors(req.source.read_text())
+        req.folder.mkdir(parents=True, exist_ok=True)
+        netlist = req.folder / "bias_core.spice"
+        netlist.write_text(netlist_text)
+        text = deck(root, header_text, netlist, req.corner)
+    except (InputError, TrimError, spec.SpecError, corners.InputError, ngspice.HeaderError,
+            ngspice.NetlistError) as error:
+        print(f"sentrim trim: {error}", file=sys.stderr)
+        return BAD_INPUT
+    try:
+        found = run(text, req.folder, TIMEOUT_S, req.target, TEMP_C)
+    except (ngspice.RunError, TrimError) as error:
+        print(f"sentrim trim: {error}", file=sys.stderr)
+        return FAILED
+    text, status = report(found, req)
+    print(text)
+    return status

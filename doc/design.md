@@ -370,27 +370,31 @@ signoff's temperature rows miss the resistor's drift, so a 'tool:' row on signof
 it, and `sentrim corners` with the ngspice library stands in for the temperature rows on the
 extracted netlist.
 
-Run C9: `sentrim corners --corners tt,ff,ss,fs,sf,ss_rhigh,ss_rlow,ff_rhigh,ff_rlow --temps -40,85 --netlist extracted`
-on the committed netlist with the DAC and MSTP and the present start-up bench
-(results/corners.json). Side by side with signoff's run Y1 at the same corners and -40 and 85 C:
+Run C10: `sentrim corners --corners tt,ff,ss,fs,sf,ss_rhigh,ss_rlow,ff_rhigh,ff_rlow --temps -40,27,85 --netlist extracted`
+on the committed netlist with the trim bench and the benches gmr and tc holding the trimmed code
+(results/corners.json). Side by side with signoff's run J6 at the same points:
 
-| row | limit | signoff, combined library (Y1) | sentrim, ngspice library (C9) |
+| row | limit | signoff, combined library (J6) | sentrim, ngspice library (C10) |
 |---|---|---|---|
 | supply_current_all (stretch) | <= 5 uA | 4.520 uA, ff_rlow, 85 C | 4.938 uA, ss_rlow, 85 C |
-| dnl | <= 0.5 LSB | 0.0131 LSB, ss_rhigh, 27 C (27 points) | 0.0059 LSB, fs, -40 C |
+| trimmed_output | 0.97 to 1.03 uA | 0.9942 to 1.0102 uA | 0.9902 to 1.0074 uA |
+| trim_agree | 0 | 0 at 9 corners | 0 at 9 corners |
+| dnl | <= 0.5 LSB | 0.0131 LSB, ss_rhigh, 27 C | 0.0059 LSB, fs, -40 C |
 | line_sensitivity | <= 8 %/V | 1.550 %/V, sf, -40 C | 1.665 %/V, sf, -40 C |
 | startup_ramp_1us | <= 20 us | 2.58 us, sf, -40 C | 2.30 us, ss_rhigh, -40 C |
 | startup_ramp_1ms | <= 20 us | 0 us | 0 us |
 | startup_zero_state | <= 20 us | 0.57 us, ss_rlow, -40 C | 0.69 us, ss_rlow, -40 C |
-| startup_settle_* (project) | <= 10 % | 3.87 %, ff_rhigh, 85 C | 4.42 %, fs, 85 C |
-| startup_rail_excursion (project) | <= 200 mV | 38.1 mV, sf, 85 C | 34.7 mV, ff_rhigh, -40 C |
+| startup_settle_* (project) | <= 10 % | 3.87 %, ff_rhigh, 85 C | 4.62 %, fs, 27 C |
+| startup_rail_excursion (project) | <= 200 mV | 38.1 mV, sf, 85 C | 36.6 mV, ff_rhigh, 27 C |
 | startup_zero_forced (project) | <= 10 % | 0.0070 %, ff_rhigh, 85 C | 0.0054 %, ff_rhigh, 85 C |
-| gm_r_drift (project) | <= 5 % | 3.25 %, fs | 3.99 %, ff |
+| gm_r_drift (project), trimmed code | <= 5 % | 3.42 %, ff_rhigh | 4.69 %, ff_rhigh |
+| tc (stretch), trimmed code | <= 1000 ppm/C | 2641 ppm/C, ss_rlow | 4519 ppm/C, ss_rlow |
 
-Every binding row C9 judges is met; the row on the start-up at 1.1 V is left to signoff, since
+Every binding row C10 judges is met; the row on the start-up at 1.1 V is left to signoff, since
 `sentrim corners` runs each corner at its own supply. The resistor's drift shows most in the
-supply, 4.938 uA at ss_rlow, 85 C against the stretch row's 5 uA, and in gm_r_drift, 3.99 %
-against 3.25 % without it. Run C8 on the fixed-mirror design read 4.40 uA and 3.64 %.
+supply, 4.938 uA at ss_rlow, 85 C against the stretch row's 5 uA, in gm_r_drift, 4.69 % against
+3.42 % without it, and in tc (section 13.6). Run C9, at -40 and 85 C before the trim search, read
+the same supply and 3.99 % for gm_r_drift at code 16.
 
 A first run of C9 with the start-up bench on KLU lost the operating point at ss and ss_rlow,
 -40 C. Dynamic and true gmin stepping and source stepping failed there, and only ngspice's
@@ -431,7 +435,7 @@ branches of 0.5 uA; the operating point then converged at all 27 points, and the
 | tt, 27 C (binding, limit 5 uA, goal 2.5 uA) | 2.728 | S10, extracted layout |
 | largest of 9 corners x 3 temperatures (stretch) | 4.006 at ff_rlow, 85 C | S10 |
 | largest on the grid of 9 corners, VDD 1.1 to 1.4 V, -40 to 85 C | 4.484 at ff_rlow, 85 C, 1.4 V (3.536 at tt, 85 C, 1.4 V) | G10 |
-| largest of 9 corners at -40 and 85 C, ngspice library | 4.938 at ss_rlow, 85 C | C9 |
+| largest of 9 corners at -40, 27 and 85 C, ngspice library | 4.938 at ss_rlow, 85 C | C10 |
 
 The current at tt, 27 C splits into the core (two branches of 0.496 uA), the diode (0.99 uA), the
 ncas bias (0.50 uA, MBP2 at M3's W/L, section 2) and the pcas bias (0.22 uA), as ngspice reads
@@ -614,6 +618,99 @@ The DAC's 32-code sweep in the kit's ngspice library over VDD 1.1, 1.2 and 1.4 V
    With MSTP a high sn pulls pg down, which should keep the PMOS side from staying off there.
    That is the fresh review's reasoning, and we have not run the sweep again.
 
+### 13.5 The trim search
+
+A die is trimmed once, at 27 C. The search sets TRIM4 first and keeps each bit while the mean of
+the eight outputs stays at or below 1.00 uA, then takes the nearer of the code c it ends on and
+c + 1, the lower on an exact tie. It reads five codes, or six when it ends at c = 0, since c + 1
+is always a trial it turned down. The exhaustive sweep takes the code nearest 1.00 uA of all 32
+by the same tie rule. code_diff is the search's code less the sweep's. Both are pure functions in
+src/sentrim/trim.py, which `sentrim trim` and the post script of the signoff bench share, so the
+code that signoff judges is the code the tool prints.
+
+One ngspice process reads a whole die. benches/trim.sp loads the models and the netlist once and
+steps the code by `alter` of the E sources that drive TRIM0 to TRIM4, 33 operating points with
+code 0 again at the end. The search then reads its points from that table, and on silicon it
+would measure only its five or six. We left `alterparam` and `reset`, the method the plan names,
+since a reset loads the circuit again and doubled the time for equal currents (run J4 below). A
+run is void when the second reading of code 0 differs from the first by more than a part in 1e9,
+which would be another die, or when a gate net lies more than 200 mV outside the rails at any
+code.
+
+| one die, 33 points, tt, seed 1, one core | seconds | run |
+|---|---|---|
+| one process, `alter` | 5.67, of which 2.34 loading and 2.90 the points | J4 |
+| one process, `alterparam` and `reset` | 10.92 | J4 |
+| a process a point | 90.58 | J4 |
+| speed-up of one process, `alter` | 16.0 (14.9 at ss_rhigh, nominal, run J5) | J4 |
+
+The three agree to the eleven digits that the table holds. The plan's goal of 50 is out of reach
+by this route. A process a point pays the load 33 times, so the ratio stays below 33 however fast
+the points become.
+
+Run J6, the whole `signoff run` on the extracted layout, combined library, 27 C:
+
+| corner | code | I(0), uA | I(31), uA | LSB, % of 1 uA | trimmed mean, uA | residual, LSB |
+|---|---|---|---|---|---|---|
+| tt | 14 | 0.701 | 1.352 | 2.10 | 0.9956 | -0.21 |
+| ff | 14 | 0.700 | 1.376 | 2.18 | 1.0055 | +0.25 |
+| ss | 15 | 0.703 | 1.327 | 2.01 | 1.0058 | +0.29 |
+| fs | 14 | 0.705 | 1.379 | 2.17 | 1.0102 | +0.47 |
+| sf | 15 | 0.698 | 1.321 | 2.01 | 0.9999 | -0.01 |
+| ss_rhigh | 24 | 0.588 | 1.119 | 1.71 | 0.9993 | -0.04 |
+| ss_rlow | 5 | 0.872 | 1.628 | 2.44 | 0.9942 | -0.24 |
+| ff_rhigh | 22 | 0.586 | 1.163 | 1.86 | 0.9956 | -0.24 |
+| ff_rlow | 5 | 0.865 | 1.683 | 2.64 | 0.9975 | -0.10 |
+
+| 40 mismatch samples, J6 | codes | trimmed mean, uA | single outputs at that code, uA |
+|---|---|---|---|
+| tt | 12 to 16 | 0.9898 to 1.0103 | 0.9748 to 1.0221 |
+| ff_rhigh | 20 to 25 | 0.9913 to 1.0082 | 0.9777 to 1.0191 |
+| ss_rlow | 3 to 7 | 0.9878 to 1.0115 | 0.9766 to 1.0233 |
+
+code_diff read 0 in all 129 runs. trimmed_output holds 0.9942 to 1.0102 uA, and the project row
+trimmed_mean_mc_ends holds the mean within 0.9878 to 1.0115 uA at the two ends of the spread. No
+sample came within two codes of code 0 or code 31. The residual never passes half an LSB on a
+monotonic curve, so the trimmed mean sits within 1.3 % of 1 uA at every corner. A single output
+adds its own mismatch on top, up to 2.3 % in these samples, which the matching rows hold.
+
+In the kit's ngspice library (run C10, extracted) the codes move by up to three at the resistor
+corners, 21 at ss_rhigh and 25 at ff_rhigh, and trimmed_output reads 0.9902 to 1.0074 uA.
+`sentrim trim --target 1.0u --corner ss` picks code 13 on the schematic, 1.0075 uA, where signoff
+picks 15 (run J7).
+
+The planted fault res_half_length halves XR1 to 82.85 um. In run J6 its outputs read 1.487 to
+2.385 uA at code 0 at all nine corners, far above the range, and trimmed_output failed.
+
+### 13.6 The code held over temperature
+
+The benches gmr and tc first run the trim search at 27 C, one ngspice process, then hold its
+code. gmr runs -40, 27 and 85 C in a process each. tc sweeps the temperature from -40 to 85 C in
+5 C steps in one process and adds a point at 27 C. At tt and ss_rlow, in both libraries, the
+sweep agreed with separate processes at -40, 27 and 85 C to the ten digits printed (run W1), and
+every curve rose steadily, so its ends are its extremes.
+
+| corner | code, combined | code, ngspice | gm_r_drift, combined (J6) | gm_r_drift, ngspice (C10) | tc, combined (J6) | tc, ngspice (C10) |
+|---|---|---|---|---|---|---|
+| tt | 14 | 14 | 2.28 % | 3.48 % | 2442 ppm/C | 4206 ppm/C |
+| ff | 14 | 15 | 2.67 % | 3.89 % | 2415 ppm/C | 4251 ppm/C |
+| ss | 15 | 13 | 1.94 % | 3.31 % | 2491 ppm/C | 4186 ppm/C |
+| fs | 14 | 13 | 3.09 % | 3.70 % | 2473 ppm/C | 4467 ppm/C |
+| sf | 15 | 15 | 1.38 % | 3.57 % | 2496 ppm/C | 4023 ppm/C |
+| ss_rhigh | 24 | 21 | 2.58 % | 4.67 % | 2390 ppm/C | 3960 ppm/C |
+| ss_rlow | 5 | 4 | 0.98 % | 1.26 % | 2641 ppm/C | 4519 ppm/C |
+| ff_rhigh | 22 | 25 | 3.42 % | 4.69 % | 2285 ppm/C | 4110 ppm/C |
+| ff_rlow | 5 | 6 | 1.56 % | 2.90 % | 2603 ppm/C | 4443 ppm/C |
+
+gm_r_drift holds its 5 % everywhere, with 0.31 % to spare at ff_rhigh in the ngspice library.
+The eight outputs agree within a part in 1e9 in tc, so the worst output is any of them. The tc
+stretch row misses by 2.3 to 4.5 times. That is the constant-gm design, not a fault. For gm*R
+to hold, the current must rise as the mobility falls, and the resistor's own fall in the ngspice
+library adds to it. A flat 1.00 uA moves gm*R by 16.6 % (the design review's case 2), so a
+current within 1000 ppm/C would still move it by about 11 % in the combined library at tt, by
+interpolation between the two. We keep the binding row, and tc stays on signoff/pending as
+unmet.
+
 ## 14. CI budget
 
 CI, `.ci/run`, must finish within 60 minutes on 2 cores; CI's own limit is 120 minutes. Run Y2
@@ -682,17 +779,31 @@ voltage through B-source trim inputs did not help: 8.8 s for the 32 codes agains
 ## Runs
 
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC) and 2026-12-22 and 23 (runs
-N0 to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget), ngspice 45, on this machine, an 8-core one.
-signoff's runs use the kit's combined library; runs C2, C8, D1 to D5, M0, E0 to E11 and Z1 to Z3
-the kit's ngspice library through sentrim's header.
+N0 to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1 and
+C10, the trim search), ngspice 45, on this machine, an 8-core one. signoff's runs use the kit's
+combined library; runs C2, C8 to C10, D1 to D5, M0, E0 to E11, J4, J5, J7 and Z1 to Z3 the kit's
+ngspice library through sentrim's header.
 
 - A1 to A7, B2, P0, P2, T1, V1: the first cut's runs, as listed in the design notes of
   2026-12-21 (git history of this file). Their figures describe the hand-sized netlist.
 - B6, H8, H9, L4, M3: the `signoff sim` commands above on the committed netlist. M3 is
   `signoff sim signoff/bias_core.toml untrimmed --schematic --samples 40`.
 - C8: the `sentrim corners` command of section 7 on the netlist of the fixed mirror.
-- C9: the same on the committed netlist and the present start-up bench, results/corners.json;
-  a first try with the bench on KLU lost two operating points (section 7).
+- C9: the same at -40 and 85 C on the committed netlist and the present start-up bench, before
+  the trim search; a first try with the bench on KLU lost two operating points (section 7).
+- J1: `signoff sim signoff/bias_core.toml trim --schematic`, 9 corners and 40 samples at tt.
+  J2 and J3: the same with `--corner ff_rhigh --samples 40` and `--corner ss_rlow --samples 40`.
+  Every trim row met in all three.
+- J4: `make trim-speed` (scripts/trim_speed.py at tt, seed 1, on one core), J5 the same with
+  `--corner ss_rhigh --nominal`.
+- J6: `signoff run signoff/bias_core.toml` with the trim bench, gmr and tc on the trimmed code and
+  res_half_length, extracted layout, 596 s on 8 cores, SIGNOFF OPEN with only the match rows and
+  mirror_finger failing.
+- J7: `sentrim trim --target 1.0u --corner ss` on the committed netlist.
+- W1: benches/tc.py against separate ngspice processes at -40, 27 and 85 C, at tt and ss_rlow,
+  in signoff's header and in sentrim's.
+- C10: the command of section 7 at -40, 27 and 85 C with the trim, gmr and tc benches,
+  results/corners.json, 153 jobs in 241 s on 8 cores.
 - D1 to D5: benches/gmr.py through sentrim's header at fs, tt and ff on scratch netlists whose
   core pair was changed and whose resistor was solved again by the sizing model. D1: K = 8,
   6.7/8.1 um (gm/ID 19). D2: K = 8, 6.4/16 um (15.7). D3: K = 8, 4.8/16 um (14.3). D4: K = 16,
