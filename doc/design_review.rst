@@ -209,8 +209,8 @@ clarity.
      - patience = 3 and 50 minutes let one hung start-up run hold CI 150 minutes, past CI's limit.
      - high
      - patience = 1; each bench's minutes three times its longest run on 2 busy cores.
-     - The CI budget of the design notes (runs Y1 and Y2): startup 4 minutes (longest run 71.7 s,
-       in a fault), dac 2, supply 3, line and gmr 1. Closed.
+     - The CI budget of the design notes (runs Y1, Y2 and Y4): startup 4 minutes (longest run
+       71.7 s, in a fault), dac and trim 2, supply 3, line, gmr and tc 1. Closed.
    * - R24
      - Thinner table grids re-size the netlist, so a study's reference would belong to another
        design.

@@ -4,9 +4,12 @@ from __future__ import annotations
 
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
+
+from sentrim import corners, ngspice, spec
 
 BITS = 5
 CODES = 1 << BITS
@@ -36,7 +39,7 @@ def _finite(values: Sequence[float], what: str) -> None:
 
 
 def nearest(means: dict[int, float] | Sequence[float], target: float) -> int:
-    """The code whose mean is nearest target; the lower code on an exact tie."""
+    """The code whose mean is nearest target, the lower code on an exact tie."""
     pairs = sorted(means.items()) if isinstance(means, dict) else list(enumerate(means))
     if not pairs:
         raise TrimError("no code to choose from")
@@ -52,7 +55,7 @@ class Search:
 
 def search(mean_at: Callable[[int], float], target: float, bits: int = BITS) -> Search:
     """Successive approximation: a bit stays while the mean stays at or below target, then the
-    nearer of c and c + 1. Each code is read once; c + 1 was read as a rejected trial unless c is
+    nearer of c and c + 1. Each code is read once. c + 1 was read as a rejected trial unless c is
     the top code, so the search reads 5 points, or 6 when it ends at c = 0."""
     _finite([target], "target")
     read: dict[int, float] = {}
@@ -122,7 +125,7 @@ class Trim:
     @property
     def end(self) -> tuple[int, float] | None:
         """For a target outside I(0) to I(31): the end code and the shortfall in A, target less
-        the end's mean; None inside."""
+        the end's mean. None inside."""
         means = self.means
         if self.target < means[0]:
             return 0, self.target - means[0]
@@ -211,7 +214,6 @@ def trim_table(path: Path, target: float = TARGET_A) -> Trim:
 
 def deck(root: Path, header_text: str, netlist: Path, corner) -> str:
     """benches/trim.sp with the header's models, the netlist under test and the corner's supply."""
-    from sentrim import corners
     path = Path(root) / DECK
     if not path.is_file():
         raise TrimError(f"the trim deck {path} does not exist")
@@ -221,8 +223,7 @@ def deck(root: Path, header_text: str, netlist: Path, corner) -> str:
 
 def run(deck_text: str, folder: Path, timeout_s: float, target: float = TARGET_A,
         temp_c: float = 27.0) -> Trim:
-    """One ngspice process reads every code of one die; the search and the sweep read its table."""
-    from sentrim import ngspice
+    """One ngspice process reads every code of one die, and the search and the sweep read its table."""
     ngspice.run(deck_text, folder, timeout_s, expect_temp_c=temp_c)
     return trim_table(Path(folder) / TABLE, target)
 
@@ -258,9 +259,9 @@ def add_arguments(parser) -> None:
                         help="the mean output to trim to, default 1.0u (A)")
     parser.add_argument("--corner", required=True, metavar="NAME", help="a corner of the limits table, e.g. ss")
     parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic",
-                        help="schematic: netlist/bias_core.spice; extracted: build/extracted/bias_core.spice")
+                        help="schematic is netlist/bias_core.spice, extracted is build/extracted/bias_core.spice")
     parser.add_argument("--sample", type=int, metavar="K",
-                        help="mismatch sample K, from 1; the die's ngspice seed is S + K - 1")
+                        help="mismatch sample K, from 1, the die of ngspice seed S + K - 1")
     parser.add_argument("--seed", type=int, metavar="S", help="the seed of sample 1")
     parser.add_argument("--config", default=CONFIG, metavar="FILE", help=f"sign-off configuration, default {CONFIG}")
     parser.add_argument("--work", default=WORK, metavar="DIR", help=f"folder of the run's folder, default {WORK}")
@@ -278,7 +279,6 @@ class Request:
 
 
 def request(args, root: Path) -> Request:
-    from sentrim import corners, spec
     target = parse_current(args.target)
     config = spec.load(Path(root) / args.config, root)
     names = [corner.name for corner in config.corners]
@@ -333,8 +333,6 @@ def report(found: Trim, req: Request) -> tuple[str, int]:
 
 
 def main(args) -> int:
-    import sys
-    from sentrim import corners, ngspice, spec
     root = Path.cwd().resolve()
     try:
         req = request(args, root)

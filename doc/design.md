@@ -718,18 +718,24 @@ is `taskset -c 0,1 bash .ci/run` on a clean clone of d1bf5ad with an empty HOME,
 otherwise idle. It passed in 1997 s (33.3 min), SIGNOFF OPEN, with no_startup and no_pulldown
 caught. Run Y3, the same on all 8 cores, passed in 943 s (15.7 min). Run Y1, on fa7f873 before
 the start-up row at 1.1 V, the fault no_pulldown and the return to Sparse 1.3, ran while run N5
-kept six other cores busy.
+kept six other cores busy. Run Y4 is Y2's command on a clean clone of 077f705, with the trim
+bench, gmr and tc on the searched code and the fault res_half_length, while helper runs kept
+cores 2 to 7 partly busy. It passed in 2683 s (44.7 min), SIGNOFF OPEN, with res_half_length,
+no_startup and no_pulldown caught.
 
-| stage | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
-|---|---|---|---|
-| tools, kit, `make venv` | 17 s | 16 s | 14 s |
-| `make test` | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
-| `make size`, 8 tables, the equations and the report's 46 runs | 278 s | 173 s | 326 s |
-| `make design` | 4 s | 3 s | 3 s |
-| signoff: lock, rebuilt, extraction, LVS, DRC | 23 s | 12 s | 37 s |
-| signoff: spec | 978 s | 242 s | 1183 s |
-| signoff: faults | 459 s | 237 s | 595 s |
-| all | 1997 s | 943 s | 2329 s |
+| stage | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
+|---|---|---|---|---|
+| tools, kit, `make venv` | about 17 s | 17 s | 16 s | 14 s |
+| `make test` | 375 s, 567 tests and 5 expected failures | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
+| `make size`, 8 tables, the equations and the report's 46 runs | about 310 s | 278 s | 173 s | 326 s |
+| `make design` | about 4 s | 4 s | 3 s | 3 s |
+| signoff: lock, rebuilt, extraction, LVS, DRC | 32 s | 23 s | 12 s | 37 s |
+| signoff: spec | 1536 s | 978 s | 242 s | 1183 s |
+| signoff: faults | 411 s | 459 s | 237 s | 595 s |
+| all | 2683 s | 1997 s | 943 s | 2329 s |
+
+Y4's log times only the tests and signoff's checks, so its first rows are the rest of its total
+split as in Y2.
 
 `make size` builds its eight device tables in one pool, about 20 s less on 2 cores than the five
 pools it used before (run Q2). Of its 258 to 295 s there, the tables took 62 to 76 s, the
@@ -740,17 +746,20 @@ fine VDS step at 50 mV 2.13 %, a VSB point dropped 1.8 to 4.2 %, a W line droppe
 only the L line at 12 um could go (0.53 %). A thinner grid would also re-size the netlist.
 
 Each bench's runs in the sign-off, with the seconds of one run on 2 busy cores from the times
-of its run folder's files (run Y2). A bench's minutes are three times its longest run in Y1 or
-Y2, rounded up, with patience = 1, so one hung run fails within 4 minutes and leaves CI its
-verdict.
+of its run folder's files (runs Y2 and Y4). A bench's minutes are three times its longest run
+in Y1, Y2 or Y4, rounded up, with patience = 1, so one hung run fails within 4 minutes and
+leaves CI its verdict. The trim bench keeps 2 minutes, as the dac bench does, whose longest run
+doubled on the busy machine of Y1.
 
-| bench | runs in spec | runs in faults | seconds a run, mean and longest (Y2) | core-seconds in all (Y2) | longest in Y1 | minutes |
+| bench | runs in spec | runs in faults | seconds a run, mean and longest | core-seconds in all | longest in Y1 | minutes |
 |---|---|---|---|---|---|---|
-| startup | 27, 9 corners at -40, 27, 85 C, and 2 at 1.1 V, -40 C | 27, no_startup, and 2, no_pulldown | 29.4 and 35.5 (spec), 33.1 and 51.3 (no_startup), 69.7 and 69.9 (no_pulldown) | 852, 895 and 139 | 71.7 | 4 |
-| dac | 67, 27 points and 40 samples | 0 | 10.9 and 25.0 | 733 | 37.8 | 2 |
-| supply | 28, tt and the stretch row's 27 points | 0 | 11.0 and 27.0 | 307 | 44.0 | 3 |
-| line | 27 | 0 | 1.0 and 1.3 | 26 | 2.7 | 1 |
-| gmr | 9, each three temperatures | 0 | about 2 and 3 | about 25 | 3 | 1 |
+| startup | 27, 9 corners at -40, 27, 85 C, and 2 at 1.1 V, -40 C | 27, no_startup, and 2, no_pulldown | 29.4 and 35.5 (spec), 33.1 and 51.3 (no_startup), 69.7 and 69.9 (no_pulldown), Y2 | 852, 895 and 139 (Y2) | 71.7 | 4 |
+| dac | 67, 27 points and 40 samples | 0 | 10.9 and 25.0 (Y2) | 733 (Y2) | 37.8 | 2 |
+| supply | 28, tt and the stretch row's 27 points | 0 | 11.0 and 27.0 (Y2) | 307 (Y2) | 44.0 | 3 |
+| line | 27 | 0 | 1.0 and 1.3 (Y2) | 26 (Y2) | 2.7 | 1 |
+| trim | 129, 9 corners, 40 samples at tt and 40 at each of ff_rhigh and ss_rlow | 9, res_half_length | 6.5 and 18.4 (spec, Y4) | 836 (spec, Y4) | | 2 |
+| gmr, each a search and three temperatures | 9 | 0 | 8.3 and 10.1 (Y4) | 75 (Y4) | | 1 |
+| tc, each a search and a temperature sweep | 9 | 0 | 11.9 and 13.4 (Y4) | 107 (Y4) | | 1 |
 | headroom, line_stages, startup_budget, untrimmed | none, no row reads them | 0 | 0.6 to 0.8 and 1.2, schematic, `--samples 40` | | | 1 |
 
 In the fault stage signoff keeps two runs going at once, on 2 cores and on 8 alike: 895
@@ -766,21 +775,17 @@ bench, whose one point took 302 s alone on a core (run N1) and 650 to 725 s on a
 machine. The largest minutes times patience, 4 minutes, plus the rest of CI is far inside
 CI's 120 minutes.
 
-Room for the work to come. Y2 leaves 27 minutes of the 60. The trim bench runs a search and a
-32-code sweep on each of 9 corners, 40 samples at tt and 40 samples at each of ff_rhigh and
-ss_rlow, 129 runs, and res_half_length runs it at 9 corners more. At the dac bench's 15 s a
-run, Y1's busy figure, that is about 2,100 core-seconds, 17 minutes on 2 cores, and the match
-bench and mirror_finger add 80 operating points. That fits, with little to spare on a busy
-machine, so the trim bench's cost per code is the next place to look. Each code's `reset` and `op` there takes 0.3 s, most of it dynamic gmin
-stepping that res_xhigh_po's voltage-dependent body forces (section 8). A DC sweep of a code
-voltage through B-source trim inputs did not help: 8.8 s for the 32 codes against 10.2 s, with
-16,448 iterations, gmin stepping at every point (run N7, ss_rhigh, -40 C, extracted).
+Room for the work to come. Y4 leaves 15 minutes of the 60 on a partly busy machine. The spec
+stage grew by 558 s over Y2, about 1,000 core-seconds of trim, gmr and tc on 2 cores. The
+search's cost went down before it went in (section 13.5): one die is 33 operating points in one
+process, 5.7 s alone on a core, where `reset` between codes took 10.9 s. The match bench and
+mirror_finger add 40 operating points each at tt.
 
 ## Runs
 
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC) and 2026-12-22 and 23 (runs
-N0 to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1 and
-C10, the trim search), ngspice 45, on this machine, an 8-core one. signoff's runs use the kit's
+N0 to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10
+and Y4, the trim search), ngspice 45, on this machine, an 8-core one. signoff's runs use the kit's
 combined library; runs C2, C8 to C10, D1 to D5, M0, E0 to E11, J4, J5, J7 and Z1 to Z3 the kit's
 ngspice library through sentrim's header.
 
@@ -957,4 +962,5 @@ ngspice library through sentrim's header.
   otherwise idle: passed in 1997 s, SIGNOFF OPEN, no_startup and no_pulldown caught.
 - Y3: `bash .ci/run` on a clean clone of d1bf5ad with an empty HOME on all 8 cores: passed in
   943 s, SIGNOFF OPEN, no_startup and no_pulldown caught.
-
+- Y4: `taskset -c 0,1 bash .ci/run` on a clean clone of 077f705 with an empty HOME, while
+  helper runs used cores 2 to 7: passed in 2683 s, SIGNOFF OPEN.
