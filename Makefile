@@ -8,7 +8,7 @@ SENTRIM = PYTHONPATH=src $(PYTHON) -m sentrim
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all venv tables size design test signoff clean lock-copy trim-speed
+.PHONY: all venv tables size design test signoff clean lock-copy trim-speed layout-checks mc-full
 
 all: venv size design signoff
 
@@ -23,6 +23,11 @@ $(STAMP): pyproject.toml
 design: | $(STAMP)
 	mkdir -p build/layout
 	$(SENTRIM) layout netlist/bias_core.spice layout/bias_core_plan.toml build/layout
+
+# The layout's own checks (guard ring, centroids, dummies) on what `design` writes, outside it.
+layout-checks: design
+	PYTHONPATH=src $(PYTHON) -m sentrim.layout.checks build/layout/bias_core.gds \
+		layout/bias_core_plan.toml netlist/bias_core.spice
 
 # Device tables of every device, corner and temperature (81 ngspice runs) in build/tables.
 tables: | $(STAMP)
@@ -42,6 +47,10 @@ test: venv
 # build/trim_speed.json.
 trim-speed: | $(STAMP)
 	PYTHONPATH=src $(PYTHON) scripts/trim_speed.py
+
+# 500 samples, outside CI
+mc-full: | $(STAMP)
+	$(SENTRIM) mc --runs 500 --seed 11 --out build/mc_full.json
 
 # signoff/pending is printed after the verdict, and the verdict's exit status is kept: a missing
 # list is reported by cat and changes nothing.

@@ -50,8 +50,13 @@ clarity.
    * - R4
      - dev_k counted I_k in the mean, so its sigma read sqrt(7/8) of one branch's.
      - high
-     - The locked figure carries sqrt(8/7).
-     - Owed: the match bench and its measure test. Open, on signoff/pending.
+     - The locked figure carries sqrt(8/7). ``match_devs`` in src/sentrim/measure.py computes it
+       for signoff's match bench and for ``sentrim mc``.
+     - tests/test_match.py: sqrt(8/7) against a hand calculation (5.345 % for one output 5 %
+       above a mean of 1.00 uA, where 5.000 % or 10.69 % would fail), unequal outputs in both
+       orders, mean + 3 sigma and mean - 3 sigma just past 4.5 %, an offset with no spread, and
+       signoff's own 3 sigma ends of run K2 read back. Run K4: matching_out0 to matching_out7
+       met, widest end +2.53 %. Closed.
    * - R5
      - nfet_03v3_nvt outside its modelled sizes stops every bench.
      - high
@@ -115,7 +120,8 @@ clarity.
        DAC units of two 1.5/19.95 um devices in series, sized for 1.56 % (R17).
      - One branch reads 0.73 % over 40 samples (run Z3b) and 0.68 % over signoff's 40 (run M3).
        Unit sigma 1.55 % over 40 units (run Z3b). trim_agree_mc met, 0 on 40 samples (run J6).
-       The matching rows wait for the match bench. Open, on signoff/pending.
+       Run K4 on the extracted layout: branch sigma 0.834 % at most and matching_out0 to
+       matching_out7 met, dnl_mc 0.175 LSB. Closed.
    * - R14
      - signoff's combined library drops res_xhigh_po's tc1, so its -40 and 85 C figures miss about
        12 % of current drift.
@@ -173,8 +179,10 @@ clarity.
      - ``sentrim size`` sizes the sinks for 1 % over 1.44: four 3.9/11.75 um fingers.
      - Run Z3: one branch 0.80 % over 40 samples (0.69 % by the equations); run M3: 0.68 %. The
        sinks' longer L raises nd; the least VDS - VDSAT of the sinks and their cascodes at sf, -40 C,
-       1.1 V is 66 mV (run H8). matching_out0..7 wait for the match bench. Open, on
-       signoff/pending.
+       1.1 V is 66 mV (run H8). On the match bench, 40 samples at tt: 0.834 % at most, 0.716 %
+       pooled (signoff, extracted, run K4), 0.881 % and 0.806 % (``sentrim mc``, ngspice
+       library, extracted, run K3). The fault mirror_finger reads -14.98 % on matching_out3
+       (run K4). Closed.
    * - R20
      - With a fixed 10 ns step and the trapezoidal rule an output's current alternates 1.1 and 0.9
        of I_op, which read t90 = 19 and 60 us on settled runs.
@@ -216,7 +224,7 @@ clarity.
        design.
      - medium
      - The grids are kept: ``make size`` took 278 s on 2 cores (run Y2), within 10 minutes, and a
-       grid study showed only L 12 um could go (run Q1, section 14 of the design notes). The
+       grid study showed only L 12 um could go (run Q1, section 15 of the design notes). The
        netlist and layout are unchanged, so every run of the start-up study ran the committed
        design.
      - tests/test_tables.py: the look-up against direct operating points at 59 off-grid points,

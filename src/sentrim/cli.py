@@ -8,13 +8,12 @@ import sys
 import traceback
 from pathlib import Path
 
-from sentrim import __version__, corners, size, tables, trim
+from sentrim import __version__, corners, mc, size, tables, trim
 
 OK, FAILED, BAD_INPUT = 0, 1, 2
 
 # commands with no code yet
 NOT_BUILT = {
-    "mc": "mismatch runs",
     "check": "every figure of results/ against the limits table",
 }
 
@@ -72,6 +71,15 @@ def _parser() -> argparse.ArgumentParser:
         "Exit 1 when they disagree or the target lies outside the DAC's range.",
     )
     trim.add_arguments(trim_parser)
+
+    mc_parser = commands.add_parser(
+        "mc",
+        help="the mismatch benches on fixed-seed samples of the kit's ngspice library -> results/mc.json",
+        description="Runs the match, dac, untrimmed and trim benches on mismatch samples of one corner, "
+        "sample K on ngspice seed S + K - 1, one ngspice process a sample and bench, and holds the "
+        "figures against the rows of the limits table that have samples.",
+    )
+    mc.add_arguments(mc_parser)
 
     for name, does in NOT_BUILT.items():
         commands.add_parser(name, help=f"{does} (not built yet)", description=f"{does}. Not built yet.")
@@ -157,6 +165,8 @@ def main(argv: list[str] | None = None) -> int:
         return size.main(args)
     if args.command == "trim":
         return trim.main(args)
+    if args.command == "mc":
+        return mc.main(args, argv)
     _say(f"sentrim: unknown command {args.command}")
     return BAD_INPUT
 

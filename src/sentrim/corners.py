@@ -387,6 +387,45 @@ def _relative(path: Path, root: Path) -> str:
     return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
 
 
+def choose_netlist(root: Path, kind: str) -> tuple[Path, str, int, list[str]]:
+    """The schematic or the extracted netlist, its text with Magic's resistor cells mapped, the
+    count mapped, and a note when the extraction is older than the schematic."""
+    notes = []
+    schematic = root / SCHEMATIC
+    if not schematic.is_file():
+        raise InputError(f"the schematic netlist {SCHEMATIC} does not exist")
+    if kind == "extracted":
+        source = root / EXTRACTED
+        if not source.is_file():
+            raise InputError(f"the extracted netlist {EXTRACTED} does not exist: run `{EXTRACT_COMMAND}`")
+        if source.stat().st_mtime < schematic.stat().st_mtime:
+            notes.append(f"{EXTRACTED} is older than {SCHEMATIC}: the layout may not hold the netlist's "
+                         f"sizes (make design, then {EXTRACT_COMMAND})")
+    else:
+        source = schematic
+    text, cells_mapped = ngspice.map_resistors(source.read_text())
+    return source, text, cells_mapped, notes
+
+
+def netlist_record(kind: str, source: Path, simulated: Path, cells_mapped: int, root: Path) -> dict:
+    return {"kind": kind, "source": _relative(source, root), "simulated": _relative(simulated, root),
+            "resistor_cells_mapped": cells_mapped}
+
+
+HEADER_RECORD = {"kind": ngspice.HEADER_KIND, "library": f"$PDK_ROOT/{ngspice.KIT}/libs.tech/ngspice"}
+
+
+def print_not_judged(not_judged: list[tuple[spec.Row, str]]) -> None:
+    if not not_judged:
+        return
+    print("\nnot judged here:")
+    reasons: dict[str, list[str]] = {}
+    for row, reason in not_judged:
+        reasons.setdefault(reason, []).append(row.name)
+    for reason, rows in reasons.items():
+        print(f"  {reason}: {', '.join(rows)}")
+
+
 def plan(args, root: Path) -> Plan:
     """Reads and checks every input and composes every job; writes nothing."""
     config = spec.load(args.config, root)
@@ -411,20 +450,8 @@ def plan(args, root: Path) -> Plan:
     if shutil.which("ngspice") is None:
         raise InputError("ngspice is not on PATH")
 
-    notes = []
     schematic = root / SCHEMATIC
-    if not schematic.is_file():
-        raise InputError(f"the schematic netlist {SCHEMATIC} does not exist")
-    if args.netlist == "extracted":
-        source = root / EXTRACTED
-        if not source.is_file():
-            raise InputError(f"the extracted netlist {EXTRACTED} does not exist: run `{EXTRACT_COMMAND}`")
-        if source.stat().st_mtime < schematic.stat().st_mtime:
-            notes.append(f"{EXTRACTED} is older than {SCHEMATIC}: the layout may not hold the netlist's "
-                         f"sizes (make design, then {EXTRACT_COMMAND})")
-    else:
-        source = schematic
-    netlist_text, cells_mapped = ngspice.map_resistors(source.read_text())
+    source, netlist_text, cells_mapped, notes = choose_netlist(root, args.netlist)
     work = (root / args.work / args.netlist).resolve()
     netlist_path = work / "bias_core.spice"
 
@@ -463,13 +490,9 @@ def results(the_plan: Plan, outcomes: list[ngspice.Outcome], verdicts: list[Verd
         "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
         "command": "sentrim " + shlex.join(argv),
         "config": _relative(the_plan.config.path, root),
-        "netlist": {
-            "kind": the_plan.kind,
-            "source": _relative(the_plan.source, root),
-            "simulated": _relative(the_plan.netlist_path, root),
-            "resistor_cells_mapped": the_plan.cells_mapped,
-        },
-        "header": {"kind": ngspice.HEADER_KIND, "library": f"$PDK_ROOT/{ngspice.KIT}/libs.tech/ngspice"},
+        "netlist": netlist_record(the_plan.kind, the_plan.source, the_plan.netlist_path, the_plan.cells_mapped,
+                                  root),
+        "header": HEADER_RECORD,
         "corners": [corner.name for corner in the_plan.corners],
         "temps": the_plan.temps,
         "benches": the_plan.benches,
@@ -523,13 +546,7 @@ def main(args, argv: list[str]) -> int:
     status = FAILED if failed_jobs or any(verdict.fails for verdict in verdicts) else OK
 
     print(table(verdicts))
-    if not_judged:
-        print("\nnot judged here:")
-        reasons: dict[str, list[str]] = {}
-        for row, reason in not_judged:
-            reasons.setdefault(reason, []).append(row.name)
-        for reason, rows in reasons.items():
-            print(f"  {reason}: {', '.join(rows)}")
+    print_not_judged(not_judged)
     for outcome in failed_jobs:
         print(f"\nFAILED job {outcome.job.name} in {_relative(outcome.job.folder, root)}: {outcome.error}")
 

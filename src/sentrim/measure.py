@@ -192,3 +192,60 @@ def dac_figures(currents: list[float]) -> dict:
         "dnl": dnl,
         "dnl_abs_max_lsb": max(abs(value) for value in dnl),
     }
+
+
+# ---- matching ----
+
+MATCH_OUTPUTS = 8
+MATCH_LIMIT_PCT = 4.5
+
+
+class MatchError(ValueError):
+    """Outputs that are missing, garbled or not eight."""
+
+
+def read_outputs(path: Path) -> list[float]:
+    """IOUT0 to IOUT7 in A from the one-row wrdata file of benches/match.sp."""
+    path = Path(path)
+    if not path.is_file():
+        raise MatchError(f"{path}: no such output table")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MatchError(f"{path}: {len(lines)} lines, expected a header and one row")
+    names = [name.lower() for name in lines[0]]
+    wanted = [f"out{k}" for k in range(MATCH_OUTPUTS)]
+    if len(lines[1]) != len(names) or names[1:] != wanted:
+        raise MatchError(f"{path}: header {' '.join(lines[0])!r}, expected the scale and {' '.join(wanted)}")
+    try:
+        values = [float(text) for text in lines[1][1:]]
+    except ValueError:
+        raise MatchError(f"{path}: {' '.join(lines[1])!r} is not all numbers") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MatchError(f"{path}: an output is not a finite positive current: {' '.join(lines[1][1:])}")
+    return values
+
+
+def match_devs(currents: list[float]) -> list[float]:
+    """100 sqrt(n/(n-1)) (I_k / mean - 1) for each of the n outputs, in percent. The factor undoes
+    the k-th output's own share of the mean, so the figure's sigma is one branch's."""
+    if len(currents) != MATCH_OUTPUTS:
+        raise MatchError(f"{len(currents)} outputs, expected {MATCH_OUTPUTS}")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in currents):
+        raise MatchError("an output is not a finite positive current")
+    n = len(currents)
+    mean = sum(currents) / n
+    return [100 * math.sqrt(n / (n - 1)) * (value / mean - 1) for value in currents]
+
+
+def three_sigma(values: list[float], limit_pct: float = MATCH_LIMIT_PCT) -> dict:
+    """Mean, sample sigma and both 3 sigma ends of one output's devs over the samples; holds when
+    mean - 3 sigma and mean + 3 sigma both lie within +-limit_pct. An offset counts."""
+    if len(values) < 2:
+        raise MatchError(f"{len(values)} samples, need two or more for a sigma")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MatchError("a sample is not a finite number")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    low, high = mean - 3 * sigma, mean + 3 * sigma
+    return {"mean": mean, "sigma": sigma, "low": low, "high": high,
+            "holds": -limit_pct <= low and high <= limit_pct}

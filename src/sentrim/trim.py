@@ -273,6 +273,8 @@ class Request:
     corner: object
     netlist_kind: str
     source: Path
+    netlist_text: str
+    notes: tuple[str, ...]
     seed: int | None
     sample: int | None
     folder: Path
@@ -293,12 +295,10 @@ def request(args, root: Path) -> Request:
         raise InputError(f"--seed {args.seed}: a seed is a count from 0")
     sample = args.sample if args.sample is not None else (1 if args.seed is not None else None)
     seed = None if args.seed is None else args.seed + sample - 1
-    source = Path(root) / (corners.SCHEMATIC if args.netlist == "schematic" else corners.EXTRACTED)
-    if not source.is_file():
-        hint = f": run `{corners.EXTRACT_COMMAND}`" if args.netlist == "extracted" else ""
-        raise InputError(f"the {args.netlist} netlist {source} does not exist{hint}")
+    source, text, _, notes = corners.choose_netlist(Path(root), args.netlist)
     tag = f"{corner.name}_{args.netlist}" + ("" if seed is None else f"_seed{seed}")
-    return Request(target, corner, args.netlist, source, seed, sample, Path(root) / args.work / tag)
+    return Request(target, corner, args.netlist, source, text, tuple(notes), seed, sample,
+                   Path(root) / args.work / tag)
 
 
 def report(found: Trim, req: Request) -> tuple[str, int]:
@@ -337,10 +337,11 @@ def main(args) -> int:
     try:
         req = request(args, root)
         header_text = ngspice.header(req.corner, TEMP_C, seed=req.seed)
-        netlist_text, _ = ngspice.map_resistors(req.source.read_text())
+        for note in req.notes:
+            print(f"sentrim trim: note: {note}", file=sys.stderr)
         req.folder.mkdir(parents=True, exist_ok=True)
         netlist = req.folder / "bias_core.spice"
-        netlist.write_text(netlist_text)
+        netlist.write_text(req.netlist_text)
         text = deck(root, header_text, netlist, req.corner)
     except (InputError, TrimError, spec.SpecError, corners.InputError, ngspice.HeaderError,
             ngspice.NetlistError) as error:

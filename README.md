@@ -38,12 +38,15 @@ signoff extract signoff/bias_core.toml      # build/extracted/bias_core.spice, f
 PYTHONPATH=src .venv/bin/python -m sentrim corners --corners tt,ss_rhigh --temps -40,27,85 --netlist extracted   # results/corners.json
 PYTHONPATH=src .venv/bin/python -m sentrim trim --target 1.0u --corner ss     # the trim search on one die, checked against the 32-code sweep
 make trim-speed                    # one die in one ngspice process against a process a point
+PYTHONPATH=src .venv/bin/python -m sentrim mc --runs 40 --seed 11           # mismatch samples of the match, dac, untrimmed and trim benches, results/mc.json
+make mc-full                       # the same on 500 samples, outside CI
+make layout-checks                 # the layout's guard ring, centroids and dummies, on what make design writes
 bash .ci/run                       # what CI runs
 ```
 
 CI, `.ci/run`, must finish within 60 minutes on 2 cores. On a clean clone with an empty HOME it
-took 33.3 minutes on 2 cores (`taskset -c 0,1 bash .ci/run`, run Y2 of the design notes) and
-15.7 minutes on all 8 cores of this machine (run Y3). The design notes' CI budget gives each
+took 44.7 minutes on 2 cores with the trim search (`taskset -c 0,1 bash .ci/run`, run Y4 of the
+design notes), and 33.3 minutes before it (run Y2). The design notes' CI budget gives each
 stage's time and each bench's runs and minutes.
 
 Sign-off:
@@ -74,8 +77,12 @@ Sign-off:
 | trim bench (`benches/trim.sp`, `benches/trim_post.py`) | one ngspice process reads all 32 codes of a die, and sentrim's search and sweep (`src/sentrim/trim.py`) judge its table, in signoff as in `sentrim trim` |
 | benches `gmr` and `tc` | hold the code that the search finds at 27 C through -40 to 85 C |
 | planted fault `res_half_length` | the core resistor at half its length; signoff must fail trimmed_output |
-| `sentrim mc`, `check`; the refinement of `size` against ngspice | not built: each command prints `not built yet: COMMAND` and exits 2 |
-| extraction, LEF, symbol and Verilog-A in `make design`; `make mc-full`, `make datasheet`; `gmc_bpf` | not built |
+| match bench (`benches/match.sp`, `benches/match_post.py`) | the eight outputs at code 16 and each one's dev_k in %, for the rows matching_out0 to matching_out7 |
+| planted fault `mirror_finger` | one finger of output 3's sink at half its width; signoff must fail matching_out3 |
+| `sentrim mc --runs 40 --seed 11 [--netlist extracted] [--corner NAME]` | the match, dac, untrimmed and trim benches on mismatch samples of the kit's ngspice library, one ngspice process a sample and bench; prints mean, sigma and worst of each figure against its row and writes `results/mc.json`. `make mc-full` runs 500 |
+| layout checks (`src/sentrim/layout/checks.py`, `make layout-checks`) | the p-tap guard ring of the sink array present and closed in every band, each output's fingers on the array's centroid, dummies at both ends of the array's rows; run by `make test` on the committed netlist and plan |
+| `sentrim check`; the refinement of `size` against ngspice | not built: each command prints `not built yet: COMMAND` and exits 2 |
+| extraction, LEF, symbol and Verilog-A in `make design`; `make datasheet`; `gmc_bpf` | not built |
 
 The full list of what is not met or not built, each item with its reason, is `signoff/pending`.
 

@@ -478,13 +478,16 @@ first cut).
 
 ## 12. Results on the extracted layout
 
-Run Y2, the whole `signoff run` of CI on commit d1bf5ad (the DAC, MSTP and the present start-up
-bench), extracted layout (Magic, parasitics "c"), 9 corners, the T rows at -40, 27 and 85 C,
-combined library. Run Y1 on fa7f873 read the same to four digits.
+Run K4, the whole `signoff run` on the committed netlist with the trim search and the match
+bench, extracted layout (Magic, parasitics "c"), 9 corners, the T rows at -40, 27 and 85 C,
+combined library. Verdict SIGNOFF PASS: every binding row met and the four planted faults
+caught. What stays open is on signoff/pending, the stretch rows area, tc and psrr among it.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | supply_current, largest of 32 codes | <= 5 uA | 3.090 uA | tt, 27 C |
+| trimmed_output | 0.97 to 1.03 uA | 1.0102 uA (lowest 0.9942 uA) | fs (ss_rlow) |
+| trim_agree, trim_agree_mc | 0 | 0 | every corner and sample |
 | dac_monotonic, dac_monotonic_mc | >= 31 | 31 | every point and sample |
 | dnl | <= 0.5 LSB | 0.0131 LSB | ss_rhigh, 27 C |
 | dnl_mc | <= 0.5 LSB | 0.175 LSB | tt, sample 21 |
@@ -492,21 +495,24 @@ combined library. Run Y1 on fa7f873 read the same to four digits.
 | startup_ramp_1us, codes 0, 16, 31 | <= 20 us | 2.58 us | sf, -40 C |
 | startup_ramp_1ms | <= 20 us | 0 us | every point |
 | startup_zero_state | <= 20 us | 0.57 us | ss_rlow, -40 C |
+| matching_out0 to matching_out7, mean +- 3 sigma | within +-4.5 % | +2.53 % | out6, tt, 40 samples |
 | startup_ramp_1us_low_supply (project), 1.1 V, -40 C | <= 20 us | 7.23 us | sf |
 | startup_settle_ramp1us (project) | <= 10 % | 3.57 % | ff_rhigh, 85 C |
 | startup_settle_ramp1ms (project) | <= 10 % | 0.0013 % | ff, 85 C |
 | startup_settle_zero (project) | <= 10 % | 3.87 % | ff_rhigh, 85 C |
 | startup_rail_excursion (project) | <= 200 mV | 38.1 mV | sf, 85 C |
 | startup_zero_forced (project) | <= 10 % | 0.0070 % | ff_rhigh, 85 C |
-| gm_r_drift (project), code 16 | <= 5 % | 3.25 % | fs |
-| area (stretch) | <= 20000 um2 | 102368 um2 | missed |
+| gm_r_drift (project), searched code | <= 5 % | 3.42 % | ff_rhigh |
+| trimmed_mean_mc_ends (project) | 0.97 to 1.03 uA | 0.9878 uA | ss_rlow, sample 12 |
+| trimmed_mean_mc (stretch) | 0.97 to 1.03 uA | 1.0103 uA | tt, sample 18 |
 | supply_current_all (stretch) | <= 5 uA | 4.520 uA | ff_rlow, 85 C |
+| tc (stretch) | <= 1000 ppm/C | 2641 ppm/C, missed | ss_rlow |
+| area (stretch) | <= 20000 um2 | 102368 um2, missed | |
 
-[[rebuilt]], DRC, LVS and extraction passed, and the lock check read N/A in a clone with no
-../shared beside it. The planted faults no_startup and no_pulldown were caught (section 6).
-Verdict SIGNOFF OPEN, with every failure on signoff/pending, the trim and match rows and two
-faults with no bench yet.
-The same rows read alike in run S13 with the 10 ns bench.
+[[rebuilt]], DRC, LVS, extraction and the lock check passed. The faults: res_half_length read
+1.487 to 2.385 uA at the searched code, no_startup 200 us at all 27 points, no_pulldown 22.01 us
+at ss_rhigh, and mirror_finger -14.98 % on matching_out3. Run Y2 on d1bf5ad, before the trim
+search, read the rows it had alike.
 
 Run S12, on the DAC before MSTP, read startup_ramp_1us 14.98 us and startup_zero_state 11.17 us
 at ss_rhigh, -40 C, and settling up to 6.39 %; its fault no_startup ran out of its 60 minutes
@@ -711,7 +717,69 @@ current within 1000 ppm/C would still move it by about 11 % in the combined libr
 interpolation between the two. We keep the binding row, and tc stays on signoff/pending as
 unmet.
 
-## 14. CI budget
+## 14. Matching of the outputs
+
+Each output is four 3.9/11.75 um fingers of nfet_01v8_lvt, mirrored from the diode's four, in
+one row inside the array's p-tap guard ring with a dummy at each end (section 11). The match
+bench reads the eight outputs at code 16, each loaded by its diode pfet, and prints for each
+dev_k = 100 sqrt(8/7) (I_k / mean of the 8 - 1). The factor undoes the k-th output's own share
+of the mean, so a sample's dev_k has one branch's sigma. The rows matching_out0 to
+matching_out7 hold mean +- 3 sigma of 40 samples within +-4.5 %, so 1.5 % a branch, offset
+included. The measure is `match_devs` and `three_sigma` in src/sentrim/measure.py, which
+signoff's post script and `sentrim mc` share. signoff's 3 sigma ends come from the sample sigma
+over 40, and ours read the same to 1e-4 % on run K2's dev7_pct (tests/test_match.py).
+
+| 40 samples at tt, 27 C | largest branch sigma | pooled over the 8 | widest end of mean +- 3 sigma | run |
+|---|---|---|---|---|
+| signoff, combined library, extracted | 0.834 % (out6) | 0.716 % | +2.53 % (out6) | K4 |
+| signoff, combined library, schematic | 0.842 % (out6) | 0.731 % | -2.67 % (out7) | K2 |
+| sentrim mc, ngspice library, extracted, seeds 11 to 50 | 0.881 % (out2) | 0.806 % | -2.77 % (out2) | K3 |
+| sentrim mc, ngspice library, schematic, seeds 11 to 50 | 0.768 % (out5) | 0.718 % | +2.34 % (out3) | K1 |
+
+Both libraries give about half of the 1.5 % a branch that the rows allow. The sizing aimed at
+1 % over a factor of 1.44 for the estimate's spread (section 2.3), and the sizing report's own
+40 samples read 0.82 %. Extraction adds a little in the ngspice library and nothing in the
+combined one, within what 40 samples can tell apart. The two libraries draw different dice
+from one seed, so only their statistics compare.
+
+The planted fault mirror_finger draws XMS3_0 at half width, 1.95 um. In run K4 output 3 read a
+mean dev of -12.97 % with a sigma of 0.67 %, so mean - 3 sigma = -14.98 %, and matching_out3
+failed. The plan expects near 12 %. With current in proportion to width, output 3 would keep
+7/8 of its current against a mean of 0.984, and dev3 would read 100 sqrt(8/7) (0.875 / 0.984 -
+1) = -11.9 %. The other 1.1 % we have not traced. A narrow finger that carries less than half of
+a wide one's current would give it.
+
+`sentrim mc --runs 40 --seed 11` ran the match, dac, untrimmed and trim benches on 40 samples in
+284 s on 4 cores (run K1, results/mc.json). Besides the matching rows it read dnl_mc 0.259 LSB at
+worst, trim_agree_mc 0 in every sample, trimmed single outputs 0.972 to 1.020 uA, the untrimmed
+mean 1.031 uA with a sigma of 0.020 uA, and trim codes 13 to 17.
+
+### 14.1 Layout checks
+
+R/C extraction cannot see a guard ring that is open or a finger off its array's centre, so
+src/sentrim/layout/checks.py reads the GDS with KLayout, and `make test` runs it on the layout
+of the committed netlist and plan (`make layout-checks` alone). Magic writes each instance's
+name as GDS property 61, so the checks find every finger in the GDS itself.
+
+1. Guard ring. Tap and local interconnect must each cover the ring's outer 0.17 um band, the
+   width of one licon, along all four sides, and a tap strip between two rows of the array must
+   run unbroken from the ring's left side to its right. A gap of one contact pitch, 0.34 um,
+   cut in any side or strip fails, and so does a missing ring.
+2. Centroids. The fingers of each matched set (the diode and sinks, the cascodes) must share
+   the set's centroid in x and in y within half of a finger's extent over the device's finger
+   count, 1.5725 um in x and 0.6025 um in y for the sinks. A finger moved onto another's place
+   shifts its device's centroid by a whole pitch over the count, at least twice that, so any
+   misplaced finger fails and grid rounding passes. Two fingers swapped in the plan moved XMS0
+   and XMS1 by 3.295 um and failed. One finger moved 7.054 um in the GDS, 1.568 um of centroid,
+   passed, and 7.099 um failed.
+3. Dummies at both ends of the sink row and of every DAC unit row, of the row's own cell and
+   within the row's pitch of its end devices.
+
+On the committed layout the ring is closed, every output's centroid and the diode's sit 0.000
+um from the set's centre in x and y, and the five rows carry their dummies. The checks read
+tap and li, not the contacts or metal1 over them, and do not check a finger's orientation.
+
+## 15. CI budget
 
 CI, `.ci/run`, must finish within 60 minutes on 2 cores; CI's own limit is 120 minutes. Run Y2
 is `taskset -c 0,1 bash .ci/run` on a clean clone of d1bf5ad with an empty HOME, the machine
@@ -783,11 +851,11 @@ mirror_finger add 40 operating points each at tt.
 
 ## Runs
 
-On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC) and 2026-12-22 and 23 (runs
-N0 to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10
-and Y4, the trim search), ngspice 45, on this machine, an 8-core one. signoff's runs use the kit's
-combined library; runs C2, C8 to C10, D1 to D5, M0, E0 to E11, J4, J5, J7 and Z1 to Z3 the kit's
-ngspice library through sentrim's header.
+On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0
+to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and
+Y4, the trim search, and K1 to K4, the matching), ngspice 45, on this machine, an 8-core one.
+signoff's runs use the kit's combined library; runs C2, C8 to C10, D1 to D5, M0, E0 to E11, J4,
+J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's header.
 
 - A1 to A7, B2, P0, P2, T1, V1: the first cut's runs, as listed in the design notes of
   2026-12-21 (git history of this file). Their figures describe the hand-sized netlist.
@@ -956,6 +1024,11 @@ ngspice library through sentrim's header.
   with tests/faults/no_startup.patch applied (natives and MSTP removed), laid out and extracted.
 - F2: `signoff sim signoff/bias_core.toml startup --corner ss_rhigh,sf --at temp=-40 --at vdd=1.1`
   on a copy with tests/faults/no_pulldown.patch applied, laid out and extracted.
+- K1: `sentrim mc --runs 40 --seed 11 --jobs 4` on the committed netlist, results/mc.json. K3:
+  the same with `--netlist extracted`.
+- K2: `signoff sim signoff/bias_core.toml match --schematic --samples 40`.
+- K4: `signoff run signoff/bias_core.toml` with the match bench and mirror_finger, extracted
+  layout, 602 s on 8 cores: SIGNOFF PASS, every binding row met and the four faults caught.
 - Y1: `taskset -c 0,1 bash .ci/run` on a clean clone of fa7f873 with an empty HOME, while run N5
   used six other cores: passed in 2329 s, SIGNOFF OPEN, no_startup caught.
 - Y2: `taskset -c 0,1 bash .ci/run` on a clean clone of d1bf5ad with an empty HOME, the machine
