@@ -118,8 +118,8 @@ def test_layout_of_the_committed_netlist(tmp_path):
     # one instance per netlist device, plus two dummies for each row that names one
     subckt = netlist.read(NETLIST)
     dummies = 2 * sum(1 for row in planmod.parse(PLAN.read_text()).rows if row.dummy)
-    # the sinks' row and the four rows of DAC units
-    assert dummies == 10
+    # the sinks' two rows and the four rows of DAC units
+    assert dummies == 12
     assert sum(1 for _ in top.each_inst()) == len(subckt.devices) + dummies
     texts = set()
     for index in layout.layer_indexes():

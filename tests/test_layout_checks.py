@@ -18,6 +18,13 @@ STACK = [TAP, LI, (66, 44), (94, 20), (67, 44), (68, 20)]
 # licon 0.17 um and its spacing 0.17 um
 CONTACT_PITCH = 0.34
 GRID = 0.005
+# the ring's and its strips' width of tap and li
+RING_WIDTH = 0.17
+# the writer's strips across the ring, bottom and top in um, by the rows below and above them
+STRIPS = {("sinks_low", "sinks_high"): (15.79, 15.96), ("sinks_high", "sink_cascodes"): (31.58, 31.75)}
+# the sinks' fingers, 13.18 um apart in a row, and the centres of their two rows 15.79 um apart
+FINGER_PITCH = 13.18
+ROW_PITCH = 15.79
 
 
 @pytest.fixture(scope="module")
@@ -64,13 +71,6 @@ def cut(layers, box):
     return change
 
 
-def paint(layers, box):
-    def change(layout, top):
-        for layer in layers:
-            top.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
-    return change
-
-
 def move(*moves):
     def change(layout, top):
         for name, dx, dy in moves:
@@ -93,13 +93,38 @@ def plan_copy(folder, old, new):
     return path
 
 
+def swapped_plan(folder, first, second):
+    text = PLAN.read_text()
+    assert text.count(f'"{first}"') == text.count(f'"{second}"') == 1
+    text = text.replace(f'"{first}"', '"SWAPPED"').replace(f'"{second}"', f'"{first}"')
+    path = folder / "plan.toml"
+    path.write_text(text.replace('"SWAPPED"', f'"{second}"'))
+    return path
+
+
+def tap_inside(gds, ring_box):
+    """Every piece of tap within the ring's inner edges, as rounded boxes from the bottom up."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    x0, y0, x1, y1 = ring_box
+    inside = kdb.DBox(x0 + RING_WIDTH, y0 + RING_WIDTH, x1 - RING_WIDTH, y1 - RING_WIDTH)
+    shapes = kdb.Region(layout.cell(TOP).begin_shapes_rec(layout.find_layer(*TAP)))
+    found = (shapes & kdb.Region(inside.to_itype(layout.dbu))).merged()
+    boxes = (piece.bbox().to_dtype(layout.dbu) for piece in found.each())
+    return sorted((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)) for b in boxes)
+
+
 # ---- the committed layout ----
 
-def test_committed_layout_passes_every_check(baseline):
+def test_committed_layout_passes_every_check(committed, baseline):
     assert [name for name, r in baseline.items() if not r.passed] == []
     ring = baseline["ring"].figures
-    assert ring["tap"] == ring["li"] == (50.03, 0.0, 552.21, 23.08)
-    assert ring["tap_strips"] == ring["li_strips"] == []
+    assert ring["tap"] == ring["li"] == (50.03, 0.0, 314.97, 39.84)
+    assert ring["tap_strips"] == ring["li_strips"] == list(STRIPS)
+    # the strips are the only tap inside the ring, each from its left side to its right
+    x0, _, x1, _ = ring["tap"]
+    assert tap_inside(committed, ring["tap"]) == [
+        (round(x0 + RING_WIDTH, 3), bottom, round(x1 - RING_WIDTH, 3), top) for bottom, top in STRIPS.values()]
     offsets = {stem: f for stem, f in baseline["centroids"].figures.items() if stem != "worst"}
     assert sorted(offsets) == sorted(["XMD", "XMDC"] + [f"XMS{k}" for k in range(8)]
                                      + [f"XMSC{k}" for k in range(8)])
@@ -107,7 +132,7 @@ def test_committed_layout_passes_every_check(baseline):
     # 12.58 x 4.82 um fingers, four a device
     assert offsets["XMS0"]["tx"] == pytest.approx(12.58 / 8) and offsets["XMS0"]["ty"] == pytest.approx(4.82 / 8)
     assert sorted(baseline["dummies"].figures["rows"]) == ["dac_units_1", "dac_units_2", "dac_units_3",
-                                                   "dac_units_4", "sinks"]
+                                                   "dac_units_4", "sinks_high", "sinks_low"]
 
 
 def test_command_on_the_committed_layout_exits_0(committed, capsys):
@@ -115,6 +140,7 @@ def test_command_on_the_committed_layout_exits_0(committed, capsys):
     out = capsys.readouterr().out
     assert "layout checks: 3 of 3 pass" in out
     assert "ring       pass  closed" in out
+    assert "2 strip(s) between its rows" in out
 
 
 # ---- guard ring ----
@@ -177,57 +203,95 @@ def test_ring_cut_at_two_places_names_both_gaps(committed, baseline, tmp_path):
     assert [line.split(" has")[0] for line in ring.details] == ["tap: the left side", "tap: the right side"]
 
 
-def _strip(ring_box):
-    # midway between the sinks' row (top at 5.79 um) and the cascodes' row (bottom at 15.79 um)
-    x0, _, x1, _ = ring_box
-    return (x0, 10.7, x1, 10.87)
-
-
-def test_strip_joined_across_the_ring_passes(committed, baseline, tmp_path):
-    ring_box = baseline["ring"].figures["tap"]
-    ring = results(edited(committed, tmp_path, paint([TAP, LI], _strip(ring_box))))["ring"]
-    assert ring.passed, ring.details
-    assert ring.figures["tap_strips"] == ring.figures["li_strips"] == [("sinks", "sink_cascodes")]
-
-
+@pytest.mark.parametrize("rows", list(STRIPS), ids="-".join)
 @pytest.mark.parametrize("layer", [TAP, LI], ids=["tap", "li"])
-def test_gap_in_a_strip_fails(committed, baseline, tmp_path, layer):
-    ring_box = baseline["ring"].figures["tap"]
-    x0, y0, x1, y1 = _strip(ring_box)
-    def change(layout, top):
-        paint([TAP, LI], (x0, y0, x1, y1))(layout, top)
-        cut([layer], (200.0, y0 - 0.5, 200.0 + CONTACT_PITCH, y1 + 0.5))(layout, top)
-    ring = results(edited(committed, tmp_path, change))["ring"]
+def test_gap_of_one_contact_pitch_in_a_strip_fails(committed, tmp_path, rows, layer):
+    bottom, top = STRIPS[rows]
+    ring = results(edited(committed, tmp_path, cut([layer], (200.0, bottom - 0.5, 200.0 + CONTACT_PITCH,
+                                                             top + 0.5))))["ring"]
     label = "tap" if layer == TAP else "li"
+    below, above = rows
     assert not ring.passed
-    assert ring.details == [f"{label}: the strip between sinks and sink_cascodes has a gap of 0.340 um "
+    assert ring.details == [f"{label}: the strip between {below} and {above} has a gap of 0.340 um "
                             f"at x = 200.000 to 200.340"]
 
 
-def test_strip_from_one_side_only_fails(committed, baseline, tmp_path):
-    x0, y0, x1, y1 = _strip(baseline["ring"].figures["tap"])
-    ring = results(edited(committed, tmp_path, paint([TAP, LI], (x0, y0, 300.0, y1))))["ring"]
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("rows", list(STRIPS), ids="-".join)
+def test_strip_from_one_side_only_fails(committed, baseline, tmp_path, rows, end):
+    x0, _, x1, _ = baseline["ring"].figures["tap"]
+    bottom, top = STRIPS[rows]
+    # 14.8 um of the strip taken away next to the ring's inner edge
+    if end == "left":
+        start = round(x0 + RING_WIDTH, 3)
+        stop = round(start + 14.8, 3)
+    else:
+        stop = round(x1 - RING_WIDTH, 3)
+        start = round(stop - 14.8, 3)
+    ring = results(edited(committed, tmp_path, cut([TAP, LI], (start, bottom - 0.5, stop, top + 0.5))))["ring"]
+    below, above = rows
     assert not ring.passed
-    # up to the inner edge of the ring's right side
-    assert ring.details[0] == ("tap: the strip between sinks and sink_cascodes has a gap of 252.040 um "
-                               "at x = 300.000 to 552.040")
+    assert ring.details == [f"{label}: the strip between {below} and {above} has a gap of 14.800 um "
+                            f"at x = {start:.3f} to {stop:.3f}" for label in ("tap", "li")]
+
+
+# Magic's DRC finds LU.2 met with either strip gone, since the upper sinks' N-diff still lies
+# within 14.36 um of the upper strip, and fails it at 34 places with both gone. The writer draws
+# every strip, so the check holds each one in place.
+@pytest.mark.parametrize("removed", [[rows] for rows in STRIPS] + [list(STRIPS)],
+                         ids=[*("-".join(rows) for rows in STRIPS), "both"])
+def test_strip_removed_entirely_fails(committed, baseline, tmp_path, removed):
+    x0, _, x1, _ = baseline["ring"].figures["tap"]
+    def change(layout, top):
+        for rows in removed:
+            bottom, top_edge = STRIPS[rows]
+            cut(STACK, (x0 + RING_WIDTH, bottom, x1 - RING_WIDTH, top_edge))(layout, top)
+    ring = results(edited(committed, tmp_path, change))["ring"]
+    assert ring.figures["tap_strips"] == ring.figures["li_strips"] == [
+        rows for rows in STRIPS if rows not in removed]
+    assert not ring.passed
+    for below, above in removed:
+        assert any(f"between {below} and {above}" in line for line in ring.details), ring.details
 
 
 # ---- centroids ----
 
-def test_two_fingers_swapped_in_the_plan_fail(tmp_path):
+def rebuilt_centroids(folder, first, second):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH: the layout writer needs it")
-    plan = plan_copy(tmp_path, '"XMS0_0", "XMS1_0"', '"XMS1_0", "XMS0_0"')
-    gds = build.build(NETLIST, plan, tmp_path / "swapped")
-    found = results(gds, plan)["centroids"]
+    plan = swapped_plan(folder, first, second)
+    return results(build.build(NETLIST, plan, folder / "swapped"), plan)["centroids"]
+
+
+def test_two_fingers_swapped_within_a_row_fail(tmp_path):
+    found = rebuilt_centroids(tmp_path, "XMS0_0", "XMS1_0")
     assert not found.passed
     assert found.summary.startswith("XMS0, XMS1 off the array's centroid, worst ")
-    # one finger a pitch of 13.18 um away, over four fingers
-    assert found.figures["XMS0"]["dx"] == pytest.approx(13.18 / 4)
-    assert found.figures["XMS1"]["dx"] == pytest.approx(-13.18 / 4)
+    # one finger a pitch away, over four fingers
+    assert found.figures["XMS0"]["dx"] == pytest.approx(FINGER_PITCH / 4)
+    assert found.figures["XMS1"]["dx"] == pytest.approx(-FINGER_PITCH / 4)
+    assert all(abs(f["dy"]) < 1e-6 for stem, f in found.figures.items() if stem != "worst")
     assert all(abs(f["dx"]) < 1e-6 for stem, f in found.figures.items()
                if stem not in ("worst", "XMS0", "XMS1"))
+
+
+# XMS6_2 lies straight above XMS0_0, so only y moves. XMS3_2 lies a pitch left of XMS4_0.
+@pytest.mark.parametrize("upper, lower, shift", [("XMS6_2", "XMS0_0", 0.0),
+                                                 ("XMS3_2", "XMS4_0", FINGER_PITCH)],
+                         ids=["same-column", "next-column"])
+def test_finger_swapped_between_the_rows_fails_on_y(tmp_path, upper, lower, shift):
+    found = rebuilt_centroids(tmp_path, upper, lower)
+    down, up = upper.split("_")[0], lower.split("_")[0]
+    assert not found.passed
+    assert found.summary.startswith(f"{', '.join(sorted([down, up]))} off the array's centroid, worst ")
+    assert found.figures[down]["dy"] == pytest.approx(-ROW_PITCH / 4)
+    assert found.figures[up]["dy"] == pytest.approx(ROW_PITCH / 4)
+    assert ROW_PITCH / 4 > found.figures[down]["ty"]
+    assert ROW_PITCH / 4 > found.figures[up]["ty"]
+    assert found.figures[down]["dx"] == pytest.approx(shift / 4, abs=1e-6)
+    assert found.figures[up]["dx"] == pytest.approx(-shift / 4, abs=1e-6)
+    assert all(abs(f["dx"]) < 1e-6 and abs(f["dy"]) < 1e-6 for stem, f in found.figures.items()
+               if stem not in ("worst", down, up))
 
 
 # Moving one of 36 fingers by d moves its device's centroid by d/4 and the array's by d/36.
@@ -268,8 +332,10 @@ def test_missing_finger_fails(committed, tmp_path):
 
 # ---- dummies ----
 
-@pytest.mark.parametrize("row, end", [("sinks", "right"), ("sinks", "left"), ("dac_units_3", "left"),
-                                      ("dac_units_1", "right")])
+SINK_ENDS = [("sinks_low", "left"), ("sinks_low", "right"), ("sinks_high", "left"), ("sinks_high", "right")]
+
+
+@pytest.mark.parametrize("row, end", SINK_ENDS + [("dac_units_3", "left"), ("dac_units_1", "right")])
 def test_missing_dummy_fails(committed, tmp_path, row, end):
     dummy = row_end(committed, row, end)
     found = results(edited(committed, tmp_path, lambda layout, top: instance(top, dummy.name).delete()))
@@ -279,14 +345,15 @@ def test_missing_dummy_fails(committed, tmp_path, row, end):
     assert len(failed) == 1 and failed[0].startswith(f"{row}: no dummy at the {end} end, ")
 
 
-def test_dummy_of_the_wrong_size_fails(committed, tmp_path):
-    dummy = row_end(committed, "sinks", "left")
+@pytest.mark.parametrize("row, end", SINK_ENDS)
+def test_dummy_of_the_wrong_size_fails(committed, tmp_path, row, end):
+    dummy = row_end(committed, row, end)
     def change(layout, top):
         other = instance(top, "XMDC_0").cell_index
         instance(top, dummy.name).cell_index = other
     dummies = results(edited(committed, tmp_path, change))["dummies"]
     assert not dummies.passed
-    assert dummies.details[0].startswith(f"sinks: {dummy.name} at the left end is a ")
+    assert dummies.details[0].startswith(f"{row}: {dummy.name} at the {end} end is a ")
     assert dummies.details[0].endswith("of XMD_0's size")
 
 
@@ -298,12 +365,13 @@ def test_dummy_moved_away_from_its_row_fails(committed, tmp_path):
                                   "farther than its devices' 0.600 um")
 
 
-def test_sinks_row_without_a_declared_dummy_fails(committed, tmp_path):
-    plan = plan_copy(tmp_path, 'name = "sinks"\ngroup = "array"\ndummy = "XMD_0"\n',
-                     'name = "sinks"\ngroup = "array"\n')
+@pytest.mark.parametrize("row", ["sinks_low", "sinks_high"])
+def test_sinks_row_without_a_declared_dummy_fails(committed, tmp_path, row):
+    plan = plan_copy(tmp_path, f'name = "{row}"\ngroup = "array"\ndummy = "XMD_0"\n',
+                     f'name = "{row}"\ngroup = "array"\n')
     dummies = results(committed, plan)["dummies"]
     assert not dummies.passed
-    assert dummies.details[0] == "sinks: holds the array's matched fingers and declares no dummy"
+    assert dummies.details[0] == f"{row}: holds the array's matched fingers and declares no dummy"
 
 
 def test_declared_dummy_missing_from_the_layout_fails(committed, tmp_path):

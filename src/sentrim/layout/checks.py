@@ -195,6 +195,8 @@ def _ring_gaps(label, shapes, array, row_boxes, others, dbu):
             continue
         within = shapes & kdb.Region(kdb.Box(ring.left + band, lower.top, ring.right - band, upper.bottom))
         if within.is_empty():
+            # the writer joins every two rows of an array by a strip, and LU.2 counts on it
+            found.append(f"{label}: no strip between {below} and {above}")
             continue
         height = within.bbox()
         strip = kdb.Box(ring.left, height.bottom, ring.right, height.top)

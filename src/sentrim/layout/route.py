@@ -98,6 +98,14 @@ def _ring(d, x0, y0, x1, y1):
     return (x0 + inset + 0.3, y1 - w / 2)       # where its via1 lands
 
 
+def _strip(d, x0, x1, y):
+    """A p-tap strip on VSS from the ring's left side to its right, its bottom edge at y."""
+    w, inset = RING_W, 0.3
+    d.paint("psubdiff", x0, y, x1, y + w)
+    d.paint("locali", x0, y, x1, y + w)
+    d.paint("psubdiffcont", x0 + inset, y, x1 - inset, y + w)
+
+
 def route(plan, subckt, footprints, kinds_of):
     """Place the plan's rows and route every net. kinds_of(name, in_array) -> Kind key."""
     d = Drawing()
@@ -119,8 +127,12 @@ def route(plan, subckt, footprints, kinds_of):
         first_of_group = in_array and (index == 0 or plan.rows[index - 1].group != row.group)
         last_of_group = in_array and (index == n_rows - 1 or plan.rows[index + 1].group != row.group)
         if first_of_group:
-            groups[row.group] = {"bottom": y, "rows": []}
+            groups[row.group] = {"bottom": y, "rows": [], "strips": []}
             y += RING_MARGIN + RING_W
+        elif in_array:
+            # a p-tap strip across the ring between this row and the channel below it (rule LU.2)
+            groups[row.group]["strips"].append(y)
+            y += RING_W + RING_MARGIN
         prints = [footprints[kinds_of(device.name, in_array)] for _, device, _ in entries]
         height = max(fp.bbox[3] - fp.bbox[1] for fp in prints)
         placed, x = [], 0.0
@@ -223,6 +235,8 @@ def route(plan, subckt, footprints, kinds_of):
     for group in groups.values():
         x0, y0, x1, y1 = group["box"]
         _ring(d, x0 + shift, y0, x1 + shift, y1)
+        for sy in group["strips"]:
+            _strip(d, x0 + shift, x1 + shift, sy)
     for net, sx in spine_x.items():
         ys = [track_y[k] for k in track_y if k[1] == net]
         # at least 1 um long: metal4's least area is 0.24 um2
