@@ -461,20 +461,30 @@ uA at ff_rhigh and 1.234 uA at ss_rlow.
 
 `make design` draws the layout from the netlist and the plan `layout/bias_core_plan.toml`. The
 kit's generators in Magic draw every device; the writer adds wires, vias, the array's p-tap
-guard ring, the PMOS rows' n-wells and the labels. Rows from the bottom: the 36 sink and diode
-fingers with a dummy at each end, their 18 cascodes (both inside one p-tap ring), the core pair
-(M1 in the middle of M2's sixteen fingers), the core's cascodes with the bias, sense and trim
-inverter devices and the resistor, the two natives, the core's PMOS with the DAC's base and
-cascodes, the DAC's 31 switches with the inverters' PMOS, and four rows of DAC units. Each unit
-row holds a quarter of bit 4's and bit 3's units, mirrored about its centre, one unit of bit 2
-and a dummy unit at each end, all terminals of a PMOS dummy on VDD. Every TRIM input is a port
-labelled on metal4. Size 551.4 um x 185.5 um, 102370 um2 by signoff's bounding box (run X5),
-five times the stretch limit of 20000 um2 (on signoff/pending). The DAC's rows added 45000 um2:
-the units' 40 um of length each sets their rows' width. Before the DAC the block was 531.4 um x
-107.5 um. Folded into two rows of 18 (294.2 um x 122.3 um, 36038 um2), the sinks' inner row lay
-more than 15 um from any p-tap and DRC failed rule LU.2 at 34 places (runs S5 to S8); a tap
-strip between the rows is not built. Resistor sizes are compared by signoff's LVS (run V1 of the
-first cut).
+guard ring and the p-tap strips that join its rows to the ring, the PMOS rows' n-wells and the
+labels. Rows from the bottom: the 36 sink and diode fingers in two rows of 18 with a dummy at
+each end of each, their 18 cascodes (all three rows inside one p-tap ring, a strip between each
+two), the core pair (M1 in the middle of M2's sixteen fingers), the core's cascodes with the
+bias, sense and trim inverter devices and the resistor, the two natives, the core's PMOS with the
+DAC's base and cascodes, the DAC's 31 switches with the inverters' PMOS, and four rows of DAC
+units. Each sink row holds two fingers of the diode and of each sink, mirrored about the centre,
+the diode at the ends of the lower row and in the middle of the upper, so that each device's
+four fingers share one centroid in x and in y. Each unit row holds a quarter of bit 4's and bit
+3's units, mirrored about its centre, one unit of bit 2 and a dummy unit at each end, all
+terminals of a PMOS dummy on VDD. Every TRIM input is a port labelled on metal4.
+
+| layout | size | area by signoff's bounding box | run |
+|---|---|---|---|
+| sinks in one row of 36 | 551.4 um x 185.5 um | 102370 um2 | X5 |
+| sinks in two rows of 18 joined by a p-tap strip | 454.8 um x 202.2 um | 92032 um2 | L1 |
+
+Both are far above the stretch limit of 20000 um2, on signoff/pending. The DAC's four unit rows
+now set the width, the units' 40 um of length each, and the core row with the 165.7 um resistor
+drawn straight comes next. Before the DAC the block was 531.4 um x 107.5 um. Folded into two
+rows without a strip, the sinks' upper row lay more than 15 um from any p-tap and DRC failed rule
+LU.2 at 34 places (runs S5 to S8). With the strip DRC and LVS pass, and with either one of the two
+strips cut out of the GDS Magic's DRC still passed LU.2, the upper row then 14.36 um from the
+other strip. Resistor sizes are compared by signoff's LVS (run V1 of the first cut).
 
 ## 12. Results on the extracted layout
 
@@ -513,6 +523,12 @@ caught. What stays open is on signoff/pending, the stretch rows area, tc and psr
 1.487 to 2.385 uA at the searched code, no_startup 200 us at all 27 points, no_pulldown 22.01 us
 at ss_rhigh, and mirror_finger -14.98 % on matching_out3. Run Y2 on d1bf5ad, before the trim
 search, read the rows it had alike.
+
+Run L1, the same on the sinks folded into two rows, met every row and caught the four faults.
+It read alike except where the sinks' wiring moved: matching_out0 to matching_out7 at -2.59 %
+(out5), dnl 0.0044 LSB (ss_rhigh, -40 C), dnl_mc 0.149 LSB, start-up within 0.01 us, and
+mirror_finger -14.70 %. Its [[rebuilt]] item failed, as the worktree it ran in held no `make
+size` output, and every other check passed.
 
 Run S12, on the DAC before MSTP, read startup_ramp_1us 14.98 us and startup_zero_state 11.17 us
 at ss_rhigh, -40 C, and settling up to 6.39 %; its fault no_startup ran out of its 60 minutes
@@ -762,21 +778,23 @@ of the committed netlist and plan (`make layout-checks` alone). Magic writes eac
 name as GDS property 61, so the checks find every finger in the GDS itself.
 
 1. Guard ring. Tap and local interconnect must each cover the ring's outer 0.17 um band, the
-   width of one licon, along all four sides, and a tap strip between two rows of the array must
-   run unbroken from the ring's left side to its right. A gap of one contact pitch, 0.34 um,
-   cut in any side or strip fails, and so does a missing ring.
+   width of one licon, along all four sides, and a tap strip must lie between each two rows of
+   the array and run unbroken from the ring's left side to its right. A gap of one contact
+   pitch, 0.34 um, cut in any side or strip fails, and so do a missing ring and a missing strip.
 2. Centroids. The fingers of each matched set (the diode and sinks, the cascodes) must share
    the set's centroid in x and in y within half of a finger's extent over the device's finger
    count, 1.5725 um in x and 0.6025 um in y for the sinks. A finger moved onto another's place
    shifts its device's centroid by a whole pitch over the count, at least twice that, so any
-   misplaced finger fails and grid rounding passes. Two fingers swapped in the plan moved XMS0
-   and XMS1 by 3.295 um and failed. One finger moved 7.054 um in the GDS, 1.568 um of centroid,
-   passed, and 7.099 um failed.
+   misplaced finger fails and grid rounding passes. Two fingers swapped within a row moved XMS0
+   and XMS1 by 13.18 / 4 um in x and failed, and two swapped between the rows moved them by
+   15.79 / 4 um in y and failed. One finger moved 7.054 um in the GDS, 1.568 um of centroid,
+   passed, and 7.099 um failed (on the one-row array of run K4).
 3. Dummies at both ends of the sink row and of every DAC unit row, of the row's own cell and
    within the row's pitch of its end devices.
 
-On the committed layout the ring is closed, every output's centroid and the diode's sit 0.000
-um from the set's centre in x and y, and the five rows carry their dummies. The checks read
+On the committed layout the ring is closed, 264.94 um x 39.84 um, with its two strips, every
+output's centroid and the diode's sit 0.000 um from the set's centre in x and y, and the six
+rows carry their dummies. The checks read
 tap and li, not the contacts or metal1 over them, and do not check a finger's orientation.
 
 ## 15. CI budget
@@ -853,9 +871,10 @@ mirror_finger add 40 operating points each at tt.
 
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0
 to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and
-Y4, the trim search, and K1 to K4, the matching), ngspice 45, on this machine, an 8-core one.
-signoff's runs use the kit's combined library; runs C2, C8 to C10, D1 to D5, M0, E0 to E11, J4,
-J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's header.
+Y4, the trim search, K1 to K4, Y5 and Y6, the matching, and L1, the folded sinks), ngspice 45,
+on this machine, an 8-core one. signoff's runs use the kit's combined library; runs C2, C8 to
+C10, D1 to D5, M0, E0 to E11, J4, J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through
+sentrim's header.
 
 - A1 to A7, B2, P0, P2, T1, V1: the first cut's runs, as listed in the design notes of
   2026-12-21 (git history of this file). Their figures describe the hand-sized netlist.
@@ -1029,6 +1048,9 @@ J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's header.
 - K2: `signoff sim signoff/bias_core.toml match --schematic --samples 40`.
 - K4: `signoff run signoff/bias_core.toml` with the match bench and mirror_finger, extracted
   layout, 602 s on 8 cores: SIGNOFF PASS, every binding row met and the four faults caught.
+- L1: `signoff run signoff/bias_core.toml` on the layout of cf1be7f, the sinks in two rows with a p-tap strip,
+  in a worktree without `make size` output, on 6 cores: every spec row met and the four faults
+  caught, 92032 um2.
 - Y1: `taskset -c 0,1 bash .ci/run` on a clean clone of fa7f873 with an empty HOME, while run N5
   used six other cores: passed in 2329 s, SIGNOFF OPEN, no_startup caught.
 - Y2: `taskset -c 0,1 bash .ci/run` on a clean clone of d1bf5ad with an empty HOME, the machine
