@@ -77,6 +77,7 @@ Sign-off:
 | trim bench (`benches/trim.sp`, `benches/trim_post.py`) | one ngspice process reads all 32 codes of a die, and sentrim's search and sweep (`src/sentrim/trim.py`) judge its table, in signoff as in `sentrim trim` |
 | benches `gmr` and `tc` | hold the code that the search finds at 27 C through -40 to 85 C |
 | planted fault `res_half_length` | the core resistor at half its length; signoff must fail trimmed_output |
+| psrr bench (`benches/psrr.sp`) | each output's ripple for 1 V of ac on VDD at 1 MHz, for the stretch row psrr, and at 10 Hz |
 | match bench (`benches/match.sp`, `benches/match_post.py`) | the eight outputs at code 16 and each one's dev_k in %, for the rows matching_out0 to matching_out7 |
 | planted fault `mirror_finger` | one finger of output 3's sink at half its width; signoff must fail matching_out3 |
 | `sentrim mc --runs 40 --seed 11 [--netlist extracted] [--corner NAME]` | the match, dac, untrimmed and trim benches on mismatch samples of the kit's ngspice library, one ngspice process a sample and bench; prints mean, sigma and worst of each figure against its row and writes `results/mc.json`. `make mc-full` runs 500 |
