@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from sentrim.measure import (WaveformError, peak_pct, rail_excursion_mv,  # noqa: E402
+from sentrim.measure import (WaveformError, overshoot_pct, peak_pct, rail_excursion_mv,  # noqa: E402
                              read_waveform, settle_pct, t90_us)
 
 OUTPUTS = 8
@@ -43,6 +43,7 @@ def code_figures(folder: Path, code: int) -> list[tuple[str, float]]:
         ratios = [wave[r] for r in RATIOS]
         found.append((f"t90_{run}_us", t90_us(wave["time"], ratios, ramp_end)))
         found.append((f"settle_{run}_pct", settle_pct(wave["time"], ratios, ramp_end)))
+        found.append((f"overshoot_{run}_pct", overshoot_pct(wave["time"], ratios, ramp_end)))
         if run == "zero":
             found.append(("zero_start_pct", 100 * min(r[0] for r in ratios)))
         if run == "ramp1ms":

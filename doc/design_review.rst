@@ -36,7 +36,10 @@ clarity.
      - tests/test_layout.py (plan and netlist refused apart). Run V1: a layout drawn with L 17.49 um
        against the netlist's 15.9 um fails signoff's LVS with "XR1 is res_xhigh_po W=0.35 L=15.9
        in the schematic and W=0.35 L=17.49 in the layout" (first cut). Fault no_startup caught in
-       runs S3 and S10; tests/test_faults.py holds each patch applicable to the committed files.
+       runs S3 and S10; tests/test_faults.py holds each patch applicable to the committed files,
+       changing only the devices its header names (XR1's length halved, the natives and MSTP
+       gone, MSTP gone, XMS3_0 at half width), the layout writer drawing each patched copy, and
+       one patch for each fault of the configuration.
    * - R3
      - ngspice redraws mismatch at every reset unless the seed is in the netlist.
      - high
@@ -288,17 +291,21 @@ clarity.
        the release, and nothing reads that peak. The settle rows rose from 0.0012 % (S10) to
        3.87 % (Y1) at ff_rhigh, 85 C, from above.
      - medium
-     - Not done: print the peak after the 1 us ramp and the release, and weigh MSTP's size against
-       it (2/4 um is the first candidate, run G13).
-     - Owed: the start-up at ff and ff_rhigh, 85 C, 1.4 V, code 31, and at ss_rhigh, -40 C,
-       1.1 V, with the peak printed. Open.
+     - The start-up bench prints each run's overshoot after the ramp's end (``overshoot_pct`` in
+       src/sentrim/measure.py). MSTP's size is not weighed against it yet (2/4 um is the first
+       candidate, run G13).
+     - tests/test_measure.py (either order, none over I_op reads 0). Runs B10 and B11: up to
+       1409 % over I_op at ff_rhigh, 85 C, 1.4 V, code 31, and 754 % at ss_rhigh, -40 C, 1.1 V.
+       Run B12: 1342 % with MSTP and 45 % without it on the schematic. Open, on signoff/pending.
    * - M4
      - MSTP's leakage in the normal state is shown at ff, code 16 only (26 pA, run B7), not at
        code 0 at ff_rhigh, 1.4 V, where the sense pair is weakest (run X6).
      - medium
-     - None yet; a circuit change only if sn sits above 100 mV there.
-     - Owed: run X7's 32-code sweep on the present netlist at the fast corners, 27 and 85 C,
-       1.4 V, printing v(sn). Open.
+     - None: a circuit change only if sn sits above 100 mV there, and it sits at 31.6 mV.
+     - Run B8 (benches/sense_sweep.sp, schematic, combined library): 32 codes at ff, ff_rhigh,
+       ff_rlow and fs, 27 and 85 C, 1.4 V. sn is highest at code 0, 31.6 mV at ff_rhigh, 85 C,
+       and MSTP draws 40 pA there. Run B9, the same through sentrim's header: 34.5 mV at
+       ff_rhigh, 27 C, 31 pA at most. Closed.
    * - M5
      - The sizing budget of MSTP takes the gate charge at the design point and the currents at
        ss_rhigh, -40 C (9814 fF and 603 mV in the model against 8633 fF and 765 mV in run B7).

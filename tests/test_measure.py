@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from sentrim.measure import (WaveformError, pair_means, peak_pct, rail_excursion_mv,
+from sentrim.measure import (WaveformError, overshoot_pct, pair_means, peak_pct, rail_excursion_mv,
                              read_waveform, settle_pct, smallest, t90_us)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,7 +126,10 @@ def test_post_on_alternating_runs(tmp_path):
     assert figures["rail_excursion_mv"] == [0.0] * 9
     # the neighbour means of the alternation are 1.0 through the 1 ms ramp
     assert figures["peak_ramp1ms_pct"] == [pytest.approx(100.0)] * 3
-    assert len(figures) == 9
+    # and 1.0 after each ramp, so no overshoot
+    for name in ("overshoot_ramp1us_pct", "overshoot_ramp1ms_pct", "overshoot_zero_pct"):
+        assert figures[name] == [pytest.approx(0.0, abs=1e-9)] * 3
+    assert len(figures) == 12
 
 
 # t90 and settling by hand
@@ -192,6 +195,32 @@ def test_peak_needs_a_point_in_the_ramp():
     time = [2e-6, 3e-6, 4e-6]
     with pytest.raises(WaveformError):
         peak_pct(time, [[1.0, 1.0, 1.0]], 1e-6)
+
+
+# the overshoot after the ramp
+
+def test_overshoot_reads_after_the_ramp_only_in_either_order():
+    # output a peaks at 1.3 during the ramp, output b at 1.2 after it
+    time = grid(20e-6, 1e-6)
+    a = [1.3 if k == 5 else 1.0 for k in range(len(time))]
+    b = [1.2 if k == 15 else 1.0 for k in range(len(time))]
+    # neighbour means around 15 us read (1.0 + 1.2) / 2 = 1.1, so 10 % over I_op
+    assert overshoot_pct(time, [a, b], 10e-6) == pytest.approx(10.0)
+    assert overshoot_pct(time, [b, a], 10e-6) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("top, hand", [(1.0, 0.0), (0.9, 0.0), (1.0202, 1.01)])
+def test_overshoot_is_zero_unless_an_output_passes_its_i_op(top, hand):
+    # a single point of 1.0202 reads 1.0101 in its neighbours' means
+    time = grid(20e-6, 1e-6)
+    r = [top if k == 15 else min(top, 1.0) for k in range(len(time))]
+    assert overshoot_pct(time, [r], 10e-6) == pytest.approx(hand, abs=1e-9)
+
+
+def test_overshoot_needs_a_point_after_the_ramp():
+    time = [1e-6, 2e-6, 3e-6]
+    with pytest.raises(WaveformError):
+        overshoot_pct(time, [[1.0, 1.0, 1.0]], 5e-6)
 
 
 # rail excursion

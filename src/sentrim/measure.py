@@ -119,6 +119,15 @@ def peak_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) ->
     return 100 * max(peaks)
 
 
+def overshoot_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> float:
+    """Largest ratio of any output from ramp_end_s to the end, in percent over I_op; 0 if none
+    rises above it."""
+    after = [value for r in ratios for t, value in zip(*pair_means(time, r)) if t >= ramp_end_s]
+    if not after:
+        raise WaveformError(f"no point after the ramp's end at {ramp_end_s:.3g} s")
+    return max(0.0, 100 * (max(after) - 1))
+
+
 def rail_excursion_mv(vdd: list[float], nets: list[list[float]]) -> float:
     """Largest excursion of any net above VDD or below VSS (0 V), in mV; 0 inside the rails."""
     if not nets or any(len(v) != len(vdd) for v in nets):

@@ -69,7 +69,7 @@ Sign-off:
 | benches `supply`, `line`, `startup`, `dac` (the table's rows) | in `benches/`; run by `signoff run` on the extracted layout. `startup.sp` and `dac.sp` write their results to files, and `startup_post.py` and `dac_post.py` print the figures. The start-up bench forces small steps by breakpoints where the circuit switches, 23,832 timepoints a point at ss_rhigh, -40 C (run N3 of the design notes) |
 | project rows: start-up settling, forced zero state and rail excursion, start-up after a 1 us ramp to 1.1 V at -40 C, gm*R drift over temperature (`benches/gmr.py`), the trimmed mean on 40 samples at ff_rhigh and ss_rlow | in `signoff/bias_core.toml`; run by `signoff run` |
 | planted faults `no_startup` (natives and MSTP removed) and the project's `no_pulldown` (MSTP removed) | patches in `tests/faults/`, each written by the script beside it; signoff applies them to a copy |
-| characterisation benches `headroom`, `line_stages`, `startup_budget`, `untrimmed` | in `benches/`; no row reads them; run with `signoff sim signoff/bias_core.toml BENCH --schematic` (`--samples 40` for `untrimmed`) |
+| characterisation benches `headroom`, `line_stages`, `startup_budget`, `untrimmed`, `sense_sweep` | in `benches/`; no row reads them; run with `signoff sim signoff/bias_core.toml BENCH --schematic` (`--samples 40` for `untrimmed`) |
 | layout writer (Magic generators, rows, guard ring, p-tap strips between the array's rows, labels) | `make design` writes `build/layout/bias_core.gds` |
 | `make venv`, `make tables`, `make size`, `make design`, `make test`, `make signoff`, `.ci/run` | in place |
 | `sentrim corners` | runs the benches at corners and temperatures with headers from the kit's ngspice library, on the schematic or the extracted netlist, judges the rows and writes `results/corners.json` |

@@ -249,7 +249,21 @@ NMOS of 1/1 um from pg to VSS with its gate on sn, so that pg is pulled down whi
 is on. We budget it like the natives. At the zero state at ss_rhigh, -40 C, 1.2 V it draws
 57.4 uA against the 1.32 uA that pg needs to fall in 5 us (run B7; the sizing model reads
 52.8 uA). In the normal state at ff, 85 C, 1.4 V sn sits 14.3 mV above VSS and MSTP draws
-26 pA out of pg, 5e-5 of the core branch (run B7).
+26 pA out of pg, 5e-5 of the core branch (run B7). Over all 32 codes at ff, ff_rhigh, ff_rlow
+and fs, 27 and 85 C, 1.4 V, sn is highest at code 0, 31.6 mV at ff_rhigh, 85 C, and MSTP draws
+40 pA there, 8e-5 of the core branch (run B8, schematic). The kit's ngspice library reads
+34.5 mV at ff_rhigh, 27 C and 31 pA at most (run B9). The design review's bar for a circuit
+change was 100 mV on sn.
+
+MSTP has a cost at start-up. The start-up bench now also prints each run's overshoot, the largest
+output over its I_op after the ramp's end. At ff_rhigh, 85 C, 1.4 V, code 31 the largest output
+reads 1220 % over I_op after the 1 us ramp and 1409 % after the zero state's release, at ff
+1022 % and 1184 %, at ss_rhigh, -40 C, 1.1 V 729 % and 754 % at most (runs B10 and B11, extracted).
+On the schematic at ff_rhigh, 85 C, 1.4 V the same figures read 1065 % and 1342 % with MSTP and
+45 % and 37 % without it (run B12). So MSTP pulls pg down hard enough that every mirror runs at
+about 15 times its current for a moment, before the loop takes it back within the settle rows'
+10 % by 20 us. No row bounds the peak. A weaker MSTP that still meets the start-up row at 1.1 V
+has not been tried, and the review item stays open on signoff/pending.
 
 Run G13 compared three pull-downs and one other cure on scratch copies, laid out and extracted,
 at -40 C and 1.1 V. The figures are the largest over codes 0, 16 and 31.
@@ -801,10 +815,10 @@ name as GDS property 61, so the checks find every finger in the GDS itself.
 3. Dummies at both ends of the sink row and of every DAC unit row, of the row's own cell and
    within the row's pitch of its end devices.
 
-On the committed layout the ring is closed, 264.94 um x 39.84 um, with its two strips, every
-output's centroid and the diode's sit 0.000 um from the set's centre in x and y, and the six
-rows carry their dummies. The checks read
-tap and li, not the contacts or metal1 over them, and do not check a finger's orientation.
+On the committed layout (`make layout-checks` on cf1be7f) the ring is closed, 264.94 um x
+39.84 um, with its two strips, every output's centroid and the diode's sit 0.000 um from the
+set's centre in x and y, and the six rows carry their dummies. The checks read tap and li, not
+the contacts or metal1 over them, and do not check a finger's orientation.
 
 ## 15. CI budget
 
@@ -880,12 +894,12 @@ operating points in one process, 5.7 s alone on a core, where `reset` between co
 
 ## Runs
 
-On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0
-to N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and
-Y4, the trim search, K1 to K4 and Y5, the matching, L1, the folded sinks, and PS1), ngspice 45,
-on this machine, an 8-core one. signoff's runs use the kit's combined library; runs C2, C8 to
-C10, D1 to D5, M0, E0 to E11, J4, J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through
-sentrim's header.
+On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0 to
+N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and Y4, the
+trim search, K1 to K4 and Y5, the matching, L1, the folded sinks, PS1 and B8 to B12), ngspice 45, on
+this machine, an 8-core one. signoff's runs use the kit's combined library; runs C2, C8 to C10, D1
+to D5, M0, E0 to E11, J4, J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's
+header.
 
 - A1 to A7, B2, P0, P2, T1, V1: the first cut's runs, as listed in the design notes of
   2026-12-21 (git history of this file). Their figures describe the hand-sized netlist.
@@ -1017,6 +1031,14 @@ sentrim's header.
   --at vdd=1.1`, extracted layout, commit efd5197.
 - B7: `signoff sim signoff/bias_core.toml startup_budget --schematic --corner ff,ss_rhigh
   --at temp=-40,85 --at vdd=1.2,1.4` on the committed netlist.
+- B8: `signoff sim signoff/bias_core.toml sense_sweep --schematic --corner ff,ff_rhigh,ff_rlow,fs
+  --at temp=27,85 --at vdd=1.4` on the committed netlist.
+- B9: `PYTHONPATH=src .venv/bin/python scripts/sense_sweep_kit.py`, the same at 1.4 V through
+  sentrim's header.
+- B10: `signoff sim signoff/bias_core.toml startup --corner ff,ff_rhigh --at temp=85 --at vdd=1.4`,
+  extracted layout. B11: the same with `--corner ss_rhigh --at temp=-40 --at vdd=1.1`.
+- B12: `signoff sim signoff/bias_core.toml startup --schematic --corner ff_rhigh --at temp=85
+  --at vdd=1.4` on the committed netlist and on a copy with tests/faults/no_pulldown.patch applied.
 - Z3c: `sentrim size specs/bias_1u.toml` with MSTP, the committed netlist and
   reports/model_vs_sim.md.
 - X10: `signoff sim signoff/bias_core.toml dac --schematic --corner tt --samples 0` on the
