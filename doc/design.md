@@ -262,8 +262,12 @@ reads 1220 % over I_op after the 1 us ramp and 1409 % after the zero state's rel
 On the schematic at ff_rhigh, 85 C, 1.4 V the same figures read 1065 % and 1342 % with MSTP and
 45 % and 37 % without it (run B12). So MSTP pulls pg down hard enough that every mirror runs at
 about 15 times its current for a moment, before the loop takes it back within the settle rows'
-10 % by 20 us. No row bounds the peak. A weaker MSTP that still meets the start-up row at 1.1 V
-has not been tried, and the review item stays open on signoff/pending.
+10 % by 20 us. No row bounds the peak. A weaker MSTP does not cure it. At 2/4 um and at 1/2 um
+the peak at ff_rhigh, 85 C, 1.4 V fell only to 1034 % and 939 %, while t90 after the 1 us ramp
+to 1.1 V at -40 C stayed within 8.5 us at ss_rhigh and sf (run B13, extracted). We read this
+as the pull-down staying on until the sense has seen the core run up, so that how long MSTP
+conducts matters more than its size. No run has tested that reading yet, and the review item
+stays open on signoff/pending.
 
 Run G13 compared three pull-downs and one other cure on scratch copies, laid out and extracted,
 at -40 C and 1.1 V. The figures are the largest over codes 0, 16 and 31.
@@ -896,7 +900,7 @@ operating points in one process, 5.7 s alone on a core, where `reset` between co
 
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0 to
 N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and Y4, the
-trim search, K1 to K4 and Y5, the matching, L1, the folded sinks, PS1 and B8 to B12), ngspice 45, on
+trim search, K1 to K4 and Y5, the matching, L1, the folded sinks, PS1 and B8 to B13), ngspice 45, on
 this machine, an 8-core one. signoff's runs use the kit's combined library; runs C2, C8 to C10, D1
 to D5, M0, E0 to E11, J4, J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's
 header.
@@ -1039,6 +1043,8 @@ header.
   extracted layout. B11: the same with `--corner ss_rhigh --at temp=-40 --at vdd=1.1`.
 - B12: `signoff sim signoff/bias_core.toml startup --schematic --corner ff_rhigh --at temp=85
   --at vdd=1.4` on the committed netlist and on a copy with tests/faults/no_pulldown.patch applied.
+- B13: runs B10 and B11's commands at ff_rhigh and at ss_rhigh and sf, on scratch copies with
+  MSTP at 2/4 um and at 1/2 um, each laid out and extracted again.
 - Z3c: `sentrim size specs/bias_1u.toml` with MSTP, the committed netlist and
   reports/model_vs_sim.md.
 - X10: `signoff sim signoff/bias_core.toml dac --schematic --corner tt --samples 0` on the
