@@ -23,6 +23,9 @@ class MagicError(RuntimeError):
     """Magic failed or wrote nothing."""
 
 
+LEF_HEADER = "# bias_core abstract, written by `make design` with Magic's lef write from the layout\n"
+
+
 def magicrc() -> str:
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -79,10 +82,15 @@ def build(netlist_path, plan_path, outdir) -> Path:
     if gds_path.exists():
         gds_path.unlink()
     script = outdir / f"{subckt.name}.tcl"
-    script.write_text(magic.top_tcl(subckt.name, drawing, str(gds_path), str(outdir / "mag")))
+    lef_path = outdir / f"{subckt.name}.lef"
+    if lef_path.exists():
+        lef_path.unlink()
+    script.write_text(magic.top_tcl(subckt.name, drawing, str(gds_path), str(outdir / "mag"), str(lef_path)))
     run_magic(script, outdir, outdir / f"{subckt.name}.log")
-    if not gds_path.is_file():
-        raise MagicError(f"magic wrote no {gds_path}; see {outdir / (subckt.name + '.log')}")
+    for path in (gds_path, lef_path):
+        if not path.is_file():
+            raise MagicError(f"magic wrote no {path}; see {outdir / (subckt.name + '.log')}")
+    lef_path.write_text(LEF_HEADER + lef_path.read_text())
     x0, y0, x1, y1 = drawing.bbox
     print(f"{gds_path}: {subckt.name}, {len(drawing.instances)} devices, "
           f"{x1 - x0:.1f} um x {y1 - y0:.1f} um")

@@ -7,7 +7,7 @@ def _um(value: float) -> str:
     return f"{value:.3f}um"
 
 
-def top_tcl(name: str, drawing, gds_path: str, mag_dir: str) -> str:
+def top_tcl(name: str, drawing, gds_path: str, mag_dir: str, lef_path: str) -> str:
     kinds = {}
     for p in drawing.instances:
         kinds[p.footprint.kind.key] = p.footprint.kind
@@ -32,5 +32,7 @@ def top_tcl(name: str, drawing, gds_path: str, mag_dir: str) -> str:
         if is_port:
             out.append(f"port make {port}")
             port += 1
-    out += ["select top cell", f"cd {mag_dir}", "writeall force", f"gds write {gds_path}", "quit -noprompt"]
+    # -hide covers each metal layer but the pins with one obstruction
+    out += ["select top cell", f"cd {mag_dir}", "writeall force", f"gds write {gds_path}",
+            f"lef write {lef_path} -hide", "quit -noprompt"]
     return "\n".join(out) + "\n"

@@ -70,7 +70,7 @@ Sign-off:
 | project rows: start-up settling, forced zero state and rail excursion, start-up after a 1 us ramp to 1.1 V at -40 C, gm*R drift over temperature (`benches/gmr.py`), the trimmed mean on 40 samples at ff_rhigh and ss_rlow | in `signoff/bias_core.toml`; run by `signoff run` |
 | planted faults `no_startup` (natives and MSTP removed) and the project's `no_pulldown` (MSTP removed) | patches in `tests/faults/`, each written by the script beside it; signoff applies them to a copy |
 | characterisation benches `headroom`, `line_stages`, `startup_budget`, `untrimmed`, `sense_sweep` | in `benches/`; no row reads them; run with `signoff sim signoff/bias_core.toml BENCH --schematic` (`--samples 40` for `untrimmed`) |
-| layout writer (Magic generators, rows, guard ring, p-tap strips between the array's rows, labels) | `make design` writes `build/layout/bias_core.gds` |
+| layout writer (Magic generators, rows, guard ring, p-tap strips between the array's rows, labels) | `make design` writes `build/layout/bias_core.gds` and its abstract `build/layout/bias_core.lef`, which signoff's [[rebuilt]] holds equal to the committed `views/bias_core.lef` and its lef check to the layout |
 | `make venv`, `make tables`, `make size`, `make design`, `make test`, `make signoff`, `.ci/run` | in place |
 | `sentrim corners` | runs the benches at corners and temperatures with headers from the kit's ngspice library, on the schematic or the extracted netlist, judges the rows and writes `results/corners.json` |
 | `sentrim trim --target 1.0u --corner ss [--netlist extracted] [--sample K --seed S]` | the trim search of one die at 27 C in the kit's ngspice library, against the exhaustive 32-code sweep; prints the code, the 8 outputs, the residual in % and in LSB; exits 1 when search and sweep disagree or the target lies outside I(0) to I(31). Sample K of seed S is the die of ngspice seed S + K - 1 |
@@ -83,7 +83,7 @@ Sign-off:
 | `sentrim mc --runs 40 --seed 11 [--netlist extracted] [--corner NAME]` | the match, dac, untrimmed and trim benches on mismatch samples of the kit's ngspice library, one ngspice process a sample and bench; prints mean, sigma and worst of each figure against its row and writes `results/mc.json`. `make mc-full` runs 500 |
 | layout checks (`src/sentrim/layout/checks.py`, `make layout-checks`) | the p-tap guard ring of the sink array present and closed in every band, each output's fingers on the array's centroid, dummies at both ends of the array's rows; run by `make test` on the committed netlist and plan |
 | `sentrim check`; the refinement of `size` against ngspice | not built: each command prints `not built yet: COMMAND` and exits 2 |
-| extraction, LEF, symbol and Verilog-A in `make design`; `make datasheet`; `gmc_bpf` | not built |
+| extraction, symbol and Verilog-A in `make design`; `make datasheet`; `gmc_bpf` | not built |
 
 The full list of what is not met or not built, each item with its reason, is `signoff/pending`.
 

@@ -498,7 +498,9 @@ units. Each sink row holds two fingers of the diode and of each sink, mirrored a
 the diode at the ends of the lower row and in the middle of the upper, so that each device's
 four fingers share one centroid in x and in y. Each unit row holds a quarter of bit 4's and bit
 3's units, mirrored about its centre, one unit of bit 2 and a dummy unit at each end, all
-terminals of a PMOS dummy on VDD. Every TRIM input is a port labelled on metal4.
+terminals of a PMOS dummy on VDD. Every TRIM input is a port labelled on metal4. Magic writes
+the abstract from the same layout, each port's pin on metal3 and metal4 and one obstruction on
+each metal layer (`lef write -hide`), committed as views/bias_core.lef.
 
 | layout | size | area by signoff's bounding box | run |
 |---|---|---|---|
