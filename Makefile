@@ -21,8 +21,9 @@ $(STAMP): pyproject.toml
 
 # The layout from the netlist and the plan. No check lives here: a planted fault's build must succeed.
 design: | $(STAMP)
-	mkdir -p build/layout
+	mkdir -p build/layout build/views
 	$(SENTRIM) layout netlist/bias_core.spice layout/bias_core_plan.toml build/layout
+	PYTHONPATH=src $(PYTHON) -m sentrim.symbol netlist/bias_core.spice build/views/bias_core.sym
 
 # The layout's own checks (guard ring, centroids, dummies) on what `design` writes, outside it.
 layout-checks: design

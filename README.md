@@ -83,7 +83,8 @@ Sign-off:
 | `sentrim mc --runs 40 --seed 11 [--netlist extracted] [--corner NAME]` | the match, dac, untrimmed and trim benches on mismatch samples of the kit's ngspice library, one ngspice process a sample and bench; prints mean, sigma and worst of each figure against its row and writes `results/mc.json`. `make mc-full` runs 500 |
 | layout checks (`src/sentrim/layout/checks.py`, `make layout-checks`) | the p-tap guard ring of the sink array present and closed in every band, each output's fingers on the array's centroid, dummies at both ends of the array's rows; run by `make test` on the committed netlist and plan |
 | `sentrim check`; the refinement of `size` against ngspice | not built: each command prints `not built yet: COMMAND` and exits 2 |
-| extraction, symbol and Verilog-A in `make design`; `make datasheet`; `gmc_bpf` | not built |
+| xschem symbol | `make design` writes `build/views/bias_core.sym` from the netlist's ports (`python -m sentrim.symbol`), held equal to the committed `views/bias_core.sym` by [[rebuilt]]; a test has xschem netlist an instance of it |
+| extraction and Verilog-A in `make design`; `make datasheet`; `gmc_bpf` | not built |
 
 The full list of what is not met or not built, each item with its reason, is `signoff/pending`.
 

@@ -500,7 +500,10 @@ four fingers share one centroid in x and in y. Each unit row holds a quarter of 
 3's units, mirrored about its centre, one unit of bit 2 and a dummy unit at each end, all
 terminals of a PMOS dummy on VDD. Every TRIM input is a port labelled on metal4. Magic writes
 the abstract from the same layout, each port's pin on metal3 and metal4 and one obstruction on
-each metal layer (`lef write -hide`), committed as views/bias_core.lef.
+each metal layer (`lef write -hide`), committed as views/bias_core.lef. The xschem symbol,
+views/bias_core.sym, comes from the netlist's port order, VDD on top, VSS below, the TRIM
+inputs on the left and the outputs on the right. It is a primitive to xschem, which writes
+the instance line and leaves the subcircuit to the netlist.
 
 | layout | size | area by signoff's bounding box | run |
 |---|---|---|---|
