@@ -8,7 +8,7 @@ SENTRIM = PYTHONPATH=src $(PYTHON) -m sentrim
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all venv tables size design test signoff clean lock-copy trim-speed layout-checks mc-full
+.PHONY: all venv tables size design test signoff clean lock-copy trim-speed layout-checks mc-full datasheet
 
 all: venv size design signoff
 
@@ -48,6 +48,10 @@ test: venv
 # build/trim_speed.json.
 trim-speed: | $(STAMP)
 	PYTHONPATH=src $(PYTHON) scripts/trim_speed.py
+
+# doc/datasheet.md from the last signoff run's values; RUN names that run in the design notes
+datasheet: | $(STAMP)
+	PYTHONPATH=src $(PYTHON) -m sentrim.datasheet --run "$(RUN)"
 
 # 500 samples, outside CI
 mc-full: | $(STAMP)

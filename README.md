@@ -84,7 +84,8 @@ Sign-off:
 | layout checks (`src/sentrim/layout/checks.py`, `make layout-checks`) | the p-tap guard ring of the sink array present and closed in every band, each output's fingers on the array's centroid, dummies at both ends of the array's rows; run by `make test` on the committed netlist and plan |
 | `sentrim check`; the refinement of `size` against ngspice | not built: each command prints `not built yet: COMMAND` and exits 2 |
 | xschem symbol | `make design` writes `build/views/bias_core.sym` from the netlist's ports (`python -m sentrim.symbol`), held equal to the committed `views/bias_core.sym` by [[rebuilt]]; a test has xschem netlist an instance of it |
-| extraction and Verilog-A in `make design`; `make datasheet`; `gmc_bpf` | not built |
+| `make datasheet RUN=NAME` | `doc/datasheet.md` from the last signoff run's values and the limits table (`python -m sentrim.datasheet`), naming the run |
+| extraction and Verilog-A in `make design`; `gmc_bpf` | not built |
 
 The full list of what is not met or not built, each item with its reason, is `signoff/pending`.
 
@@ -96,6 +97,7 @@ The full list of what is not met or not built, each item with its reason, is `si
 2. The sizing report (`reports/model_vs_sim.md`), written by `sentrim size`.
 3. The review table (`doc/design_review.rst`): each finding, its severity, its fix and the test
    or run that covers it.
+4. The datasheet (`doc/datasheet.md`), written by `make datasheet` from run DS1 of the design notes.
 
 ## Status
 

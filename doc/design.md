@@ -169,8 +169,9 @@ The psrr bench puts 1 V of ac on VDD, with the TRIM inputs and the loads' source
 and prints -20 log10(|i_ac| / I_dc) for each output at 1 MHz and at 10 Hz. At 10 Hz it reads
 40.4 to 43.2 dB over the 9 corners, the line sensitivity's slope at 1.2 V (0.80 %/V at tt against
 the line bench's 0.76 %/V, tests/test_psrr.py). At 1 MHz it reads 8.0 dB at worst (ff_rhigh) and
-9.6 to 10.6 dB at tt, extracted (run PS1), far short of the stretch row's 22 dB. The path that
-carries the ripple at 1 MHz is not traced yet, so the row stays on signoff/pending.
+9.6 to 10.6 dB at tt, extracted (run PS1), far short of the stretch row's 22 dB. On the folded
+sinks' layout the worst reads 7.8 dB (run DS1). The path that carries the ripple at 1 MHz is not
+traced yet, so the row stays on signoff/pending.
 
 ## 5. Start-up injection budget (review finding R12)
 
@@ -841,19 +842,21 @@ bench, gmr and tc on the searched code and the fault res_half_length, while help
 cores 2 to 7 partly busy. It passed in 2683 s (44.7 min), SIGNOFF OPEN, with res_half_length,
 no_startup and no_pulldown caught. Run Y5, the same on 719c6d7 with the match bench and
 mirror_finger, passed in 2443 s (40.7 min), SIGNOFF PASS, while run L1 kept cores 2 to 7 busy.
+Run Y6 on 9d90207, with the folded sinks and the psrr bench, passed in 2714 s (45.2 min), SIGNOFF
+PASS, while a whole signoff run and runs B10 to B13 kept cores 2 to 7 busy.
 
-| stage | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
-|---|---|---|---|---|---|
-| tools, kit, `make venv` | about 17 s | about 17 s | 17 s | 16 s | 14 s |
-| `make test` | 297 s, 673 tests and 5 expected failures | 375 s, 567 tests and 5 expected failures | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
-| `make size`, 8 tables, the equations and the report's 46 runs | about 240 s | about 310 s | 278 s | 173 s | 326 s |
-| `make design` | about 4 s | about 4 s | 4 s | 3 s | 3 s |
-| signoff: lock, rebuilt, extraction, LVS, DRC | 31 s | 32 s | 23 s | 12 s | 37 s |
-| signoff: spec | 1441 s | 1536 s | 978 s | 242 s | 1183 s |
-| signoff: faults | 412 s | 411 s | 459 s | 237 s | 595 s |
-| all | 2443 s | 2683 s | 1997 s | 943 s | 2329 s |
+| stage | Y6, 2 cores, machine busy | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
+|---|---|---|---|---|---|---|
+| tools, kit, `make venv` | about 17 s | about 17 s | about 17 s | 17 s | 16 s | 14 s |
+| `make test` | 354 s, 691 tests and 5 expected failures | 297 s, 673 tests and 5 expected failures | 375 s, 567 tests and 5 expected failures | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
+| `make size`, 8 tables, the equations and the report's 46 runs | about 240 s | about 240 s | about 310 s | 278 s | 173 s | 326 s |
+| `make design` | about 4 s | about 4 s | about 4 s | 4 s | 3 s | 3 s |
+| signoff: lock, rebuilt, extraction, LVS, DRC | 25 s | 31 s | 32 s | 23 s | 12 s | 37 s |
+| signoff: spec | 1612 s | 1441 s | 1536 s | 978 s | 242 s | 1183 s |
+| signoff: faults | 457 s | 412 s | 411 s | 459 s | 237 s | 595 s |
+| all | 2714 s | 2443 s | 2683 s | 1997 s | 943 s | 2329 s |
 
-The logs of Y4 and Y5 time only the tests and signoff's checks, so their first rows are the rest
+The logs of Y4 to Y6 time only the tests and signoff's checks, so their first rows are the rest
 of the total split as in Y2.
 
 `make size` builds its eight device tables in one pool, about 20 s less on 2 cores than the five
@@ -878,7 +881,7 @@ doubled on the busy machine of Y1.
 | line | 27 | 0 | 1.0 and 1.3 (Y2) | 26 (Y2) | 2.7 | 1 |
 | trim | 129, 9 corners, 40 samples at tt and 40 at each of ff_rhigh and ss_rlow | 9, res_half_length | 6.5 and 18.4 (spec, Y4) | 836 (spec, Y4) | | 2 |
 | match | 40 samples at tt | 40, mirror_finger | 0.9 and 1.2 (spec, Y5) | 35 (spec, Y5) | | 1 |
-| psrr, an operating point and two ac points | 9 | 0 | about 2, not timed in CI yet | about 20 | | 1 |
+| psrr, an operating point and two ac points | 9 | 0 | 1.0 and 1.7 (Y6) | 9 (Y6) | | 1 |
 | gmr, each a search and three temperatures | 9 | 0 | 8.3 and 10.1 (Y4) | 75 (Y4) | | 1 |
 | tc, each a search and a temperature sweep | 9 | 0 | 11.9 and 13.4 (Y4) | 107 (Y4) | | 1 |
 | headroom, line_stages, startup_budget, untrimmed | none, no row reads them | 0 | 0.6 to 0.8 and 1.2, schematic, `--samples 40` | | | 1 |
@@ -896,7 +899,7 @@ bench, whose one point took 302 s alone on a core (run N1) and 650 to 725 s on a
 machine. The largest minutes times patience, 4 minutes, plus the rest of CI is far inside
 CI's 120 minutes.
 
-Room for the work to come. Y5 leaves 19 minutes of the 60 on a busy machine. The spec stage
+Room for the work to come. Y6 leaves 15 minutes of the 60 on a busy machine, and Y5 19. The spec stage
 grew by 463 s over Y2, about 1,000 core-seconds of trim, gmr and tc on 2 cores, and the match
 bench added 35. The search's cost went down before it went in (section 13.5): one die is 33
 operating points in one process, 5.7 s alone on a core, where `reset` between codes took 10.9 s.
@@ -905,7 +908,7 @@ operating points in one process, 5.7 s alone on a core, where `reset` between co
 
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0 to
 N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and Y4, the
-trim search, K1 to K4 and Y5, the matching, L1, the folded sinks, PS1 and B8 to B13), ngspice 45, on
+trim search, K1 to K4, Y5 and Y6, the matching, L1, the folded sinks, PS1, B8 to B13 and DS1), ngspice 45, on
 this machine, an 8-core one. signoff's runs use the kit's combined library; runs C2, C8 to C10, D1
 to D5, M0, E0 to E11, J4, J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's
 header.
@@ -1095,6 +1098,10 @@ header.
 - Y5: `taskset -c 0,1 bash .ci/run` on a clean clone of 719c6d7 with an empty HOME, while run
   L1 used cores 2 to 7: passed in 2443 s, SIGNOFF PASS.
 - PS1: `signoff sim signoff/bias_core.toml psrr`, extracted layout, 9 corners.
+- DS1: `signoff run signoff/bias_core.toml` on b84fcb8 with the LEF and the symbol, 8 cores
+  shared with run Y6: SIGNOFF PASS, doc/datasheet.md (`make datasheet RUN=DS1`).
+- Y6: `taskset -c 0,1 bash .ci/run` on a clean clone of 9d90207 with an empty HOME, while run
+  DS1 and runs B10 to B13 used cores 2 to 7: passed in 2714 s, SIGNOFF PASS.
 - L1: `signoff run signoff/bias_core.toml` on the layout of cf1be7f, the sinks in two rows with a p-tap strip,
   in a worktree without `make size` output, on 6 cores: every spec row met and the four faults
   caught, 92032 um2.
