@@ -843,7 +843,9 @@ cores 2 to 7 partly busy. It passed in 2683 s (44.7 min), SIGNOFF OPEN, with res
 no_startup and no_pulldown caught. Run Y5, the same on 719c6d7 with the match bench and
 mirror_finger, passed in 2443 s (40.7 min), SIGNOFF PASS, while run L1 kept cores 2 to 7 busy.
 Run Y6 on 9d90207, with the folded sinks and the psrr bench, passed in 2714 s (45.2 min), SIGNOFF
-PASS, while a whole signoff run and runs B10 to B13 kept cores 2 to 7 busy.
+PASS, while a whole signoff run and runs B10 to B13 kept cores 2 to 7 busy. Run Y7 on b9c16f0,
+with the LEF, the symbol and the datasheet, the machine otherwise idle, passed in 2636 s
+(43.9 min), SIGNOFF PASS: tests 360 s (724 and 5 expected failures), spec 1496 s, faults 491 s.
 
 | stage | Y6, 2 cores, machine busy | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
 |---|---|---|---|---|---|---|
@@ -908,7 +910,7 @@ operating points in one process, 5.7 s alone on a core, where `reset` between co
 
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0 to
 N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and Y4, the
-trim search, K1 to K4, Y5 and Y6, the matching, L1, the folded sinks, PS1, B8 to B13 and DS1), ngspice 45, on
+trim search, K1 to K4 and Y5 to Y7, the matching, L1, the folded sinks, PS1, B8 to B13 and DS1), ngspice 45, on
 this machine, an 8-core one. signoff's runs use the kit's combined library; runs C2, C8 to C10, D1
 to D5, M0, E0 to E11, J4, J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's
 header.
@@ -1102,6 +1104,8 @@ header.
   shared with run Y6: SIGNOFF PASS, doc/datasheet.md (`make datasheet RUN=DS1`).
 - Y6: `taskset -c 0,1 bash .ci/run` on a clean clone of 9d90207 with an empty HOME, while run
   DS1 and runs B10 to B13 used cores 2 to 7: passed in 2714 s, SIGNOFF PASS.
+- Y7: `taskset -c 0,1 bash .ci/run` on a clean clone of b9c16f0 with an empty HOME, the
+  machine otherwise idle: passed in 2636 s, SIGNOFF PASS.
 - L1: `signoff run signoff/bias_core.toml` on the layout of cf1be7f, the sinks in two rows with a p-tap strip,
   in a worktree without `make size` output, on 6 cores: every spec row met and the four faults
   caught, 92032 um2.
