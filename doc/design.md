@@ -887,6 +887,7 @@ doubled on the busy machine of Y1.
 | gmr, each a search and three temperatures | 9 | 0 | 8.3 and 10.1 (Y4) | 75 (Y4) | | 1 |
 | tc, each a search and a temperature sweep | 9 | 0 | 11.9 and 13.4 (Y4) | 107 (Y4) | | 1 |
 | headroom, line_stages, startup_budget, untrimmed | none, no row reads them | 0 | 0.6 to 0.8 and 1.2, schematic, `--samples 40` | | | 1 |
+| sense_sweep, 32 operating points | none, no row reads it, so `signoff run` skips it | 0 | not timed in CI, run B8 | | | 1 |
 
 In the fault stage signoff keeps two runs going at once, on 2 cores and on 8 alike: 895
 core-seconds of no_startup took 448 s in Y2, and 430 core-seconds took 223 s in Y3. So the
