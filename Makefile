@@ -8,7 +8,7 @@ SENTRIM = PYTHONPATH=src $(PYTHON) -m sentrim
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all venv tables size design test signoff clean lock-copy trim-speed layout-checks mc-full datasheet layout-png
+.PHONY: all venv tables size design test signoff clean lock-copy trim-speed layout-checks mc-full datasheet layout-png layout-areas
 
 all: venv size design signoff
 
@@ -33,6 +33,11 @@ layout-checks: design
 # doc/bias_core_layout.png, the picture of the layout in the design notes, from what `design` writes
 layout-png: design
 	$(PYTHON) scripts/layout_png.py build/layout/bias_core.gds doc/bias_core_layout.png
+
+# Gate, resistor body, footprint and block areas of what `design` writes, for the design notes
+layout-areas: design
+	PYTHONPATH=src $(PYTHON) scripts/layout_areas.py build/layout/bias_core.gds \
+		layout/bias_core_plan.toml netlist/bias_core.spice
 
 # Device tables of every device, corner and temperature (81 ngspice runs) in build/tables.
 tables: | $(STAMP)

@@ -37,9 +37,8 @@ VI7 g7 IOUT7 0
 .options rshunt=1e12
 .control
 * The code moves by alter of the sources that drive the trim inputs, with no reset, as in
-* benches/trim.sp. At sf, -40 C on the extracted layout of runs AR6 and AR8 code 12 took gmin
-* stepping to a false root of R1's body, nr at 9.6e7 V and the outputs near 22 nA, with a reset
-* and without. dac_post.py fails a table with nr outside the rails.
+* benches/trim.sp. At sf, -40 C on the extracted layout code 12 took gmin stepping to a false root
+* of R1's body, nr at 9.6e7 V and the outputs near 22 nA, with a reset and without.
 * Made in the constants plot before the first op, so that they outlive each op's own plot.
 * codes starts at -1, so a code that the loop never reached fails in dac_post.py.
 let codes = vector(32)*0 - 1
@@ -63,21 +62,8 @@ while k < 32
   alter et2 gain = $&bit2
   alter et3 gain = $&bit3
   alter et4 gain = $&bit4
-  op
-  * A root with nr outside the rails is the resistor body's false one (section 8 of the design
-  * notes). Solve again with more iterations before gmin stepping, then with a smaller gmin.
-  if v(xdut.nr) > v(vdd) + 0.2 | v(xdut.nr) < -0.2
-    echo "code $&k: nr at $&v(xdut.nr) V, solved again with itl1 at 1000"
-    option itl1=1000
-    op
-    option itl1=100
-  end
-  if v(xdut.nr) > v(vdd) + 0.2 | v(xdut.nr) < -0.2
-    echo "code $&k: nr at $&v(xdut.nr) V, solved again with gmin at 1e-15"
-    option gmin=1e-15
-    op
-    option gmin=1e-12
-  end
+  set point = "code $&k"
+  .include $ROOT/benches/solve_op.inc
   let means[k] = (i(vi0)+i(vi1)+i(vi2)+i(vi3)+i(vi4)+i(vi5)+i(vi6)+i(vi7))/8
   let vvdd[k] = v(vdd)
   let vnr[k] = v(xdut.nr)

@@ -7,15 +7,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from sentrim.measure import CodeTableError, dac_figures, read_codes  # noqa: E402
+from sentrim.measure import CodeTableError, SupplyError, bench_supply, dac_figures, read_codes  # noqa: E402
 
 TABLE = "dac_codes.txt"
 # lsb_pct is the LSB over the 1 uA design target, not over any one code's current
 TARGET_A = 1e-6
 
 
-def figures(folder: Path) -> list[tuple[str, float]]:
-    currents = read_codes(folder / TABLE)
+def figures(folder: Path, vdd: float) -> list[tuple[str, float]]:
+    currents = read_codes(folder / TABLE, vdd)
     found = dac_figures(currents)
     return [
         ("rising_steps", found["rising_steps"]),
@@ -33,7 +33,12 @@ def main(argv=None) -> int:
         print("dac_post: no folder: give it or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        found = figures(Path(folder))
+        vdd = bench_supply(os.environ)
+    except SupplyError as error:
+        print(f"dac_post: {error}", file=sys.stderr)
+        return 2
+    try:
+        found = figures(Path(folder), vdd)
     except CodeTableError as error:
         print(f"dac_post: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from held_code import (NGSPICE_TIMEOUT_S, REFERENCE_C, InputError, RunError, circuit,  # noqa: E402
-                       inputs, search, temp_tag)
+                       inputs, search, solve_op, temp_tag)
 from sentrim import ngspice  # noqa: E402
 
 TEMPS_C = (-40, 27, 85)
@@ -34,7 +34,7 @@ def deck_text(header, netlist, vdd, temp_c, code):
         "XRT nrt 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=15.9",
         ".control",
         "set num_threads=1",
-        "op",
+        *solve_op(f"code {code} at {temp_c} C"),
         "let gmr_iout0 = i(vi0)",
         "let gmr_vsg0 = v(vdd) - v(g0)",
         "let gmr_gm = @m.xl0.msky130_fd_pr__pfet_01v8_lvt[gm]",

@@ -41,7 +41,8 @@ VI7 g7 IOUT7 0
 * lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
 .options rshunt=1e12
 .control
-op
+set point = "code 31"
+.include $ROOT/benches/solve_op.inc
 let vgs_xm1_mv = 1000*@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let vds_xm1_mv = 1000*@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
 let margin_xm1_mv = 1000*(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])

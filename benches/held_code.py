@@ -10,13 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from sentrim import corners, ngspice, spec, trim  # noqa: E402
+from sentrim import decks, ngspice, spec, trim  # noqa: E402
 
 OUTPUTS = 8
 BITS = 5
 REFERENCE_C = 27
 NGSPICE_TIMEOUT_S = 900
 TRIM_FOLDER = "trim"
+SOLVE_OP = ROOT / "benches" / "solve_op.inc"
 
 
 class InputError(Exception):
@@ -81,10 +82,11 @@ def search(given):
     header_text = f'.include "{given.header}"\n.temp {REFERENCE_C}\n'
     try:
         text = trim.deck(ROOT, header_text, given.netlist, corner)
-    except (trim.TrimError, corners.InputError, ngspice.HeaderError) as error:
+    except (trim.TrimError, decks.DeckError, ngspice.HeaderError) as error:
         raise InputError(f"the trim deck: {error}") from None
     try:
-        return trim.run(text, given.folder / TRIM_FOLDER, NGSPICE_TIMEOUT_S, temp_c=REFERENCE_C)
+        return trim.run(text, given.folder / TRIM_FOLDER, NGSPICE_TIMEOUT_S, temp_c=REFERENCE_C,
+                        vdd=given.vdd)
     except (ngspice.RunError, trim.TrimError) as error:
         raise RunError(f"the trim search at {REFERENCE_C} C: {error}") from None
 
@@ -109,4 +111,21 @@ def circuit(code):
         *loads,
         "* the normal state, as in benches/line.sp",
         ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5",
+    ]
+
+
+def solve_op(point):
+    """Control lines that solve the operating point of the point named, as the bench decks do."""
+    return [f'set point = "{point}"', f'.include "{SOLVE_OP}"']
+
+
+def nr_inside(what):
+    """Control lines that fail the run where nr left the rails anywhere in the last analysis."""
+    return [
+        "let nr_above = vecmax(v(xdut.nr) - v(vdd))",
+        "let nr_below = vecmin(v(xdut.nr))",
+        "if nr_above > 0.2 | nr_below < -0.2",
+        f'  echo "error: {what}: nr up to $&nr_above V over VDD, down to $&nr_below V, a false root of R1\'s body"',
+        "  quit 1",
+        "end",
     ]

@@ -43,7 +43,8 @@ VI7 g7 IOUT7 0
 .options rshunt=1e12
 .control
 * I(1.2 V) of each output, from the operating point at vdd
-op
+set point = "code 16"
+.include $ROOT/benches/solve_op.inc
 let x0 = i(vi0)
 set i12_0 = "$&x0"
 let x1 = i(vi1)
@@ -62,6 +63,13 @@ let x7 = i(vi7)
 set i12_7 = "$&x7"
 * 3 ms steps, 1/100 of the ramp
 tran 3m 300m 0 3m
+* the ramp's own operating point and steps can reach the false root too
+let nr_above = vecmax(v(xdut.nr) - v(vdd))
+let nr_below = vecmin(v(xdut.nr))
+if nr_above > 0.2 | nr_below < -0.2
+  echo "error: the ramp: nr up to $&nr_above V over VDD, down to $&nr_below V, a false root of R1's body"
+  quit 1
+end
 let line_pct_per_v = 100*(vecmax(i(vi0)) - vecmin(i(vi0)))/$i12_0/0.3
 print line_pct_per_v
 let line_pct_per_v = 100*(vecmax(i(vi1)) - vecmin(i(vi1)))/$i12_1/0.3

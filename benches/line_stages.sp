@@ -46,7 +46,8 @@ VI7 g7 IOUT7 0
 .control
 save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[id]
 * each stage's figure at 1.2 V, from the operating point at vdd
-op
+set point = "code 16"
+.include $ROOT/benches/solve_op.inc
 let x = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 set core12 = "$&x"
 let x = (@m.xdut.xmdc_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmdc_1.msky130_fd_pr__nfet_01v8_lvt[id])/@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -35,7 +35,8 @@ VI7 g7 IOUT7 0
 * lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
 .options rshunt=1e12
 .control
-op
+set point = "code 16"
+.include $ROOT/benches/solve_op.inc
 let out0 = i(vi0)
 let out1 = i(vi1)
 let out2 = i(vi2)
@@ -44,9 +45,10 @@ let out4 = i(vi4)
 let out5 = i(vi5)
 let out6 = i(vi6)
 let out7 = i(vi7)
+let nr = v(xdut.nr)
 * one row, after the op plot's scale
 set wr_singlescale
 set wr_vecnames
-wrdata match_outputs.txt out0 out1 out2 out3 out4 out5 out6 out7
+wrdata match_outputs.txt out0 out1 out2 out3 out4 out5 out6 out7 nr
 .endc
 .end

@@ -7,13 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from sentrim.measure import MatchError, match_devs, read_outputs  # noqa: E402
+from sentrim.measure import MatchError, SupplyError, bench_supply, match_devs, read_outputs  # noqa: E402
 
 TABLE = "match_outputs.txt"
 
 
-def figures(folder: Path) -> list[tuple[str, float]]:
-    currents = read_outputs(folder / TABLE)
+def figures(folder: Path, vdd: float) -> list[tuple[str, float]]:
+    currents = read_outputs(folder / TABLE, vdd)
     printed = [(f"dev{k}_pct", dev) for k, dev in enumerate(match_devs(currents))]
     printed.append(("iout_mean_ua", 1e6 * sum(currents) / len(currents)))
     return printed
@@ -26,7 +26,12 @@ def main(argv=None) -> int:
         print("match_post: no folder: give it or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        found = figures(Path(folder))
+        vdd = bench_supply(os.environ)
+    except SupplyError as error:
+        print(f"match_post: {error}", file=sys.stderr)
+        return 2
+    try:
+        found = figures(Path(folder), vdd)
     except MatchError as error:
         print(f"match_post: {error}", file=sys.stderr)
         return 1

@@ -37,7 +37,8 @@ VI7 g7 IOUT7 0
 .options rshunt=1e12
 .control
 * I_dc of each output from the operating point
-op
+set point = "code 16"
+.include $ROOT/benches/solve_op.inc
 let x0 = i(vi0)
 set idc0 = "$&x0"
 let x1 = i(vi1)

@@ -51,7 +51,8 @@ while k < 32
   alter et2 gain = $&bit2
   alter et3 gain = $&bit3
   alter et4 gain = $&bit4
-  op
+  set point = "code $&k"
+  .include $ROOT/benches/solve_op.inc
   let snv[k] = v(xdut.sn)
   let leak[k] = abs(@m.xdut.xmstp.msky130_fd_pr__nfet_01v8_lvt[id])
   let k = k + 1

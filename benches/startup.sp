@@ -3,6 +3,7 @@
 * its I_op, in startup_RUN_cCODE.txt. startup_post.py reads the nine files and prints t90,
 * settling, the zero-state start, the rail excursion and the 1 ms ramp's peak, code by code.
 * I_op comes from the DC solution at vdd and the code, reached from nodesets on the normal state.
+* Its nr goes to startup_op_cCODE.txt, where the post fails a false root of R1's body.
 * Gear integration: with the trapezoidal rule a settled output's current alternated 1.1 and
 * 0.9 of I_op from point to point at a fixed 10 ns step.
 * Time steps. Breakpoints force small steps where the circuit switches, in the 1 us ramp, the
@@ -63,7 +64,7 @@ VI7 g7 IOUT7 0
 .options rshunt=1e12
 * Only what the post reads is kept: with every node saved, one process held 1.6 GB over its nine
 * runs and eight at once ran the machine out of memory.
-.save v(vdd) v(xdut.ng) v(xdut.pg) v(xdut.ncas) v(xdut.pcas) v(xdut.nd)
+.save v(vdd) v(xdut.ng) v(xdut.pg) v(xdut.ncas) v(xdut.pcas) v(xdut.nd) v(xdut.nr)
 .save i(vi0) i(vi1) i(vi2) i(vi3) i(vi4) i(vi5) i(vi6) i(vi7)
 .control
 set wr_singlescale
@@ -105,7 +106,10 @@ foreach code 0 16 31
   alterparam bt=1
   alterparam ct=1
   reset
-  op
+  set point = "code $code"
+  .include $ROOT/benches/solve_op.inc
+  let nr = v(xdut.nr)
+  wrdata startup_op_c{$code}.txt nr
   let x0 = i(vi0)
   set iop0 = "$&x0"
   let x1 = i(vi1)

@@ -51,7 +51,8 @@ VI7 g7 IOUT7 0
 * lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
 .options rshunt=1e12
 .control
-op
+set point = "code 16"
+.include $ROOT/benches/solve_op.inc
 * one term for each of M2's fingers: the list follows netlist/bias_core.spice
 let cg_ng = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]
 let cg_ng = cg_ng + @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[cgg]

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""startup figures from the nine waveform files that benches/startup.sp writes, three runs at three codes."""
+"""startup figures from the nine waveform files that benches/startup.sp writes, three runs at three
+codes, once each code's operating point has its nr inside the rails."""
 
 import os
 import sys
@@ -7,8 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from sentrim.measure import (WaveformError, overshoot_pct, peak_pct, rail_excursion_mv,  # noqa: E402
-                             read_waveform, settle_pct, t90_us)
+from sentrim.measure import (SupplyError, WaveformError, bench_supply, overshoot_pct, peak_pct,  # noqa: E402
+                             rail_excursion_mv, read_point_nr, read_waveform, settle_pct, t90_us)
 
 OUTPUTS = 8
 GATE_NETS = ("ng", "pg", "ncas", "pcas", "nd")
@@ -34,7 +35,8 @@ def check_span(path: Path, time: list[float], run_end: float) -> None:
         raise WaveformError(f"{path}: spans {time[0]:.6g} to {time[-1]:.6g} s, not 0 to {run_end:.6g} s")
 
 
-def code_figures(folder: Path, code: int) -> list[tuple[str, float]]:
+def code_figures(folder: Path, code: int, vdd: float) -> list[tuple[str, float]]:
+    read_point_nr(folder / run_file("op", code), vdd)
     found = []
     for run, ramp_end, run_end in RUNS:
         path = folder / run_file(run, code)
@@ -52,9 +54,10 @@ def code_figures(folder: Path, code: int) -> list[tuple[str, float]]:
     return found
 
 
-def figures(folder: Path) -> list[tuple[str, float]]:
-    """Every code's figures, code by code. One missing or garbled file voids them all."""
-    return [figure for code in CODES for figure in code_figures(folder, code)]
+def figures(folder: Path, vdd: float) -> list[tuple[str, float]]:
+    """Every code's figures, code by code. One missing or garbled file, or an operating point on a
+    false root, voids them all."""
+    return [figure for code in CODES for figure in code_figures(folder, code, vdd)]
 
 
 def main(argv=None) -> int:
@@ -64,7 +67,12 @@ def main(argv=None) -> int:
         print("startup_post: no folder: give it or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        found = figures(Path(folder))
+        vdd = bench_supply(os.environ)
+    except SupplyError as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        return 2
+    try:
+        found = figures(Path(folder), vdd)
     except WaveformError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1

@@ -53,8 +53,9 @@ foreach bit4 0 1
           alterparam b3 = $bit3
           alterparam b4 = $bit4
           reset
-          op
           let code = $bit0 + 2*$bit1 + 4*$bit2 + 8*$bit3 + 16*$bit4
+          set point = "code $&code"
+          .include $ROOT/benches/solve_op.inc
           let idd = 1e6*i(vblk)
           echo code $&code: $&idd uA
           if idd > $most

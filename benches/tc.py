@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from held_code import (NGSPICE_TIMEOUT_S, OUTPUTS, REFERENCE_C, InputError, RunError, circuit,  # noqa: E402
-                       inputs, search)
+                       inputs, nr_inside, search, solve_op)
 from sentrim import ngspice  # noqa: E402
 
 LOW_C, HIGH_C, STEP_C = -40, 85, 5
@@ -46,12 +46,13 @@ def deck_text(header, netlist, vdd, code):
         ".options rshunt=1e12",
         ".control",
         f"dc temp {LOW_C} {HIGH_C} {STEP_C}",
+        *nr_inside("the sweep"),
         *(f"let out{k} = i(vi{k})" for k in range(OUTPUTS)),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {CURVE} " + " ".join(f"out{k}" for k in range(OUTPUTS)),
         "* 27 C is off the sweep's 5 C grid, so it gets its own operating point",
-        "op",
+        *solve_op(f"code {code} at {REFERENCE_C} C"),
         *(f"let tc_ref{k} = i(vi{k})" for k in range(OUTPUTS)),
         *(f"print tc_ref{k}" for k in range(OUTPUTS)),
         ".endc",

@@ -74,21 +74,8 @@ while n < 33
   alter et2 gain = $&bit2
   alter et3 gain = $&bit3
   alter et4 gain = $&bit4
-  op
-  * A root with nr outside the rails is the resistor body's false one (section 8 of the design
-  * notes). Solve again with more iterations before gmin stepping, then with a smaller gmin.
-  if v(xdut.nr) > v(vdd) + 0.2 | v(xdut.nr) < -0.2
-    echo "code $&k: nr at $&v(xdut.nr) V, solved again with itl1 at 1000"
-    option itl1=1000
-    op
-    option itl1=100
-  end
-  if v(xdut.nr) > v(vdd) + 0.2 | v(xdut.nr) < -0.2
-    echo "code $&k: nr at $&v(xdut.nr) V, solved again with gmin at 1e-15"
-    option gmin=1e-15
-    op
-    option gmin=1e-12
-  end
+  set point = "code $&k"
+  .include $ROOT/benches/solve_op.inc
   let cur0[n] = i(vi0)
   let cur1[n] = i(vi1)
   let cur2[n] = i(vi2)

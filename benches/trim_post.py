@@ -7,11 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
+from sentrim.measure import SupplyError, bench_supply  # noqa: E402
 from sentrim.trim import TABLE, TARGET_A, TrimError, trim_table  # noqa: E402
 
 
-def figures(folder: Path) -> list[tuple[str, float]]:
-    found = trim_table(folder / TABLE, TARGET_A)
+def figures(folder: Path, vdd: float) -> list[tuple[str, float]]:
+    found = trim_table(folder / TABLE, vdd, TARGET_A)
     outputs = found.outputs[found.code]
     printed = [("iout_ua", 1e6 * value) for value in outputs]
     printed += [
@@ -34,7 +35,12 @@ def main(argv=None) -> int:
         print("trim_post: no folder: give it or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        found = figures(Path(folder))
+        vdd = bench_supply(os.environ)
+    except SupplyError as error:
+        print(f"trim_post: {error}", file=sys.stderr)
+        return 2
+    try:
+        found = figures(Path(folder), vdd)
     except TrimError as error:
         print(f"trim_post: {error}", file=sys.stderr)
         return 1

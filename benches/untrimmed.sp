@@ -35,7 +35,8 @@ VI7 g7 IOUT7 0
 * lay within 1e-4 of the solution. It draws 1 pA a volt, 1e-6 of a branch.
 .options rshunt=1e12
 .control
-op
+set point = "code 16"
+.include $ROOT/benches/solve_op.inc
 let iout_ua = 1e6*i(vi0)
 print iout_ua
 let iout_ua = 1e6*i(vi1)

@@ -1,5 +1,5 @@
 * bias_core: constant-gm bias reference with a 5-bit trim DAC, SKY130, VDD 1.2 V.
-* Written by `sentrim size specs/bias_1u.toml` (src/sentrim/size.py) from the device tables;
+* Written by `sentrim size specs/bias_1u.toml` (src/sentrim/size/) from the device tables;
 * edit the design spec, not this file. The model behind the sizes and its check against
 * ngspice are in reports/model_vs_sim.md.
 * This netlist is the one source of every size: the layout writer reads each finger's W and L

@@ -4,7 +4,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from sentrim import corners, ngspice, spec
+from sentrim import decks, ngspice, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("ff", "ff_rhigh", "ff_rlow", "fs")
@@ -21,8 +21,8 @@ def main() -> int:
     for name in CORNERS:
         corner = dataclasses.replace(config.corner(name), vdd=VDD_V)
         for temp in TEMPS_C:
-            text = corners.compose_deck(deck.read_text(), deck, ngspice.header(corner, temp), netlist, netlist,
-                                        corner)
+            text = decks.compose_deck(deck.read_text(), deck, ngspice.header(corner, temp), netlist, netlist,
+                                      corner)
             folder = ROOT / "build" / "sense_sweep" / f"{name}_{temp}"
             jobs.append(ngspice.Job(f"{name} {temp} C", folder,
                                     lambda t=text, f=folder, c=temp: ngspice.run(t, f, TIMEOUT_S, expect_temp_c=c)))

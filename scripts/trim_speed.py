@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from sentrim import corners, ngspice, spec, trim
+from sentrim import decks, ngspice, spec, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/bias_core.toml"
@@ -74,15 +74,15 @@ def split_deck(text: str) -> str:
 
 # ---- runs ----
 
-def run_table(deck_text: str, folder: Path) -> list[tuple[float, ...]]:
-    trim.run(deck_text, folder, TIMEOUT_S, temp_c=TEMP_C)
-    table = trim.read_table(folder / trim.TABLE)
+def run_table(deck_text: str, folder: Path, vdd: float) -> list[tuple[float, ...]]:
+    trim.run(deck_text, folder, TIMEOUT_S, temp_c=TEMP_C, vdd=vdd)
+    table = trim.read_table(folder / trim.TABLE, vdd)
     return [*table.outputs, table.repeat]
 
 
-def run_processes(decks: list[str], folder: Path) -> list[tuple[float, ...]]:
+def run_processes(texts: list[str], folder: Path) -> list[tuple[float, ...]]:
     rows = []
-    for row, deck_text in enumerate(decks):
+    for row, deck_text in enumerate(texts):
         where = folder / f"row{row:02d}"
         values = ngspice.run(deck_text, where, TIMEOUT_S, expect_temp_c=TEMP_C)
         try:
@@ -123,7 +123,7 @@ def main(argv: list[str] | None = None) -> int:
     sample = parser.add_mutually_exclusive_group()
     sample.add_argument("--seed", type=int, default=1, help="mismatch seed (1)")
     sample.add_argument("--nominal", action="store_true", help="the corner without mismatch")
-    parser.add_argument("--netlist", type=Path, default=ROOT / corners.SCHEMATIC)
+    parser.add_argument("--netlist", type=Path, default=ROOT / decks.SCHEMATIC)
     parser.add_argument("--repeat", type=int, default=1, help="runs of each, in alternating order (1)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "trim_speed.json")
     args = parser.parse_args(argv)
@@ -136,12 +136,15 @@ def main(argv: list[str] | None = None) -> int:
     try:
         corner = spec.load(CONFIG, ROOT).corner(args.corner)
         alter = trim.deck(ROOT, ngspice.header(corner, TEMP_C, seed=seed), netlist, corner)
-        decks = {"alter": alter, "reset": reset_deck(alter),
+        texts = {"alter": alter, "reset": reset_deck(alter),
                  "processes": [point_deck(alter, row % trim.CODES) for row in range(trim.ROWS)]}
-    except (spec.SpecError, ngspice.HeaderError, corners.InputError, trim.TrimError, SpeedError) as error:
+    except (spec.SpecError, ngspice.HeaderError, decks.DeckError, trim.TrimError, SpeedError) as error:
         print(f"trim_speed: {error}", file=sys.stderr)
         return 1
-    runners = {"alter": run_table, "reset": run_table, "processes": run_processes}
+    def table(text: str, folder: Path) -> list[tuple[float, ...]]:
+        return run_table(text, folder, corner.vdd)
+
+    runners = {"alter": table, "reset": table, "processes": run_processes}
 
     sample_text = "no mismatch" if seed is None else f"seed {seed}"
     print(f"trim_speed: corner {corner.name}, {sample_text}, {netlist}, {trim.ROWS} points, "
@@ -153,7 +156,7 @@ def main(argv: list[str] | None = None) -> int:
             rows = {}
             for method in METHODS if repeat % 2 == 0 else METHODS[::-1]:
                 start = time.monotonic()
-                rows[method] = runners[method](decks[method], work / f"repeat{repeat + 1}" / method)
+                rows[method] = runners[method](texts[method], work / f"repeat{repeat + 1}" / method)
                 seconds[method].append(time.monotonic() - start)
                 print(f"  repeat {repeat + 1}  {LABELS[method]:40} {seconds[method][-1]:8.2f} s", flush=True)
             for method in worst:

@@ -32,6 +32,8 @@ FIXTURES = Path(__file__).resolve().parent / "fixtures"
 INCLUDE_LINE = ".include ../netlist/bias_core.spice"
 KIT_LIB = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 NGSPICE_TIMEOUT_S = 300
+# the decks' own supply, which the fixtures run at
+VDD_V = 1.2
 
 SUPPLY_FIGURES = {"idd_ua": 1}
 LINE_FIGURES = {"line_pct_per_v": 8}
@@ -136,12 +138,14 @@ def run_deck(deck_name, fixture_name, tmp_path, expected):
     # one thread a ngspice run
     (run_dir / ".spiceinit").write_text("set num_threads=1\n")
     try:
+        # ngspice reads $ROOT of the decks' include lines from the environment
         proc = subprocess.run(
             ["ngspice", "-b", deck_name],
             cwd=run_dir,
             capture_output=True,
             text=True,
             timeout=NGSPICE_TIMEOUT_S,
+            env=dict(os.environ, ROOT=str(ROOT)),
         )
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice did not finish {deck_name} in {NGSPICE_TIMEOUT_S} s") from None
@@ -168,7 +172,8 @@ def run_deck(deck_name, fixture_name, tmp_path, expected):
     printed = proc.stdout
     if deck_name in POST:
         post = subprocess.run([sys.executable, str(POST[deck_name]), str(run_dir)], cwd=ROOT,
-                              capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
+                              capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S,
+                              env=dict(os.environ, SIGNOFF_VDD=str(VDD_V)))
         (run_dir / "post.stdout").write_text(post.stdout)
         if post.returncode != 0:
             raise BenchError(f"{POST[deck_name].name} exited {post.returncode} on {fixture_name}: "
@@ -535,3 +540,88 @@ def test_rail_excursion(tmp_path, fixture_name, hand_mv, fails):
              for k, v in enumerate(values)])
     limit = rail_limit_mv()
     assert all((v > limit) == fails for v in values), f"{values} against the {limit} mV row"
+
+
+# --------------------------------------------------------------------------------------------
+# case 8: a false root of the core resistor's body, nr far outside the rails
+
+
+SOLVE_OP = BENCHES / "solve_op.inc"
+
+
+def probe_deck(nr_v):
+    """A core whose nr is forced to nr_v, solved by the benches' include."""
+    return "\n".join([
+        "* nr forced by a source, which no re-solve moves",
+        ".param vdd=1.2 vnr=0",
+        "VDD vdd 0 {vdd}",
+        ".subckt core top",
+        "Vnr nr 0 {vnr}",
+        "Rload top 0 1meg",
+        ".ends core",
+        "XDUT vdd core",
+        f".param vnr={nr_v!r}",
+        ".control",
+        'set point = "the probe"',
+        f'.include "{SOLVE_OP}"',
+        "let probe_nr = v(xdut.nr)",
+        "print probe_nr",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@pytest.mark.parametrize(
+    "nr_v, passes",
+    [(VDD_V + 0.201, False), (VDD_V + 0.199, True), (-0.201, False), (-0.199, True), (9.6e7, False)],
+    ids=["above_vdd_out", "above_vdd_in", "below_vss_out", "below_vss_in", "far"],
+)
+def test_the_include_fails_a_point_outside_the_rails(tmp_path, nr_v, passes):
+    from sentrim import ngspice
+
+    check_environment()
+    if passes:
+        found = ngspice.run(probe_deck(nr_v), tmp_path, NGSPICE_TIMEOUT_S)
+        assert found["probe_nr"] == pytest.approx([nr_v])
+        assert "solved again" not in (tmp_path / "run.log").read_text()
+        return
+    with pytest.raises(ngspice.RunError, match=r"exited 1: error: the probe: nr at \S+ V after both re-solves"):
+        ngspice.run(probe_deck(nr_v), tmp_path, NGSPICE_TIMEOUT_S)
+    log = (tmp_path / "run.log").read_text()
+    assert "the probe: nr at" in log and "solved again with itl1 at 1000" in log
+    assert "solved again with gmin at 1e-15" in log and "probe_nr =" not in log
+
+
+def test_a_deck_without_nr_fails(tmp_path):
+    from sentrim import ngspice
+
+    check_environment()
+    deck = probe_deck(0.12).replace("Vnr nr 0 {vnr}", "Vnr nq 0 {vnr}")
+    with pytest.raises(ngspice.RunError, match=r"xdut\.nr"):
+        ngspice.run(deck, tmp_path, NGSPICE_TIMEOUT_S)
+
+
+def test_a_code_on_a_false_root_fails_the_supply_bench(tmp_path):
+    # Fixture supply_false_root_code_12.spice holds nr at 9.6e7 V at code 12 whatever the solver does
+    with pytest.raises(BenchError, match="ngspice exited 1") as info:
+        run_deck("supply.sp", "supply_false_root_code_12.spice", tmp_path, SUPPLY_FIGURES)
+    found = re.search(r"error: code 12: nr at (\S+) V after both re-solves", str(info.value))
+    assert found and float(found.group(1)) == pytest.approx(9.6e7), str(info.value)
+    log = (tmp_path / "supply_false_root_code_12" / "ngspice.stdout").read_text()
+    assert re.search(r"^code 12: nr at \S+ V, solved again with itl1 at 1000$", log, re.MULTILINE)
+    assert "code 11: nr at" not in log and "idd_ua =" not in log
+
+
+def test_a_false_root_in_the_ramp_fails_the_line_bench(tmp_path):
+    # Fixture line_false_root_on_ramp.spice: nr jumps to 4e8 V once VDD passes 1.3 V
+    with pytest.raises(BenchError, match="ngspice exited 1") as info:
+        run_deck("line.sp", "line_false_root_on_ramp.spice", tmp_path, LINE_FIGURES)
+    assert "error: the ramp: nr up to" in str(info.value)
+
+
+def test_startup_deck_writes_each_codes_nr(tmp_path):
+    run_deck("startup.sp", "startup_flat_from_zero.spice", tmp_path, STARTUP_ALL)
+    for code in CODES:
+        lines = (tmp_path / "startup_flat_from_zero" / f"startup_op_c{code}.txt").read_text().split()
+        assert lines[1] == "nr" and abs(float(lines[3])) < 1e-6, lines

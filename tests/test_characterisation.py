@@ -27,7 +27,9 @@ def run(deck_text, tmp_path, name="deck.sp"):
     # one thread a ngspice run
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / name).write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=300)
+    # ngspice expands the decks' $ROOT includes from the environment
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, ROOT=str(ROOT)))
     out = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"^\s*error", out, re.I | re.M):
         raise AssertionError(f"ngspice failed on {name}:\n{out[-2000:]}")

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from sentrim import cli, corners, ngspice, spec
-from sentrim.corners import InputError, Point
+from sentrim import cli, corners, decks, ngspice, spec
+from sentrim.corners import Point
+from sentrim.decks import DeckError
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = spec.load("signoff/bias_core.toml", ROOT)
@@ -124,101 +125,10 @@ def test_a_missing_configuration_is_an_error(tmp_path):
         spec.load("signoff/nokit.toml", tmp_path)
 
 
-# ---- deck composition ----
-
-def compose(name, corner, temp, text=None):
-    deck_path = ROOT / "benches" / name
-    schematic = ROOT / "netlist" / "bias_core.spice"
-    return corners.compose_deck(deck_path.read_text() if text is None else text, deck_path,
-                                ngspice.header(corner, temp), Path("/nowhere/bias_core.spice"),
-                                schematic, corner)
-
-
-def test_a_composed_deck_holds_the_header_and_the_chosen_netlist():
-    check_environment()
-    corner = TABLE.corner("ss_rhigh")
-    text = compose("supply.sp", corner, 85)
-    assert "combined" not in text and ".lib" not in text
-    assert text.count(ngspice.header(corner, 85)) == 1
-    assert '.include "/nowhere/bias_core.spice"' in text and "../netlist" not in text
-    assert [line for line in text.splitlines() if line.startswith(".temp")] == [".temp 85"]
-    assert ".param vdd=1.2" in text.splitlines()
-    assert text.splitlines()[0] == (ROOT / "benches" / "supply.sp").read_text().splitlines()[0]
-
-
-def test_a_composed_deck_takes_the_corners_vdd():
-    check_environment()
-    low = spec.Corner("low", "tt", 1.1, 27)
-    assert ".param vdd=1.1" in compose("line.sp", low, 27).splitlines()
-    text = "* t\n.lib x tt\n.include ../netlist/bias_core.spice\nV1 vdd 0 {vdd}\n.end\n"
-    lines = compose("line.sp", low, 27, text).splitlines()
-    assert lines.count(".param vdd=1.1") == 1
-
-
-@pytest.mark.parametrize("text, words", [
-    ("* t\n.lib x tt\n.include ../netlist/bias_core.spice\n.temp 50\n.end\n", "own .temp"),
-    ("* t\n.lib x tt\nV1 a 0 1\n.end\n", "0 lines include"),
-    ("* t\n.include ../netlist/bias_core.spice\n.include ../netlist/bias_core.spice\n.end\n", "2 lines include"),
-])
-def test_a_deck_that_cannot_be_composed(text, words):
-    check_environment()
-    with pytest.raises(InputError, match=words):
-        compose("supply.sp", TABLE.corner("tt"), 27, text)
-
-
-def test_a_decks_own_include_is_made_absolute():
-    check_environment()
-    text = "* t\n.lib x tt\n.include ../netlist/bias_core.spice\n.include loads.spice\n.end\n"
-    assert f'.include "{ROOT / "benches" / "loads.spice"}"' in compose("supply.sp", TABLE.corner("tt"), 27, text)
-
-
-# ---- judging ----
+# ---- judging at corners ----
 
 def row(low=None, high=None, **more):
     return spec.Row(name="r", figure="b.x_ua", min=low, max=high, **more)
-
-
-@pytest.mark.parametrize("limits, value, status", [
-    ((None, 5.0), 5.0 + 1e-9, "miss"),
-    ((None, 5.0), 5.0 - 1e-9, "met"),
-    ((None, 5.0), 5.0, "met"),
-    ((31.0, None), 31.0 - 1e-9, "miss"),
-    ((31.0, None), 31.0 + 1e-9, "met"),
-    ((0.97, 1.03), 0.97 - 1e-9, "miss"),
-    ((0.97, 1.03), 1.03 + 1e-9, "miss"),
-    ((0.97, 1.03), 0.97 + 1e-9, "met"),
-    ((0.97, 1.03), 1.03 - 1e-9, "met"),
-    ((None, 5.0), -0.1, "miss"),
-    ((None, 5.0), math.nan, "miss"),
-])
-def test_a_value_just_past_a_limit_fails(limits, value, status):
-    assert corners.judge(row(*limits), [value])[1] == status
-
-
-def test_a_negative_value_under_a_lone_max_passes_when_the_bench_prints_it_so():
-    assert corners.judge(row(None, 5.0), [-0.1], ("x_ua",))[1] == "met"
-
-
-@pytest.mark.parametrize("limits, values, worst", [
-    ((None, 5.0), [1.0, 4.0, 2.0], 4.0),
-    ((None, 5.0), [1.0, 6.0, 2.0], 6.0),
-    ((31.0, None), [33.0, 31.5, 40.0], 31.5),
-    ((0.97, 1.03), [0.98, 1.025], 1.025),
-    ((0.97, 1.03), [0.975, 1.02], 0.975),
-    ((0.97, 1.03), [0.5, 1.2], 0.5),
-    ((0.97, 1.03), [0.98, 1.02], None),
-    ((None, None), [3.0, 1.0], 3.0),
-])
-def test_the_worst_value_does_not_depend_on_the_order(limits, values, worst):
-    forward = corners.worst_of(row(*limits), values)
-    backward = corners.worst_of(row(*limits), list(reversed(values)))
-    assert forward == backward
-    if worst is not None:
-        assert forward == worst
-
-
-def test_no_value_is_no_figure():
-    assert corners.judge(row(None, 5.0), []) == (None, "no figure")
 
 
 def outcome(figures=None, error=None):

@@ -23,6 +23,7 @@ KIT_LIB = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 TABLE = "dac_codes.txt"
 FIGURES = ("rising_steps", "dnl_abs_max_lsb", "lsb_pct", "i0_ua", "i31_ua")
 NGSPICE_TIMEOUT_S = 300
+VDD_V = 1.2
 
 # a curve near the design's, 0.74 uA at code 0 and 20.6 nA a code
 BASE_A = 0.74e-6
@@ -54,21 +55,29 @@ def one_step(k, size):
     return curve({j: size if j == k else rest for j in range(DAC_CODES - 1)})
 
 
-def write_table(folder, currents, codes=None, nr=None):
-    """A table as the deck writes it, VDD 1.2 V and nr 0.12 V at every code unless nr says."""
+def write_table(folder, currents, codes=None, nr=None, vdd=None):
+    """A table as the deck writes it, VDD 1.2 V and nr 0.12 V at every code unless nr or vdd say."""
     codes = range(len(currents)) if codes is None else codes
-    nr = nr or {}
+    nr, vdd = nr or {}, vdd or {}
     rows = [" code              mean              vdd               nr               "]
-    rows += [f" {float(code):.10e}  {value:.10e}  {1.2:.10e}  {nr.get(code, 0.12):.10e} "
+    rows += [f" {float(code):.10e}  {value:.10e}  {vdd.get(code, VDD_V):.10e}  {nr.get(code, 0.12):.10e} "
              for code, value in zip(codes, currents)]
     (folder / TABLE).write_text("\n".join(rows) + "\n")
     return folder / TABLE
 
 
+def bench_environment(supply=str(VDD_V)):
+    """The environment a post runs in, SIGNOFF_VDD at supply or left out for None."""
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    if supply is not None:
+        environment["SIGNOFF_VDD"] = supply
+    return environment
+
+
 def post(folder=None, environment=None):
     arguments = [sys.executable, str(POST)] + ([str(folder)] if folder else [])
     return subprocess.run(arguments, capture_output=True, text=True, timeout=120,
-                          env=environment or dict(os.environ))
+                          env=environment or bench_environment())
 
 
 def printed(stdout):
@@ -191,7 +200,7 @@ def damage(folder, how):
 def test_damaged_table_fails(tmp_path, how):
     path = damage(tmp_path, how)
     with pytest.raises(CodeTableError):
-        read_codes(path)
+        read_codes(path, VDD_V)
     done = post(tmp_path)
     assert done.returncode == 1, done.stderr
     assert done.stdout == ""
@@ -205,15 +214,14 @@ def test_no_table_fails(tmp_path):
 
 
 def test_no_folder_exits_2():
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    done = post(environment=environment)
+    done = post(environment=bench_environment())
     assert done.returncode == 2
     assert done.stdout == ""
 
 
 def test_folder_from_signoff_dir(tmp_path):
     write_table(tmp_path, curve({}))
-    done = post(environment=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    done = post(environment=dict(bench_environment(), SIGNOFF_DIR=str(tmp_path)))
     assert done.returncode == 0, done.stderr
     assert printed(done.stdout)["rising_steps"] == [31.0]
 
@@ -222,7 +230,7 @@ def test_table_in_any_row_order(tmp_path):
     currents = curve({4: 1.3, 9: 0.7})
     order = list(range(DAC_CODES))[::-1]
     write_table(tmp_path, [currents[code] for code in order], order)
-    assert read_codes(tmp_path / TABLE) == pytest.approx(currents, rel=1e-9)
+    assert read_codes(tmp_path / TABLE, VDD_V) == pytest.approx(currents, rel=1e-9)
 
 
 # nr outside the rails, a false root of the resistor
@@ -234,12 +242,69 @@ def test_table_in_any_row_order(tmp_path):
 def test_nr_outside_the_rails_fails(tmp_path, code, volts, passes):
     write_table(tmp_path, curve({}), nr={code: volts})
     if passes:
-        assert len(read_codes(tmp_path / TABLE)) == DAC_CODES
+        assert len(read_codes(tmp_path / TABLE, VDD_V)) == DAC_CODES
+        assert post(tmp_path).returncode == 0
         return
     with pytest.raises(CodeTableError, match=f"nr at .* V at code {code}, more than 0.2 V outside"):
-        read_codes(tmp_path / TABLE)
+        read_codes(tmp_path / TABLE, VDD_V)
     done = post(tmp_path)
     assert done.returncode == 1 and done.stdout == ""
+
+
+@pytest.mark.parametrize("volts, passes", [(1.2 + 0.201, False), (1.2 + 0.199, True),
+                                           (-0.201, False), (-0.199, True)],
+                         ids=["above_vdd_out", "above_vdd_in", "below_vss_out", "below_vss_in"])
+def test_post_bounds_nr_by_the_supply_just_either_side(tmp_path, volts, passes):
+    write_table(tmp_path, curve({}), nr={20: volts})
+    done = post(tmp_path)
+    assert (done.returncode == 0) is passes, done.stderr
+    if not passes:
+        assert "nr at" in done.stderr and done.stdout == ""
+
+
+def test_the_bound_follows_the_bench_supply(tmp_path):
+    # nr at 1.35 V lies inside the rails of 1.2 V but 0.25 V over those of 1.1 V
+    write_table(tmp_path, curve({}), nr={9: 1.35}, vdd={code: 1.1 for code in range(DAC_CODES)})
+    with pytest.raises(CodeTableError, match="nr at 1.35 V at code 9"):
+        read_codes(tmp_path / TABLE, 1.1)
+    assert post(tmp_path, bench_environment("1.1")).returncode == 1
+    write_table(tmp_path, curve({}), nr={9: 1.35})
+    assert len(read_codes(tmp_path / TABLE, VDD_V)) == DAC_CODES
+
+
+@pytest.mark.parametrize("column_v, passes", [(1.2009, True), (1.2011, False), (1.1991, True), (1.1989, False)])
+def test_a_vdd_column_off_the_supply_is_garbled(tmp_path, column_v, passes):
+    write_table(tmp_path, curve({}), vdd={12: column_v})
+    if passes:
+        assert len(read_codes(tmp_path / TABLE, VDD_V)) == DAC_CODES
+        return
+    with pytest.raises(CodeTableError, match="garbled"):
+        read_codes(tmp_path / TABLE, VDD_V)
+
+
+def test_a_garbled_vdd_column_does_not_move_the_bound(tmp_path):
+    # A vdd column of 9.6e7 V once let nr at 9.6e7 V pass; the bound is now the bench's supply.
+    write_table(tmp_path, curve({}), nr={12: 9.6e7}, vdd={12: 9.6e7})
+    with pytest.raises(CodeTableError):
+        read_codes(tmp_path / TABLE, VDD_V)
+    done = post(tmp_path)
+    assert done.returncode == 1 and done.stdout == ""
+
+
+@pytest.mark.parametrize("supply", [None, "", "1.2V", "nan", "inf", "-1.2", "12", "0"],
+                         ids=["missing", "empty", "unit", "nan", "inf", "negative", "no_point", "zero"])
+def test_a_missing_or_garbled_supply_fails_the_post(tmp_path, supply):
+    write_table(tmp_path, curve({}))
+    done = post(tmp_path, bench_environment(supply))
+    assert done.returncode == 2 and done.stdout == ""
+    assert "SIGNOFF_VDD" in done.stderr
+
+
+@pytest.mark.parametrize("supply", ["nan", "1.2V", True, None])
+def test_read_codes_refuses_a_supply_that_is_no_number(tmp_path, supply):
+    write_table(tmp_path, curve({}))
+    with pytest.raises(CodeTableError, match="supply"):
+        read_codes(tmp_path / TABLE, supply)
 
 
 # one real run at tt
@@ -290,12 +355,63 @@ def test_deck_at_tt(tmp_path):
     (tmp_path / "dac.sp").write_text("\n".join(lines) + "\n")
     # as signoff runs ngspice
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    # ngspice reads $ROOT of the deck's include lines from the environment
     done = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=NGSPICE_TIMEOUT_S)
+                          timeout=NGSPICE_TIMEOUT_S, env=dict(bench_environment(), ROOT=str(ROOT)))
     (tmp_path / "ngspice.stdout").write_text(done.stdout)
     errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
               if re.search(r"error|could not find", line, re.IGNORECASE)]
     assert done.returncode == 0 and not errors, errors[:4]
-    assert len(read_codes(tmp_path / TABLE)) == DAC_CODES
+    assert len(read_codes(tmp_path / TABLE, VDD_V)) == DAC_CODES
     found = post_figures(tmp_path)
     assert found["rising_steps"] == 31
+
+
+# the run of record on the extracted layout, where code 12 at sf, -40 C first landed on a false root
+
+def project_copy(destination):
+    """The project's working tree, tracked files and new ones, as a fresh folder."""
+    listed = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
+                            cwd=ROOT, capture_output=True, check=True).stdout.decode().split("\0")
+    for name in filter(None, listed):
+        source = ROOT / name
+        if source.is_file():
+            (destination / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, destination / name)
+    return destination
+
+
+def test_code_12_at_sf_minus_40_reads_the_true_root_on_the_layout(tmp_path):
+    check_environment()
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH: the layout's dac run needs it", pytrace=False)
+    project = project_copy(tmp_path / "project")
+    environment = dict(bench_environment(), PYTHONPATH=str(project / "src"))
+    built = subprocess.run([sys.executable, "-m", "sentrim", "layout", "netlist/bias_core.spice",
+                            "layout/bias_core_plan.toml", "build/layout"], cwd=project, env=environment,
+                           capture_output=True, text=True, timeout=900)
+    assert built.returncode == 0, built.stderr[-2000:]
+    # the nominal die alone: the run of record's code 12 is not a mismatch sample's
+    done = subprocess.run(["signoff", "sim", "signoff/bias_core.toml", "dac", "--corner", "sf",
+                           "--at", "temp=-40", "--samples", "0"], cwd=project, env=environment,
+                          capture_output=True, text=True, timeout=1800)
+    (tmp_path / "signoff.stdout").write_text(done.stdout + "\n* stderr\n" + done.stderr)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert "Extracted netlists" in done.stdout
+    assert re.search(r"^row dnl, met", done.stdout, re.MULTILINE), done.stdout[-2000:]
+    tables = [path for path in (project / "build" / "signoff").rglob(TABLE)
+              if "sf_temp_-40" in path.parent.name and "sample" not in path.parent.name]
+    assert len(tables) == 1, tables
+    folder = tables[0].parent
+    currents = read_codes(folder / TABLE, VDD_V)
+    assert currents[11] < currents[12] < currents[13]
+    rows = {round(float(line.split()[0])): [float(field) for field in line.split()]
+            for line in (folder / TABLE).read_text().splitlines()[1:] if line.strip()}
+    assert -0.2 <= rows[12][3] <= VDD_V + 0.2
+    limit, least = limits()
+    found = dac_figures(currents)
+    assert found["dnl_abs_max_lsb"] <= limit and found["rising_steps"] >= least
+    log = (folder / "run.log").read_text()
+    fired = re.findall(r"^code (\d+): nr at (\S+) V, solved again with", log, re.MULTILINE)
+    assert "12" in {code for code, _ in fired}, log[-2000:]
+    assert all(float(volts) > VDD_V + 0.2 or float(volts) < -0.2 for _, volts in fired)

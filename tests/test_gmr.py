@@ -238,6 +238,9 @@ def test_the_deck_holds_the_code_given():
     assert xdut == ["XDUT vdd 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 " + " ".join(f"IOUT{k}" for k in range(8))
                     + " bias_core"]
     assert ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5" in lines
+    # the operating point through the benches' include, which fails a false root of R1's body
+    assert f'.include "{ROOT / "benches" / "solve_op.inc"}"' in lines and "op" not in lines
+    assert 'set point = "code 19 at 27 C"' in lines
     for code in (-1, 32):
         with pytest.raises(ValueError):
             gmr.deck_text(Path("/nowhere/header.spice"), Path("/nowhere/bias_core.spice"), 1.2, 27, code)
@@ -249,7 +252,7 @@ def test_the_deck_holds_the_code_given():
 
 def test_committed_netlist_tt(tmp_path):
     figures, summary, folder = run_ok(tmp_path, NETLIST, LIB_LINE + "\n", "committed_tt")
-    searched = trim.trim_table(folder / "trim" / trim.TABLE)
+    searched = trim.trim_table(folder / "trim" / trim.TABLE, 1.2)
     code = searched.code
     assert summary["code"] == figures["code"] == code
     temps = summary["temps"]

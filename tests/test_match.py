@@ -12,7 +12,8 @@ from sentrim.measure import MatchError, match_devs, read_outputs, three_sigma
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "match_post.py"
-HEADER = "vdd out0 out1 out2 out3 out4 out5 out6 out7"
+HEADER = "vdd out0 out1 out2 out3 out4 out5 out6 out7 nr"
+VDD_V = 1.2
 
 
 def write(folder, lines):
@@ -21,8 +22,8 @@ def write(folder, lines):
     return path
 
 
-def good_row(currents):
-    return "1.2 " + " ".join(repr(value) for value in currents)
+def good_row(currents, nr=0.12):
+    return "1.2 " + " ".join(repr(value) for value in currents) + f" {nr!r}"
 
 
 # ---- dev_k ----
@@ -102,12 +103,12 @@ def test_too_few_or_garbled_samples_fail(values):
 
 def test_a_table_reads(tmp_path):
     currents = [1.0e-6 + 1e-9 * k for k in range(8)]
-    assert read_outputs(write(tmp_path, [HEADER, good_row(currents)])) == pytest.approx(currents)
+    assert read_outputs(write(tmp_path, [HEADER, good_row(currents)]), VDD_V) == pytest.approx(currents)
 
 
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(MatchError, match="no such"):
-        read_outputs(tmp_path / "match_outputs.txt")
+        read_outputs(tmp_path / "match_outputs.txt", VDD_V)
 
 
 @pytest.mark.parametrize("lines", [
@@ -116,16 +117,54 @@ def test_a_missing_table_fails(tmp_path):
     [HEADER, good_row([1e-6] * 8), good_row([1e-6] * 8)],
     [HEADER.replace("out7", "out8"), good_row([1e-6] * 8)],
     [HEADER, good_row([1e-6] * 7)],
-    [HEADER, "1.2 " + " ".join(["1e-6"] * 7) + " 1e-6x"],
+    [HEADER, "1.2 " + " ".join(["1e-6"] * 7) + " 1e-6x 0.12"],
     [HEADER, good_row([1e-6] * 7 + [-1e-9])],
-], ids=["empty", "no_row", "two_rows", "header", "short", "garbled", "negative"])
+    [HEADER.replace(" nr", ""), "1.2 " + " ".join(["1e-6"] * 8)],
+    [HEADER, "1.2 " + " ".join(["1e-6"] * 8) + " nan"],
+], ids=["empty", "no_row", "two_rows", "header", "short", "garbled", "negative", "no_nr", "nr_nan"])
 def test_a_garbled_table_fails(tmp_path, lines):
     with pytest.raises(MatchError):
-        read_outputs(write(tmp_path, lines))
+        read_outputs(write(tmp_path, lines), VDD_V)
 
 
-def post(folder):
+@pytest.mark.parametrize("nr, passes", [(1.2 + 0.201, False), (1.2 + 0.199, True), (-0.201, False), (-0.199, True),
+                                        (3.7e8, False)],
+                         ids=["above_vdd_out", "above_vdd_in", "below_vss_out", "below_vss_in", "far"])
+def test_nr_outside_the_rails_fails(tmp_path, nr, passes):
+    # a false root leaves every output near 30 pA, still a positive current
+    currents = [1e-6] * 8 if passes else [30e-12] * 8
+    path = write(tmp_path, [HEADER, good_row(currents, nr)])
+    if passes:
+        assert read_outputs(path, VDD_V) == pytest.approx(currents)
+    else:
+        with pytest.raises(MatchError, match="nr at .* V, more than 0.2 V outside"):
+            read_outputs(path, VDD_V)
+    done = post(tmp_path)
+    assert (done.returncode == 0) is passes, done.stderr
+    assert ("dev0_pct" in done.stdout) is passes
+
+
+def test_the_bound_follows_the_bench_supply(tmp_path):
+    # nr at 1.35 V lies inside the rails of 1.2 V, 0.25 V over those of 1.1 V
+    path = write(tmp_path, [HEADER, good_row([1e-6] * 8, 1.35)])
+    assert read_outputs(path, VDD_V) == pytest.approx([1e-6] * 8)
+    with pytest.raises(MatchError, match="nr at 1.35 V"):
+        read_outputs(path, 1.1)
+    assert post(tmp_path, "1.1").returncode == 1
+
+
+@pytest.mark.parametrize("supply", [None, "", "1.2V", "nan", "-1.2", "12"],
+                         ids=["missing", "empty", "unit", "nan", "negative", "no_point"])
+def test_post_fails_without_a_supply(tmp_path, supply):
+    write(tmp_path, [HEADER, good_row([1e-6] * 8)])
+    done = post(tmp_path, supply)
+    assert done.returncode == 2 and done.stdout == "" and "SIGNOFF_VDD" in done.stderr
+
+
+def post(folder, supply=str(VDD_V)):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if supply is not None:
+        env["SIGNOFF_VDD"] = supply
     return subprocess.run([sys.executable, str(POST), *([str(folder)] if folder else [])], env=env,
                           capture_output=True, text=True, timeout=60)
 

@@ -32,8 +32,8 @@ FAKE_NGSPICE = textwrap.dedent("""\
     if "match_outputs.txt" in deck:
         currents = [1e-6 * (1 + 0.002 * ((seed * 7 + k * 3) % 5 - 2)) for k in range(8)]
         with open("match_outputs.txt", "w") as table:
-            table.write("v-sweep " + " ".join(f"out{k}" for k in range(8)) + "\\n")
-            table.write("0 " + " ".join(repr(value) for value in currents) + "\\n")
+            table.write("v-sweep " + " ".join(f"out{k}" for k in range(8)) + " nr\\n")
+            table.write("0 " + " ".join(repr(value) for value in currents) + " 0.12\\n")
 """)
 
 

@@ -1,6 +1,7 @@
 """Tests of sentrim.measure and benches/startup_post.py on synthetic waveforms."""
 
 import math
+import os
 import subprocess
 import sys
 import tomllib
@@ -8,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from sentrim.measure import (WaveformError, overshoot_pct, pair_means, peak_pct, rail_excursion_mv,
-                             read_waveform, settle_pct, smallest, t90_us)
+from sentrim.measure import (SupplyError, WaveformError, bench_supply, false_root, overshoot_pct, pair_means,
+                             peak_pct, rail_excursion_mv, read_point_nr, read_waveform, settle_pct, smallest,
+                             supply, t90_us)
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "startup_post.py"
@@ -20,6 +22,7 @@ CODES = (0, 16, 31)
 RUNS = {"ramp1us": (1e-6, 201e-6), "ramp1ms": (1e-3, 1.2e-3), "zero": (0.0, 200e-6)}
 # a step of 100 ns (1 us in the 1 ms run) for the tests that need no fine grid
 COARSE = 100e-9
+VDD_V = 1.2
 
 
 def grid(stop, step=STEP):
@@ -72,16 +75,29 @@ def settled_run(run, amplitude=0.0, step=STEP):
     return time, vdd, nets, ratios
 
 
-def settled_folder(folder, amplitude=0.0, step=STEP):
-    """Nine settled runs, the three runs at each of the three codes."""
+def write_point(folder, code, nr):
+    """The operating point's nr at code as the deck writes it, after the op plot's scale."""
+    path = folder / f"startup_op_c{code}.txt"
+    path.write_text(f" vdd             nr\n {VDD_V:.8e}  {nr:.8e}\n")
+    return path
+
+
+def settled_folder(folder, amplitude=0.0, step=STEP, nr=None):
+    """Nine settled runs, the three runs at each of the three codes, and each code's operating
+    point with nr at 0.12 V unless nr says."""
+    nr = nr or {}
     for code in CODES:
         for run in RUNS:
             write_run(folder / run_name(run, code), *settled_run(run, amplitude, step))
+        write_point(folder, code, nr.get(code, 0.12))
 
 
-def post(folder):
+def post(folder, supply_text=str(VDD_V)):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    if supply_text is not None:
+        environment["SIGNOFF_VDD"] = supply_text
     return subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True,
-                          timeout=120)
+                          timeout=120, env=environment)
 
 
 def printed(stdout):
@@ -376,3 +392,90 @@ def test_pair_means_refuses_unequal_lengths():
         pair_means([0.0, 1.0], [1.0])
     assert pair_means([0.0, 2.0, 4.0], [1.0, 3.0, 5.0]) == ([1.0, 3.0], [2.0, 4.0])
     assert math.isclose(sum(pair_means([0, 1, 2, 3], [1.1, 0.9, 1.1, 0.9])[1]) / 3, 1.0)
+
+
+# the supply, and nr at each code's operating point
+
+@pytest.mark.parametrize("text, volts", [("1.2", 1.2), (" 1.1 ", 1.1), ("1.4", 1.4), (1.2, 1.2)])
+def test_a_supply_reads(text, volts):
+    assert supply(text) == volts
+
+
+@pytest.mark.parametrize("text", ["", "1.2V", "nan", "inf", "-1.2", "0", "12", None, True],
+                         ids=["empty", "unit", "nan", "inf", "negative", "zero", "no_point", "none", "bool"])
+def test_a_garbled_supply_fails(text):
+    with pytest.raises(SupplyError):
+        supply(text)
+
+
+def test_the_bench_supply_comes_from_signoff_vdd_alone():
+    assert bench_supply({"SIGNOFF_VDD": "1.1"}) == 1.1
+    for environ in ({}, {"SIGNOFF_VDD": ""}, {"SIGNOFF_VDD": "1,2"}, {"VDD": "1.2"}):
+        with pytest.raises(SupplyError, match="SIGNOFF_VDD"):
+            bench_supply(environ)
+
+
+@pytest.mark.parametrize("nr, vdd, outside", [
+    (1.2 + 0.201, 1.2, True), (1.2 + 0.199, 1.2, False), (-0.201, 1.2, True), (-0.199, 1.2, False),
+    (1.35, 1.1, True), (1.35, 1.2, False), (9.6e7, 1.2, True),
+])
+def test_false_root_against_the_rails(nr, vdd, outside):
+    assert false_root(nr, vdd) is outside
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "two_rows", "word", "nan"])
+def test_a_garbled_operating_point_fails(tmp_path, damage):
+    path = write_point(tmp_path, 16, 0.12)
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "header":
+        path.write_text(lines[0].replace("nr", "nd") + "\n" + lines[1] + "\n")
+    elif damage == "two_rows":
+        path.write_text("\n".join(lines + lines[1:]) + "\n")
+    elif damage == "word":
+        path.write_text(lines[0] + "\n" + lines[1].replace("1.20000000e-01", "0.12x") + "\n")
+    elif damage == "nan":
+        path.write_text(lines[0] + "\n" + lines[1].replace("1.20000000e-01", "nan") + "\n")
+    with pytest.raises(WaveformError):
+        read_point_nr(path, VDD_V)
+    run = tmp_path / "run"
+    run.mkdir()
+    settled_folder(run, step=COARSE)
+    (run / path.name).unlink()
+    if damage != "missing":
+        (run / path.name).write_bytes(path.read_bytes())
+    done = post(run)
+    assert done.returncode == 1 and done.stdout == "" and path.name in done.stderr
+
+
+@pytest.mark.parametrize("code, nr, passes", [
+    (16, 1.2 + 0.201, False), (16, 1.2 + 0.199, True), (31, -0.201, False), (0, -0.199, True), (0, 3.7e8, False),
+], ids=["above_vdd_out", "above_vdd_in", "below_vss_out", "below_vss_in", "far"])
+def test_post_fails_a_false_root_at_any_code(tmp_path, code, nr, passes):
+    settled_folder(tmp_path, step=COARSE, nr={code: nr})
+    if passes:
+        assert read_point_nr(tmp_path / f"startup_op_c{code}.txt", VDD_V) == pytest.approx(nr)
+    done = post(tmp_path)
+    assert (done.returncode == 0) is passes, done.stderr
+    if passes:
+        assert len(printed(done.stdout)["t90_zero_us"]) == 3
+    else:
+        assert f"startup_op_c{code}.txt: nr at" in done.stderr and done.stdout == ""
+
+
+def test_post_bounds_nr_by_the_bench_supply(tmp_path):
+    # nr at 1.35 V lies inside the rails of 1.2 V, 0.25 V over those of 1.1 V
+    settled_folder(tmp_path, step=COARSE, nr={16: 1.35})
+    assert post(tmp_path).returncode == 0
+    done = post(tmp_path, "1.1")
+    assert done.returncode == 1 and "nr at 1.35 V" in done.stderr
+
+
+@pytest.mark.parametrize("supply_text", [None, "", "1.2V", "nan", "-1.2", "12"],
+                         ids=["missing", "empty", "unit", "nan", "negative", "no_point"])
+def test_post_fails_without_a_supply(tmp_path, supply_text):
+    settled_folder(tmp_path, step=COARSE)
+    done = post(tmp_path, supply_text)
+    assert done.returncode == 2 and done.stdout == "" and "SIGNOFF_VDD" in done.stderr
+

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from sentrim import corners, ngspice, spec
+from sentrim import decks, ngspice, spec
 from sentrim.ngspice import HeaderError, NetlistError, RunError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,8 +58,8 @@ def headroom_deck():
     deck_path = ROOT / "benches" / "headroom.sp"
     schematic = ROOT / "netlist" / "bias_core.spice"
     tt = TABLE.corner("tt")
-    return corners.compose_deck(deck_path.read_text(), deck_path, ngspice.header(tt, 27), schematic,
-                                schematic, tt)
+    return decks.compose_deck(deck_path.read_text(), deck_path, ngspice.header(tt, 27), schematic,
+                              schematic, tt)
 
 
 @pytest.fixture(scope="module")

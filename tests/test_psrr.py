@@ -2,6 +2,7 @@
 against the line bench."""
 
 import math
+import os
 import shutil
 import subprocess
 
@@ -37,7 +38,9 @@ def run_committed(deck_name, folder, expected):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck_name).write_text(text.replace(INCLUDE_LINE, f'.include "{ROOT / "netlist" / "bias_core.spice"}"'))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True, timeout=600)
+    # ngspice reads $ROOT of the decks' include lines from the environment
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, ROOT=str(ROOT)))
     (folder / "ngspice.stdout").write_text(done.stdout)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited {done.returncode} on {deck_name}")

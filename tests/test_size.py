@@ -2,14 +2,21 @@
 
 import math
 import os
+import pkgutil
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from sentrim import cli, netlist, ngspice, proof, size, spec as config
+import sentrim.size
+from sentrim import cli, models, netlist, ngspice, spec as config, tables
+from sentrim.layout import netlist as layout_netlist
+from sentrim.layout.netlist import NetlistError
 from sentrim.netlist import Design, DesignError, Device
+from sentrim.size import core, dac, design_spec, header, kit, proof, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "bias_1u.toml"
@@ -44,7 +51,7 @@ def edited(tmp_path, pattern, replacement, count=1):
 # ---- the design spec ----
 
 def test_the_committed_spec_reads():
-    spec = size.load_spec(SPEC)
+    spec = design_spec.load_spec(SPEC)
     assert spec["core"]["k"] == 16 and spec["target"]["output_ua"] == 1.0
 
 
@@ -88,8 +95,8 @@ def test_no_pdk_root_exits_2_and_writes_nothing(tmp_path, monkeypatch, capsys):
 
 def test_resistor_length_inverts_resistor_ohm():
     for w in (0.35, 1.41):
-        length = size.resistor_length(150e3, w, 0.0)
-        assert size.resistor_ohm(w, length, 0.0, 27.0) == pytest.approx(150e3, rel=1e-9)
+        length = kit.resistor_length(150e3, w, 0.0)
+        assert kit.resistor_ohm(w, length, 0.0, 27.0) == pytest.approx(150e3, rel=1e-9)
 
 
 def test_resistor_model_by_hand_at_ss_rhigh():
@@ -97,14 +104,14 @@ def test_resistor_model_by_hand_at_ss_rhigh():
     #   leff = 103.7258, we = 1.354, 2000 leff / we = 153214.1 ohm
     #   one head 188.2 / (1.354 + 1.41) = 68.09 ohm, two 136.2 ohm
     #   R = 1.15 (153214.1 + 136.2) = 176352.8 ohm
-    assert size.resistor_ohm(1.41, 103.785, 0.15, 27.0) == pytest.approx(176352.8, rel=1e-5)
+    assert kit.resistor_ohm(1.41, 103.785, 0.15, 27.0) == pytest.approx(176352.8, rel=1e-5)
 
 
 def test_resistor_temperature_terms_by_hand():
     # body 1 - 1.47e-3 (-67) + 2.7e-6 (67^2) = 1.110610 of its 27 C value at -40 C
-    cold = size.resistor_ohm(1.41, 103.785, 0.0, -40.0) / size.resistor_ohm(1.41, 103.785, 0.0, 27.0)
+    cold = kit.resistor_ohm(1.41, 103.785, 0.0, -40.0) / kit.resistor_ohm(1.41, 103.785, 0.0, 27.0)
     assert cold == pytest.approx(1.1106, abs=2e-4)
-    hot = size.resistor_ohm(1.41, 103.785, 0.0, 85.0) / size.resistor_ohm(1.41, 103.785, 0.0, 27.0)
+    hot = kit.resistor_ohm(1.41, 103.785, 0.0, 85.0) / kit.resistor_ohm(1.41, 103.785, 0.0, 27.0)
     assert hot < 1 < cold
 
 
@@ -159,7 +166,7 @@ def committed_design():
 
 
 def test_the_writer_gives_back_the_committed_netlist():
-    assert size.netlist_text(committed_design(), Path("specs/bias_1u.toml")) == NETLIST.read_text()
+    assert header.netlist_text(committed_design(), Path("specs/bias_1u.toml")) == NETLIST.read_text()
 
 
 def test_a_resistor_in_segments_is_written_in_series():
@@ -196,17 +203,17 @@ def test_the_writer_refuses_an_output_diode_unlike_a_sink():
 # ---- the mismatch model and the proof's own measures ----
 
 def test_least_margin_takes_the_smallest_in_either_order():
-    margins = {name: 100.0 for name in size.NCAS_PATH}
-    first, last = size.NCAS_PATH[0], size.NCAS_PATH[-1]
+    margins = {name: 100.0 for name in core.NCAS_PATH}
+    first, last = core.NCAS_PATH[0], core.NCAS_PATH[-1]
     margins[first], margins[last] = 20.0, 30.0
-    assert size.least_margin(margins) == 20.0
+    assert core.least_margin(margins) == 20.0
     margins[first], margins[last] = 30.0, 20.0
-    assert size.least_margin(margins) == 20.0
+    assert core.least_margin(margins) == 20.0
 
 
 def test_least_margin_refuses_a_missing_device():
     with pytest.raises(KeyError):
-        size.least_margin({"XM1": 1.0})
+        core.least_margin({"XM1": 1.0})
 
 
 @pytest.mark.parametrize("model, simulated, mark", [(1.149, 1.0, "within limit"), (1.151, 1.0, "MISS"),
@@ -280,9 +287,9 @@ def test_core_current_against_n_ut_ln_k_over_r(tmp_path):
         ".control", "op", f"let gm_id = @m.x1.msky130_fd_pr__{design.m1.device}[gm]/1n", "print gm_id",
         ".endc", ".end", ""])
     gm_id = ngspice.run(slope_deck, tmp_path / "slope", TIMEOUT_S)["gm_id"][0]
-    ut = size.THERMAL_UM_V * (27.0 + 273.15)
+    ut = sizing.THERMAL_UM_V * (27.0 + 273.15)
     n = 1 / (ut * gm_id)
-    resistor = design.r1.count * size.resistor_ohm(design.r1.w, design.r1.l, 0.0, 27.0)
+    resistor = design.r1.count * kit.resistor_ohm(design.r1.w, design.r1.l, 0.0, 27.0)
     hand = n * ut * math.log(design.m2.count) / resistor
     # Worked case (committed netlist): n 1.244, UT 25.87 mV, ln 8 = 2.079 and R 153.35 kohm give
     # 0.436 uA against 0.499 uA simulated; moderate inversion lifts the real current. A factor of 2
@@ -315,7 +322,7 @@ def test_the_budget_bench_counts_every_finger_of_m2():
 def test_dac_range_by_hand():
     # low = 1 / (1.273 x 1.072) / 1.03 = 0.71144 and high = 1 / (0.816 x 0.928) x 1.03 = 1.36019 uA;
     # 21 nA leaves 33 x 21 + 31 x 21 = 1.344 uA under high, so the LSB steps to 21.5 nA, base 33
-    span = size.dac_range(size.load_spec(SPEC))
+    span = dac.dac_range(design_spec.load_spec(SPEC))
     assert span["codes"] == 31 and span["base_units"] == 33 and span["lsb_ua"] == pytest.approx(0.0215)
     assert span["low_ua"] == pytest.approx(0.71144, abs=1e-5)
     assert span["high_ua"] == pytest.approx(1.36019, abs=1e-5)
@@ -329,17 +336,17 @@ def test_dac_range_just_past_the_half_lsb_budget(tmp_path, budget, fails):
     text = SPEC.read_text().replace("half_lsb_max_pct = 1.5 ", f"half_lsb_max_pct = {budget} ")
     path = tmp_path / "spec.toml"
     path.write_text(text)
-    spec = size.load_spec(path)
+    spec = design_spec.load_spec(path)
     if fails:
-        with pytest.raises(size.ModelError, match="half an LSB reads 1.47 %"):
-            size.dac_range(spec)
+        with pytest.raises(kit.ModelError, match="half an LSB reads 1.47 %"):
+            dac.dac_range(spec)
     else:
-        assert size.dac_range(spec)["lsb_ua"] == pytest.approx(0.0215)
+        assert dac.dac_range(spec)["lsb_ua"] == pytest.approx(0.0215)
 
 
 def test_unit_sigma_target_by_hand():
     # 0.125 LSB over sqrt(31) units
-    assert size.unit_sigma_target(size.load_spec(SPEC)) == pytest.approx(100 * 0.125 / math.sqrt(31))
+    assert dac.unit_sigma_target(design_spec.load_spec(SPEC)) == pytest.approx(100 * 0.125 / math.sqrt(31))
 
 
 def test_unit_sigma_and_its_bound_by_hand():
@@ -355,3 +362,65 @@ def test_unit_sigma_and_its_bound_by_hand():
 def test_unit_sigma_refuses_a_short_run_or_a_dead_unit(values):
     with pytest.raises(ngspice.RunError):
         proof.unit_sigma({"unit_na": values}, 40)
+
+
+# ---- the model map, shared by the writer and the layout's reader ----
+
+@pytest.mark.parametrize("device", sorted(models.MODEL))
+def test_the_reader_knows_each_device_the_writer_writes(device):
+    model, terminals = models.DEVICES[device]
+    nets = " ".join(f"n_{terminal}" for terminal in terminals)
+    line = Device(device, 1.0, 2.0).line("XA", nets)
+    read = layout_netlist.parse(f".subckt cell n_d\n{line}\n.ends\n").devices["XA"]
+    assert read.model == model and model == f"sky130_fd_pr__{device}"
+    assert read.nets == {terminal: f"n_{terminal}" for terminal in terminals}
+    assert (read.w, read.l) == (1.0, 2.0)
+
+
+def test_the_tables_sweep_the_models_of_the_map():
+    for device, sweep in tables.DEVICES.items():
+        assert sweep.model == models.MODEL[device]
+
+
+def test_the_writer_refuses_a_device_outside_the_map():
+    with pytest.raises(DesignError, match="unknown device 'nfet_nokit'"):
+        Device("nfet_nokit", 1.0, 1.0)
+
+
+def test_the_reader_refuses_a_model_outside_the_map_and_names_the_known_ones():
+    text = ".subckt cell a\nXA a b c d sky130_fd_pr__nfet_nokit w=1 l=1\n.ends\n"
+    with pytest.raises(NetlistError, match=r"XA has no model the layout writer knows \(known: "
+                                           r"sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__nfet_03v3_nvt, "
+                                           r"sky130_fd_pr__pfet_01v8_lvt, sky130_fd_pr__res_xhigh_po\)"):
+        layout_netlist.parse(text)
+
+
+# ---- the package's import graph ----
+
+SIZE_MODULES = ["sentrim.size"] + [f"sentrim.size.{module.name}"
+                                   for module in pkgutil.iter_modules(sentrim.size.__path__)]
+# modules a fresh import must not pull in; the proof sits below the sizing as well
+ABOVE = {"sentrim.size.proof": ("sentrim.size.command", "sentrim.size.sizing")}
+
+
+@pytest.mark.parametrize("module", [name for name in SIZE_MODULES if name != "sentrim.size.command"])
+def test_no_module_of_the_package_imports_the_command(module):
+    above = ABOVE.get(module, ("sentrim.size.command",))
+    probe = f"import importlib, sys; importlib.import_module({module!r}); " \
+            f"print(','.join(name for name in {above!r} if name in sys.modules))"
+    run = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "PYTHONPATH": str(ROOT / "src")}, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == ""
+
+
+def test_the_package_itself_imports_no_module():
+    probe = "import sys, sentrim.size; print(','.join(name for name in sys.modules if name.startswith('sentrim.size.')))"
+    run = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "PYTHONPATH": str(ROOT / "src")}, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == ""
+
+
+def test_the_import_probe_finds_the_package_modules():
+    assert "sentrim.size.command" in SIZE_MODULES and "sentrim.size.proof" in SIZE_MODULES

@@ -145,7 +145,13 @@ def test_the_deck_holds_the_code_and_sweeps():
     assert ".param b0=1 b1=1 b2=0 b3=0 b4=1" in lines
     assert "XDUT vdd 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 " + " ".join(f"IOUT{k}" for k in range(8)) \
         + " bias_core" in lines
-    assert "dc temp -40 85 5" in lines and "op" in lines
+    # the 27 C operating point through the benches' include, the sweep held inside the rails after it
+    assert "dc temp -40 85 5" in lines and f'.include "{ROOT / "benches" / "solve_op.inc"}"' in lines
+    assert 'set point = "code 19 at 27 C"' in lines
+    sweep = lines.index("dc temp -40 85 5")
+    assert lines[sweep + 1:sweep + 4] == ["let nr_above = vecmax(v(xdut.nr) - v(vdd))",
+                                          "let nr_below = vecmin(v(xdut.nr))",
+                                          "if nr_above > 0.2 | nr_below < -0.2"]
     assert lines.index(".temp 27") > lines.index('.include "/nowhere/header.spice"')
     assert tc.TEMPS_C[0] == -40 and tc.TEMPS_C[-1] == 85 and len(tc.TEMPS_C) == 26
 
@@ -164,7 +170,7 @@ def test_committed_netlist_tt(tmp_path):
     figures = [float(value) for value in found["tc_ppm_per_c"]]
     assert all(math.isfinite(value) and value > 0 for value in figures)
     code = int(found["code"][0])
-    searched = trim.trim_table(folder / "trim" / trim.TABLE)
+    searched = trim.trim_table(folder / "trim" / trim.TABLE, 1.2)
     assert code == searched.code
     summary = json.loads((folder / "tc.json").read_text())
     assert summary["code"] == code

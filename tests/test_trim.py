@@ -17,6 +17,7 @@ FIXTURES = Path(__file__).resolve().parent / "fixtures"
 # `sentrim trim --corner tt --seed 11` on the committed netlist, its run folder's trim_codes.txt
 SAMPLE_TABLE = FIXTURES / "trim_codes_tt_seed11.txt"
 POST = ROOT / "benches" / "trim_post.py"
+VDD_V = 1.2
 
 BASE = 0.7e-6
 STEP = 0.02e-6
@@ -150,7 +151,7 @@ def test_the_residual_of_one_run_against_a_hand_calculation():
     # 1018.62 1007.59 1002.25 1007.79 1006.62 1005.31 1004.20 996.77, mean 1006.14. Code 13 is
     # 6.14 nA off the target against 15.16 nA, so the residual is +0.614 %. I(0) and I(31) read
     # 725.88 and 1396.06 nA, so the LSB is 670.18 / 31 = 21.62 nA and the residual 0.284 LSB.
-    found = trim.trim_table(SAMPLE_TABLE, 1e-6)
+    found = trim.trim_table(SAMPLE_TABLE, VDD_V, 1e-6)
     assert found.code == 13 and found.sweep_code == 13
     assert found.means[12] == pytest.approx(984.84e-9, abs=0.01e-9)
     assert found.mean == pytest.approx(1006.14e-9, abs=0.01e-9)
@@ -176,13 +177,13 @@ def set_field(line, column, value):
 
 
 def test_the_fixture_table_reads():
-    table = trim.read_table(SAMPLE_TABLE)
+    table = trim.read_table(SAMPLE_TABLE, VDD_V)
     assert len(table.outputs) == trim.CODES and table.repeat == table.outputs[0]
 
 
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="no such"):
-        trim.read_table(tmp_path / trim.TABLE)
+        trim.read_table(tmp_path / trim.TABLE, VDD_V)
 
 
 @pytest.mark.parametrize("edit", ["empty", "header", "short", "garbled", "nan", "code", "extra"])
@@ -203,7 +204,7 @@ def test_a_garbled_table_fails(tmp_path, edit):
     elif edit == "extra":
         lines[5] = lines[5] + " 1.0"
     with pytest.raises(trim.TrimError):
-        trim.read_table(write(tmp_path, lines))
+        trim.read_table(write(tmp_path, lines), VDD_V)
 
 
 def test_a_repeat_of_code_0_from_another_die_fails(tmp_path):
@@ -211,7 +212,7 @@ def test_a_repeat_of_code_0_from_another_die_fails(tmp_path):
     value = float(lines[-1].split()[trim.COLUMNS.index("out2")])
     lines[-1] = set_field(lines[-1], "out2", repr(value * (1 + 1e-6)))
     with pytest.raises(trim.TrimError, match="not one die"):
-        trim.read_table(write(tmp_path, lines))
+        trim.read_table(write(tmp_path, lines), VDD_V)
 
 
 @pytest.mark.parametrize("volts, fails", [(1.2 + 0.199, False), (1.2 + 0.201, True), (-0.199, False), (-0.201, True)])
@@ -221,9 +222,9 @@ def test_a_gate_net_just_past_the_rails_fails(tmp_path, volts, fails):
     path = write(tmp_path, lines)
     if fails:
         with pytest.raises(trim.TrimError, match="pcas"):
-            trim.read_table(path)
+            trim.read_table(path, VDD_V)
     else:
-        assert trim.read_table(path).worst_net[0] == "pcas"
+        assert trim.read_table(path, VDD_V).worst_net[0] == "pcas"
 
 
 def test_a_false_root_of_the_resistor_fails(tmp_path):
@@ -231,7 +232,61 @@ def test_a_false_root_of_the_resistor_fails(tmp_path):
     lines = table_lines()
     lines[13] = set_field(lines[13], "nr", "9.588343e+07")
     with pytest.raises(trim.TrimError, match="nr at 95883430.000 V at code 12"):
-        trim.read_table(write(tmp_path, lines))
+        trim.read_table(write(tmp_path, lines), VDD_V)
+
+
+@pytest.mark.parametrize("volts, fails", [(1.2 + 0.201, True), (1.2 + 0.199, False), (-0.201, True), (-0.199, False)],
+                         ids=["above_vdd_out", "above_vdd_in", "below_vss_out", "below_vss_in"])
+def test_nr_just_either_side_of_the_rails(tmp_path, volts, fails):
+    lines = table_lines()
+    lines[13] = set_field(lines[13], "nr", repr(volts))
+    path = write(tmp_path, lines)
+    if fails:
+        with pytest.raises(trim.TrimError, match="nr at .* V at code 12"):
+            trim.read_table(path, VDD_V)
+    else:
+        assert trim.read_table(path, VDD_V).worst_net[:2] == ("nr", 12)
+    done = post(tmp_path)
+    assert (done.returncode == 1) is fails, done.stderr
+    assert ("nr at" in done.stderr) is fails
+
+
+def test_the_bound_follows_the_bench_supply(tmp_path):
+    # nr at 1.35 V lies inside the rails of 1.2 V, 0.25 V over those of 1.1 V
+    lines = [line if number == 0 else set_field(line, "vdd", "1.1") for number, line in enumerate(table_lines())]
+    lines[13] = set_field(lines[13], "nr", "1.35")
+    path = write(tmp_path, lines)
+    with pytest.raises(trim.TrimError, match="nr at 1.350 V at code 12"):
+        trim.read_table(path, 1.1)
+    assert post(tmp_path, "1.1").returncode == 1
+
+
+@pytest.mark.parametrize("column_v, passes", [("1.2009", True), ("1.2011", False), ("1.1991", True), ("1.1989", False)])
+def test_a_vdd_column_off_the_supply_is_garbled(tmp_path, column_v, passes):
+    lines = table_lines()
+    lines[7] = set_field(lines[7], "vdd", column_v)
+    path = write(tmp_path, lines)
+    if passes:
+        assert len(trim.read_table(path, VDD_V).outputs) == trim.CODES
+        return
+    with pytest.raises(trim.TrimError, match="garbled"):
+        trim.read_table(path, VDD_V)
+
+
+def test_a_garbled_vdd_column_does_not_move_the_bound(tmp_path):
+    # a vdd column as high as the false root once let it pass
+    lines = table_lines()
+    lines[13] = set_field(set_field(lines[13], "nr", "9.588343e+07"), "vdd", "9.588343e+07")
+    with pytest.raises(trim.TrimError):
+        trim.read_table(write(tmp_path, lines), VDD_V)
+    done = post(tmp_path)
+    assert done.returncode == 1 and "iout_ua" not in done.stdout
+
+
+@pytest.mark.parametrize("supply", ["nan", "1.2V", None])
+def test_read_table_refuses_a_supply_that_is_no_number(supply):
+    with pytest.raises(trim.TrimError, match="supply"):
+        trim.read_table(SAMPLE_TABLE, supply)
 
 
 @pytest.mark.parametrize("first, second", [("ng", "nd"), ("nd", "ng")])
@@ -240,13 +295,15 @@ def test_the_rail_check_names_the_worse_net_in_either_order(tmp_path, first, sec
     lines[3] = set_field(lines[3], first, "1.45")
     lines[20] = set_field(lines[20], second, "-0.3")
     with pytest.raises(trim.TrimError, match=f"{second} at -0.300 V"):
-        trim.read_table(write(tmp_path, lines))
+        trim.read_table(write(tmp_path, lines), VDD_V)
 
 
 # ---- benches/trim_post.py ----
 
-def post(folder):
+def post(folder, supply=str(VDD_V)):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if supply is not None:
+        env["SIGNOFF_VDD"] = supply
     return subprocess.run([sys.executable, str(POST), *( [str(folder)] if folder else [])], env=env,
                           capture_output=True, text=True, timeout=60)
 
@@ -282,6 +339,14 @@ def test_post_fails_on_a_garbled_table_and_without_a_folder(tmp_path):
     done = post(tmp_path)
     assert done.returncode == 1 and "iout_ua" not in done.stdout
     assert post(None).returncode == 2
+
+
+@pytest.mark.parametrize("supply", [None, "", "1.2V", "nan", "-1.2", "12"],
+                         ids=["missing", "empty", "unit", "nan", "negative", "no_point"])
+def test_post_fails_without_a_supply(tmp_path, supply):
+    shutil.copy(SAMPLE_TABLE, tmp_path / trim.TABLE)
+    done = post(tmp_path, supply)
+    assert done.returncode == 2 and done.stdout == "" and "SIGNOFF_VDD" in done.stderr
 
 
 # ---- `sentrim trim` ----

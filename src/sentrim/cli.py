@@ -8,7 +8,8 @@ import sys
 import traceback
 from pathlib import Path
 
-from sentrim import __version__, corners, mc, size, tables, trim
+from sentrim import __version__, corners, mc, tables, trim
+from sentrim.size import command as size
 
 OK, FAILED, BAD_INPUT = 0, 1, 2
 

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sentrim import corners, spec, symbol
+from sentrim import judge as verdicts, spec, symbol
 from sentrim.layout import netlist
 
 CONFIG = "signoff/bias_core.toml"
@@ -76,7 +76,7 @@ def judge(row: spec.Row, values: list[Value]) -> Line:
     if not values:
         return Line(row, None, 0, "not measured")
     numbers = [value.value for value in values]
-    worst_number, status = corners.judge(row, numbers)
+    worst_number, status = verdicts.judge(row, numbers)
     worst = next(value for value in values if value.value == worst_number)
     return Line(row, worst, len(values), {"met": "met", "miss": "missed", "printed": "printed"}[status])
 
@@ -85,7 +85,7 @@ def limit_text(row: spec.Row) -> str:
     unit = f" {row.unit}" if row.unit else ""
     if row.statistic == "3sigma":
         return f"mean +- 3 sigma within {row.min:g} to {row.max:g}{unit}"
-    return corners.limit_text(row)
+    return verdicts.limit_text(row)
 
 
 def number(value: float) -> str:

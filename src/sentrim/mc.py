@@ -12,10 +12,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sentrim import corners, measure, ngspice, spec
-from sentrim.corners import _relative
+from sentrim import decks, judge, ngspice, spec
+from sentrim.decks import DeckError, relative
+from sentrim.judge import Judged, spread
 
-CONFIG = corners.CONFIG
+CONFIG = "signoff/bias_core.toml"
 WORK = "build/mc"
 OUT = "results/mc.json"
 BENCHES = ("match", "dac", "untrimmed", "trim")
@@ -36,8 +37,8 @@ def add_arguments(parser) -> None:
     parser.add_argument("--seed", required=True, metavar="S",
                         help="seed of sample 1. Sample K runs ngspice seed S + K - 1, as in `sentrim trim`")
     parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic",
-                        help=f"schematic is {corners.SCHEMATIC}, extracted is {corners.EXTRACTED} "
-                        f"from `{corners.EXTRACT_COMMAND}`")
+                        help=f"schematic is {decks.SCHEMATIC}, extracted is {decks.EXTRACTED} "
+                        f"from `{decks.EXTRACT_COMMAND}`")
     parser.add_argument("--corner", default=TYPICAL, metavar="NAME",
                         help=f"a corner of the limits table, default {TYPICAL}")
     parser.add_argument("--temp", metavar="C", help="temperature in C, default the corner's")
@@ -82,7 +83,7 @@ class Sample:
 
     @property
     def name(self) -> str:
-        return f"{self.bench}.{self.corner}.{corners.temp_tag(self.temp)}.seed{self.seed}"
+        return f"{self.bench}.{self.corner}.{decks.temp_tag(self.temp)}.seed{self.seed}"
 
 
 def row_corners(row: spec.Row) -> tuple[str, ...]:
@@ -90,39 +91,6 @@ def row_corners(row: spec.Row) -> tuple[str, ...]:
 
 
 # ---- judging ----
-
-@dataclass
-class Judged:
-    row: spec.Row
-    runs: int
-    count: int
-    mean: float | None
-    sigma: float | None
-    worst: float | None
-    worst_sample: int | None
-    status: str
-    note: str = ""
-    low: float | None = None
-    high: float | None = None
-
-    @property
-    def binding(self) -> bool:
-        return not self.row.stretch
-
-    @property
-    def fails(self) -> bool:
-        return self.binding and self.status != "met"
-
-
-def spread(values: list[float]) -> tuple[float | None, float | None]:
-    """Mean and sample sigma, no sigma below two values."""
-    if not values:
-        return None, None
-    mean = sum(values) / len(values)
-    if len(values) < 2:
-        return mean, None
-    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
 
 def judge_samples(row: spec.Row, samples: list[Sample], outcomes: dict[Sample, ngspice.Outcome],
                   as_printed: tuple[str, ...] = ()) -> Judged:
@@ -139,27 +107,11 @@ def judge_samples(row: spec.Row, samples: list[Sample], outcomes: dict[Sample, n
             missing.append(sample.name)
         values += found
         owners += [sample.number] * len(found)
-    mean, sigma = spread(values)
     if missing:
+        mean, sigma = spread(values)
         return Judged(row, runs, len(values), mean, sigma, None, None, "no figure",
                       f"no {row.value_name} in {', '.join(missing)}")
-    worst, status = corners.judge(row, values, as_printed)
-    at = owners[values.index(worst)] if worst is not None else None
-    judged = Judged(row, runs, len(values), mean, sigma, worst, at, status)
-    if row.statistic == "3sigma":
-        try:
-            found = measure.three_sigma(values, row.max)
-        except measure.MatchError as error:
-            judged.status, judged.note = "too few samples", str(error)
-            return judged
-        judged.low, judged.high = found["low"], found["high"]
-        judged.status = "met" if found["holds"] else "miss"
-    elif row.statistic is not None:
-        judged.status, judged.note = "not built", f"sentrim mc judges no statistic {row.statistic!r}"
-        return judged
-    if judged.status == "met" and runs < row.samples:
-        judged.status, judged.note = "short", f"{runs} of the row's {row.samples} samples"
-    return judged
+    return judge.samples(row, values, owners, runs, as_printed)
 
 
 def evaluate(config: spec.Spec, corner: spec.Corner, temp: float, benches: list[str],
@@ -182,8 +134,8 @@ def evaluate(config: spec.Spec, corner: spec.Corner, temp: float, benches: list[
         if corner.name not in row_corners(row):
             not_judged.append((row, f"at {', '.join(row_corners(row))}, not {corner.name}"))
             continue
-        if not corners.applies(row, corner, temp):
-            not_judged.append((row, f"not at {corners.temp_text(temp)} C"))
+        if not judge.applies(row, corner, temp):
+            not_judged.append((row, f"not at {decks.temp_text(temp)} C"))
             continue
         own = [sample for sample in samples if sample.bench == row.bench]
         judged.append(judge_samples(row, own, outcomes, config.bench(row.bench).as_printed))
@@ -232,39 +184,16 @@ def matching(samples: list[Sample], outcomes: dict[Sample, ngspice.Outcome]) -> 
 
 # ---- printing ----
 
-def number(value: float | None) -> str:
-    return "-" if value is None else f"{value:.5g}"
-
-
-def status_text(judged: Judged) -> str:
-    text = corners.status_text(judged)
-    return f"{text}, {judged.note}" if judged.note else text
-
-
 def table(judged: list[Judged]) -> str:
-    head = ("row", "figure", "samples", "mean", "sigma", "worst", "mean +- 3 sigma", "limit", "verdict")
-    lines = [head]
-    for item in judged:
-        worst = number(item.worst) + (f" (sample {item.worst_sample})" if item.worst_sample else "")
-        ends = "" if item.low is None else f"{item.low:.4g} to {item.high:.4g}"
-        count = f"{item.runs}" if item.count in (0, item.runs) else f"{item.runs} ({item.count} values)"
-        lines.append((item.row.name, item.row.figure, count, number(item.mean), number(item.sigma), worst,
-                      ends, corners.limit_text(item.row), status_text(item)))
-    return columns(lines)
+    return judge.samples_table(judged)
 
 
 def figure_table(figures: list[dict]) -> str:
     lines = [("figure", "values", "mean", "sigma", "min", "max")]
     for item in figures:
-        lines.append((item["figure"], str(item["count"]), number(item["mean"]), number(item["sigma"]),
-                      number(item["min"]), number(item["max"])))
-    return columns(lines)
-
-
-def columns(lines: list[tuple[str, ...]]) -> str:
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-                     for line in lines)
+        lines.append((item["figure"], str(item["count"]), *(judge.number(item[key])
+                                                          for key in ("mean", "sigma", "min", "max"))))
+    return judge.columns(lines)
 
 
 # ---- the command ----
@@ -302,7 +231,7 @@ def plan(args, root: Path) -> Plan:
     corner = by_name[args.corner]
     temp = corner.temp if args.temp is None else parse_temp(args.temp)
     known = [bench.name for bench in config.benches]
-    benches = list(BENCHES) if args.benches is None else corners.parse_names(args.benches, "benches")
+    benches = list(BENCHES) if args.benches is None else decks.parse_names(args.benches, "benches")
     unknown = [name for name in benches if name not in known]
     if unknown:
         raise InputError(f"unknown benches {', '.join(unknown)}, the configuration has {', '.join(known)}")
@@ -318,8 +247,7 @@ def plan(args, root: Path) -> Plan:
     if shutil.which("ngspice") is None:
         raise InputError("ngspice is not on PATH")
 
-    schematic = root / corners.SCHEMATIC
-    source, netlist_text, cells_mapped, found = corners.choose_netlist(root, args.netlist)
+    source, netlist_text, cells_mapped, found = decks.choose_netlist(root, args.netlist)
     notes = list(args.note) + found
     work = (root / args.work / args.netlist).resolve()
     netlist_path = work / "bias_core.spice"
@@ -327,19 +255,11 @@ def plan(args, root: Path) -> Plan:
     samples, jobs = [], []
     for name in benches:
         bench = config.bench(name)
-        deck_path = root / bench.deck
-        if not deck_path.is_file():
-            raise InputError(f"bench {name}: the deck {bench.deck} does not exist")
-        deck = deck_path.read_text()
         for number in range(1, runs + 1):
             sample = Sample(name, corner.name, temp, number, seed + number - 1)
-            folder = work / sample.name
-            header = ngspice.header(corner, temp, seed=sample.seed)
-            text = corners.compose_deck(deck, deck_path, header, netlist_path, schematic, corner,
-                                        config.spice_options)
             samples.append(sample)
-            jobs.append(ngspice.Job(sample.name, folder,
-                                    corners.deck_work(root, bench, corner, temp, text, folder, config.spice_init)))
+            jobs.append(decks.bench_job(root, config, bench, corner, temp, netlist_path, work / sample.name,
+                                        sample.name, sample.seed))
     return Plan(root, config, corner, temp, benches, runs, seed, args.netlist, source, netlist_text,
                 cells_mapped, netlist_path, work, root / args.out, args.jobs, samples, jobs, notes)
 
@@ -364,10 +284,10 @@ def results(the_plan: Plan, outcomes: list[ngspice.Outcome], judged: list[Judged
     return {
         "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
         "command": "sentrim " + shlex.join(argv),
-        "config": _relative(the_plan.config.path, root),
-        "netlist": corners.netlist_record(the_plan.kind, the_plan.source, the_plan.netlist_path,
+        "config": relative(the_plan.config.path, root),
+        "netlist": decks.netlist_record(the_plan.kind, the_plan.source, the_plan.netlist_path,
                                           the_plan.cells_mapped, root),
-        "header": corners.HEADER_RECORD,
+        "header": decks.HEADER_RECORD,
         "corner": the_plan.corner.name,
         "temp": the_plan.temp,
         "benches": the_plan.benches,
@@ -376,7 +296,7 @@ def results(the_plan: Plan, outcomes: list[ngspice.Outcome], judged: list[Judged
         "notes": the_plan.notes,
         "jobs": [
             {"name": sample.name, "bench": sample.bench, "sample": sample.number, "seed": sample.seed,
-             "folder": _relative(outcome.job.folder, root), "seconds": round(outcome.seconds, 2),
+             "folder": relative(outcome.job.folder, root), "seconds": round(outcome.seconds, 2),
              **({"error": outcome.error} if outcome.failed else {"figures": outcome.figures})}
             for sample, outcome in zip(the_plan.samples, outcomes)
         ],
@@ -392,7 +312,7 @@ def main(args, argv: list[str]) -> int:
     root = Path.cwd().resolve()
     try:
         the_plan = plan(args, root)
-    except (InputError, corners.InputError, spec.SpecError, ngspice.HeaderError, ngspice.NetlistError) as error:
+    except (InputError, DeckError, spec.SpecError, ngspice.HeaderError, ngspice.NetlistError) as error:
         print(f"sentrim mc: {error}", file=sys.stderr)
         return BAD_INPUT
     for note in the_plan.notes:
@@ -401,12 +321,12 @@ def main(args, argv: list[str]) -> int:
     the_plan.work.mkdir(parents=True, exist_ok=True)
     the_plan.netlist_path.write_text(the_plan.netlist_text)
     print(f"sentrim mc: {len(the_plan.jobs)} jobs, {the_plan.runs} samples from seed {the_plan.seed}, "
-          f"{the_plan.corner.name}, {corners.temp_text(the_plan.temp)} C, {the_plan.kind} netlist "
+          f"{the_plan.corner.name}, {decks.temp_text(the_plan.temp)} C, {the_plan.kind} netlist "
           f"({the_plan.cells_mapped} resistor cells mapped), {ngspice.HEADER_KIND}", file=sys.stderr)
 
     def report(outcome: ngspice.Outcome) -> None:
         if outcome.failed:
-            print(f"  FAILED {outcome.job.name} in {_relative(outcome.job.folder, root)}: {outcome.error}",
+            print(f"  FAILED {outcome.job.name} in {relative(outcome.job.folder, root)}: {outcome.error}",
                   file=sys.stderr)
 
     outcomes = ngspice.pool(the_plan.jobs, the_plan.workers, report, progress="sentrim mc")
@@ -426,14 +346,14 @@ def main(args, argv: list[str]) -> int:
     if match is not None:
         print(f"\nmatching: branch sigma {match['largest_sigma_pct']:.4g} % at most ({match['largest_at']}), "
               f"{match['pooled_sigma_pct']:.4g} % pooled over the {len(match['sigma_pct'])}")
-    corners.print_not_judged(not_judged)
+    judge.print_not_judged(not_judged)
     for outcome in failed_jobs:
-        print(f"\nFAILED job {outcome.job.name} in {_relative(outcome.job.folder, root)}: {outcome.error}")
+        print(f"\nFAILED job {outcome.job.name} in {relative(outcome.job.folder, root)}: {outcome.error}")
 
     the_plan.out.parent.mkdir(parents=True, exist_ok=True)
     the_plan.out.write_text(json.dumps(results(the_plan, outcomes, judged, not_judged, figures, match, argv,
                                                status), indent=2) + "\n")
     misses = sum(item.fails for item in judged)
     print(f"\nsentrim mc: {len(judged)} rows judged, {misses} binding not held, {len(failed_jobs)} failed jobs; "
-          f"{_relative(the_plan.out, root)}")
+          f"{relative(the_plan.out, root)}")
     return status

@@ -138,21 +138,104 @@ def rail_excursion_mv(vdd: list[float], nets: list[list[float]]) -> float:
     return 1000 * worst
 
 
+# ---- the bench's supply and the core resistor's top ----
+
+# a net this far outside the rails is the solver's, not the circuit's
+RAIL_MARGIN_V = 0.2
+# a table's vdd column further than this from the bench's supply is garbled
+SUPPLY_TOLERANCE_V = 1e-3
+SUPPLY_VARIABLE = "SIGNOFF_VDD"
+SUPPLY_RANGE_V = (0.5, 2.0)
+
+
+class SupplyError(ValueError):
+    """A bench supply that is missing or not a number of volts."""
+
+
+def supply(value) -> float:
+    """value as the bench's supply in V, a finite number within SUPPLY_RANGE_V."""
+    if isinstance(value, bool):
+        raise SupplyError(f"the supply {value!r} is not a number of volts")
+    try:
+        volts = float(value)
+    except (TypeError, ValueError):
+        raise SupplyError(f"the supply {value!r} is not a number of volts") from None
+    low, high = SUPPLY_RANGE_V
+    if not (math.isfinite(volts) and low <= volts <= high):
+        raise SupplyError(f"the supply {value!r} is outside {low} to {high} V")
+    return volts
+
+
+def bench_supply(environ) -> float:
+    """The supply that signoff or sentrim set the bench to, from SIGNOFF_VDD of a post script's
+    environment. There is no default: a post that guessed it would bound nr by the wrong rail."""
+    text = environ.get(SUPPLY_VARIABLE)
+    if text is None or not text.strip():
+        raise SupplyError(f"${SUPPLY_VARIABLE} is not set: the bench's supply bounds nr")
+    try:
+        return supply(text.strip())
+    except SupplyError as error:
+        raise SupplyError(f"${SUPPLY_VARIABLE}: {error}") from None
+
+
+def rail_excursion_v(volts: float, vdd: float) -> float:
+    """How far volts lies above vdd or below 0 V; negative inside the rails."""
+    return max(volts - vdd, -volts)
+
+
+def false_root(nr: float, vdd: float) -> bool:
+    """nr, the top of the core resistor, more than RAIL_MARGIN_V outside the rails: a false DC
+    root of the resistor's body, not a state of the circuit."""
+    return rail_excursion_v(nr, vdd) > RAIL_MARGIN_V
+
+
+def read_point_nr(path: Path, vdd: float) -> float:
+    """nr from the one-row wrdata file of an operating point, such as startup_op_c16.txt of
+    benches/startup.sp, checked against the rails of the supply vdd."""
+    try:
+        vdd = supply(vdd)
+    except SupplyError as error:
+        raise WaveformError(str(error)) from None
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such operating point file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise WaveformError(f"{path}: {len(lines)} lines, expected a header and one row")
+    names = [name.lower() for name in lines[0]]
+    if len(names) != 2 or names[1] != "nr" or len(lines[1]) != 2:
+        raise WaveformError(f"{path}: header {' '.join(lines[0])!r} and row {' '.join(lines[1])!r}, "
+                            "expected the scale and nr")
+    try:
+        nr = float(lines[1][1])
+    except ValueError:
+        raise WaveformError(f"{path}: nr {lines[1][1]!r} is not a number") from None
+    if not math.isfinite(nr):
+        raise WaveformError(f"{path}: nr {lines[1][1]} is not finite")
+    if false_root(nr, vdd):
+        raise WaveformError(f"{path}: nr at {nr:.6g} V, more than {RAIL_MARGIN_V} V outside the rails "
+                            f"of {vdd:g} V: a false DC solution")
+    return nr
+
+
 # ---- trim DAC ----
 
 DAC_CODES = 32
 CODE_COLUMNS = ("code", "mean", "vdd", "nr")
-# a net this far outside the rails is the solver's, not the circuit's
-RAIL_MARGIN_V = 0.2
 
 
 class CodeTableError(ValueError):
     """A DAC code table that is missing, garbled or incomplete."""
 
 
-def read_codes(path: Path) -> list[float]:
-    """Mean output current at each code 0 to 31, from the wrdata file of benches/dac.sp, whose
-    nr, the top of the core resistor, must lie within RAIL_MARGIN_V of the rails at every code."""
+def read_codes(path: Path, vdd: float) -> list[float]:
+    """Mean output current at each code 0 to 31, from the wrdata file of benches/dac.sp run at the
+    supply vdd. nr, the top of the core resistor, must lie within RAIL_MARGIN_V of its rails at
+    every code, and the table's own vdd column within SUPPLY_TOLERANCE_V of vdd."""
+    try:
+        vdd = supply(vdd)
+    except SupplyError as error:
+        raise CodeTableError(str(error)) from None
     path = Path(path)
     if not path.is_file():
         raise CodeTableError(f"{path}: no such code table")
@@ -169,18 +252,21 @@ def read_codes(path: Path) -> list[float]:
         if len(fields) != len(CODE_COLUMNS):
             raise CodeTableError(f"{path}:{number}: {len(fields)} values, expected {len(CODE_COLUMNS)}")
         try:
-            code, current, vdd, nr = (float(field) for field in fields)
+            code, current, column_vdd, nr = (float(field) for field in fields)
         except ValueError:
             raise CodeTableError(f"{path}:{number}: {' '.join(fields)!r} is not all numbers") from None
-        if not all(math.isfinite(value) for value in (code, current, vdd, nr)):
+        if not all(math.isfinite(value) for value in (code, current, column_vdd, nr)):
             raise CodeTableError(f"{path}:{number}: {' '.join(fields)} is not finite")
         if code != round(code) or not 0 <= code < DAC_CODES:
             raise CodeTableError(f"{path}:{number}: code {fields[0]} is not one of 0 to {DAC_CODES - 1}")
         if int(code) in found:
             raise CodeTableError(f"{path}:{number}: code {int(code)} again")
-        if max(nr - vdd, -nr) > RAIL_MARGIN_V:
+        if abs(column_vdd - vdd) > SUPPLY_TOLERANCE_V:
+            raise CodeTableError(f"{path}:{number}: vdd {fields[2]} V against the bench's {vdd:g} V: "
+                                 "a garbled table")
+        if false_root(nr, vdd):
             raise CodeTableError(f"{path}:{number}: nr at {nr:.6g} V at code {int(code)}, more than "
-                                 f"{RAIL_MARGIN_V} V outside the rails: a false DC solution")
+                                 f"{RAIL_MARGIN_V} V outside the rails of {vdd:g} V: a false DC solution")
         found[int(code)] = current
     missing = [code for code in range(DAC_CODES) if code not in found]
     if missing:
@@ -221,8 +307,13 @@ class MatchError(ValueError):
     """Outputs that are missing, garbled or not eight."""
 
 
-def read_outputs(path: Path) -> list[float]:
-    """IOUT0 to IOUT7 in A from the one-row wrdata file of benches/match.sp."""
+def read_outputs(path: Path, vdd: float) -> list[float]:
+    """IOUT0 to IOUT7 in A from the one-row wrdata file of benches/match.sp run at the supply
+    vdd, whose nr must lie within RAIL_MARGIN_V of its rails."""
+    try:
+        vdd = supply(vdd)
+    except SupplyError as error:
+        raise MatchError(str(error)) from None
     path = Path(path)
     if not path.is_file():
         raise MatchError(f"{path}: no such output table")
@@ -230,16 +321,22 @@ def read_outputs(path: Path) -> list[float]:
     if len(lines) != 2:
         raise MatchError(f"{path}: {len(lines)} lines, expected a header and one row")
     names = [name.lower() for name in lines[0]]
-    wanted = [f"out{k}" for k in range(MATCH_OUTPUTS)]
+    wanted = [f"out{k}" for k in range(MATCH_OUTPUTS)] + ["nr"]
     if len(lines[1]) != len(names) or names[1:] != wanted:
         raise MatchError(f"{path}: header {' '.join(lines[0])!r}, expected the scale and {' '.join(wanted)}")
     try:
         values = [float(text) for text in lines[1][1:]]
     except ValueError:
         raise MatchError(f"{path}: {' '.join(lines[1])!r} is not all numbers") from None
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise MatchError(f"{path}: an output is not a finite positive current: {' '.join(lines[1][1:])}")
-    return values
+    *currents, nr = values
+    if not math.isfinite(nr):
+        raise MatchError(f"{path}: nr {lines[1][-1]} is not finite")
+    if false_root(nr, vdd):
+        raise MatchError(f"{path}: nr at {nr:.6g} V, more than {RAIL_MARGIN_V} V outside the rails of "
+                         f"{vdd:g} V: a false DC solution")
+    if not all(math.isfinite(value) and value > 0 for value in currents):
+        raise MatchError(f"{path}: an output is not a finite positive current: {' '.join(lines[1][1:-1])}")
+    return currents
 
 
 def match_devs(currents: list[float]) -> list[float]:

@@ -5,16 +5,12 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+from sentrim import models
+
 GRID_UM = 0.005
 PORTS = "VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7"
 BITS = 5
 OUTPUTS = 8
-MODEL = {
-    "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
-    "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
-    "nfet_03v3_nvt": "sky130_fd_pr__nfet_03v3_nvt",
-    "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
-}
 
 
 class DesignError(ValueError):
@@ -48,7 +44,7 @@ class Device:
     count: int = 1
 
     def __post_init__(self):
-        if self.device not in MODEL:
+        if self.device not in models.MODEL:
             raise DesignError(f"unknown device {self.device!r}")
         if self.count < 1:
             raise DesignError(f"{self.device}: count {self.count}")
@@ -57,7 +53,7 @@ class Device:
                 raise DesignError(f"{self.device}: size {value!r} um is not a positive length")
 
     def line(self, name: str, nets: str) -> str:
-        return f"{name} {nets} {MODEL[self.device]} w={size_text(self.w)} l={size_text(self.l)}"
+        return f"{name} {nets} {models.MODEL[self.device]} w={size_text(self.w)} l={size_text(self.l)}"
 
 
 @dataclass

@@ -15,8 +15,8 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from sentrim import ngspice, spec
-from sentrim.corners import temp_tag, temp_text
+from sentrim import models, ngspice, spec
+from sentrim.decks import DeckError, parse_names, parse_temps, temp_tag, temp_text
 from sentrim.ngspice import RunError
 
 KIT = ngspice.KIT
@@ -117,14 +117,14 @@ NATIVE_BINS = ((0.42, 0.5), (0.7, 0.5), (1.0, 0.5), (4.0, 0.5), (10.0, 0.5),
 
 DEVICES: dict[str, Sweep] = {
     "nfet_01v8_lvt": Sweep(
-        model="sky130_fd_pr__nfet_01v8_lvt", polarity=1, widths=WIDTHS, lengths=LVT_LENGTHS,
+        model=models.MODEL["nfet_01v8_lvt"], polarity=1, widths=WIDTHS, lengths=LVT_LENGTHS,
         min_length=0.35, vgs=LVT_VGS, vds=LVT_VDS, vsb=VSB, exact_below=0.84),
     "pfet_01v8_lvt": Sweep(
-        model="sky130_fd_pr__pfet_01v8_lvt", polarity=-1, widths=WIDTHS,
+        model=models.MODEL["pfet_01v8_lvt"], polarity=-1, widths=WIDTHS,
         lengths=LVT_LENGTHS, min_length=0.35, vgs=LVT_VGS, vds=LVT_VDS, vsb=VSB,
         exact_below=0.84),
     "nfet_03v3_nvt": Sweep(
-        model="sky130_fd_pr__nfet_03v3_nvt", polarity=1, widths=(0.42, 0.7, 1.0, 4.0, 10.0),
+        model=models.MODEL["nfet_03v3_nvt"], polarity=1, widths=(0.42, 0.7, 1.0, 4.0, 10.0),
         lengths=(0.5, 0.6, 0.8), min_length=0.5, vgs=Segment(-0.6, 1.4, 0.025),
         vds=(Segment(0.01, 0.01, 0.01), Segment(0.025, 0.3, 0.025), Segment(0.35, 1.4, 0.05)),
         vsb=VSB, bins=NATIVE_BINS),
@@ -665,31 +665,6 @@ def add_arguments(parser) -> None:
     parser.add_argument("--kit", default=KIT, help=f"the kit, default {KIT}, the only one with tables")
 
 
-def _names(text: str | None, option: str) -> list[str] | None:
-    if text is None:
-        return None
-    names = [item.strip() for item in text.split(",")]
-    if any(not name for name in names):
-        raise TableError(f"--{option} {text!r}: an empty name in the list")
-    if len(set(names)) != len(names):
-        raise TableError(f"--{option} {text!r}: a name given twice")
-    return names
-
-
-def _temps(text: str | None) -> list[float] | None:
-    if text is None:
-        return None
-    temps = []
-    for item in text.split(","):
-        try:
-            temps.append(float(item))
-        except ValueError:
-            raise TableError(f"--temps {text!r}: {item.strip()!r} is not a temperature in C") from None
-    if len(set(temps)) != len(temps):
-        raise TableError(f"--temps {text!r}: a temperature given twice")
-    return temps
-
-
 def _jobs(text: str | None) -> int | None:
     if text is None:
         return None
@@ -705,10 +680,12 @@ def _jobs(text: str | None) -> int | None:
 def main(args) -> int:
     start = time.monotonic()
     try:
-        devices, corners = _names(args.devices, "devices"), _names(args.corners, "corners")
-        temps, workers = _temps(args.temps), _jobs(args.jobs)
+        devices = None if args.devices is None else parse_names(args.devices, "devices")
+        corners = None if args.corners is None else parse_names(args.corners, "corners")
+        temps = None if args.temps is None else parse_temps(args.temps)
+        workers = _jobs(args.jobs)
         plans = _plans(devices, corners, temps, args.out, CONFIG, args.kit)
-    except TableError as error:
+    except (TableError, DeckError) as error:
         print(f"sentrim tables: {error}", file=sys.stderr)
         return BAD_INPUT
     try:

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
 
-from sentrim import corners, ngspice, spec
+from sentrim import decks, measure, ngspice, spec
 
 BITS = 5
 CODES = 1 << BITS
@@ -160,8 +160,14 @@ class Table:
     worst_net: tuple[str, int, float, float]
 
 
-def read_table(path: Path) -> Table:
-    """The code table that benches/trim.sp writes: 32 codes and the repeat of code 0."""
+def read_table(path: Path, vdd: float) -> Table:
+    """The code table that benches/trim.sp writes at the supply vdd: 32 codes and the repeat of
+    code 0. Its vdd column must read vdd within SUPPLY_TOLERANCE_V, and every net must lie within
+    RAIL_MARGIN_V of vdd's rails."""
+    try:
+        vdd = measure.supply(vdd)
+    except measure.SupplyError as error:
+        raise TrimError(str(error)) from None
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{path}: no such code table")
@@ -187,7 +193,11 @@ def read_table(path: Path) -> Table:
         if values[0] != row or values[1] != row % CODES:
             raise TrimError(f"{path}:{number}: row {fields[0]}, code {fields[1]}, expected row {row}, "
                             f"code {row % CODES}")
-        rows.append(dict(zip(COLUMNS, values)))
+        found = dict(zip(COLUMNS, values))
+        if abs(found["vdd"] - vdd) > measure.SUPPLY_TOLERANCE_V:
+            raise TrimError(f"{path}:{number}: vdd {fields[COLUMNS.index('vdd')]} V against the bench's "
+                            f"{vdd:g} V: a garbled table")
+        rows.append(found)
     outputs = tuple(tuple(row[f"out{k}"] for k in range(OUTPUTS)) for row in rows)
     first, again = outputs[0], outputs[-1]
     for k, (a, b) in enumerate(zip(first, again)):
@@ -197,18 +207,18 @@ def read_table(path: Path) -> Table:
     worst = None
     for row in rows:
         for net in NETS:
-            excursion = max(row[net] - row["vdd"], -row[net])
+            excursion = measure.rail_excursion_v(row[net], vdd)
             if worst is None or excursion > worst[3]:
                 worst = (net, int(row["code"]), row[net], excursion)
     if worst[3] > RAIL_MARGIN_V:
         net, code, volts, _ = worst
         raise TrimError(f"{path}: {net} at {volts:.3f} V at code {code}, more than {RAIL_MARGIN_V} V "
-                        "outside the rails")
+                        f"outside the rails of {vdd:g} V")
     return Table(outputs[:CODES], again, worst)
 
 
-def trim_table(path: Path, target: float = TARGET_A) -> Trim:
-    return trim(read_table(path).outputs, target)
+def trim_table(path: Path, vdd: float, target: float = TARGET_A) -> Trim:
+    return trim(read_table(path, vdd).outputs, target)
 
 
 # ---- one die in one ngspice process ----
@@ -218,15 +228,16 @@ def deck(root: Path, header_text: str, netlist: Path, corner) -> str:
     path = Path(root) / DECK
     if not path.is_file():
         raise TrimError(f"the trim deck {path} does not exist")
-    return corners.compose_deck(path.read_text(), path, header_text, Path(netlist),
-                                Path(root) / corners.SCHEMATIC, corner)
+    return decks.compose_deck(path.read_text(), path, header_text, Path(netlist),
+                              Path(root) / decks.SCHEMATIC, corner, root=root)
 
 
 def run(deck_text: str, folder: Path, timeout_s: float, target: float = TARGET_A,
-        temp_c: float = 27.0) -> Trim:
-    """One ngspice process reads every code of one die, and the search and the sweep read its table."""
+        temp_c: float = 27.0, *, vdd: float) -> Trim:
+    """One ngspice process reads every code of one die at the supply vdd, and the search and the
+    sweep read its table."""
     ngspice.run(deck_text, folder, timeout_s, expect_temp_c=temp_c)
-    return trim_table(Path(folder) / TABLE, target)
+    return trim_table(Path(folder) / TABLE, vdd, target)
 
 
 # ---- `sentrim trim` ----
@@ -296,7 +307,7 @@ def request(args, root: Path) -> Request:
         raise InputError(f"--seed {args.seed}: a seed is a count from 0")
     sample = args.sample if args.sample is not None else (1 if args.seed is not None else None)
     seed = None if args.seed is None else args.seed + sample - 1
-    source, text, _, notes = corners.choose_netlist(Path(root), args.netlist)
+    source, text, _, notes = decks.choose_netlist(Path(root), args.netlist)
     tag = f"{corner.name}_{args.netlist}" + ("" if seed is None else f"_seed{seed}")
     return Request(target, corner, args.netlist, source, text, tuple(notes), seed, sample,
                    Path(root) / args.work / tag)
@@ -344,12 +355,12 @@ def main(args) -> int:
         netlist = req.folder / "bias_core.spice"
         netlist.write_text(req.netlist_text)
         text = deck(root, header_text, netlist, req.corner)
-    except (InputError, TrimError, spec.SpecError, corners.InputError, ngspice.HeaderError,
+    except (InputError, TrimError, spec.SpecError, decks.DeckError, ngspice.HeaderError,
             ngspice.NetlistError) as error:
         print(f"sentrim trim: {error}", file=sys.stderr)
         return BAD_INPUT
     try:
-        found = run(text, req.folder, TIMEOUT_S, req.target, TEMP_C)
+        found = run(text, req.folder, TIMEOUT_S, req.target, TEMP_C, vdd=req.corner.vdd)
     except (ngspice.RunError, TrimError) as error:
         print(f"sentrim trim: {error}", file=sys.stderr)
         return FAILED

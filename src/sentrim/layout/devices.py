@@ -9,6 +9,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from sentrim import models
+
 GRID = 0.005          # the kit's manufacturing grid, um
 M1 = (68, 20)         # metal1 drawing layer in the kit's GDS
 
@@ -46,7 +48,7 @@ class Kind:
 
 def kind_of(device, guard: bool) -> Kind:
     model = device.model
-    if model == "sky130_fd_pr__res_xhigh_po":
+    if model == models.MODEL["res_xhigh_po"]:
         suffix = RES_WIDTHS.get(round(device.w, 2))
         if suffix is None:
             raise DeviceError(f"{device.name}: res_xhigh_po is drawn at W of "
@@ -54,8 +56,7 @@ def kind_of(device, guard: bool) -> Kind:
         # turned 90 degrees clockwise, so the generator's left guard side ends on top
         params = (("w", f"{device.w:g}"), ("l", f"{snap(device.l):g}"), ("guard", 1), ("viagl", 100))
         return Kind(f"{model}_{suffix}", params, rotate=90, mos=False)
-    if model in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
-                 "sky130_fd_pr__nfet_03v3_nvt"):
+    if models.TERMINALS.get(model) == models.MOS:
         params = [("w", f"{snap(device.w):g}"), ("l", f"{snap(device.l):g}"), ("nf", 1), ("m", 1)]
         params += [("guard", 1), ("viagt", 100)] if guard else [("guard", 0)]
         return Kind(model, tuple(params))

@@ -11,18 +11,12 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from sentrim import models
+
 
 class NetlistError(ValueError):
     """The netlist cannot be read as the layout writer needs it."""
 
-
-# kit models the layout writer can draw, with the order of their terminals in the netlist
-MODELS = {
-    "sky130_fd_pr__nfet_01v8_lvt": ("d", "g", "s", "b"),
-    "sky130_fd_pr__pfet_01v8_lvt": ("d", "g", "s", "b"),
-    "sky130_fd_pr__nfet_03v3_nvt": ("d", "g", "s", "b"),
-    "sky130_fd_pr__res_xhigh_po": ("r0", "r1", "b"),
-}
 
 _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -123,7 +117,7 @@ def _device(words, where, number, subckt) -> Device:
             if not _NAME.match(key) or not _NUMBER.match(value):
                 raise NetlistError(f"{where}: parameter {word!r} is not key=number")
             params[key] = float(value)
-        elif model is None and word in MODELS:
+        elif model is None and word in models.TERMINALS:
             model = word
         elif model is not None:
             raise NetlistError(f"{where}: {word!r} after the model name is not key=number")
@@ -133,8 +127,8 @@ def _device(words, where, number, subckt) -> Device:
             nets.append(word)
     if model is None:
         raise NetlistError(f"{where}: {name} has no model the layout writer knows "
-                           f"(known: {', '.join(sorted(MODELS))})")
-    roles = MODELS[model]
+                           f"(known: {', '.join(sorted(models.TERMINALS))})")
+    roles = models.TERMINALS[model]
     if len(nets) != len(roles):
         raise NetlistError(f"{where}: {name} ({model}) needs {len(roles)} nets, has {len(nets)}")
     for key in ("w", "l"):

@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from sentrim import models
+
 from .netlist import NetlistError, Subckt
 
 
@@ -20,7 +22,7 @@ ROW_KEYS = {"name", "group", "dummy", "gap", "devices", "column"}
 # a dummy of the row's dummy size in place of a device
 SLOT = "-"
 # the array's ring and strips: p-tap on VSS round NMOS, n-tap on VDD in one n-well round PMOS
-ARRAY_KINDS = {"sky130_fd_pr__nfet_01v8_lvt": "VSS", "sky130_fd_pr__pfet_01v8_lvt": "VDD"}
+ARRAY_KINDS = {models.MODEL["nfet_01v8_lvt"]: "VSS", models.MODEL["pfet_01v8_lvt"]: "VDD"}
 
 
 @dataclass

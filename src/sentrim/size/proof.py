@@ -8,9 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+from scipy.stats import chi2
 
-from sentrim import corners, ngspice, spec as config, tables
-from sentrim.netlist import MODEL, Design
+from sentrim import decks, models, ngspice, spec as config, tables
+from sentrim.netlist import Design, Device
+from sentrim.size.circuit import operating_point
+from sentrim.size.kit import DESIGN, Condition
+from sentrim.size.mismatch import sigma_model
+from sentrim.size.startup import startup_budget
 
 LIMIT_PCT = 15.0
 GOAL_PCT = 5.0
@@ -20,7 +25,7 @@ PELGROM_DIODES = 100
 PELGROM_SEED = 1
 TIMEOUT_S = 300
 HEADROOM = (("ss", -40.0), ("sf", -40.0))
-TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).resolve().parent / "templates"),
+TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).resolve().parents[1] / "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 # what each row of the report compares: label, the model's key, unit
@@ -60,7 +65,7 @@ def verdict(error: float) -> str:
 
 def _vector(name: str, parameter: str, design: Design) -> str:
     device = design.m3.device if name.startswith(("XM3", "XM4", "XMO", "XMU", "XMBP")) else design.m1.device
-    return f"@m.xdut.{name.lower()}.m{MODEL[device]}[{parameter}]"
+    return f"@m.xdut.{name.lower()}.m{models.MODEL[device]}[{parameter}]"
 
 
 def op_values(design: Design) -> list[tuple[str, str]]:
@@ -84,8 +89,8 @@ def op_deck(design: Design, netlist: Path, corner: config.Corner, temp: float, v
 def pelgrom_deck(model: str, w: float, l: float, current: float, corner: config.Corner,
                  seed: int = PELGROM_SEED) -> str:
     return TEMPLATES.get_template("pelgrom.sp.j2").render(
-        count=PELGROM_DIODES, model=model, w=w, l=l, current=f"{current:.6g}", pmos=model.startswith(
-            "sky130_fd_pr__pfet"), header=ngspice.header(corner, 27.0, seed=seed).rstrip("\n"))
+        count=PELGROM_DIODES, model=model, w=w, l=l, current=f"{current:.6g}",
+        pmos=model == models.MODEL["pfet_01v8_lvt"], header=ngspice.header(corner, 27.0, seed=seed).rstrip("\n"))
 
 
 def simulated(figures: dict, design: Design) -> dict:
@@ -131,14 +136,13 @@ def unit_deck(design: Design, corner: config.Corner, vdd: float, vsg: float, vsd
               seed: int = PELGROM_SEED) -> str:
     unit = design.unit
     return TEMPLATES.get_template("unit_sigma.sp.j2").render(
-        count=count, model=MODEL[unit.device], w=unit.w, l=unit.l, vdd=vdd, vsg=f"{vsg:.4f}",
+        count=count, model=models.MODEL[unit.device], w=unit.w, l=unit.l, vdd=vdd, vsg=f"{vsg:.4f}",
         vsd=f"{vsd:.4f}", gate=f"{vdd - vsg:.4f}", drain=f"{vdd - vsd:.4f}",
         header=ngspice.header(corner, 27.0, seed=seed).rstrip("\n"))
 
 
 def unit_sigma(figures: dict, count: int) -> dict:
     """sigma/mean of the units' currents in %, and its upper 90 % bound over count - 1 degrees."""
-    from scipy.stats import chi2
     values = figures.get("unit_na", [])
     if len(values) != count or count < 2:
         raise ngspice.RunError(f"the unit run printed {len(values)} currents, not {count}")
@@ -159,40 +163,39 @@ def pelgrom_coefficient(figures: dict, w: float, l: float) -> float:
 
 def report(design: Design, spec, kit, netlist: Path, sized_for: dict, samples: int = 40,
            workers: int | None = None, work: Path = WORK) -> Report:
-    from sentrim import size as sizing
     configuration = config.load(tables.CONFIG)
     target = spec["target"]
     load = tuple(spec["load"]["pmos"])
-    conditions = [sizing.Condition(*sizing.DESIGN, target["vdd"])]
-    conditions += [sizing.Condition(corner, temp, target["vdd_min"]) for corner, temp in HEADROOM]
-    models = [sizing.operating_point(design, kit, condition, load=sizing.Device(
-        "pfet_01v8_lvt", *load)) for condition in conditions]
+    conditions = [Condition(*DESIGN, target["vdd"])]
+    conditions += [Condition(corner, temp, target["vdd_min"]) for corner, temp in HEADROOM]
+    estimates = [operating_point(design, kit, condition, load=Device("pfet_01v8_lvt", *load))
+                 for condition in conditions]
     jobs = []
-    for condition, model in zip(conditions, models):
+    for condition, model in zip(conditions, estimates):
         nodeset = {node: round(model[key], 3) for node, key, _ in NODES}
         text = op_deck(design, netlist, configuration.corner(condition.corner), condition.temp,
                        condition.vdd, load, nodeset)
-        folder = work / f"op_{condition.corner}_{corners.temp_tag(condition.temp)}"
+        folder = work / f"op_{condition.corner}_{decks.temp_tag(condition.temp)}"
         jobs.append(ngspice.Job(f"op {condition.label}", folder,
                                 lambda t=text, f=folder, c=condition: ngspice.run(t, f, TIMEOUT_S,
                                                                                    expect_temp_c=c.temp)))
-    tt = configuration.corner(sizing.DESIGN[0])
+    tt = configuration.corner(DESIGN[0])
     deck_text = UNTRIMMED_DECK.read_text()
     for seed in range(1, samples + 1):
-        header = ngspice.header(tt, sizing.DESIGN[1], seed=seed)
-        text = corners.compose_deck(deck_text, UNTRIMMED_DECK, header, Path(netlist).resolve(),
-                                    Path("netlist/bias_core.spice"), tt)
+        header = ngspice.header(tt, DESIGN[1], seed=seed)
+        text = decks.compose_deck(deck_text, UNTRIMMED_DECK, header, Path(netlist).resolve(),
+                                  Path("netlist/bias_core.spice"), tt)
         folder = work / f"mismatch_{seed}"
         jobs.append(ngspice.Job(f"mismatch {seed}", folder, lambda t=text, f=folder: ngspice.run(t, f, TIMEOUT_S)))
     pelgrom = {"nmos": (design.m1, 1e-6 * spec["core"]["branch_ua"]),
                "pmos": (design.m3, 1e-6 * spec["core"]["branch_ua"])}
     for kind, (device, current) in pelgrom.items():
-        text = pelgrom_deck(MODEL[device.device], device.w, device.l, current, tt)
+        text = pelgrom_deck(models.MODEL[device.device], device.w, device.l, current, tt)
         folder = work / f"pelgrom_{kind}"
         jobs.append(ngspice.Job(f"pelgrom {kind}", folder, lambda t=text, f=folder: ngspice.run(t, f, TIMEOUT_S)))
     # the units at the model's gate voltage and drain voltage of code 16
-    unit_vsg = target["vdd"] - models[0]["pg_v"]
-    text = unit_deck(design, tt, target["vdd"], unit_vsg, models[0]["unit_vsd"], samples)
+    unit_vsg = target["vdd"] - estimates[0]["pg_v"]
+    text = unit_deck(design, tt, target["vdd"], unit_vsg, estimates[0]["unit_vsd"], samples)
     folder = work / "dac_units"
     jobs.append(ngspice.Job("DAC units", folder, lambda t=text, f=folder: ngspice.run(t, f, TIMEOUT_S)))
     outcomes = ngspice.pool(jobs, workers, progress="model against ngspice")
@@ -207,12 +210,12 @@ def report(design: Design, spec, kit, netlist: Path, sized_for: dict, samples: i
                         for (kind, (device, _)), outcome in zip(pelgrom.items(), outcomes[-3:-1])}
     units = unit_sigma(outcomes[-1].figures, samples)
     codes = sized_for["dac"]["codes"]
-    ends = [sizing.operating_point(design, kit, conditions[0], load=sizing.Device("pfet_01v8_lvt", *load),
-                                   code=code) for code in (0, codes)]
-    sigma = sizing.sigma_model(design, models[0], spec)
-    startup = sizing.startup_budget(design, kit, spec, models[0])
-    version = kit.table(design.m1.device, *sizing.DESIGN).ngspice_version
-    return _write(design, spec, conditions, models, ops, mismatch, sigma, measured_pelgrom, startup,
+    ends = [operating_point(design, kit, conditions[0], load=Device("pfet_01v8_lvt", *load), code=code)
+            for code in (0, codes)]
+    sigma = sigma_model(design, estimates[0], spec)
+    startup = startup_budget(design, kit, spec, estimates[0])
+    version = kit.table(design.m1.device, *DESIGN).ngspice_version
+    return _write(design, spec, conditions, estimates, ops, mismatch, sigma, measured_pelgrom, startup,
                   sized_for, samples, version, units, ends)
 
 
@@ -225,7 +228,7 @@ def _row(label: str, model: float, sim: float, unit: str, digits: int, misses: l
     return f"| {label} | {model:.{digits}f} | {sim:.{digits}f} | {unit} | {error:+.1f} | {mark} |"
 
 
-def _write(design, spec, conditions, models, ops, mismatch, sigma, pelgrom, startup, sized_for,
+def _write(design, spec, conditions, estimates, ops, mismatch, sigma, pelgrom, startup, sized_for,
            samples, version, units, ends) -> Report:
     misses: list[str] = []
     target, matching = spec["target"], spec["matching"]
@@ -237,7 +240,7 @@ def _write(design, spec, conditions, models, ops, mismatch, sigma, pelgrom, star
              "circuit on the device tables (`sentrim tables`) and the resistor's model card. A quantity "
              f"more than {LIMIT_PCT:g} % off is a miss; the goal is {GOAL_PCT:g} %.", ""]
     head = ["| quantity | model | ngspice | unit | error % | verdict |", "|---|---|---|---|---|---|"]
-    condition, model, sim = conditions[0], models[0], ops[0]
+    condition, model, sim = conditions[0], estimates[0], ops[0]
     lines += [f"## Operating point at {condition.label}", ""] + head
     for label, key, unit in CURRENTS:
         lines.append(_row(label, model[key], sim[key], unit, 4, misses, condition.label))
@@ -247,7 +250,7 @@ def _write(design, spec, conditions, models, ops, mismatch, sigma, pelgrom, star
     lines.append(_row("gm of M1", model["gm1_us"], sim["gm1_us"], "uS", 4, misses, condition.label))
     lines.append(_row(f"gm of M2 ({design.m2.count} fingers)", model["gm2_us"], sim["gm2_us"], "uS", 4,
                       misses, condition.label))
-    for condition, model, sim in zip(conditions[1:], models[1:], ops[1:]):
+    for condition, model, sim in zip(conditions[1:], estimates[1:], ops[1:]):
         lines += ["", f"## VDS - VDSAT at {condition.label}", "",
                   "Magnitudes for PMOS. A margin near zero makes a large relative error of a few mV.", ""]
         lines += head
@@ -315,7 +318,7 @@ def _write(design, spec, conditions, models, ops, mismatch, sigma, pelgrom, star
               f"| switch {design.switch.w:g}/{design.switch.l:g} um, drop at {dac['headroom'].label}, code "
               f"{dac['codes']} | {dac['switch_drop_mv']:.1f} mV | at most {spec['dac']['switch_drop_mv']:g} mV |",
               f"| unit's VDS - VDSAT there | {dac['unit_margin_mv']:.1f} mV | |"]
-    supply = models[0]["supply_ua"]
+    supply = estimates[0]["supply_ua"]
     lines += ["", "## Budgets by the model", "",
               "| figure | value | limit or goal |", "|---|---|---|",
               f"| supply at tt, 27 C, code 16 | {supply:.3f} uA | |",

@@ -1,0 +1,1 @@
+"""The `sentrim size` command, its equations and the model's check against ngspice."""

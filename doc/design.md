@@ -464,6 +464,25 @@ now labels nr, the dac and trim benches record it at every code, and their posts
 with nr more than 0.2 V outside the rails. A point that lands there is solved again, first with
 itl1 at 1000, then with gmin at 1e-15, and that code then met (run AR9).
 
+We now solve every DC point through one control block, `benches/solve_op.inc`, which each deck
+includes where it used to write `op`: supply, line, match, psrr, dac, trim, the start-up bench's
+I_op, and the characterisation benches headroom, line_stages, startup_budget, untrimmed and
+sense_sweep. It starts each point from ngspice's default itl1 and gmin. Where nr lies more than
+0.2 V outside the rails it solves again with itl1 at 1000, then with gmin at 1e-15, and keeps the
+options that solved it for the rest of the point, since a later ac or tran solves its own
+operating point. A point still outside after both ends the run with an error line naming nr,
+which voids it in signoff and in sentrim alike. The line bench also fails where nr leaves the
+rails during its ramp. The posts of dac, trim, match and start-up bound nr by the supply the run
+was given, not by a column of their own table, and a table whose vdd column strays more than
+1 mV from that supply fails as garbled. tests/test_dac.py repeats run AR9 on a fresh layout: code
+12 at sf, -40 C lands at nr 9.59e7 V, is solved again twice and reads 0.78074 uA with nr at
+0.1005 V, between codes 11 and 13 (run FR2). At tt and at -40, 27 and 85 C every bench printed
+the same figures with the include as without it (run FR1). The guard found one more false root
+that no row had seen. At sf, -40 C and 1.1 V the start-up bench's I_op at code 31 lay at nr
+9.59e7 V, so the settling figures of that point read 14429 % on the layout before the guard
+(run FR3). Only the 1 us ramp's t90 is a row there, and it read 3.11 us, so the sign-off passed.
+With the guard the same point reads 3.16 us and settles within 0.13 % (run GR1).
+
 ## 9. Supply current
 
 | corner | idd_ua | run |
@@ -534,13 +553,16 @@ colours, wells to metal4) from the layout of run AR6.
 |---|---|---|---|
 | sinks in one row of 36, every row across the block | 551.4 um x 185.5 um | 102370 um2 | X5 |
 | sinks in two rows of 18 joined by a p-tap strip | 454.8 um x 202.2 um | 92032 um2 | L1 |
-| two columns, the arrays in two dimensions, shared tracks | 365.8 um x 144.3 um | 52801 um2 | AR6 |
+| two columns, the arrays in two dimensions, shared tracks | 365.9 um x 144.3 um | 52801 um2 | AR6, LA1 |
 
-The netlist's transistors hold 4996 um2 of gate, 9.5 % of the block, the resistor 234 um2 of
-body and the 52 dummies 1664 um2 of gate more. The three layouts are the three recorded attempts
-at the stretch limit of 20000 um2, which stays unmet on signoff/pending. What is left is routing:
-the devices' own footprints with their rings add to 11926 um2, and the channels, one track for
-each net that a row's terminals reach, take most of the rest. The DAC's rows are 2.5 um tall at a
+`make layout-areas` (scripts/layout_areas.py) measures the layout in its GDS (run LA1). The
+netlist's 195 transistors hold 4996 um2 of gate, poly over diffusion, equal to their W L sums and
+9.5 % of the block. The 52 dummies hold 1664 um2 more, and R1's body between its contacts
+233.6 um2. The devices' own boxes with the arrays' rings and strips cover 12379 um2, of which
+the dummies' boxes are 2713 um2. The three layouts are the three recorded attempts at the stretch
+limit of 20000 um2, which stays unmet on signoff/pending. What is left is routing. The channels,
+one track for each net that a row's terminals reach, take most of the block outside those
+12379 um2. The DAC's rows are 2.5 um tall at a
 pitch of 7.9 to 9.5 um, and the sinks' cascode row needs 19 tracks. Column 0 ends about 34 um
 below column 1, and nothing of the small rows fits beside the core array without sending more
 nets through the band.
@@ -573,6 +595,31 @@ spines of other nets off the arrays below it, but each array's own nets still ru
 over it, the sinks' near the diode's column. That is open.
 
 ## 12. Results on the extracted layout
+
+Run GR1 is the whole `signoff run` after the sizing's split into modules and the false-root
+guard in every bench, on the committed netlist and the two-column layout. Verdict SIGNOFF PASS,
+every binding and project row met and the four faults caught. The guard solved two points
+again, both at sf, -40 C: code 12 of the dac bench, and the start-up bench's I_op at code 31 and
+1.1 V, whose first solution lay at nr 9.59e7 V. Its worst figures where they differ from K4's
+table below:
+
+| row | worst | where |
+|---|---|---|
+| dnl | 0.0159 LSB | ff_rlow, 85 C |
+| dnl_mc | 0.174 LSB | tt, sample 35 |
+| line_sensitivity | 1.550 %/V | sf, -40 C |
+| startup_ramp_1us | 1.60 us | sf, -40 C |
+| startup_zero_state | 0.469 us | ss_rlow, 85 C |
+| matching_out0 to matching_out7, mean +- 3 sigma | -2.37 % | out3 |
+| startup_ramp_1us_low_supply (project) | 3.34 us | sf |
+| startup_rail_excursion (project) | 49.6 mV | ff_rhigh, 27 C |
+| trimmed_mean_mc_ends (project) | 0.9878 uA | ss_rlow, sample 11 |
+| psrr (stretch) | 8.24 dB, missed | ff_rhigh |
+| area (stretch) | 52801 um2, missed | |
+
+The faults read mirror_finger -15.09 % on matching_out3, res_half_length 2.385 uA on
+trimmed_output, no_pulldown 20.59 us at ss_rhigh, -40 C, 1.1 V, 0.59 us past its row's limit,
+and no_startup 200 us at all 27 points.
 
 Run K4, the whole `signoff run` on the committed netlist with the trim search and the match
 bench, extracted layout (Magic, parasitics "c"), 9 corners, the T rows at -40, 27 and 85 C,
@@ -972,7 +1019,8 @@ operating points in one process, 5.7 s alone on a core, where `reset` between co
 
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0 to
 N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and Y4, the
-trim search, K1 to K4 and Y5 to Y7, the matching, L1, the folded sinks, PS1, B8 to B13 and DS1), ngspice 45, on
+trim search, K1 to K4 and Y5 to Y7, the matching, L1, the folded sinks, PS1, B8 to B13 and DS1, and
+SP1, FR1 to FR3, LA1, GR1 and Y8, the sizing split and the false-root guard), ngspice 45, on
 this machine, an 8-core one. signoff's runs use the kit's combined library; runs C2, C8 to C10, D1
 to D5, M0, E0 to E11, J4, J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's
 header.
@@ -1200,3 +1248,15 @@ header.
 - AR9: `signoff sim signoff/bias_core.toml dac --corner sf` on the extracted layout with the
   re-solve of a point whose nr lies outside the rails: code 12 at -40 C solved again twice, then
   met, dnl 0.0036 LSB, and the 40 samples met.
+- SP1: `make size` on the sizing split into modules (src/sentrim/size/), 8 cores, 147 s: netlist
+  and report equal to the committed ones, the netlist's header apart, which now names the folder.
+- FR1: `signoff sim signoff/bias_core.toml BENCH --schematic --corner tt` for supply, line, match,
+  psrr, dac, trim, startup, gmr and tc, on 87c507d and with benches/solve_op.inc: every printed
+  figure and every table equal.
+- FR2: tests/test_dac.py's repeat of run AR9, `signoff sim signoff/bias_core.toml dac --corner sf
+  --at temp=-40 --samples 0` on a fresh layout with the guard.
+- FR3: `signoff sim signoff/bias_core.toml startup --corner sf --at temp=-40 --at vdd=1.1`,
+  extracted layout, on a clean clone of 87c507d, before the guard.
+- LA1: `make layout-areas` on the committed netlist and plan.
+- GR1: `signoff run signoff/bias_core.toml` with the sizing split, the deck runner, the judge
+  and the guard, extracted layout, 601 s on 8 cores: SIGNOFF PASS.
