@@ -50,15 +50,10 @@ def applies(row: spec.Row, corner: spec.Corner, temp: float | None) -> bool:
 
 # ---- a row at one point ----
 
-@dataclass
-class Verdict:
+class Binding:
+    """A verdict fails only where its row binds and is not met; a stretch row is printed."""
     row: spec.Row
-    corner: str
-    temp: float | None
-    values: list[float]
-    worst: float | None
     status: str
-    note: str = ""
 
     @property
     def binding(self) -> bool:
@@ -69,10 +64,21 @@ class Verdict:
         return self.binding and self.status != "met"
 
 
+@dataclass
+class Verdict(Binding):
+    row: spec.Row
+    corner: str
+    temp: float | None
+    values: list[float]
+    worst: float | None
+    status: str
+    note: str = ""
+
+
 # ---- a row over mismatch samples ----
 
 @dataclass
-class Judged:
+class Judged(Binding):
     row: spec.Row
     runs: int
     count: int
@@ -84,14 +90,6 @@ class Judged:
     note: str = ""
     low: float | None = None
     high: float | None = None
-
-    @property
-    def binding(self) -> bool:
-        return not self.row.stretch
-
-    @property
-    def fails(self) -> bool:
-        return self.binding and self.status != "met"
 
 
 def spread(values: list[float]) -> tuple[float | None, float | None]:
