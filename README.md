@@ -44,9 +44,9 @@ make layout-checks                 # the layout's guard ring, centroids and dumm
 bash .ci/run                       # what CI runs
 ```
 
-CI, `.ci/run`, must finish within 60 minutes on 2 cores. On a clean clone of b9c16f0 with an
-empty HOME it took 43.9 minutes on 2 cores of an otherwise idle machine (`taskset -c 0,1 bash
-.ci/run`, run Y7 of the design notes), SIGNOFF PASS. The design notes' CI budget gives each
+CI, `.ci/run`, must finish within 60 minutes on 2 cores. On a clean clone of 9d3e307 with an
+empty HOME it took 40.7 minutes on 2 cores (`taskset -c 0,1 bash .ci/run`, run Y8 of the design
+notes), SIGNOFF PASS. The design notes' CI budget gives each
 stage's time and each bench's runs and minutes.
 
 Sign-off:

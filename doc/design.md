@@ -954,19 +954,24 @@ Run Y6 on 9d90207, with the folded sinks and the psrr bench, passed in 2714 s (4
 PASS, while a whole signoff run and runs B10 to B13 kept cores 2 to 7 busy. Run Y7 on b9c16f0,
 with the LEF, the symbol and the datasheet, the machine otherwise idle, passed in 2636 s
 (43.9 min), SIGNOFF PASS: tests 360 s (724 and 5 expected failures), spec 1496 s, faults 491 s.
+Run Y8 on 9d3e307, with the sizing split into modules, the deck runner, the judge and the
+false-root guard in every DC bench, the machine otherwise idle but for a short test run on two
+other cores, passed in 2445 s (40.7 min), SIGNOFF PASS: tests 354 s (1038 and 5 expected
+failures), spec 1353 s, faults 481 s. Its tests hold one `signoff sim` of the dac bench at sf,
+-40 C on a fresh layout, the repeat of run AR9, 27 s on 2 cores.
 
-| stage | Y6, 2 cores, machine busy | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
-|---|---|---|---|---|---|---|
-| tools, kit, `make venv` | about 17 s | about 17 s | about 17 s | 17 s | 16 s | 14 s |
-| `make test` | 354 s, 691 tests and 5 expected failures | 297 s, 673 tests and 5 expected failures | 375 s, 567 tests and 5 expected failures | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
-| `make size`, 8 tables, the equations and the report's 46 runs | about 240 s | about 240 s | about 310 s | 278 s | 173 s | 326 s |
-| `make design` | about 4 s | about 4 s | about 4 s | 4 s | 3 s | 3 s |
-| signoff: lock, rebuilt, extraction, LVS, DRC | 25 s | 31 s | 32 s | 23 s | 12 s | 37 s |
-| signoff: spec | 1612 s | 1441 s | 1536 s | 978 s | 242 s | 1183 s |
-| signoff: faults | 457 s | 412 s | 411 s | 459 s | 237 s | 595 s |
-| all | 2714 s | 2443 s | 2683 s | 1997 s | 943 s | 2329 s |
+| stage | Y8, 2 cores | Y6, 2 cores, machine busy | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
+|---|---|---|---|---|---|---|---|
+| tools, kit, `make venv` | about 17 s | about 17 s | about 17 s | about 17 s | 17 s | 16 s | 14 s |
+| `make test` | 354 s, 1038 tests and 5 expected failures | 354 s, 691 tests and 5 expected failures | 297 s, 673 tests and 5 expected failures | 375 s, 567 tests and 5 expected failures | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
+| `make size`, 8 tables, the equations and the report's 46 runs | about 210 s | about 240 s | about 240 s | about 310 s | 278 s | 173 s | 326 s |
+| `make design` | about 4 s | about 4 s | about 4 s | about 4 s | 4 s | 3 s | 3 s |
+| signoff: lock, rebuilt, extraction, LVS, DRC | 28 s | 25 s | 31 s | 32 s | 23 s | 12 s | 37 s |
+| signoff: spec | 1353 s | 1612 s | 1441 s | 1536 s | 978 s | 242 s | 1183 s |
+| signoff: faults | 481 s | 457 s | 412 s | 411 s | 459 s | 237 s | 595 s |
+| all | 2445 s | 2714 s | 2443 s | 2683 s | 1997 s | 943 s | 2329 s |
 
-The logs of Y4 to Y6 time only the tests and signoff's checks, so their first rows are the rest
+The logs of Y4 to Y6 and Y8 time only the tests and signoff's checks, so their first rows are the rest
 of the total split as in Y2.
 
 `make size` builds its eight device tables in one pool, about 20 s less on 2 cores than the five
@@ -1260,3 +1265,5 @@ header.
 - LA1: `make layout-areas` on the committed netlist and plan.
 - GR1: `signoff run signoff/bias_core.toml` with the sizing split, the deck runner, the judge
   and the guard, extracted layout, 601 s on 8 cores: SIGNOFF PASS.
+- Y8: `taskset -c 0,1 bash .ci/run` on a clean clone of 9d3e307 with an empty HOME: passed in
+  2445 s, SIGNOFF PASS.
