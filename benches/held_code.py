@@ -18,6 +18,7 @@ REFERENCE_C = 27
 NGSPICE_TIMEOUT_S = 900
 TRIM_FOLDER = "trim"
 SOLVE_OP = ROOT / "benches" / "solve_op.inc"
+NR_RAILS = ROOT / "benches" / "nr_rails.inc"
 
 
 class InputError(Exception):
@@ -121,11 +122,4 @@ def solve_op(point):
 
 def nr_inside(what):
     """Control lines that fail the run where nr left the rails anywhere in the last analysis."""
-    return [
-        "let nr_above = vecmax(v(xdut.nr) - v(vdd))",
-        "let nr_below = vecmin(v(xdut.nr))",
-        "if nr_above > 0.2 | nr_below < -0.2",
-        f'  echo "error: {what}: nr up to $&nr_above V over VDD, down to $&nr_below V, a false root of R1\'s body"',
-        "  quit 1",
-        "end",
-    ]
+    return [f'set point = "{what}"', f'.include "{NR_RAILS}"']

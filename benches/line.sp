@@ -64,12 +64,8 @@ set i12_7 = "$&x7"
 * 3 ms steps, 1/100 of the ramp
 tran 3m 300m 0 3m
 * the ramp's own operating point and steps can reach the false root too
-let nr_above = vecmax(v(xdut.nr) - v(vdd))
-let nr_below = vecmin(v(xdut.nr))
-if nr_above > 0.2 | nr_below < -0.2
-  echo "error: the ramp: nr up to $&nr_above V over VDD, down to $&nr_below V, a false root of R1's body"
-  quit 1
-end
+set point = "the ramp"
+.include $ROOT/benches/nr_rails.inc
 let line_pct_per_v = 100*(vecmax(i(vi0)) - vecmin(i(vi0)))/$i12_0/0.3
 print line_pct_per_v
 let line_pct_per_v = 100*(vecmax(i(vi1)) - vecmin(i(vi1)))/$i12_1/0.3

@@ -593,6 +593,60 @@ def test_the_include_fails_a_point_outside_the_rails(tmp_path, nr_v, passes):
     assert "solved again with gmin at 1e-15" in log and "probe_nr =" not in log
 
 
+NR_RAILS = BENCHES / "nr_rails.inc"
+
+
+def sweep_deck(peak_v):
+    """A DC sweep whose nr passes through peak_v at one point, held by the rails include."""
+    return "\n".join([
+        "* nr follows a swept source",
+        ".param vdd=1.2",
+        "VDD vdd 0 {vdd}",
+        ".subckt core top",
+        "Vnr nr 0 0",
+        "Rload top 0 1meg",
+        ".ends core",
+        "XDUT vdd core",
+        ".control",
+        f"dc v.xdut.vnr 0.1 {peak_v!r} {(peak_v - 0.1) / 4!r}",
+        'set point = "the sweep"',
+        f'.include "{NR_RAILS}"',
+        "let sweep_top = vecmax(v(xdut.nr))",
+        "print sweep_top",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@pytest.mark.parametrize("peak_v, passes", [(VDD_V + 0.201, False), (VDD_V + 0.199, True),
+                                             (-0.201, False), (-0.199, True)],
+                         ids=["above_vdd_out", "above_vdd_in", "below_vss_out", "below_vss_in"])
+def test_the_rails_include_fails_a_sweep_that_leaves_the_rails(tmp_path, peak_v, passes):
+    from sentrim import ngspice
+
+    check_environment()
+    if passes:
+        found = ngspice.run(sweep_deck(peak_v), tmp_path, NGSPICE_TIMEOUT_S)
+        assert found["sweep_top"] == pytest.approx([max(peak_v, 0.1)])
+        return
+    with pytest.raises(ngspice.RunError, match=r"exited 1: error: the sweep: nr up to"):
+        ngspice.run(sweep_deck(peak_v), tmp_path, NGSPICE_TIMEOUT_S)
+
+
+def test_both_includes_hold_the_measures_margin():
+    from sentrim import measure
+
+    margin = f"{measure.RAIL_MARGIN_V:g}"
+    for path in (SOLVE_OP, NR_RAILS):
+        text = path.read_text()
+        above = re.findall(r"(?:> v\(vdd\) \+ |nr_above > )([0-9.]+)", text)
+        below = re.findall(r"< -([0-9.]+)", text)
+        assert above and below, f"{path.name}: no bound found"
+        bounds = set(above) | set(below)
+        assert bounds == {margin}, f"{path.name}: {bounds} against {margin} V"
+
+
 def test_a_deck_without_nr_fails(tmp_path):
     from sentrim import ngspice
 

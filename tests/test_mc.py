@@ -85,11 +85,12 @@ def results(root, name="results/mc.json"):
     (["--runs", "3", "--seed", "11", "--benches", "gmr"], "sentrim mc runs deck benches"),
     (["--runs", "3", "--seed", "11", "--corner", "nokit"], "unknown corner 'nokit', the table has tt"),
     (["--runs", "3", "--seed", "11", "--temp", "hot"], "not a temperature"),
+    (["--runs", "3", "--seed", "11", "--temp", "27,85"], "--temp '27,85': one temperature in C"),
     (["--runs", "3", "--seed", "11", "--netlist", "extracted"], "run `signoff extract signoff/bias_core.toml`"),
     (["--runs", "3", "--seed", "11", "--jobs", "0"], "--jobs 0 is not a count from 1"),
     (["--seed", "11"], "--runs"),
 ], ids=["runs_0", "runs_negative", "runs_fraction", "runs_word", "seed_fraction", "seed_word", "seed_negative",
-        "bench", "command_bench", "corner", "temp", "extracted", "jobs", "no_runs"])
+        "bench", "command_bench", "corner", "temp", "two_temps", "extracted", "jobs", "no_runs"])
 def test_bad_input_exits_2_with_a_message_and_writes_nothing(project, capsys, argv, words):
     out = project / "elsewhere" / "mc.json"
     assert cli.main(["mc", *argv, "--out", str(out)]) == 2

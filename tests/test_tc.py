@@ -149,9 +149,8 @@ def test_the_deck_holds_the_code_and_sweeps():
     assert "dc temp -40 85 5" in lines and f'.include "{ROOT / "benches" / "solve_op.inc"}"' in lines
     assert 'set point = "code 19 at 27 C"' in lines
     sweep = lines.index("dc temp -40 85 5")
-    assert lines[sweep + 1:sweep + 4] == ["let nr_above = vecmax(v(xdut.nr) - v(vdd))",
-                                          "let nr_below = vecmin(v(xdut.nr))",
-                                          "if nr_above > 0.2 | nr_below < -0.2"]
+    assert lines[sweep + 1:sweep + 3] == ['set point = "the sweep"',
+                                          f'.include "{ROOT / "benches" / "nr_rails.inc"}"']
     assert lines.index(".temp 27") > lines.index('.include "/nowhere/header.spice"')
     assert tc.TEMPS_C[0] == -40 and tc.TEMPS_C[-1] == 85 and len(tc.TEMPS_C) == 26
 

@@ -43,18 +43,18 @@ def parse_names(text: str, option: str) -> list[str]:
     return names
 
 
-def parse_temps(text: str) -> list[float]:
+def parse_temps(text: str, option: str = "temps") -> list[float]:
     temps = []
     for item in text.split(","):
         try:
             value = float(item)
         except ValueError:
-            raise DeckError(f"--temps {text!r}: {item.strip()!r} is not a temperature in C") from None
+            raise DeckError(f"--{option} {text!r}: {item.strip()!r} is not a temperature in C") from None
         if not math.isfinite(value) or value < -273.15:
-            raise DeckError(f"--temps {text!r}: {item.strip()!r} is not a temperature in C")
+            raise DeckError(f"--{option} {text!r}: {item.strip()!r} is not a temperature in C")
         temps.append(value)
     if len(set(temps)) != len(temps):
-        raise DeckError(f"--temps {text!r}: a temperature given twice")
+        raise DeckError(f"--{option} {text!r}: a temperature given twice")
     return temps
 
 

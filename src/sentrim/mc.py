@@ -63,16 +63,6 @@ def parse_integer(text: str, option: str, least: int, what: str) -> int:
     return value
 
 
-def parse_temp(text: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"--temp {text!r} is not a temperature in C") from None
-    if not math.isfinite(value) or value < -273.15:
-        raise InputError(f"--temp {text!r} is not a temperature in C")
-    return value
-
-
 @dataclass(frozen=True)
 class Sample:
     bench: str
@@ -229,7 +219,12 @@ def plan(args, root: Path) -> Plan:
     if args.corner not in by_name:
         raise InputError(f"unknown corner {args.corner!r}, the table has {', '.join(by_name)}")
     corner = by_name[args.corner]
-    temp = corner.temp if args.temp is None else parse_temp(args.temp)
+    temp = corner.temp
+    if args.temp is not None:
+        temps = decks.parse_temps(args.temp, "temp")
+        if len(temps) != 1:
+            raise InputError(f"--temp {args.temp!r}: one temperature in C")
+        temp = temps[0]
     known = [bench.name for bench in config.benches]
     benches = list(BENCHES) if args.benches is None else decks.parse_names(args.benches, "benches")
     unknown = [name for name in benches if name not in known]

@@ -22,8 +22,6 @@ ROWS = CODES + 1
 # the gate nets, and R1's top, where a false root of the resistor's body shows first
 NETS = ("ng", "pg", "ncas", "pcas", "nd", "nr")
 COLUMNS = ("row", "code", *(f"out{k}" for k in range(OUTPUTS)), "vdd", *NETS)
-# a net this far outside the rails is the solver's, not the circuit's
-RAIL_MARGIN_V = 0.2
 # the repeat of code 0 must read the same die to a part in 1e9
 REPEAT_TOLERANCE = 1e-9
 
@@ -162,8 +160,8 @@ class Table:
 
 def read_table(path: Path, vdd: float) -> Table:
     """The code table that benches/trim.sp writes at the supply vdd: 32 codes and the repeat of
-    code 0. Its vdd column must read vdd within SUPPLY_TOLERANCE_V, and every net must lie within
-    RAIL_MARGIN_V of vdd's rails."""
+    code 0. Its vdd column must read vdd within measure.SUPPLY_TOLERANCE_V, and every net must lie within
+    measure.RAIL_MARGIN_V of vdd's rails."""
     try:
         vdd = measure.supply(vdd)
     except measure.SupplyError as error:
@@ -210,9 +208,9 @@ def read_table(path: Path, vdd: float) -> Table:
             excursion = measure.rail_excursion_v(row[net], vdd)
             if worst is None or excursion > worst[3]:
                 worst = (net, int(row["code"]), row[net], excursion)
-    if worst[3] > RAIL_MARGIN_V:
+    if worst[3] > measure.RAIL_MARGIN_V:
         net, code, volts, _ = worst
-        raise TrimError(f"{path}: {net} at {volts:.3f} V at code {code}, more than {RAIL_MARGIN_V} V "
+        raise TrimError(f"{path}: {net} at {volts:.3f} V at code {code}, more than {measure.RAIL_MARGIN_V} V "
                         f"outside the rails of {vdd:g} V")
     return Table(outputs[:CODES], again, worst)
 

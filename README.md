@@ -73,7 +73,7 @@ Sign-off:
 | layout writer (Magic generators, rows, guard ring, p-tap strips between the array's rows, labels) | `make design` writes `build/layout/bias_core.gds` and its abstract `build/layout/bias_core.lef`, which signoff's [[rebuilt]] holds equal to the committed `views/bias_core.lef` and its lef check to the layout |
 | `make venv`, `make tables`, `make size`, `make design`, `make test`, `make signoff`, `.ci/run` | in place |
 | deck runner and judge (`src/sentrim/decks.py`, `src/sentrim/judge.py`) | one module composes a bench's deck for a corner, temperature and sample and runs it in its own folder, for `corners`, `mc`, `trim` and the sizing report; one judges figures against a row and prints the verdict tables |
-| false-root guard (`benches/solve_op.inc`) | every bench that solves an operating point solves it through this block: where nr, the top of R1, lies more than 0.2 V outside the rails it solves again, and a point still outside fails the run (design notes, section 8) |
+| false-root guard (`benches/solve_op.inc`) | every bench that solves an operating point solves it through this block: where nr, the top of R1, lies more than 0.2 V outside the rails it solves again, and a point still outside fails the run. `benches/nr_rails.inc` fails the line bench's ramp and the tc bench's sweep where nr leaves the rails (design notes, section 8) |
 | `make layout-areas` | the layout's gate, dummy, resistor and footprint areas measured in the GDS (`scripts/layout_areas.py`) |
 | `sentrim corners` | runs the benches at corners and temperatures with headers from the kit's ngspice library, on the schematic or the extracted netlist, judges the rows and writes `results/corners.json` |
 | `sentrim trim --target 1.0u --corner ss [--netlist extracted] [--sample K --seed S]` | the trim search of one die at 27 C in the kit's ngspice library, against the exhaustive 32-code sweep; prints the code, the 8 outputs, the residual in % and in LSB; exits 1 when search and sweep disagree or the target lies outside I(0) to I(31). Sample K of seed S is the die of ngspice seed S + K - 1 |

@@ -471,8 +471,8 @@ sense_sweep. It starts each point from ngspice's default itl1 and gmin. Where nr
 0.2 V outside the rails it solves again with itl1 at 1000, then with gmin at 1e-15, and keeps the
 options that solved it for the rest of the point, since a later ac or tran solves its own
 operating point. A point still outside after both ends the run with an error line naming nr,
-which voids it in signoff and in sentrim alike. The line bench also fails where nr leaves the
-rails during its ramp. The posts of dac, trim, match and start-up bound nr by the supply the run
+which voids it in signoff and in sentrim alike. The line bench's ramp and the tc bench's
+temperature sweep fail the same way where nr leaves the rails, through `benches/nr_rails.inc`. The posts of dac, trim, match and start-up bound nr by the supply the run
 was given, not by a column of their own table, and a table whose vdd column strays more than
 1 mV from that supply fails as garbled. tests/test_dac.py repeats run AR9 on a fresh layout: code
 12 at sf, -40 C lands at nr 9.59e7 V, is solved again twice and reads 0.78074 uA with nr at
@@ -958,7 +958,7 @@ Run Y8 on 9d3e307, with the sizing split into modules, the deck runner, the judg
 false-root guard in every DC bench, the machine otherwise idle but for a short test run on two
 other cores, passed in 2445 s (40.7 min), SIGNOFF PASS: tests 354 s (1038 and 5 expected
 failures), spec 1353 s, faults 481 s. Its tests hold one `signoff sim` of the dac bench at sf,
--40 C on a fresh layout, the repeat of run AR9, 27 s on 2 cores.
+-40 C on a fresh layout, the repeat of run AR9, 27 s on 2 cores (run TD1).
 
 | stage | Y8, 2 cores | Y6, 2 cores, machine busy | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
 |---|---|---|---|---|---|---|---|
@@ -1025,7 +1025,7 @@ operating points in one process, 5.7 s alone on a core, where `reset` between co
 On 2026-12-21 (the first cut), 2026-12-22 (the sizing and the DAC), 2026-12-22 and 23 (runs N0 to
 N7, F1, F2, Q1, Q2 and Y1 to Y3, the CI budget) and 2026-12-23 (runs J1 to J7, W1, C10 and Y4, the
 trim search, K1 to K4 and Y5 to Y7, the matching, L1, the folded sinks, PS1, B8 to B13 and DS1, and
-SP1, FR1 to FR3, LA1, GR1 and Y8, the sizing split and the false-root guard), ngspice 45, on
+SP1, FR1 to FR3, LA1, GR1, TD1 and Y8, the sizing split and the false-root guard), ngspice 45, on
 this machine, an 8-core one. signoff's runs use the kit's combined library; runs C2, C8 to C10, D1
 to D5, M0, E0 to E11, J4, J5, J7, K1, K3 and Z1 to Z3 the kit's ngspice library through sentrim's
 header.
@@ -1267,3 +1267,5 @@ header.
   and the guard, extracted layout, 601 s on 8 cores: SIGNOFF PASS.
 - Y8: `taskset -c 0,1 bash .ci/run` on a clean clone of 9d3e307 with an empty HOME: passed in
   2445 s, SIGNOFF PASS.
+- TD1: `taskset -c 2,3 pytest tests/test_dac.py tests/test_layout_areas.py tests/test_benches.py
+  --durations=6` on 9d3e307.
