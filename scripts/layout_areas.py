@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from sentrim import models
 from sentrim.layout import netlist, plan as planmod
 from sentrim.layout.netlist import NetlistError
 from sentrim.layout.plan import SLOT, PlanError
@@ -21,7 +22,7 @@ URPM = (79, 20)
 # Magic writes each instance's `identify` name as GDS property 61
 NAME_PROPERTY = 61
 DUMMY = "DUMMY_"
-RESISTOR = "sky130_fd_pr__res_xhigh_po"
+RESISTOR = models.MODEL["res_xhigh_po"]
 
 
 class AreaError(ValueError):
