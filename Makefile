@@ -8,7 +8,7 @@ SENTRIM = PYTHONPATH=src $(PYTHON) -m sentrim
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all venv tables size design test signoff clean lock-copy trim-speed layout-checks mc-full datasheet layout-png layout-areas
+.PHONY: all venv tables size design test signoff clean lock-copy trim-speed layout-checks mc-full datasheet layout-png layout-areas refine-compare
 
 all: venv size design signoff
 
@@ -43,8 +43,9 @@ layout-areas: design
 tables: | $(STAMP)
 	$(SENTRIM) tables
 
-# The netlist by equations, rebuilt into build/size; signoff's [[rebuilt]] holds the committed one
-# equal to it. `sentrim size specs/bias_1u.toml` alone rewrites netlist/bias_core.spice and the report.
+# The netlist by equations and their refinement against ngspice, rebuilt into build/size; signoff's
+# [[rebuilt]] holds the committed one equal to it. `sentrim size specs/bias_1u.toml` alone rewrites
+# netlist/bias_core.spice and the report.
 size: | $(STAMP)
 	mkdir -p build/size
 	$(SENTRIM) size specs/bias_1u.toml --netlist build/size/bias_core.spice --report build/size/model_vs_sim.md
@@ -55,6 +56,11 @@ test: venv
 # Wall time of one die's 33 trim points in one ngspice process, with alterparam and reset, and a
 # process a point, run one after another. A benchmark, not a test. The seconds and ratios go into
 # build/trim_speed.json.
+# Both optimisers of the refinement on the design spec's count and seed, from the equations' design,
+# for the design notes; not part of CI. Each best figure goes into build/refine_compare/summary.json.
+refine-compare: | $(STAMP)
+	PYTHONPATH=src $(PYTHON) scripts/refine_compare.py specs/bias_1u.toml --out build/refine_compare
+
 trim-speed: | $(STAMP)
 	PYTHONPATH=src $(PYTHON) scripts/trim_speed.py
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row per finding of the plan's reviews (R1 to R25), of the project's second round (Case 1 and
+One row per finding of the plan's reviews (R1 to R29), of the project's second round (Case 1 and
 Case 2), of the work since (K1 and K2) and of the fresh review of the start-up pull-down MSTP,
 made by reading after MSTP was built (M1 to M8). A finding is closed only by the test or run in its last
 column. Runs are named as in the design notes (section Runs). Severity: high, a row could pass on
@@ -343,3 +343,47 @@ clarity.
      - None: MSTP adds a device to each mismatch draw, which the sizing report shows too (run
        Z3c); the nominal dnl move is not explained.
      - Owed: the dac bench at ss_rhigh, 27 C on efd5197 with MSTP's gate tied to VSS. Open.
+   * - R26
+     - A factor-of-2 range takes lengths past the 20 um that the combined library models and
+       widths into the unjoined bins between 0.42 and 0.84 um, where the two libraries differ by up
+       to 70 mV in VGS; a landing with margins in the kit's ngspice library alone can lose them in
+       signoff's.
+     - high
+     - ``bounds`` clips each of the 12 variables to its factor of 2, lvt L to the tables' 20 um, W
+       to 0.84 um and up, the bias devices to 1 um and up, on the 5 nm grid. The headroom
+       constraint asks each device's margin plus the libraries' measured difference at ss and sf,
+       -40 C, 1.1 V (runs RF0 and RF1). A varied size on a bin edge of the kit's models moves one
+       grid step, since MBP2 at L 8 um ran another bin as a deck parameter than as a literal.
+     - tests/test_refine.py: the ranges, 300 random candidates with no rule broken, a device at L
+       20.05 um, W 0.6 um, a bias device at 0.9 um and a size off the grid each caught.
+       tests/test_refinement_runs.py holds a refined netlist to the rules. Run RF8, the whole
+       sign-off on the refined layout. Closed.
+   * - R27
+     - Sessions on one loaded libngspice share one circuit, so one corner can read another's
+       figures with no error.
+     - high
+     - One ``ngspice -p`` process a corner, each in its own folder (src/sentrim/session.py). Every
+       point reads a corner mark source in the circuit and the analysis temperature, and the
+       session checks both.
+     - tests/test_session.py: two sessions at once each read their own corner and figures, the
+       model-load count, A then B then A within 1e-9, a dead, silent or garbled session failing
+       with its corner named, a false root read as such. Run RF5: 6 model loads for 6 corners.
+       Closed.
+   * - R28
+     - Unpinned numpy and scipy move a refinement that stops at a count, and [[rebuilt]] fails
+       with no change in the repository.
+     - high
+     - pyproject pins numpy 2.4.6, scipy 1.17.1 and optuna 5.1.0; the netlist's header names them;
+       ``sentrim size`` exits 2 under any other release.
+     - tests/test_refinement_runs.py: the pins against src/sentrim/size/versions.py, the refusal
+       for each package, two small refinements with equal netlists. [[rebuilt]] in CI (run Y9).
+       Closed.
+   * - R29
+     - An evaluation costs more than the plan's bare loop, so 400 of them would take ``make size``
+       past 10 minutes on 2 cores; a Verilog-A fit in ``make design`` would load every fault's build.
+     - medium
+     - The count, 150, is set from one evaluation timed on 2 cores (run RF7), and each session
+       drops its plots after every point, which kept a session 30 % faster over 400 points. The
+       Verilog-A view is not built yet (signoff/pending).
+     - The CI budget table's lines for the refinement and ``make size`` on 2 cores (run Y9).
+       Open for the Verilog-A view's line.

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from sentrim.layout import build, netlist, plan as planmod, route
+from sentrim.layout import build, devices, netlist, plan as planmod, route
+from sentrim.layout.devices import Footprint
 from sentrim.layout.netlist import NetlistError
 from sentrim.layout.plan import PlanError
 
@@ -88,6 +89,8 @@ def test_broken_netlist_is_refused(text, message):
      "[[row]]\nname = 'three'\ngroup = 'pair'\ndevices = ['XC']\n", r"must follow one another"),
     ("[[row]]\nname = 'one'\ngroup = 'pair'\ndevices = ['XA']\n[[row]]\nname = 'two'\ngroup = 'pair'\n"
      "column = 1\ndevices = ['XB']\n", r"must follow one another in one column"),
+    ("[[row]]\nname = 'one'\ndevices = ['XA']\noverhang = 1\n", r"overhang must be true or false"),
+    ("[[row]]\nname = 'one'\ngroup = 'pair'\noverhang = true\ndevices = ['XA']\n", r"does not overhang"),
 ])
 def test_broken_plan_is_refused(text, message):
     with pytest.raises(PlanError, match=message):
@@ -132,6 +135,80 @@ def test_a_track_is_at_least_a_micron_long():
     assert route._span([5.0]) == (4.5, 5.5)
     assert route._span([5.0, 5.5]) == (4.75, 5.75)
     assert route._span([5.0, 7.0]) == (4.8, 7.2)
+
+
+# ---- a row that overhangs ----
+
+TWO_COLUMNS = """* two columns and a resistor
+.subckt cell VSS OUT
+XA OUT g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XB g g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XC OUT g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD g g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XR OUT VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l={length}
+.ends cell
+"""
+TWO_COLUMNS_PLAN = """[[row]]
+name = "pair"
+devices = ["XA", "XB"]
+
+[[row]]
+name = "upper"
+devices = ["XD"]
+
+[[row]]
+name = "single"
+column = 1
+devices = ["XC"]
+
+[[row]]
+name = "resistor"
+column = 1
+overhang = true
+devices = ["XR"]
+"""
+
+
+def footprint(device):
+    """A stand-in for pass 1's drawn cell: a transistor 6 x 4 um, a resistor 2 um longer than its body."""
+    kind = devices.kind_of(device, guard=True)
+    if kind.mos:
+        return Footprint(kind, (-3.0, -2.0, 3.0, 2.0),
+                         {"d": (-1.5, 0.0), "s": (1.5, 0.0), "g": (0.0, 1.0), "b": (-2.5, 1.8)})
+    half = device.l / 2
+    return Footprint(kind, (-half - 1, -1.5, half + 1, 1.5),
+                     {"r0": (-half, 0.0), "r1": (half, 0.0), "b": (0.0, 1.3)})
+
+
+def routed(length, monkeypatch):
+    monkeypatch.setattr(route, "LABELLED_NETS", ())
+    subckt = netlist.parse(TWO_COLUMNS.format(length=length), "two.spice")
+    plan = planmod.parse(TWO_COLUMNS_PLAN, "two.toml")
+    planmod.check(plan, subckt)
+    prints = {name: footprint(device) for name, device in subckt.devices.items()}
+    drawing = route.route(plan, subckt, prints, lambda name, in_array: name)
+    boxes = {p.name: (p.x + p.footprint.bbox[0], p.y + p.footprint.bbox[1],
+                      p.x + p.footprint.bbox[2], p.y + p.footprint.bbox[3]) for p in drawing.instances}
+    return boxes, drawing
+
+
+# column 0 holds XA and XB, 12.6 um with their gap, under XD, and column 1 from 15.6 um holds
+# XC alone, 6 um
+@pytest.mark.parametrize("length, left, right", [(2, 15.6, 19.6), (10, 9.6, 21.6), (30, 0.0, 32.0)],
+                         ids=["within-its-column", "over-column-0", "longer-than-both"])
+def test_an_overhanging_row_reaches_left_over_the_columns_before_it(monkeypatch, length, left, right):
+    boxes, drawing = routed(length, monkeypatch)
+    x0, y0, x1, _ = boxes["XR"]
+    assert (x0, x1) == pytest.approx((left, right))
+    assert drawing.bbox[2] == pytest.approx(max(right, 21.6), abs=0.5)
+    below = [box for name, box in boxes.items() if name != "XR" and box[0] < x1 and box[2] > x0]
+    assert below and all(box[3] + route.CHANNEL_MARGIN < y0 for box in below)
+
+
+def test_an_overhanging_row_within_its_column_stands_on_that_column_alone(monkeypatch):
+    within, _ = routed(2, monkeypatch)
+    over, _ = routed(10, monkeypatch)
+    assert within["XC"][3] < within["XR"][1] < within["XD"][3] < over["XR"][1]
 
 
 def test_missing_files_are_refused(tmp_path):

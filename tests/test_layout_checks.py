@@ -1,4 +1,5 @@
-"""The KLayout checks of the layout, on the committed netlist's layout and on copies of it with faults."""
+"""The KLayout checks of the layout: on the committed netlist's layout, on copies of it with faults, and on
+layouts of the sizes the refinement may reach."""
 import re
 import shutil
 from pathlib import Path
@@ -150,8 +151,13 @@ def plan_copy(folder, old, new):
 
 def swapped_plan(folder, first, second):
     text = PLAN.read_text()
-    assert text.count(f'"{first}"') == text.count(f'"{second}"') == 1
-    text = text.replace(f'"{first}"', '"SWAPPED"').replace(f'"{second}"', f'"{first}"')
+
+    # a row's dummy names a size, which stays
+    def placed(name):
+        return re.compile(f'(?<!dummy = )"{name}"')
+
+    assert len(placed(first).findall(text)) == len(placed(second).findall(text)) == 1
+    text = placed(second).sub(f'"{first}"', placed(first).sub('"SWAPPED"', text))
     path = folder / "plan.toml"
     path.write_text(text.replace('"SWAPPED"', f'"{second}"'))
     return path
@@ -499,7 +505,7 @@ def test_dummy_of_the_wrong_size_fails(committed, tmp_path, row, end, other):
     gds = edited(committed, tmp_path, change)
     wrong = checks.load(gds, PLAN, NETLIST).named[dummy.name].cell
     dummies = results(gds)["dummies"]
-    size = "XMD_0" if row.startswith("sinks") else "XMU4_0A"
+    size = "XMS0_0" if row.startswith("sinks") else "XMU4_0A"
     assert not dummies.passed
     assert dummies.figures["failed"] == [f"{row}: {dummy.name} at the {end} end is a {wrong}, "
                                          f"not a {dummy.cell} of {size}'s size"]
@@ -538,6 +544,100 @@ def test_row_of_dummies_missing_from_the_layout_fails(committed, tmp_path):
     assert found["dummies"].figures["failed"] == ["dac_0: no instance found"]
     assert found["ring"].details == ["dac: no instance found for row(s) dac_0"]
     assert not found["dummies"].passed and not found["ring"].passed
+
+
+# ---- the refinement's extreme sizes ----
+
+# Test cases of the sizes the refinement may reach, each at most twice or half today's: (w, l) by
+# instance, or by the stem of a device's fingers, None where today's size stays.
+EXTREMES = {
+    "narrow_diode": {"XMD_": (2.9, None), "XR1": (None, 300), "XM1": (1.8, 15), "XM2_": (1.8, 15),
+                     "XM3": (10, 18.5), "XM4": (10, 18.5), "XMBP2": (8.0, 10), "XMO_": (15, None)},
+    "wide_diode": {"XMD_": (5.2, None), "XR1": (None, 100), "XM1": (3.6, 6), "XM2_": (3.6, 6),
+                   "XM3": (20, 9), "XM4": (20, 9), "XMBP2": (5, 8.5), "XMO_": (7, None)},
+    "doubled": {"XMD_": (7.8, None), "XR1": (None, 331.39), "XM1": (5.1, 21), "XM2_": (5.1, 21),
+                "XM3": (28.6, 26.2), "XM4": (28.6, 26.2), "XMBN1": (None, 16.5), "XMBP2": (17.5, 16),
+                "XMBN2_": (2.3, 24), "XMO_": (20.3, None)},
+    "halved_but_the_resistor": {"XMD_": (1.95, None), "XR1": (None, 331.39), "XM1": (1.275, 5.25),
+                                "XM2_": (1.275, 5.25), "XM3": (7.15, 6.55), "XM4": (7.15, 6.55),
+                                "XMBN1": (None, 4.125), "XMBP2": (4.375, 4), "XMBN2_": (0.575, 6),
+                                "XMO_": (5.075, None)},
+}
+SINK_ROWS = [f"sinks_{k}" for k in range(1, 5)]
+
+
+def resized(sizes):
+    lines = []
+    for line in NETLIST.read_text().splitlines(keepends=True):
+        name = line.split(" ", 1)[0]
+        for stem, (w, l) in sizes.items():
+            if name == stem or (stem.endswith("_") and re.fullmatch(re.escape(stem) + r"\d+", name)):
+                if w is not None:
+                    line = re.sub(r" w=\S+", f" w={w:g}", line)
+                if l is not None:
+                    line = re.sub(r" l=\S+", f" l={l:g}", line)
+        lines.append(line)
+    return "".join(lines)
+
+
+@pytest.fixture(scope="module", params=list(EXTREMES))
+def extreme(request, tmp_path_factory):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH: the layout writer needs it")
+    folder = tmp_path_factory.mktemp(request.param)
+    path = folder / "bias_core.spice"
+    path.write_text(resized(EXTREMES[request.param]))
+    return path, build.build(path, PLAN, folder / "layout")
+
+
+def test_extreme_sizes_are_the_ones_asked(extreme):
+    path, _ = extreme
+    devices = checks.netlist.read(path).devices
+    today = checks.netlist.read(NETLIST).devices
+    assert devices["XMD_0"].w != devices["XMS0_0"].w == today["XMS0_0"].w
+    assert devices["XMD_3"].l == devices["XMS7_3"].l
+    assert all(0.5 <= devices[name].params[key] / today[name].params[key] <= 2
+               for name in today for key in ("w", "l"))
+
+
+def test_extreme_sizes_pass_every_check(extreme):
+    path, gds = extreme
+    design = checks.load(gds, PLAN, path)
+    found = {r.name: r for r in checks.run(design)}
+    assert [name for name, r in found.items() if not r.passed] == []
+    # the diode, narrower or wider than a sink, is held to the sinks' centroid
+    assert found["centroids"].figures["XMD"]["array"] == "sinks"
+    assert sorted(found["dummies"].figures["rows"]) == sorted(DUMMY_ROWS)
+    sink = design.named["XMS0_0"].cell
+    assert {design.named[f"DUMMY_{end}_{row}"].cell for row in SINK_ROWS for end in "LR"} == {sink}
+    assert design.named["XMD_0"].cell != sink
+
+
+def test_extreme_sizes_keep_the_resistor_within_the_columns(extreme):
+    path, gds = extreme
+    design = checks.load(gds, PLAN, path)
+    resistor = design.named["XR1"].box
+    others = [i.box for i in design.instances if i.name != "XR1"]
+    # column 1 ends at the DAC's ring or at its widest row
+    right = max(checks.check_ring(design).figures["dac"]["tap"][2], *(box[2] for box in others))
+    assert 0 <= resistor[0] and resistor[2] <= right + checks.SLACK
+    assert all(box[3] < resistor[1] for box in others if box[0] < resistor[2] and box[2] > resistor[0])
+
+
+def test_sink_rows_with_the_diodes_dummies_fail_when_the_diode_is_no_sink(extreme, tmp_path):
+    path, _ = extreme
+    text = PLAN.read_text()
+    assert text.count('dummy = "XMS0_0"') == len(SINK_ROWS)
+    plan = tmp_path / "plan.toml"
+    plan.write_text(text.replace('dummy = "XMS0_0"', 'dummy = "XMD_0"'))
+    design = checks.load(build.build(path, plan, tmp_path / "layout"), plan, path)
+    dummies = checks.check_dummies(design)
+    diode, sinks = design.named["XMD_0"].cell, design.named["XMS0_0"].cell
+    ends = {row.name: (row.placed[0], row.placed[-1]) for row in design.plan.rows if row.name in SINK_ROWS}
+    assert not dummies.passed
+    assert dummies.figures["failed"] == [
+        f"{row}: DUMMY_{end[0].upper()}_{row} at the {end} end is a {diode}, not a {sinks} of the size "
+        f"of {beside} beside it" for row in SINK_ROWS for end, beside in zip(("left", "right"), ends[row])]
 
 
 # ---- inputs ----

@@ -165,8 +165,16 @@ def committed_design():
                   msc=device("XMSC0_0", 2))
 
 
+def refinement_lines():
+    """The committed header's two lines on the refinement, as the command wrote them."""
+    lines = [line[2:] for line in NETLIST.read_text().splitlines() if line.startswith("* ")]
+    first = next(index for index, line in enumerate(lines) if line.startswith("Refined against ngspice"))
+    return lines[first:first + 2]
+
+
 def test_the_writer_gives_back_the_committed_netlist():
-    assert header.netlist_text(committed_design(), Path("specs/bias_1u.toml")) == NETLIST.read_text()
+    assert header.netlist_text(committed_design(), Path("specs/bias_1u.toml"), refinement_lines()) \
+        == NETLIST.read_text()
 
 
 def test_a_resistor_in_segments_is_written_in_series():
@@ -193,9 +201,17 @@ def test_the_netlist_keeps_the_ports_and_the_layouts_names():
     assert placed == instances
 
 
-def test_the_writer_refuses_an_output_diode_unlike_a_sink():
+def test_the_writer_takes_an_output_diode_of_its_own_width():
     design = committed_design()
     design.md = Device(design.md.device, design.md.w + 0.05, design.md.l, design.md.count)
+    assert f"w={design.md.w:g} l={design.md.l:g}" in netlist.write(design, [])
+
+
+@pytest.mark.parametrize("change", [dict(l=0.05), dict(count=1)])
+def test_the_writer_refuses_an_output_diode_unlike_a_sink(change):
+    design = committed_design()
+    design.md = Device(design.md.device, design.md.w, design.md.l + change.get("l", 0),
+                       design.md.count + change.get("count", 0))
     with pytest.raises(DesignError, match="output diode"):
         netlist.write(design, [])
 

@@ -2,15 +2,18 @@
 
 import os
 import random
+import re
 import shutil
+import stat
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from sentrim import trim
+from sentrim import decks, ngspice, session, spec, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
@@ -351,9 +354,12 @@ def test_post_fails_without_a_supply(tmp_path, supply):
 
 # ---- `sentrim trim` ----
 
-def sentrim(*args, cwd=ROOT):
+def sentrim(*args, cwd=ROOT, path=None, **settings):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env["PYTHONPATH"] = str(ROOT / "src")
+    if path is not None:
+        env["PATH"] = f"{path}{os.pathsep}{env['PATH']}"
+    env.update(settings)
     return subprocess.run([sys.executable, "-m", "sentrim", "trim", *args], cwd=cwd, env=env,
                           capture_output=True, text=True, timeout=600)
 
@@ -392,16 +398,37 @@ def test_an_extracted_netlist_that_is_not_there_exits_2(tmp_path):
     assert done.returncode == 2 and "signoff extract" in done.stderr
 
 
+# the die of the fixture table, where the session and the table part most
+DIE_CORNER, DIE_SEED = "tt", 11
+
+
+def table_run(folder):
+    """benches/trim.sp in one ngspice process on the die of DIE_CORNER and DIE_SEED, as signoff's
+    trim bench reads it."""
+    corner = spec.load(ROOT / trim.CONFIG, ROOT).corner(DIE_CORNER)
+    _, text, _, _ = decks.choose_netlist(ROOT, "schematic")
+    folder.mkdir(parents=True)
+    netlist = folder / "bias_core.spice"
+    netlist.write_text(text)
+    deck = trim.deck(ROOT, ngspice.header(corner, trim.TEMP_C, seed=DIE_SEED), netlist, corner)
+    return trim.run(deck, folder, trim.TIMEOUT_S, temp_c=trim.TEMP_C, vdd=corner.vdd)
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
         pytest.fail("PDK_ROOT and ngspice are needed to run `sentrim trim`", pytrace=False)
     work = tmp_path_factory.mktemp("trim")
     cases = {"ss": ["--target", "1.0u", "--corner", "ss"],
-             "above_range": ["--target", "2u", "--corner", "ss"]}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+             "above_range": ["--target", "2u", "--corner", "ss"],
+             "die": ["--target", "1.0u", "--corner", DIE_CORNER, "--seed", str(DIE_SEED)]}
+    with ThreadPoolExecutor(max_workers=4) as pool:
         done = {name: pool.submit(sentrim, *args, "--work", str(work / name)) for name, args in cases.items()}
-        return {name: future.result() for name, future in done.items()}
+        table = pool.submit(table_run, work / "table")
+        found = {name: future.result() for name, future in done.items()}
+        found["table"] = table.result()
+        found["work"] = work
+        return found
 
 
 def test_sentrim_trim_at_ss_agrees_with_its_sweep(runs):
@@ -417,3 +444,103 @@ def test_a_target_past_the_range_exits_1_naming_the_end_code(runs):
     done = runs["above_range"]
     assert done.returncode == 1
     assert "end code 31" in done.stdout and "short by +" in done.stdout
+
+
+SEARCH_RE = re.compile(r"^\s*search\s+code (\d+) after (\d+) points \(([\d ]+)\)", re.MULTILINE)
+SWEEP_RE = re.compile(r"^\s*sweep\s+code (\d+) after (\d+) points", re.MULTILINE)
+
+
+def test_sentrim_trim_prints_both_codes_and_their_points(runs):
+    done = runs["ss"]
+    assert done.returncode == 0, done.stderr
+    search = SEARCH_RE.search(done.stdout)
+    sweep = SWEEP_RE.search(done.stdout)
+    assert search and sweep, done.stdout
+    assert search.group(1) == sweep.group(1) and int(search.group(2)) in (5, 6)
+    assert int(sweep.group(2)) == trim.CODES
+
+
+def test_the_adaptive_code_equals_the_table_code_on_one_die(runs):
+    done, table = runs["die"], runs["table"]
+    assert done.returncode == 0, done.stderr
+    found = SEARCH_RE.search(done.stdout)
+    assert found, done.stdout
+    code, count = int(found.group(1)), int(found.group(2))
+    points = [int(word) for word in found.group(3).split()]
+    assert code == table.code == table.sweep_code
+    assert count == len(points) <= trim.SEARCH_POINTS
+    # the same path as the search on the table's means
+    assert tuple(points) == table.search.points
+    folder = runs["work"] / "die" / f"{DIE_CORNER}_schematic_seed{DIE_SEED}"
+    assert session.model_loads(folder) == 1
+    asked = re.findall(r'set point = ".*, code (\d+)"', (folder / session.LOG).read_text())
+    assert [int(word) for word in asked] == points + list(range(trim.CODES))
+    rows = [line.split() for line in (folder / trim.POINTS).read_text().splitlines()[1:]]
+    searched = {int(row[2]): float(row[3]) for row in rows if row[0] == "search"}
+    assert list(searched) == points
+    # At codes 8, 12 and 15 the session and the table converge up to 2 parts in 1e6 apart, within
+    # the solver's tolerance and a ten-thousandth of an LSB.
+    for point, mean in searched.items():
+        assert mean == pytest.approx(table.means[point], rel=1e-5), f"code {point}"
+
+
+def test_the_session_deck_drops_the_control_block_and_marks_its_corner():
+    text = "* bench\nVDD vdd 0 1.2\n.control\nop\n.endc\n.end\n"
+    found = trim.session_deck(text, 3).splitlines()
+    assert found == ["* bench", "VDD vdd 0 1.2", session.corner_line(3), ".end"]
+    for broken in ("* bench\nVDD vdd 0 1.2\n.end\n", "* bench\n.control\nop\n.end\n",
+                   "* bench\n.control\n.endc\n"):
+        with pytest.raises(trim.TrimError):
+            trim.session_deck(broken, 3)
+
+
+# A stand-in for `ngspice -p` that loads no kit. It answers the session's commands until its case
+# makes it fail.
+FAKE_SESSION = textwrap.dedent("""\
+    #!{python}
+    import os, re, sys
+    case = os.environ["FAKE_NGSPICE"]
+    index = re.search(r"^VCORNER corner_mark 0 (\\d+)", open("run.sp").read(), re.M).group(1)
+    values, points = {{}}, 0
+    for line in sys.stdin:
+        line = line.strip()
+        if line.startswith("source "):
+            print("Note: Compatibility modes selected: hs a")
+        elif line.startswith("echo @@sentrim"):
+            print(line[5:])
+        elif line.startswith("alter vdd dc="):
+            values["point_vdd"] = line.split("=")[1]
+        elif line.startswith("set point"):
+            points += 1
+            if case == "dies" and points == 3:
+                sys.exit(3)
+            print("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")
+        elif line.startswith("print "):
+            name = line.split()[1]
+            value = values.get(name, "1e-06" if name.startswith("out") else "0.5")
+            value = index if name == "point_corner" else value
+            if case == "garbage":
+                print(f"{{name}} = #{{value}}@")
+            elif case != "silent":
+                print(f"{{name}} = {{value}}")
+        elif line == "quit":
+            break
+        sys.stdout.flush()
+""")
+
+
+@pytest.mark.parametrize("case, why", [("garbage", "does not parse"), ("silent", "printed no value"),
+                                       ("dies", "ngspice died")])
+def test_a_session_that_fails_exits_1_naming_the_corner(tmp_path, case, why):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is needed for the session's header", pytrace=False)
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text(FAKE_SESSION.format(python=sys.executable))
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    done = sentrim("--target", "1.0u", "--corner", "ss", "--work", str(tmp_path / "work"), path=bin_folder,
+                   FAKE_NGSPICE=case)
+    assert done.returncode == 1, (done.stdout, done.stderr)
+    assert "corner ss" in done.stderr and why in done.stderr, done.stderr
+    assert "search  code" not in done.stdout

@@ -42,6 +42,8 @@ class Device:
     w: float
     l: float
     count: int = 1
+    # parameter names for W and L in a session's deck, which alterparam sets
+    names: tuple[str | None, str | None] = field(default=(None, None), compare=False)
 
     def __post_init__(self):
         if self.device not in models.MODEL:
@@ -53,7 +55,9 @@ class Device:
                 raise DesignError(f"{self.device}: size {value!r} um is not a positive length")
 
     def line(self, name: str, nets: str) -> str:
-        return f"{name} {nets} {models.MODEL[self.device]} w={size_text(self.w)} l={size_text(self.l)}"
+        w, l = ("{" + given + "}" if given else size_text(value)
+                for given, value in zip(self.names, (self.w, self.l)))
+        return f"{name} {nets} {models.MODEL[self.device]} w={w} l={l}"
 
 
 @dataclass
@@ -89,8 +93,8 @@ class Design:
     def check(self) -> None:
         if self.m2.w != self.m1.w or self.m2.l != self.m1.l:
             raise DesignError("M2's fingers must be the size of M1")
-        if self.md.w != self.ms.w or self.md.l != self.ms.l or self.md.count != self.ms.count:
-            raise DesignError("the output diode must be one sink")
+        if self.md.l != self.ms.l or self.md.count != self.ms.count:
+            raise DesignError("the output diode must have a sink's length and fingers")
         if self.mbn2.count != 2:
             raise DesignError("MBN2 is two devices in series")
         if self.unit.count != 1 or self.switch.count != 1:

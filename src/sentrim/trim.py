@@ -5,11 +5,13 @@ from __future__ import annotations
 import math
 import re
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
 
 from sentrim import decks, measure, ngspice, spec
+from sentrim.session import Point, Session, SessionError, corner_line
 
 BITS = 5
 CODES = 1 << BITS
@@ -238,6 +240,135 @@ def run(deck_text: str, folder: Path, timeout_s: float, target: float = TARGET_A
     return trim_table(Path(folder) / TABLE, vdd, target)
 
 
+# ---- one die in one ngspice session ----
+
+SEARCH_POINTS = 6
+POINTS = "trim_points.txt"
+# one command of the session, a point or the load
+SESSION_TIMEOUT_S = 120
+READS = (*((f"out{k}", f"i(vi{k})") for k in range(OUTPUTS)),
+         *((f"net_{net}", f"v(xdut.{net})") for net in NETS))
+
+
+def session_deck(deck_text: str, index: int) -> str:
+    """The trim deck without its control block, marked with the session's corner index."""
+    out, inside, blocks, ends = [], False, 0, 0
+    for line in deck_text.splitlines():
+        word = line.strip().lower()
+        if word == ".control":
+            inside, blocks = True, blocks + 1
+        elif word == ".endc":
+            inside = False
+        elif not inside:
+            if word == ".end":
+                out.append(corner_line(index))
+                ends += 1
+            out.append(line)
+    if blocks != 1 or inside or ends != 1:
+        raise TrimError(f"the trim deck has {blocks} control blocks and {ends} .end lines, expected one each")
+    return "\n".join(out) + "\n"
+
+
+@dataclass(frozen=True)
+class Read:
+    phase: str
+    code: int
+    outputs: tuple[float, ...]
+    nets: dict[str, float]
+
+    @property
+    def mean(self) -> float:
+        return sum(self.outputs) / len(self.outputs)
+
+
+@dataclass(frozen=True)
+class Die:
+    """One die trimmed in one session: the search's reads one at a time, then the sweep's."""
+    found: Trim
+    reads: tuple[Read, ...]
+    load_s: float
+    search_s: float
+    sweep_s: float
+    folder: Path
+
+    @property
+    def search_points(self) -> int:
+        return sum(read.phase == "search" for read in self.reads)
+
+    @property
+    def sweep_points(self) -> int:
+        return sum(read.phase == "sweep" for read in self.reads)
+
+
+def _check_rails(reads: Sequence[Read], vdd: float, where: str) -> None:
+    net, code, volts, excursion = max(((net, read.code, volts, measure.rail_excursion_v(volts, vdd))
+                                       for read in reads for net, volts in read.nets.items()),
+                                      key=lambda item: item[3])
+    if excursion > measure.RAIL_MARGIN_V:
+        raise TrimError(f"{where}: {net} at {volts:.3f} V at code {code}, more than {measure.RAIL_MARGIN_V} V "
+                        f"outside the rails of {vdd:g} V")
+
+
+def _check_repeats(searched: Sequence[Read], swept: Sequence[Read], where: str) -> None:
+    for first in searched:
+        again = swept[first.code]
+        for k, (a, b) in enumerate(zip(first.outputs, again.outputs)):
+            if abs(b - a) > REPEAT_TOLERANCE * max(abs(a), abs(b)):
+                raise TrimError(f"{where}: IOUT{k} at code {first.code} read {a:.9e} A in the search, then "
+                                f"{b:.9e} A in the sweep: not one die")
+
+
+def _write_points(path: Path, reads: Sequence[Read]) -> None:
+    lines = ["phase step code mean nr"]
+    step = {"search": 0, "sweep": 0}
+    for read in reads:
+        step[read.phase] += 1
+        lines.append(f"{read.phase} {step[read.phase]} {read.code} {read.mean:.10e} {read.nets['nr']:.6f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_session(deck_text: str, corner: str, index: int, folder: Path, target: float = TARGET_A,
+                temp_c: float = 27.0, *, vdd: float, timeout_s: float = SESSION_TIMEOUT_S) -> Die:
+    """One session loads the die once. The search reads its codes one at a time, each chosen from
+    the points before it, then the sweep reads all 32 codes in the same session."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / POINTS).unlink(missing_ok=True)
+    reads: list[Read] = []
+
+    def take(phase: str, code: int) -> Read:
+        values = session.point(Point(temp_c, vdd, code, READS)).values
+        point = Read(phase, code, tuple(values[f"out{k}"] for k in range(OUTPUTS)),
+                     {net: values[f"net_{net}"] for net in NETS})
+        reads.append(point)
+        return point
+
+    def mean_at(code: int) -> float:
+        if sum(read.phase == "search" for read in reads) >= SEARCH_POINTS:
+            raise TrimError(f"corner {corner}: the search asked for code {code} after {SEARCH_POINTS} points")
+        return take("search", code).mean
+
+    started = time.monotonic()
+    session = Session(corner, index, folder, deck_text, timeout_s)
+    try:
+        loaded = time.monotonic()
+        searched = search(mean_at, target)
+        searched_at = time.monotonic()
+        swept = [take("sweep", code) for code in range(CODES)]
+        swept_at = time.monotonic()
+    finally:
+        session.close()
+    _write_points(folder / POINTS, reads)
+    where = f"corner {corner}, {folder / POINTS}"
+    outputs = tuple(read.outputs for read in swept)
+    _finite([value for row in outputs for value in row] + [target], where)
+    _check_rails(reads, vdd, where)
+    _check_repeats([read for read in reads if read.phase == "search"], swept, where)
+    means = [sum(row) / len(row) for row in outputs]
+    found = Trim(target, outputs, searched, sweep(means, target))
+    return Die(found, tuple(reads), loaded - started, searched_at - loaded, swept_at - searched_at, folder)
+
+
 # ---- `sentrim trim` ----
 
 CONFIG = "signoff/bias_core.toml"
@@ -281,6 +412,7 @@ def add_arguments(parser) -> None:
 class Request:
     target: float
     corner: object
+    index: int
     netlist_kind: str
     source: Path
     netlist_text: str
@@ -307,19 +439,23 @@ def request(args, root: Path) -> Request:
     seed = None if args.seed is None else args.seed + sample - 1
     source, text, _, notes = decks.choose_netlist(Path(root), args.netlist)
     tag = f"{corner.name}_{args.netlist}" + ("" if seed is None else f"_seed{seed}")
-    return Request(target, corner, args.netlist, source, text, tuple(notes), seed, sample,
-                   Path(root) / args.work / tag)
+    return Request(target, corner, names.index(corner.name), args.netlist, source, text, tuple(notes), seed,
+                   sample, Path(root) / args.work / tag)
 
 
-def report(found: Trim, req: Request) -> tuple[str, int]:
-    die = "nominal die" if req.seed is None else f"mismatch sample {req.sample}, ngspice seed {req.seed}"
+def report(die: Die, req: Request) -> tuple[str, int]:
+    found = die.found
+    sample = "nominal die" if req.seed is None else f"mismatch sample {req.sample}, ngspice seed {req.seed}"
     ua = 1e6
     outputs = " ".join(f"{ua * value:.4f}" for value in found.outputs[found.code])
     lines = [
         f"sentrim trim: corner {req.corner.name}, {TEMP_C:g} C, {req.netlist_kind} netlist, "
-        f"kit ngspice library, {die}, target {ua * req.target:.4f} uA",
-        f"  search  code {found.code} after {len(found.search.points)} points "
-        f"({' '.join(str(code) for code in found.search.points)})",
+        f"kit ngspice library, {sample}, target {ua * req.target:.4f} uA",
+        f"  session models loaded once in {die.load_s:.2f} s, {die.search_points + die.sweep_points} points, "
+        f"{die.folder / POINTS}",
+        f"  search  code {found.code} after {die.search_points} points "
+        f"({' '.join(str(code) for code in found.search.points)}), each read before the next, "
+        f"{die.search_s:.2f} s",
         f"  outputs IOUT0 to IOUT7 at code {found.code}: {outputs} uA",
     ]
     lsb = found.residual_lsb
@@ -327,10 +463,11 @@ def report(found: Trim, req: Request) -> tuple[str, int]:
                 else f"no LSB, I(31) {ua * found.means[-1]:.4f} uA is not above I(0) {ua * found.means[0]:.4f} uA")
     lines.append(f"  mean    {ua * found.mean:.4f} uA, residual {found.residual_pct:+.3f} % ({lsb_text})")
     status = OK
+    swept = f"  sweep   code {found.sweep_code} after {die.sweep_points} points, {die.sweep_s:.2f} s"
     if found.code_diff == 0:
-        lines.append(f"  sweep   code {found.sweep_code}: agrees")
+        lines.append(f"{swept}: agrees")
     else:
-        lines.append(f"  sweep   code {found.sweep_code}: DISAGREES, code_diff {found.code_diff:+d}")
+        lines.append(f"{swept}: DISAGREES, code_diff {found.code_diff:+d}")
         status = FAILED
     end = found.end
     if end is not None:
@@ -352,16 +489,16 @@ def main(args) -> int:
         req.folder.mkdir(parents=True, exist_ok=True)
         netlist = req.folder / "bias_core.spice"
         netlist.write_text(req.netlist_text)
-        text = deck(root, header_text, netlist, req.corner)
+        text = session_deck(deck(root, header_text, netlist, req.corner), req.index)
     except (InputError, TrimError, spec.SpecError, decks.DeckError, ngspice.HeaderError,
             ngspice.NetlistError) as error:
         print(f"sentrim trim: {error}", file=sys.stderr)
         return BAD_INPUT
     try:
-        found = run(text, req.folder, TIMEOUT_S, req.target, TEMP_C, vdd=req.corner.vdd)
-    except (ngspice.RunError, TrimError) as error:
+        die = run_session(text, req.corner.name, req.index, req.folder, req.target, TEMP_C, vdd=req.corner.vdd)
+    except (SessionError, TrimError) as error:
         print(f"sentrim trim: {error}", file=sys.stderr)
         return FAILED
-    text, status = report(found, req)
+    text, status = report(die, req)
     print(text)
     return status

@@ -18,7 +18,7 @@ for k in found:
     if "sky130_fd_pr__res_xhigh_po" not in line or match is None:
         sys.exit(f"res_half_length.sh: {line.split()[0]} is not a res_xhigh_po with an l")
     half = float(match.group(1)) / 2
-    lines[k] = line[:match.start()] + f"{half:g}" + line[match.end():]
+    lines[k] = line[:match.start()] + f"{half:.4f}".rstrip("0").rstrip(".") + line[match.end():]
 netlist.write_text("".join(lines))
 '
 header="Deliberate test bug (planted fault res_half_length): halves the length of the core

@@ -243,7 +243,10 @@ def _gaps(where, strip, shapes, along_x, dbu):
 # ---- centroids ----
 
 def matched_sets(rows, subckt):
-    """An array's devices by size, and within a size by device: {size: {stem: [fingers]}}.
+    """An array's devices by length, and within a length by device: {(model, l): {stem: [fingers]}}.
+
+    Devices of one length in one array are the fingers of one mirror, whose widths may differ, as
+    an output diode narrower than its sinks.
 
     A stem is an instance name without its finger index and without the A or B of a series
     pair, so that a DAC bit's units are held as one. Where the A and the B devices of a stem have
@@ -253,8 +256,7 @@ def matched_sets(rows, subckt):
     for row in rows:
         for name in row.placed:
             device = subckt.devices[name]
-            size = (device.model, device.w, device.l)
-            sets.setdefault(size, {}).setdefault(_stem(name), []).append(name)
+            sets.setdefault((device.model, device.l), {}).setdefault(_stem(name), []).append(name)
     for devices in sets.values():
         for stem, fingers in list(devices.items()):
             halves = {}
@@ -295,14 +297,14 @@ def check_centroids(design) -> Result:
         return Result("centroids", False, f"array devices not in the GDS: {', '.join(absent)}")
     details, figures, worst = [], {}, None
     for group, rows in groups.items():
-        for (_, w, l), devices in matched_sets(rows, design.subckt).items():
+        for (_, l), devices in matched_sets(rows, design.subckt).items():
             shared = _pairs(devices)
             if len(shared) < 2:
                 continue
             every = [design.named[name].centre for fingers in shared.values() for name in fingers]
             cx = sum(c[0] for c in every) / len(every)
             cy = sum(c[1] for c in every) / len(every)
-            details.append(f"{group}: {w:g}/{l:g} um, {len(shared)} devices, {len(every)} fingers, "
+            details.append(f"{group}: L {l:g} um, {len(shared)} devices, {len(every)} fingers, "
                            f"centroid at x = {cx:.3f}, y = {cy:.3f} um")
             for stem, fingers in devices.items():
                 boxes = [design.named[name].box for name in fingers]
@@ -318,7 +320,7 @@ def check_centroids(design) -> Result:
                 if worst is None or ratio > worst[1]:
                     worst = (stem, ratio)
     if worst is None:
-        return Result("centroids", False, "no size in an array has two devices to hold together")
+        return Result("centroids", False, "no length in an array has two devices to hold together")
     figures["worst"] = worst[0]
     w = figures[worst[0]]
     off = sorted(stem for stem, f in figures.items() if stem != "worst"
@@ -334,7 +336,7 @@ def check_centroids(design) -> Result:
 # ---- dummies ----
 
 def rows_needing_dummies(design):
-    """Rows that declare a dummy, and every array row holding its array's most numerous size."""
+    """Rows that declare a dummy, and every array row holding its array's most numerous length."""
     largest = set()
     for rows in arrays(design.plan).values():
         sets = matched_sets(rows, design.subckt)
@@ -398,6 +400,11 @@ def check_dummies(design) -> Result:
             if candidate.cell != expected:
                 failed.append(f"{row.name}: {label} at the {end} end is a {candidate.cell}, "
                               f"not a {expected} of {row.dummy}'s size")
+                continue
+            beside = own[0] if end == "left" else own[-1]
+            if beside.name in design.subckt.devices and beside.cell != candidate.cell:
+                failed.append(f"{row.name}: {label} at the {end} end is a {candidate.cell}, "
+                              f"not a {beside.cell} of the size of {beside.name} beside it")
                 continue
             space = own[0].box[0] - candidate.box[2] if end == "left" else candidate.box[0] - own[-1].box[2]
             if space > allowed + SLACK:

@@ -18,7 +18,7 @@ class PlanError(ValueError):
     """The plan cannot be read, or does not fit the netlist."""
 
 
-ROW_KEYS = {"name", "group", "dummy", "gap", "devices", "column"}
+ROW_KEYS = {"name", "group", "dummy", "gap", "devices", "column", "overhang"}
 # a dummy of the row's dummy size in place of a device
 SLOT = "-"
 # the array's ring and strips: p-tap on VSS round NMOS, n-tap on VDD in one n-well round PMOS
@@ -33,6 +33,7 @@ class Row:
     dummy: str = ""
     gap: float = 0.6
     column: int = 0
+    overhang: bool = False
 
     @property
     def placed(self):
@@ -108,7 +109,12 @@ def parse(text: str, path: str = "<plan>") -> Plan:
             raise PlanError(f"{where} ({name}): a row of dummy slots only stands in an array")
         if name in {r.name for r in plan.rows}:
             raise PlanError(f"{where}: a second row named {name}")
-        plan.rows.append(Row(name, list(devices), group, dummy, float(gap), column))
+        overhang = entry.get("overhang", False)
+        if not isinstance(overhang, bool):
+            raise PlanError(f"{where} ({name}): overhang must be true or false")
+        if overhang and group:
+            raise PlanError(f"{where} ({name}): a row of an array keeps to its column and does not overhang")
+        plan.rows.append(Row(name, list(devices), group, dummy, float(gap), column, overhang))
     return plan
 
 

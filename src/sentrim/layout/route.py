@@ -11,6 +11,8 @@ The scheme is simple and correct by construction:
   column's rows, near its terminals; each of its tracks reaches the spine (via3).
 - A net in more than one column runs on a metal3 track of a band above the columns, which each
   column's spine of that net reaches.
+- A row that overhangs, when longer than its column is wide, ends at the column's right side and
+  reaches left over the columns before it, above their rows.
 Nothing here is checked against the kit's rules: signoff's DRC and LVS judge the result.
 """
 from __future__ import annotations
@@ -190,14 +192,19 @@ def route(plan, subckt, footprints, kinds_of):
         else:
             x, right = 0.0, item["width"]
         item["x"] = x
-        column_width[row.column] = max(column_width.get(row.column, 0.0), right)
+        column_width[row.column] = max(column_width.get(row.column, 0.0), 0.0 if row.overhang else right)
     column_x, x = {}, 0.0
     for column in sorted(column_width):
         column_x[column] = snap(x)
+        # widened only for a row longer than this column and every column before it
+        reach = [item["width"] - x for item in laid if item["row"].overhang and item["row"].column == column]
+        column_width[column] = max([column_width[column], *reach])
         x += column_width[column] + COLUMN_GAP
     for item in laid:
         row = item["row"]
         x = column_x[row.column] + item["x"]
+        if row.overhang:
+            x = snap(min(x, column_x[row.column] + column_width[row.column] - item["width"]))
         placed = []
         for (name, device, is_dummy), fp, gap in zip(item["entries"], item["prints"], item["gaps"]):
             cx = snap(x - fp.bbox[0])
@@ -298,7 +305,8 @@ def route(plan, subckt, footprints, kinds_of):
     y_of = {column: 0.0 for column in column_width}
     for index, item in enumerate(laid):
         row = item["row"]
-        y = y_of[row.column]
+        under = _under(item, column_x, column_width) if row.overhang else [row.column]
+        y = max(y_of[column] for column in under)
         if item["first_of_group"]:
             boxes[row.group] = [None, y, None, None]
             y += RING_MARGIN + RING_W
@@ -318,7 +326,8 @@ def route(plan, subckt, footprints, kinds_of):
         for net, track in item["tracks"].items():
             track_y[(index, net)] = snap(y + VIA2_PAD / 2 + track * TRACK_PITCH)
         y += VIA2_PAD + (item["count"] - 1) * TRACK_PITCH + CHANNEL_MARGIN + 0.4
-        y_of[row.column] = y
+        for column in under:
+            y_of[column] = y
 
     # the band above the columns, so that the spines that reach it leave the arrays below alone
     band_spans = {net: _span([spine_x[(c, net)] for c in where[net]]) for net in crossing}
@@ -392,6 +401,13 @@ def route(plan, subckt, footprints, kinds_of):
         ys += [p.y + p.footprint.bbox[1], p.y + p.footprint.bbox[3]]
     d.bbox = (min(xs), min(ys), max(xs), max(ys))
     return d
+
+
+def _under(item, column_x, column_width):
+    """The columns that a row's devices stand over."""
+    x0 = min(p.x + p.footprint.bbox[0] for p in item["placed"])
+    x1 = max(p.x + p.footprint.bbox[2] for p in item["placed"])
+    return [column for column, left in column_x.items() if left < x1 and left + column_width[column] > x0]
 
 
 def _well(device):

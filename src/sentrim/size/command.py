@@ -7,7 +7,7 @@ from pathlib import Path
 
 from sentrim import tables
 from sentrim.netlist import DesignError
-from sentrim.size import proof
+from sentrim.size import proof, refine, versions
 from sentrim.size.design_spec import DEVICE_KINDS, DesignSpec, SizeError, load_spec
 from sentrim.size.header import netlist_text
 from sentrim.size.kit import Kit, ModelError
@@ -17,6 +17,7 @@ from sentrim.tables import TableError
 OK, FAILED, BAD_INPUT = 0, 1, 2
 NETLIST = Path("netlist/bias_core.spice")
 REPORT = Path("reports/model_vs_sim.md")
+WORK = Path("build/size/refine")
 
 
 def add_arguments(parser) -> None:
@@ -32,6 +33,10 @@ def add_arguments(parser) -> None:
     parser.add_argument("--samples", type=int, default=40, metavar="N",
                         help="mismatch samples of the report, default 40")
     parser.add_argument("--jobs", type=int, metavar="N", help="ngspice runs at once (default: the cores)")
+    parser.add_argument("--evaluations", type=int, metavar="N",
+                        help="the refinement's count of evaluations, default the design spec's")
+    parser.add_argument("--work", default=str(WORK), metavar="DIR",
+                        help=f"the refinement's sessions and proof runs, default {WORK}")
 
 
 TABLE_POINTS = (("tt", 27.0), ("sf", -40.0), ("ss", -40.0))
@@ -53,6 +58,12 @@ def main(args) -> int:
             raise SizeError(f"--samples {args.samples}: a sigma needs at least 2 samples")
         if args.jobs is not None and args.jobs < 1:
             raise SizeError(f"--jobs {args.jobs}: not a count of runs")
+        if args.evaluations is not None and args.evaluations < 1:
+            raise SizeError(f"--evaluations {args.evaluations}: not a count")
+        stale = versions.mismatches()
+        if stale:
+            raise SizeError("the refinement runs only under the pinned releases of pyproject.toml, "
+                            "and here " + "; ".join(stale) + " (make venv installs them)")
         folder = Path(args.tables)
         tables.ensure_each(needed_tables(spec), folder=folder, workers=args.jobs)
     except (SizeError, TableError) as error:
@@ -62,20 +73,35 @@ def main(args) -> int:
         print(f"sentrim size: the device tables could not be built: {error}", file=sys.stderr)
         return FAILED
     kit = Kit(folder)
+    work = Path(args.work)
     try:
-        design, sized_for = size(spec, kit)
-        text = netlist_text(design, Path(args.spec))
-    except (ModelError, DesignError, TableError) as error:
+        equations, sized_for = size(spec, kit)
+        print(f"sentrim size: equations done, refining against ngspice", file=sys.stderr)
+        refined = refine.refine(equations, spec, kit, work / "sessions", count=args.evaluations)
+        design = refined.design
+        if refined.loads != len(refined.corners):
+            raise refine.RefineError(f"{refined.loads} model loads for {len(refined.corners)} corners")
+        text = netlist_text(design, Path(args.spec), refinement_lines(refined))
+    except (ModelError, DesignError, TableError, refine.RefineError) as error:
         print(f"sentrim size: {error}", file=sys.stderr)
         return FAILED
     out = Path(args.netlist)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"sentrim size: wrote {out}")
+    try:
+        checked = refine.prove(refined.best, out, spec, work / "proof", workers=args.jobs)
+    except refine.RefineError as error:
+        print(f"sentrim size: {error}", file=sys.stderr)
+        return FAILED
+    print(f"sentrim size: refined by {refined.optimiser} in {refined.evaluations} evaluations, best at "
+          f"{refined.best_at}, supply {refined.best.figures['supply_ua']:.4f} uA at tt, 27 C, code 31; "
+          f"the batch runs agree within {checked.worst:.2g} relative")
     if args.no_report:
         return OK
     try:
-        report = proof.report(design, spec, kit, out, sized_for, samples=args.samples, workers=args.jobs)
+        report = proof.report(design, spec, kit, out, sized_for, samples=args.samples, workers=args.jobs,
+                              refined=(equations, refined, checked))
     except Exception as error:  # a failed, timed-out or unparsed run fails the command
         print(f"sentrim size: the report's runs failed: {error}", file=sys.stderr)
         return FAILED
@@ -86,3 +112,9 @@ def main(args) -> int:
     for line in report.misses:
         print(f"sentrim size: miss: {line}")
     return OK
+
+
+def refinement_lines(refined: refine.Refinement) -> list[str]:
+    r = refined
+    return [f"Refined against ngspice by {r.optimiser}: {r.evaluations} evaluations, best at {r.best_at},",
+            f"one session a corner ({', '.join(r.corners)}), under {versions.text()}."]

@@ -40,6 +40,12 @@ def _text(value) -> bool:
     return isinstance(value, str) and bool(value)
 
 
+def _millivolts(value) -> bool:
+    return isinstance(value, dict) and all(
+        isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
+        for item in value.values())
+
+
 SCHEMA = {
     "": {"kit": _text},
     "target": {"output_ua": _positive, "outputs": _count, "vdd": _positive, "vdd_min": _positive,
@@ -66,6 +72,10 @@ SCHEMA = {
             "lsb_step_ua": _positive, "half_lsb_max_pct": _positive, "dnl_sigma_lsb": _positive,
             "base_fingers": _count, "switch": _size, "switch_drop_mv": _positive,
             "inverter_n": _size, "inverter_p": _size},
+    "refine": {"evaluations": _count, "seed": _count, "optimiser": _text, "margin_mv": _positive,
+               "library_ss_mv": _millivolts, "library_sf_mv": _millivolts, "line_max_pct_per_v": _positive,
+               "gmr_drift_max_pct": _positive, "sense_native_max": _positive, "area_weight": _positive,
+               "startup_ratio_min": _positive, "second_start_current": _share, "release_max_us": _positive},
 }
 DEVICE_KINDS = {"nmos": "nfet_01v8_lvt", "pmos": "pfet_01v8_lvt", "native": "nfet_03v3_nvt",
                 "resistor": "res_xhigh_po"}

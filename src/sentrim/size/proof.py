@@ -162,7 +162,7 @@ def pelgrom_coefficient(figures: dict, w: float, l: float) -> float:
 
 
 def report(design: Design, spec, kit, netlist: Path, sized_for: dict, samples: int = 40,
-           workers: int | None = None, work: Path = WORK) -> Report:
+           workers: int | None = None, work: Path = WORK, refined=None) -> Report:
     configuration = config.load(tables.CONFIG)
     target = spec["target"]
     load = tuple(spec["load"]["pmos"])
@@ -215,8 +215,66 @@ def report(design: Design, spec, kit, netlist: Path, sized_for: dict, samples: i
     sigma = sigma_model(design, estimates[0], spec)
     startup = startup_budget(design, kit, spec, estimates[0])
     version = kit.table(design.m1.device, *DESIGN).ngspice_version
-    return _write(design, spec, conditions, estimates, ops, mismatch, sigma, measured_pelgrom, startup,
-                  sized_for, samples, version, units, ends)
+    written = _write(design, spec, conditions, estimates, ops, mismatch, sigma, measured_pelgrom, startup,
+                     sized_for, samples, version, units, ends)
+    if refined is None:
+        return written
+    head, _, tail = written.text.partition("\n## ")
+    return Report(head + "\n" + refinement_section(spec, *refined) + "\n## " + tail, written.misses)
+
+
+def refinement_section(spec, equations: Design, refined, checked) -> str:
+    """Sizes and figures of the equations' design and the refined one side by side, with the
+    refined design's figures from a batch run of the written netlist."""
+    from sentrim.size import refine, versions
+
+    limits = refine.Limits.of(spec)
+    batch, _ = refine.simulated(checked.points, refine.PLAN, limits)
+    ranges = refine.bounds(equations)
+    start, best = refined.start.figures, refined.best.figures
+    r = spec["refine"]
+    lines = ["## Refinement against ngspice", "",
+             f"The refinement run of `sentrim size {spec.path.as_posix()}`: {refined.optimiser}, "
+             f"{refined.evaluations} evaluations, seed {r['seed']}, best at evaluation {refined.best_at}, "
+             f"{refined.seconds:.0f} s, under {versions.text()}. One `ngspice -p` session a corner "
+             f"({', '.join(refined.corners)}) loaded the models {refined.loads} times. The batch column is "
+             f"one `ngspice -b` run a corner of the written netlist at the sessions' points, "
+             f"{checked.compared} values within {checked.worst:.1g} relative of the sessions'.", "",
+             "| size | equations | refined | range | unit |", "|---|---|---|---|---|"]
+    for variable in refine.VARIABLES:
+        low, high = ranges[variable.name]
+        lines.append(f"| {variable.name} | {refined.start.sizes[variable.name]:g} | "
+                     f"{refined.best.sizes[variable.name]:g} | {low:g} to {high:g} | um |")
+    rows = [("supply at tt, 27 C, code 31", "supply_ua", "uA", f"goal {spec['target']['supply_goal_ua']:g} uA"),
+            ("gate area", "gate_area_um2", "um2", ""),
+            ("I(31) at ff_rhigh, 27 C, mean of 8", "i31_high_ua", "uA", ""),
+            ("I(0) at ss_rlow, 27 C, mean of 8", "i0_low_ua", "uA", ""),
+            ("half an LSB at ss_rlow", "half_lsb_pct", "% of 1 uA", f"at most {limits.half_lsb_max_pct:g} %"),
+            ("line at sf, -40 C, code 16", "line_sf_pct_per_v", "%/V", f"at most {limits.line_max_pct_per_v:g}"),
+            ("line at ff_rhigh, 85 C, code 16", "line_ff_rhigh_pct_per_v", "%/V",
+             f"at most {limits.line_max_pct_per_v:g}"),
+            ("gm*R drift at ff_rhigh", "gmr_drift_ff_rhigh_pct", "%", f"at most {limits.gmr_drift_max_pct:g}"),
+            ("gm*R drift at ss_rhigh", "gmr_drift_ss_rhigh_pct", "%", f"at most {limits.gmr_drift_max_pct:g}"),
+            ("natives over M1 at ff_rhigh, 85 C, 1.4 V, code 0", "sense_native_ratio", "", f"at most {limits.sense_max:g}"),
+            *((f"{net}'s release time constant, by the equations", f"release_{net}_us", "us",
+               f"at most {spec['refine']['release_max_us']:g} us") for net in ("ng", "pg", "ncas"))]
+    lines += ["", "| figure | equations' sizes, sessions | refined, sessions | refined, batch | unit | limit |",
+              "|---|---|---|---|---|---|"]
+    for label, key, unit, limit in rows:
+        shown = [f"{figures[key]:.5g}" if key in figures else "" for figures in (start, best, batch)]
+        lines.append(f"| {label} | {' | '.join(shown)} | {unit} | {limit} |")
+    lines += ["", "The least VDS - VDSAT at ss and sf, -40 C, 1.1 V, code 31, over "
+              f"{len(refine.HEADROOM)} saturated devices, against {limits.margin_mv:g} mV and the two "
+              "libraries' difference:", "", "| corner | equations' sizes | refined | refined, batch |",
+              "|---|---|---|---|"]
+    for corner in refine.PLAN.headroom:
+        shown = []
+        for figures in (start, best, batch):
+            pairs = [(figures[f"margin_{corner}_{n.lower()}_mv"], n) for n in refine.HEADROOM
+                     if f"margin_{corner}_{n.lower()}_mv" in figures]
+            shown.append(f"{min(pairs)[0]:.1f} mV, {min(pairs)[1]}" if pairs else "")
+        lines.append(f"| {corner} | {' | '.join(shown)} |")
+    return "\n".join(lines) + "\n"
 
 
 def _row(label: str, model: float, sim: float, unit: str, digits: int, misses: list[str], where: str) -> str:

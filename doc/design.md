@@ -127,6 +127,67 @@ times the area of the PMOS mirror alone 8.9 %, both 7.6 % (runs E1 to E3, ngspic
 PMOS mirror, whose error the loop turns into an offset, weighed most; the equations now budget
 it with the pair.
 
+### 2.4 Refinement against ngspice
+
+The equations solve one point, tt, 27 C, while the rows hold at nine corners, and they left the
+supply at 3.095 uA (tt, 27 C, code 31). So `sentrim size` then moves 12 sizes against ngspice
+(`src/sentrim/size/refine.py`). They are R1's length, M1's and M3's W and L, MBN1's L, MBP2's
+and MBN2's W and L, the output diode's finger width and the DAC base's width. The sinks, the
+DAC units, the cascodes, the natives, R1's width, K and every finger count stay. Each variable
+lies within a factor of 2 of the equations' value, on the 5 nm grid, with lvt L at most 20 um,
+no W under 0.84 um and the bias devices at least 1 um wide. A size on a bin edge of the kit's
+models moves up one grid step. MBP2 at L 8 um ran another bin as a deck parameter than as a
+literal, and I(0) at ss_rlow moved by 1.4e-5 of itself between the two.
+
+Sessions. Each corner is one `ngspice -p` process in its own folder (`src/sentrim/session.py`),
+which loads the models once and takes a candidate by `alterparam` of its sizes and `reset`.
+Every point sets temperature, supply and code, solves through the shared false-root guard
+(section 8), prints its corner mark and supply, and drops its plots. The session checks the
+mark, the analysis temperature and that every value printed. A point whose nr stays outside the
+rails marks the candidate a false root, and the optimiser never scores it by its figures.
+
+| constraint | read at | limit |
+|---|---|---|
+| I(31), mean of 8 | ff_rhigh, 27 C | at least 1 uA widened by 3 sigma (7.2 %) plus one LSB |
+| I(0), mean of 8 | ss_rlow, 27 C | at most 1 uA less 7.2 % and one LSB |
+| half an LSB, widened by 7.2 % | ss_rlow, 27 C | at most 1.5 % of 1 uA |
+| VDS - VDSAT of 17 saturated devices, code 31 | ss and sf, -40 C, 1.1 V | 30 mV plus the device's library difference where the kit's ngspice library reads more than the combined one (runs RF0, RF1) |
+| line, IOUT0 at 1.1, 1.2 and 1.4 V, code 16 | sf, -40 C and ff_rhigh, 85 C | at most 4 %/V |
+| gm*R drift of the IOUT0 load, between the two codes about the predicted trim code | ff_rhigh and ss_rhigh, -40, 27, 85 C | at most 4 % |
+| natives' current over M1's, code 0 | ff_rhigh, 85 C, 1.4 V | at most 0.001 |
+| core, feed and diode sigma by the equations | tables, tt, 27 C | each within its share of 3 % over 1.44 |
+| start-up injection and pull-down over the gate charge's need | tables, ss_rhigh, -40 C | at least 1 |
+| release time constants, C/gm of ng and pg, C dV/I of ncas from VDD | tables, tt, 27 C | at most 2 us |
+
+The objective is the supply at tt, 27 C, code 31 over its goal of 2 uA, plus a tenth of the gate
+area over the equations'. We read the gm*R figure at the two codes either side of the code that
+the straight line from I(0) to I(31) predicts and interpolate, since at one rounded code the
+figure jumps as the code changes and COBYLA stalled on the steps. The equations' own design
+misses that constraint, 4.68 % at ff_rhigh and 4.69 % at ss_rhigh (run RF1, in line with run
+C10's 4.69 and 4.67 % at the searched codes 25 and 21).
+
+The optimiser. COBYLA from the equations' sizes alone stalled near the equations: at a first
+trust radius of 0.05 (7 % of a size) no candidate of 67 met every constraint, at 0.15 the best
+read 2.933 uA at evaluation 56 of 70, and started again from its best it stayed between 2.95
+and 2.96 uA for 110 evaluations, when we stopped it (runs RF2a to RF2c). Started from the
+equations' design scaled to 0.71 of its branch current (R1 longer by 1.41 times, M1's W/L and
+the diode's width 0.71 times), it came to 2.050 uA within 0.003 of every constraint in 106
+evaluations (run RF3). Optuna's TPE (multivariate, seed 7) found no candidate that met every
+constraint in 200 trials, and its least short was the equations' own start (run RF4). So
+`sentrim size` runs COBYLA with half its 150 evaluations from each of the two starts, starting
+again from the best while the count lasts, and aims 0.01 inside each constraint, since COBYLA
+ends on a constraint from either side.
+
+| run | optimiser, count, seed | best supply at tt, 27 C, code 31 | gate area | evaluations to reach it |
+|---|---|---|---|---|
+| RF5, the committed netlist | COBYLA, 150, seed 7 (COBYLA draws nothing) | 2.0388 uA | 5315 um2 | 124 |
+| RF6 | TPE, 150, seed 7 | RF6_SUPPLY | RF6_AREA | RF6_AT |
+
+Run RF5 took 278 s on a busy 8-core machine. A batch `ngspice -b` run a corner of the written
+netlist read the best candidate's 182 values equal to the sessions' (relative difference 0, on
+values of at least 1 nA or their own size). `reports/model_vs_sim.md` shows the sizes and
+figures of the equations and the refinement side by side.
+
 ## 3. Headroom at 1.1 V, -40 C (review finding R11)
 
 Run H8: `signoff sim signoff/bias_core.toml headroom --schematic --corner ss,sf,fs --at temp=-40 --at vdd=1.1`,
@@ -785,12 +846,12 @@ code that signoff judges is the code the tool prints.
 
 One ngspice process reads a whole die. benches/trim.sp loads the models and the netlist once and
 steps the code by `alter` of the E sources that drive TRIM0 to TRIM4, 33 operating points with
-code 0 again at the end. The search then reads its points from that table, and on silicon it
-would measure only its five or six. We left `alterparam` and `reset`, the method the plan names,
-since a reset loads the circuit again and doubled the time for equal currents (run J4 below). A
-run is void when the second reading of code 0 differs from the first by more than a part in 1e9,
-which would be another die, or when a gate net lies more than 200 mV outside the rails at any
-code.
+code 0 again at the end. In signoff's trim bench the search then reads its points from that table,
+and on silicon it would measure only its five or six. We left `alterparam` and `reset`, the method
+the plan names, since a reset loads the circuit again and doubled the time for equal currents (run
+J4 below). A run is void when the second reading of code 0 differs from the first by more than a
+part in 1e9, which would be another die, or when a gate net lies more than 200 mV outside the
+rails at any code.
 
 | one die, 33 points, tt, seed 1, one core | seconds | run |
 |---|---|---|
@@ -802,6 +863,18 @@ code.
 The three agree to the eleven digits that the table holds. The plan's goal of 50 is out of reach
 by this route. A process a point pays the load 33 times, so the ratio stays below 33 however fast
 the points become.
+
+`sentrim trim` now searches as a tester would. It starts one ngspice session for the die
+(src/sentrim/session.py), loads the models once, and reads one code at a time. Each point's eight
+outputs and nr come back before the search picks its next code, and it may take six points at
+most. The 32-code sweep then runs in the same session, and every code the search read must read
+the same in the sweep to a part in 1e9. In run TS1, `sentrim trim --target 1.0u --corner ss` on
+the schematic, the models loaded in 2.27 s, the search took code 13 after five points (16, 8, 12,
+14, 13) in 0.38 s, and the sweep agreed after 32 points in 3.35 s. That is run J7's code and its
+1.0075 uA. The command took 17.3 s while other jobs kept all 8 cores busy, 7.0 s in a repeat.
+tests/test_trim.py holds the session's code to the table's on one die, tt with seed 11. On that
+die the two runs' means differ by up to 2 parts in 1e6 at codes 8, 12 and 15, within the solver's
+tolerance, and by less than 1e-10 at the others.
 
 Run J6, the whole `signoff run` on the extracted layout, combined library, 27 C:
 
