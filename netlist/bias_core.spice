@@ -7,7 +7,7 @@
 * Ports: VDD VSS TRIM0 ... TRIM4 IOUT0 ... IOUT7 (TRIM4 the MSB, CMOS levels; NMOS sinks of
 * 1 uA each at tt, 27 C once trimmed).
 * Nets labelled in the layout's top cell: the gate nets ng pg ncas pcas nd, and nr, R1's top.
-* Refined against ngspice by cobyla: 150 evaluations, best at 142,
+* Refined against ngspice by cobyla: 110 evaluations, best at 109,
 * one session a corner (tt, ff_rhigh, ss_rlow, ss, sf, ss_rhigh), under numpy 2.4.6, scipy 1.17.1, optuna 5.1.0.
 .subckt bias_core VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7
 * Beta-multiplier core: M1 diode (1x) and M2 (16 parallel, K = 16) with R1 in its source;
@@ -31,18 +31,18 @@ XM2_13 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
 XM2_14 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
 XM2_15 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
 XM2C_0 pg ncas n2d VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
-XR1 nr VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=227.9
-XM3 p3d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.16 l=13.445
+XR1 nr VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=227.405
+XM3 p3d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.16 l=13.44
 XM3C pg pcas p3d VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
-XM4 p4d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.16 l=13.445
+XM4 p4d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.16 l=13.44
 XM4C ng pcas p4d VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
 * Cascode bias: pcas from MBN1 (mirror of M1) into the PMOS diode MBP1; ncas from MBP2
 * (mirror of M3) into the NMOS diode MBN2, two devices in series.
 XMBN1 pcas ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16.5
 XMBP1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
-XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.36 l=9.87
-XMBN2_0 ncas ncas nbn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.005 l=19.995
-XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.005 l=19.995
+XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.31 l=9.865
+XMBN2_0 ncas ncas nbn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.005 l=20
+XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.005 l=20
 * Start-up: while sn is high, the natives MST1 and MST2 inject from VDD into ng and ncas,
 * and MSTP pulls pg down, which carries the DAC's units.
 * MSN (gate nd) and MSN2 (gate ncas) in series pull sn low once the outputs' diode
@@ -57,9 +57,9 @@ XMSTP pg sn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 * each unit is two devices in series, MUk_jA from VDD to mk and MUk_jB from mk to uk;
 * the switches MSWk_j (gate tbk, TRIMk inverted by MIPk and MINk) join bit k's units to po,
 * and the cascodes MOC (gate pcas) feed the NMOS diode.
-XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.505 l=13.1
+XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.51 l=13.1
 XMOC_0 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
-XMO_1 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.505 l=13.1
+XMO_1 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.51 l=13.1
 XMOC_1 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
 XMU0_0A m0 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
 XMU0_0B u0 pg m0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
@@ -165,10 +165,10 @@ XMIN3 tb3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 XMIP4 tb4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 XMIN4 tb4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 * Cascoded NMOS diode: MD, 4 fingers, its gate nd at the top of the cascode MDC (gate ncas).
-XMD_0 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.11 l=11.75
-XMD_1 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.11 l=11.75
-XMD_2 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.11 l=11.75
-XMD_3 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.11 l=11.75
+XMD_0 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.115 l=11.75
+XMD_1 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.115 l=11.75
+XMD_2 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.115 l=11.75
+XMD_3 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.115 l=11.75
 XMDC_0 nd ncas dd VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
 XMDC_1 nd ncas dd VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
 * Eight cascoded sinks: MSk, 4 fingers of the diode's finger size; MSCk cascodes (gate ncas).

@@ -381,10 +381,13 @@ def project_copy(destination):
     return destination
 
 
-def test_code_12_at_sf_minus_40_reads_the_true_root_on_the_layout(tmp_path):
+@pytest.fixture(scope="module")
+def layout_dac_run(tmp_path_factory):
+    """The dac bench's nominal die at sf, -40 C on a fresh layout of the committed netlist."""
     check_environment()
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH: the layout's dac run needs it", pytrace=False)
+    tmp_path = tmp_path_factory.mktemp("layout_dac")
     project = project_copy(tmp_path / "project")
     environment = dict(bench_environment(), PYTHONPATH=str(project / "src"))
     built = subprocess.run([sys.executable, "-m", "sentrim", "layout", "netlist/bias_core.spice",
@@ -397,21 +400,33 @@ def test_code_12_at_sf_minus_40_reads_the_true_root_on_the_layout(tmp_path):
                           capture_output=True, text=True, timeout=1800)
     (tmp_path / "signoff.stdout").write_text(done.stdout + "\n* stderr\n" + done.stderr)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    assert "Extracted netlists" in done.stdout
-    assert re.search(r"^row dnl, met", done.stdout, re.MULTILINE), done.stdout[-2000:]
     tables = [path for path in (project / "build" / "signoff").rglob(TABLE)
               if "sf_temp_-40" in path.parent.name and "sample" not in path.parent.name]
     assert len(tables) == 1, tables
-    folder = tables[0].parent
+    return tables[0].parent, done.stdout
+
+
+def test_code_12_at_sf_minus_40_reads_the_true_root_on_the_layout(layout_dac_run):
+    folder, stdout = layout_dac_run
+    assert "Extracted netlists" in stdout
+    assert re.search(r"^row dnl, met", stdout, re.MULTILINE), stdout[-2000:]
     currents = read_codes(folder / TABLE, VDD_V)
     assert currents[11] < currents[12] < currents[13]
     rows = {round(float(line.split()[0])): [float(field) for field in line.split()]
             for line in (folder / TABLE).read_text().splitlines()[1:] if line.strip()}
-    assert -0.2 <= rows[12][3] <= VDD_V + 0.2
+    assert all(-0.2 <= row[3] <= VDD_V + 0.2 for row in rows.values())
     limit, least = limits()
     found = dac_figures(currents)
     assert found["dnl_abs_max_lsb"] <= limit and found["rising_steps"] >= least
     log = (folder / "run.log").read_text()
     fired = re.findall(r"^code (\d+): nr at (\S+) V, solved again with", log, re.MULTILINE)
-    assert "12" in {code for code, _ in fired}, log[-2000:]
     assert all(float(volts) > VDD_V + 0.2 or float(volts) < -0.2 for _, volts in fired)
+
+
+@pytest.mark.xfail(strict=True, reason="the refined netlist's layout lands on no false root at code 12, "
+                   "sf, -40 C, so this repeat of run AR9 no longer sees the guard solve a point again")
+def test_the_guard_solves_code_12_again_on_the_layout(layout_dac_run):
+    folder, _ = layout_dac_run
+    log = (folder / "run.log").read_text()
+    fired = re.findall(r"^code (\d+): nr at (\S+) V, solved again with", log, re.MULTILINE)
+    assert "12" in {code for code, _ in fired}, log[-2000:]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sentrim import cli
+from sentrim import cli, tables
 from sentrim.netlist import Design, Device
 from sentrim.size import command, refine, versions
 from sentrim.size.design_spec import load_spec
@@ -80,6 +80,8 @@ def test_two_small_refinements_write_equal_netlists(tmp_path):
     assert relaxed != text
     (tmp_path / "spec.toml").write_text(relaxed)
     spec = load_spec(tmp_path / "spec.toml")
+    # the tables that `make size` builds, which a fresh clone does not hold yet
+    tables.ensure_each(command.needed_tables(spec), folder=ROOT / "build" / "tables")
     kit = Kit(ROOT / "build" / "tables")
     design = read_design()
     written = []

@@ -59,7 +59,8 @@ branch current, with R from the resistor's model card (spread of the corner's r+
 tc2 on body and heads). Around it a damped fixed point finds pg, both cascode biases (the stack
 of MBN2 solved device by device), the feed current, nd, the sinks' current and every device's VDS.
 
-The sizes follow from the spec in this order.
+The equations' sizes follow from the spec in this order. The refinement (section 2.4) then
+moves twelve of them against ngspice.
 
 1. Sinks and diode. One branch's sigma is (gm/ID) A_VT / sqrt(W L), with A_VT the VGS Pelgrom
    coefficient, 5.2 mV um for nfet_01v8_lvt and 11.9 mV um for pfet_01v8_lvt (run M0, 100 diodes
@@ -159,8 +160,8 @@ rails marks the candidate a false root, and the optimiser never scores it by its
 | start-up injection and pull-down over the gate charge's need | tables, ss_rhigh, -40 C | at least 1 |
 | release time constants, C/gm of ng and pg, C dV/I of ncas from VDD | tables, tt, 27 C | at most 2 us |
 
-The objective is the supply at tt, 27 C, code 31 over its goal of 2 uA, plus a tenth of the gate
-area over the equations'. We read the gm*R figure at the two codes either side of the code that
+The objective is the supply at tt, 27 C, code 31 over the design spec's goal of 2.5 uA, plus a
+tenth of the gate area over the equations'. We read the gm*R figure at the two codes either side of the code that
 the straight line from I(0) to I(31) predicts and interpolate, since at one rounded code the
 figure jumps as the code changes and COBYLA stalled on the steps. The equations' own design
 misses that constraint, 4.68 % at ff_rhigh and 4.69 % at ss_rhigh (run RF1, in line with run
@@ -178,15 +179,24 @@ constraint in 200 trials, and its least short was the equations' own start (run 
 again from the best while the count lasts, and aims 0.01 inside each constraint, since COBYLA
 ends on a constraint from either side.
 
+The first refinement (run RF5) read 2.0388 uA, but its layout failed two project rows of the
+start-up (run RF8): 15.35 % of settling after the 1 us ramp and 16.75 % after the zero state,
+both at ff_rhigh, 85 C, against 10 %. The start-up bench is not in the loop, and the refinement
+had halved MBP2's current and lengthened M1 to 20 um, so the gate nets came back from the
+start-up's overshoot more slowly. We now hold three time constants by the equations at the
+design point to 2 us: C/gm of ng (0.33 us for the equations' design, 1.10 us in RF5) and of pg
+(1.75 and 2.54 us), and the slew of ncas from VDD through its bias branch (0.63 and 2.18 us).
+
 | run | optimiser, count, seed | best supply at tt, 27 C, code 31 | gate area | evaluations to reach it |
 |---|---|---|---|---|
-| RF5, the committed netlist | COBYLA, 150, seed 7 (COBYLA draws nothing) | 2.0388 uA | 5315 um2 | 124 |
-| RF6 | TPE, 150, seed 7 | RF6_SUPPLY | RF6_AREA | RF6_AT |
+| RF9, the committed netlist | COBYLA, 150, seed 7 (COBYLA draws nothing) | 2.1787 uA | 5565 um2 | 142 |
+| RF6 | TPE, 150, seed 7 | none met every constraint; least short was the equations' start, 3.0953 uA, shortfall 0.341 | 4996 um2 | 1 |
 
-Run RF5 took 278 s on a busy 8-core machine. A batch `ngspice -b` run a corner of the written
-netlist read the best candidate's 182 values equal to the sessions' (relative difference 0, on
-values of at least 1 nA or their own size). `reports/model_vs_sim.md` shows the sizes and
-figures of the equations and the refinement side by side.
+Run RF9 took 292 s on a busy 8-core machine, its release time constants 1.08, 1.98 and 1.89 us.
+A batch `ngspice -b` run a corner of the written netlist read the best candidate's 182 values
+equal to the sessions' (relative difference 0, on values of at least 1 nA or their own size).
+`reports/model_vs_sim.md` shows the sizes and figures of the equations and the refinement side
+by side.
 
 ## 3. Headroom at 1.1 V, -40 C (review finding R11)
 
@@ -548,6 +558,8 @@ With the guard the same point reads 3.16 us and settles within 0.13 % (run GR1).
 
 | corner | idd_ua | run |
 |---|---|---|
+| tt, 27 C, code 31, refined sizes (binding, limit 5 uA, goal 2.5 uA) | 2.179 | RF10, extracted layout |
+| largest of 9 corners x 3 temperatures, refined sizes (stretch) | 3.316 at ff_rlow, 85 C | RF10 |
 | tt, 27 C (binding, limit 5 uA, goal 2.5 uA) | 2.728 | S10, extracted layout |
 | largest of 9 corners x 3 temperatures (stretch) | 4.006 at ff_rlow, 85 C | S10 |
 | largest on the grid of 9 corners, VDD 1.1 to 1.4 V, -40 to 85 C | 4.484 at ff_rlow, 85 C, 1.4 V (3.536 at tt, 85 C, 1.4 V) | G10 |
@@ -555,8 +567,9 @@ With the guard the same point reads 3.16 us and settles within 0.13 % (run GR1).
 
 The current at tt, 27 C splits into the core (two branches of 0.496 uA), the diode (0.99 uA), the
 ncas bias (0.50 uA, MBP2 at M3's W/L, section 2) and the pcas bias (0.22 uA), as ngspice reads
-them in run Z3. The goal of 2.5 uA is missed: MBP2's branch was raised from half to all of M3's
-W/L so that ncas reaches the margin balance at sf, -40 C, 1.1 V.
+them in run Z3. The equations' sizes missed the goal of 2.5 uA, as MBP2's branch was raised
+from half to all of M3's W/L so that ncas reaches the margin balance at sf, -40 C, 1.1 V. The
+refinement (section 2.4) meets it, and the rows above the first two are the equations' sizes.
 
 ## 10. Untrimmed output current at 27 C
 
@@ -656,6 +669,35 @@ spines of other nets off the arrays below it, but each array's own nets still ru
 over it, the sinks' near the diode's column. That is open.
 
 ## 12. Results on the extracted layout
+
+Run RF10 is the whole `signoff run` on the refined sizes (section 2.4) and their layout. Verdict
+SIGNOFF PASS, with every binding and project row met and the four faults caught:
+mirror_finger -14.86 % on matching_out3, res_half_length 2.503 uA on trimmed_output at ss_rlow,
+no_pulldown 27.15 us at ss_rhigh, -40 C, 1.1 V, and no_startup 200 us at all 27 points. Before is the equations' sizes on the same
+two-column layout. The overshoot is the largest output's peak over its I_op in the start-up
+bench's post, which no row reads.
+
+| figure | before | run | after, refined | run |
+|---|---|---|---|---|
+| supply_current at tt, 27 C, code 31 | 3.090 uA | K4 | 2.179 uA | RF10 |
+| supply_current_all (stretch), worst | 4.520 uA, ff_rlow, 85 C | K4 | 3.316 uA, ff_rlow, 85 C | RF10 |
+| line_sensitivity, worst | 1.550 %/V, sf, -40 C | GR1 | 1.900 %/V, sf, -40 C | RF10 |
+| dnl, worst | 0.0159 LSB | GR1 | 0.0127 LSB, ss_rhigh, 85 C | RF10 |
+| dnl_mc, worst of 40 | 0.174 LSB | GR1 | 0.229 LSB | RF10 |
+| matching_out0 to out7, mean +- 3 sigma, worst | -2.37 % | GR1 | -2.56 % (out0) | RF10 |
+| startup_ramp_1us, worst t90 | 1.60 us, sf, -40 C | GR1 | 1.94 us, sf, -40 C | RF10 |
+| startup_ramp_1us_low_supply (project) | 3.34 us | GR1 | 3.56 us, sf | RF10 |
+| startup_settle_zero (project), worst | 3.87 % | K4 | 8.52 %, ff_rhigh, 85 C | RF10 |
+| overshoot over I_op, worst of the start-up grid | 1409 %, ff_rhigh, 85 C, 1.4 V (another grid) | B10 | 2382 %, ff_rhigh, -40 C, zero state | RF10 |
+| gm_r_drift (project), combined library | 3.42 %, ff_rhigh | K4 | 2.84 %, ff_rhigh | RF10 |
+| psrr at 1 MHz (stretch), worst | 8.24 dB, ff_rhigh | GR1 | 8.53 dB, ff_rhigh | RF10 |
+| block area (stretch) | 52801 um2 | LA1 | 58562 um2, 405.9 x 144.3 um | LA2 |
+| gate area, drawn | 4996.0 um2 | LA1 | 5566.8 um2 | LA2 |
+
+The supply fell by 0.91 uA, as the refinement ran the core at 0.38 uA a branch and MBP2's
+branch at 0.20 uA. The settling after the zero state's release now uses most of its 10 % at
+ff_rhigh, 85 C, and the overshoot grew, which review finding M3 keeps open. R1 at 227.9 um is
+longer than the DAC's column and reaches over the sinks' column, so the block grew by 11 %.
 
 Run GR1 is the whole `signoff run` after the sizing's split into modules and the false-root
 guard in every bench, on the committed netlist and the two-column layout. Verdict SIGNOFF PASS,
@@ -941,8 +983,8 @@ unmet.
 
 ## 14. Matching of the outputs
 
-Each output is four 3.9/11.75 um fingers of nfet_01v8_lvt, mirrored from the diode's four, in
-one row inside the array's p-tap guard ring with a dummy at each end (section 11). The match
+Each output is four 3.9/11.75 um fingers of nfet_01v8_lvt, mirrored from the diode's four of
+3.11/11.75 um (the refinement narrowed the diode, section 2.4), in one row inside the array's p-tap guard ring with a dummy at each end (section 11). The match
 bench reads the eight outputs at code 16, each loaded by its diode pfet, and prints for each
 dev_k = 100 sqrt(8/7) (I_k / mean of the 8 - 1). The factor undoes the k-th output's own share
 of the mean, so a sample's dev_k has one branch's sigma. The rows matching_out0 to
@@ -1342,3 +1384,23 @@ header.
   2445 s, SIGNOFF PASS.
 - TD1: `taskset -c 2,3 pytest tests/test_dac.py tests/test_layout_areas.py tests/test_benches.py
   --durations=6` on 9d3e307.
+- RF0: `signoff sim signoff/bias_core.toml headroom --schematic --corner ss,sf --at temp=-40 --at
+  vdd=1.1` on the equations' netlist (d433c9b), combined library.
+- RF1: the refinement's six sessions at the equations' sizes (src/sentrim/size/refine.py), kit's
+  ngspice library: the margins against RF0 that the design spec holds as the libraries'
+  difference, gm*R drift 4.68 % at ff_rhigh and 4.69 % at ss_rhigh.
+- RF2a to RF2c: COBYLA from the equations' sizes alone, first trust radius 0.05, then 0.15, then
+  0.15 started again from its best, on a scratch script over the sessions.
+- RF3: COBYLA from the equations' design scaled to 0.71 of its branch current, first trust
+  radius 0.1, 106 evaluations.
+- RF4: Optuna's TPE, multivariate, seed 7, 200 trials from the equations' sizes, before the
+  sessions dropped their plots (3999 s).
+- RF5: `sentrim size specs/bias_1u.toml` with COBYLA from both starts, 150 evaluations.
+- RF6: `make refine-compare` with TPE, 150 trials, seed 7, on the committed spec.
+- RF8: `signoff run signoff/bias_core.toml` on RF5's netlist and layout: SIGNOFF FAIL on
+  startup_settle_ramp1us and startup_settle_zero, 27 of 29 spec items met.
+- RF9: `sentrim size specs/bias_1u.toml` with the release time constants, the committed netlist.
+- TS1: `sentrim trim --target 1.0u --corner ss`, schematic, in one session: code 13 after the
+  search's 5 points and the 32-code sweep, as run J7.
+- RF10: `signoff run signoff/bias_core.toml` on RF9's netlist and layout (983fb52).
+- LA2: `make layout-areas` on RF9's netlist and the plan.
