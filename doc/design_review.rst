@@ -356,7 +356,7 @@ clarity.
        grid step, since MBP2 at L 8 um ran another bin as a deck parameter than as a literal.
      - tests/test_refine.py: the ranges, 300 random candidates with no rule broken, a device at L
        20.05 um, W 0.6 um, a bias device at 0.9 um and a size off the grid each caught.
-       tests/test_refinement_runs.py holds a refined netlist to the rules. Run RF8, the whole
+       tests/test_refinement_runs.py holds a refined netlist to the rules. Run RF12, the whole
        sign-off on the refined layout. Closed.
    * - R27
      - Sessions on one loaded libngspice share one circuit, so one corner can read another's
@@ -367,7 +367,7 @@ clarity.
        session checks both.
      - tests/test_session.py: two sessions at once each read their own corner and figures, the
        model-load count, A then B then A within 1e-9, a dead, silent or garbled session failing
-       with its corner named, a false root read as such. Run RF5: 6 model loads for 6 corners.
+       with its corner named, a false root read as such. Run RF11: 6 model loads for 6 corners.
        Closed.
    * - R28
      - Unpinned numpy and scipy move a refinement that stops at a count, and [[rebuilt]] fails
@@ -382,7 +382,7 @@ clarity.
      - An evaluation costs more than the plan's bare loop, so 400 of them would take ``make size``
        past 10 minutes on 2 cores; a Verilog-A fit in ``make design`` would load every fault's build.
      - medium
-     - The count, 150, is set from one evaluation timed on 2 cores (run RF7), and each session
+     - The count, 110, is set from one evaluation timed on 2 cores (run RF7), and each session
        drops its plots after every point, which kept a session 30 % faster over 400 points. The
        Verilog-A view is not built yet (signoff/pending).
      - The CI budget table's lines for the refinement and ``make size`` on 2 cores (run Y9).

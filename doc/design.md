@@ -189,13 +189,17 @@ design point to 2 us: C/gm of ng (0.33 us for the equations' design, 1.10 us in 
 
 | run | optimiser, count, seed | best supply at tt, 27 C, code 31 | gate area | evaluations to reach it |
 |---|---|---|---|---|
-| RF9, the committed netlist | COBYLA, 150, seed 7 (COBYLA draws nothing) | 2.1787 uA | 5565 um2 | 142 |
+| RF11, the committed netlist | COBYLA, 110, seed 7 (COBYLA draws nothing) | 2.1836 uA | 5564 um2 | 109 |
+| RF9 | COBYLA, 150, seed 7 | 2.1787 uA | 5565 um2 | 142 |
 | RF6 | TPE, 150, seed 7 | none met every constraint; least short was the equations' start, 3.0953 uA, shortfall 0.341 | 4996 um2 | 1 |
 
-Run RF9 took 292 s on a busy 8-core machine, its release time constants 1.08, 1.98 and 1.89 us.
-A batch `ngspice -b` run a corner of the written netlist read the best candidate's 182 values
-equal to the sessions' (relative difference 0, on values of at least 1 nA or their own size).
-`reports/model_vs_sim.md` shows the sizes and figures of the equations and the refinement side
+We keep COBYLA. One evaluation took 2.85 s on 2 cores (run RF7: six sessions and the equations
+of one candidate, mean of ten), so the count is 110, which leaves `make size` within its 10
+minutes there with the tables, the equations and the report's runs at about 210 s (run Y8).
+RF11 lands within 0.005 uA of RF9's 150 evaluations. Its release time constants read 1.08, 1.98
+and 1.90 us. A batch `ngspice -b` run a corner of the written netlist read the best candidate's
+182 values equal to the sessions' (relative difference 0, on values of at least 1 nA or their
+own size). `reports/model_vs_sim.md` shows the sizes and figures of the equations and the refinement side
 by side.
 
 ## 3. Headroom at 1.1 V, -40 C (review finding R11)
@@ -547,7 +551,9 @@ temperature sweep fail the same way where nr leaves the rails, through `benches/
 was given, not by a column of their own table, and a table whose vdd column strays more than
 1 mV from that supply fails as garbled. tests/test_dac.py repeats run AR9 on a fresh layout: code
 12 at sf, -40 C lands at nr 9.59e7 V, is solved again twice and reads 0.78074 uA with nr at
-0.1005 V, between codes 11 and 13 (run FR2). At tt and at -40, 27 and 85 C every bench printed
+0.1005 V, between codes 11 and 13 (run FR2). On the refined sizes (section 2.4) the same point lands
+on no false root, so the test's check that the guard fires there stands as an expected failure,
+and tests/test_session.py plants one in a small deck of its own. At tt and at -40, 27 and 85 C every bench printed
 the same figures with the include as without it (run FR1). The guard found one more false root
 that no row had seen. At sf, -40 C and 1.1 V the start-up bench's I_op at code 31 lay at nr
 9.59e7 V, so the settling figures of that point read 14429 % on the layout before the guard
@@ -558,8 +564,8 @@ With the guard the same point reads 3.16 us and settles within 0.13 % (run GR1).
 
 | corner | idd_ua | run |
 |---|---|---|
-| tt, 27 C, code 31, refined sizes (binding, limit 5 uA, goal 2.5 uA) | 2.179 | RF10, extracted layout |
-| largest of 9 corners x 3 temperatures, refined sizes (stretch) | 3.316 at ff_rlow, 85 C | RF10 |
+| tt, 27 C, code 31, refined sizes (binding, limit 5 uA, goal 2.5 uA) | 2.183 | RF12, extracted layout |
+| largest of 9 corners x 3 temperatures, refined sizes (stretch) | 3.323 at ff_rlow, 85 C | RF12 |
 | tt, 27 C (binding, limit 5 uA, goal 2.5 uA) | 2.728 | S10, extracted layout |
 | largest of 9 corners x 3 temperatures (stretch) | 4.006 at ff_rlow, 85 C | S10 |
 | largest on the grid of 9 corners, VDD 1.1 to 1.4 V, -40 to 85 C | 4.484 at ff_rlow, 85 C, 1.4 V (3.536 at tt, 85 C, 1.4 V) | G10 |
@@ -670,33 +676,35 @@ over it, the sinks' near the diode's column. That is open.
 
 ## 12. Results on the extracted layout
 
-Run RF10 is the whole `signoff run` on the refined sizes (section 2.4) and their layout. Verdict
+Run RF12 is the whole `signoff run` on the refined sizes (section 2.4) and their layout. Verdict
 SIGNOFF PASS, with every binding and project row met and the four faults caught:
-mirror_finger -14.86 % on matching_out3, res_half_length 2.503 uA on trimmed_output at ss_rlow,
-no_pulldown 27.15 us at ss_rhigh, -40 C, 1.1 V, and no_startup 200 us at all 27 points. Before is the equations' sizes on the same
-two-column layout. The overshoot is the largest output's peak over its I_op in the start-up
-bench's post, which no row reads.
+mirror_finger -15.14 % on matching_out3, res_half_length 2.501 uA on trimmed_output at ss_rlow,
+no_pulldown 27.12 us at ss_rhigh, -40 C, 1.1 V (7.1 us past its limit, where GR1's was 0.59 us),
+and no_startup 200 us at all 27 points. Before is the equations' sizes on the same two-column layout. The overshoot is the
+largest output's peak over its I_op in the start-up bench's post, which no row reads. Run RF10,
+on RF9's sizes from 150 evaluations, read the same within 0.01 uA and 0.1 %/V and passed too,
+but for dnl_mc at 0.229 LSB, which moves with the mismatch draws of each netlist.
 
 | figure | before | run | after, refined | run |
 |---|---|---|---|---|
-| supply_current at tt, 27 C, code 31 | 3.090 uA | K4 | 2.179 uA | RF10 |
-| supply_current_all (stretch), worst | 4.520 uA, ff_rlow, 85 C | K4 | 3.316 uA, ff_rlow, 85 C | RF10 |
-| line_sensitivity, worst | 1.550 %/V, sf, -40 C | GR1 | 1.900 %/V, sf, -40 C | RF10 |
-| dnl, worst | 0.0159 LSB | GR1 | 0.0127 LSB, ss_rhigh, 85 C | RF10 |
-| dnl_mc, worst of 40 | 0.174 LSB | GR1 | 0.229 LSB | RF10 |
-| matching_out0 to out7, mean +- 3 sigma, worst | -2.37 % | GR1 | -2.56 % (out0) | RF10 |
-| startup_ramp_1us, worst t90 | 1.60 us, sf, -40 C | GR1 | 1.94 us, sf, -40 C | RF10 |
-| startup_ramp_1us_low_supply (project) | 3.34 us | GR1 | 3.56 us, sf | RF10 |
-| startup_settle_zero (project), worst | 3.87 % | K4 | 8.52 %, ff_rhigh, 85 C | RF10 |
-| overshoot over I_op, worst of the start-up grid | 1409 %, ff_rhigh, 85 C, 1.4 V (another grid) | B10 | 2382 %, ff_rhigh, -40 C, zero state | RF10 |
-| gm_r_drift (project), combined library | 3.42 %, ff_rhigh | K4 | 2.84 %, ff_rhigh | RF10 |
-| psrr at 1 MHz (stretch), worst | 8.24 dB, ff_rhigh | GR1 | 8.53 dB, ff_rhigh | RF10 |
-| block area (stretch) | 52801 um2 | LA1 | 58562 um2, 405.9 x 144.3 um | LA2 |
-| gate area, drawn | 4996.0 um2 | LA1 | 5566.8 um2 | LA2 |
+| supply_current at tt, 27 C, code 31 | 3.090 uA | K4 | 2.183 uA | RF12 |
+| supply_current_all (stretch), worst | 4.520 uA, ff_rlow, 85 C | K4 | 3.323 uA, ff_rlow, 85 C | RF12 |
+| line_sensitivity, worst | 1.550 %/V, sf, -40 C | GR1 | 1.910 %/V, sf, -40 C | RF12 |
+| dnl, worst | 0.0159 LSB | GR1 | 0.0126 LSB, ss_rhigh, 85 C | RF12 |
+| dnl_mc, worst of 40 | 0.174 LSB | GR1 | 0.147 LSB | RF12 |
+| matching_out0 to out7, mean +- 3 sigma, worst | -2.37 % | GR1 | +2.82 % (out1) | RF12 |
+| startup_ramp_1us, worst t90 | 1.60 us, sf, -40 C | GR1 | 1.94 us, sf, -40 C | RF12 |
+| startup_ramp_1us_low_supply (project) | 3.34 us | GR1 | 3.56 us, sf | RF12 |
+| startup_settle_zero (project), worst | 3.87 % | K4 | 8.47 %, ff_rhigh, 85 C | RF12 |
+| overshoot over I_op, worst of the start-up grid | 1409 %, ff_rhigh, 85 C, 1.4 V (another grid) | B10 | 2379 %, ff_rhigh, -40 C | RF12 |
+| gm_r_drift (project), combined library | 3.42 %, ff_rhigh | K4 | 2.83 %, ff_rhigh | RF12 |
+| psrr at 1 MHz (stretch), worst | 8.24 dB, ff_rhigh | GR1 | 8.53 dB, ff_rhigh | RF12 |
+| block area (stretch) | 52801 um2 | LA1 | 58559 um2, 405.8 x 144.3 um | LA3 |
+| gate area, drawn | 4996.0 um2 | LA1 | 5566.5 um2 | LA3 |
 
-The supply fell by 0.91 uA, as the refinement ran the core at 0.38 uA a branch and MBP2's
+The supply fell by 0.91 uA, as the refinement runs the core at about 0.38 uA a branch by the equations and MBP2's
 branch at 0.20 uA. The settling after the zero state's release now uses most of its 10 % at
-ff_rhigh, 85 C, and the overshoot grew, which review finding M3 keeps open. R1 at 227.9 um is
+ff_rhigh, 85 C, and the overshoot grew, which review finding M3 keeps open. R1 at 227.4 um is
 longer than the DAC's column and reaches over the sinks' column, so the block grew by 11 %.
 
 Run GR1 is the whole `signoff run` after the sizing's split into modules and the false-root
@@ -1116,6 +1124,7 @@ doubled on the busy machine of Y1.
 | tc, each a search and a temperature sweep | 9 | 0 | 11.9 and 13.4 (Y4) | 107 (Y4) | | 1 |
 | headroom, line_stages, startup_budget, untrimmed | none, no row reads them | 0 | 0.6 to 0.8 and 1.2, schematic, `--samples 40` | | | 1 |
 | sense_sweep, 32 operating points | none, no row reads it, so `signoff run` skips it | 0 | not timed in CI, run B8 | | | 1 |
+| the refinement in `make size`, six `ngspice -p` sessions, no signoff bench | 110 evaluations of 27 points and six resets each | 0 | 2.85 s an evaluation on 2 cores (RF7) | about 630 (RF7) | | none, `make size` itself |
 
 In the fault stage signoff keeps two runs going at once, on 2 cores and on 8 alike: 895
 core-seconds of no_startup took 448 s in Y2, and 430 core-seconds took 223 s in Y3. So the
@@ -1404,3 +1413,8 @@ header.
   search's 5 points and the 32-code sweep, as run J7.
 - RF10: `signoff run signoff/bias_core.toml` on RF9's netlist and layout (983fb52).
 - LA2: `make layout-areas` on RF9's netlist and the plan.
+- LA3: `make layout-areas` on RF11's netlist, the committed one, and the plan.
+- RF7: ten evaluations of the refinement from the equations' sizes, `taskset -c 6,7`, another
+  test run on the machine: 2.85 s each on the mean, the sessions' load 7.9 s.
+- RF11: `sentrim size specs/bias_1u.toml` with 110 evaluations, the committed netlist.
+- RF12: `signoff run signoff/bias_core.toml` on RF11's netlist and layout (bf73cec).
