@@ -45,9 +45,10 @@ make layout-checks                 # the layout's guard ring, centroids and dumm
 bash .ci/run                       # what CI runs
 ```
 
-CI, `.ci/run`, must finish within 60 minutes on 2 cores. On a clean clone of 9d3e307 with an
-empty HOME it took 40.7 minutes on 2 cores (`taskset -c 0,1 bash .ci/run`, run Y8 of the design
-notes), SIGNOFF PASS. The design notes' CI budget gives each
+CI, `.ci/run`, must finish within 60 minutes on 2 cores. On a clean clone of bf73cec with an
+empty HOME it took 55.0 minutes on 2 cores (`taskset -c 0,1 bash .ci/run`, run Y9 of the design
+notes) while the other six cores ran a second CI, SIGNOFF PASS; before the refinement, 40.7
+minutes on an idle machine (run Y8). The design notes' CI budget gives each
 stage's time and each bench's runs and minutes.
 
 Sign-off:

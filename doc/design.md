@@ -1083,16 +1083,26 @@ other cores, passed in 2445 s (40.7 min), SIGNOFF PASS: tests 354 s (1038 and 5 
 failures), spec 1353 s, faults 481 s. Its tests hold one `signoff sim` of the dac bench at sf,
 -40 C on a fresh layout, the repeat of run AR9, 27 s on 2 cores (run TD1).
 
-| stage | Y8, 2 cores | Y6, 2 cores, machine busy | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
-|---|---|---|---|---|---|---|---|
-| tools, kit, `make venv` | about 17 s | about 17 s | about 17 s | about 17 s | 17 s | 16 s | 14 s |
-| `make test` | 354 s, 1038 tests and 5 expected failures | 354 s, 691 tests and 5 expected failures | 297 s, 673 tests and 5 expected failures | 375 s, 567 tests and 5 expected failures | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
-| `make size`, 8 tables, the equations and the report's 46 runs | about 210 s | about 240 s | about 240 s | about 310 s | 278 s | 173 s | 326 s |
-| `make design` | about 4 s | about 4 s | about 4 s | about 4 s | 4 s | 3 s | 3 s |
-| signoff: lock, rebuilt, extraction, LVS, DRC | 28 s | 25 s | 31 s | 32 s | 23 s | 12 s | 37 s |
-| signoff: spec | 1353 s | 1612 s | 1441 s | 1536 s | 978 s | 242 s | 1183 s |
-| signoff: faults | 481 s | 457 s | 412 s | 411 s | 459 s | 237 s | 595 s |
-| all | 2445 s | 2714 s | 2443 s | 2683 s | 1997 s | 943 s | 2329 s |
+Run Y9 is the same command on a clean clone of bf73cec, with the refinement in `make size`,
+while run RF12 kept the other six cores busy for its first 15 minutes and run Y10 for the rest.
+It passed in 3300 s (55.0 min), SIGNOFF PASS: tests 694 s (1147 and 7 expected failures), spec
+1519 s, faults 490 s. Its `make size` refined in 351 s, 3.2 s an evaluation, and took about 500 s
+in all. The tests had built its eight tables already, for their small refinement, which `make
+size` alone builds in about 70 s (run Q2), so it stays within its 10 minutes there. Run Y10, on
+1463fda on cores 2 to 7 beside Y9, passed in 1885 s, SIGNOFF PASS, its tests 532 s. The tests
+grew by about 340 s over Y8 on the busy machine: two small refinements of 14 evaluations, the
+sessions' and the refinement's own tests, and eight more extreme layouts.
+
+| stage | Y9, 2 cores, machine busy | Y8, 2 cores | Y6, 2 cores, machine busy | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
+|---|---|---|---|---|---|---|---|---|
+| tools, kit, `make venv` | about 60 s | about 17 s | about 17 s | about 17 s | about 17 s | 17 s | 16 s | 14 s |
+| `make test` | 694 s, 1147 tests and 7 expected failures | 354 s, 1038 tests and 5 expected failures | 354 s, 691 tests and 5 expected failures | 297 s, 673 tests and 5 expected failures | 375 s, 567 tests and 5 expected failures | 259 s, 484 tests and 5 expected failures | 259 s | 206 s, 363 tests |
+| `make size`, 8 tables, the equations, the refinement (from Y9) and the report's 46 runs | about 500 s, the tables built by the tests | about 210 s | about 240 s | about 240 s | about 310 s | 278 s | 173 s | 326 s |
+| `make design` | about 4 s | about 4 s | about 4 s | about 4 s | about 4 s | 4 s | 3 s | 3 s |
+| signoff: lock, rebuilt, extraction, LVS, DRC | 34 s | 28 s | 25 s | 31 s | 32 s | 23 s | 12 s | 37 s |
+| signoff: spec | 1519 s | 1353 s | 1612 s | 1441 s | 1536 s | 978 s | 242 s | 1183 s |
+| signoff: faults | 490 s | 481 s | 457 s | 412 s | 411 s | 459 s | 237 s | 595 s |
+| all | 3300 s | 2445 s | 2714 s | 2443 s | 2683 s | 1997 s | 943 s | 2329 s |
 
 The logs of Y4 to Y6 and Y8 time only the tests and signoff's checks, so their first rows are the rest
 of the total split as in Y2.
@@ -1418,3 +1428,7 @@ header.
   test run on the machine: 2.85 s each on the mean, the sessions' load 7.9 s.
 - RF11: `sentrim size specs/bias_1u.toml` with 110 evaluations, the committed netlist.
 - RF12: `signoff run signoff/bias_core.toml` on RF11's netlist and layout (bf73cec).
+- Y9: `taskset -c 0,1 bash .ci/run` on a clean clone of bf73cec with an empty HOME, the other
+  cores busy: passed in 3300 s, SIGNOFF PASS.
+- Y10: `taskset -c 2-7 bash .ci/run` on a clean clone of 1463fda with an empty HOME, beside Y9:
+  passed in 1885 s, SIGNOFF PASS.
