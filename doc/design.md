@@ -1092,6 +1092,12 @@ size` alone builds in about 70 s (run Q2), so it stays within its 10 minutes the
 1463fda on cores 2 to 7 beside Y9, passed in 1885 s, SIGNOFF PASS, its tests 532 s. The tests
 grew by about 340 s over Y8 on the busy machine: two small refinements of 14 evaluations, the
 sessions' and the refinement's own tests, and eight more extreme layouts.
+Run Y11, the same on 1463fda on cores 2 and 3 with the machine otherwise idle, ran its tests in
+601 s and its refinement in 385 s, 3.5 s an evaluation against RF7's 2.85 s, and `make size`
+took about 558 s with the tables already built. Built from nothing its tables add about 70 s, so
+`make size` alone on a fresh machine would take about 630 s, past its 10 minutes. The count
+should come down to about 90; that and a re-run of the sign-off on the sizes it lands on are
+not done, and the budget stands on signoff/pending.
 
 | stage | Y9, 2 cores, machine busy | Y8, 2 cores | Y6, 2 cores, machine busy | Y5, 2 cores, machine busy | Y4, 2 cores, machine partly busy | Y2, 2 cores | Y3, 8 cores | Y1, 2 cores, machine busy |
 |---|---|---|---|---|---|---|---|---|
@@ -1432,3 +1438,5 @@ header.
   cores busy: passed in 3300 s, SIGNOFF PASS.
 - Y10: `taskset -c 2-7 bash .ci/run` on a clean clone of 1463fda with an empty HOME, beside Y9:
   passed in 1885 s, SIGNOFF PASS.
+- Y11: `taskset -c 2,3 bash .ci/run` on a clean clone of 1463fda with an empty HOME, the machine
+  otherwise idle.
