@@ -1438,5 +1438,6 @@ header.
   cores busy: passed in 3300 s, SIGNOFF PASS.
 - Y10: `taskset -c 2-7 bash .ci/run` on a clean clone of 1463fda with an empty HOME, beside Y9:
   passed in 1885 s, SIGNOFF PASS.
-- Y11: `taskset -c 2,3 bash .ci/run` on a clean clone of 1463fda with an empty HOME, the machine
+- Y11: `taskset -c 2,3 bash .ci/run` on a clean clone of 1463fda with an empty HOME: passed in
+  3193 s, SIGNOFF PASS, the machine
   otherwise idle.
