@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 import queue
 import re
 import shutil
@@ -23,7 +22,6 @@ GUARD = Path(__file__).resolve().parents[2] / "benches" / "solve_op.inc"
 # The shared guard ends a batch run with `quit 1`. A session must live on, so that line becomes
 # this echo and the point is read as a false root.
 FALSE_ROOT = "sentrim false root"
-VALUE_RE = ngspice.VALUE_RE
 PROMPT_RE = re.compile(r"^(ngspice \d+ -> |> )")
 
 
@@ -166,19 +164,10 @@ class Session:
         temps = ngspice.TEMP_RE.findall(text)
         if not temps or any(abs(float(temp) - point.temp) > 1e-6 for temp in temps):
             raise self._fail(f"{where}: ran at TEMP {temps or 'unknown'}")
-        values: dict[str, float] = {}
-        for line in text.splitlines():
-            match = VALUE_RE.match(line)
-            if match is None:
-                continue
-            name, token = match.groups()
-            try:
-                value = float(token)
-            except ValueError:
-                raise self._fail(f"{where}: {name} = {token!r} does not parse") from None
-            if not math.isfinite(value):
-                raise self._fail(f"{where}: {name} = {token} is not finite")
-            values[name] = value
+        try:
+            values = {name: found[-1] for name, found in ngspice.parse_values(text, where).items()}
+        except ngspice.RunError as error:
+            raise self._fail(str(error)) from None
         missing = [name for name in names if name not in values]
         if missing:
             raise self._fail(f"{where}: printed no value for {', '.join(missing)}")

@@ -220,30 +220,31 @@ READS = {
 }
 
 
+def bench_lines(index: int, load: tuple[float, float]) -> list[str]:
+    """Supply, trim sources, the block, its loads, the gm*R test resistor and the corner mark."""
+    lines = ["VDD vdd 0 1.2", "VBLK vdd vblk 0",
+             *(f"ET{bit} TRIM{bit} 0 vdd 0 1" for bit in range(netlist.BITS)),
+             "XDUT vblk 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core"]
+    for output in range(netlist.OUTPUTS):
+        lines += [f"XL{output} g{output} g{output} vdd vdd sky130_fd_pr__pfet_01v8_lvt w={load[0]!r} l={load[1]!r}",
+                  f"VI{output} g{output} IOUT{output} 0"]
+    return lines + [f"IRT 0 nrt {TEST_CURRENT_A!r}", "XRT nrt 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=15.9",
+                    corner_line(index),
+                    ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5",
+                    ".options rshunt=1e12"]
+
+
 def deck(corner, index: int, design: Design, sizes: dict[str, float], load: tuple[float, float]) -> str:
     """A session's deck: the corner's models, the block with its varied sizes as parameters and the
     benches' loads, trim sources and supply."""
     named = candidate(design, sizes, named=True)
     body = netlist.write(named, ["bias_core for a refinement session, its varied sizes as parameters"])
-    loads = []
-    for output in range(netlist.OUTPUTS):
-        loads += [f"XL{output} g{output} g{output} vdd vdd sky130_fd_pr__pfet_01v8_lvt w={load[0]!r} l={load[1]!r}",
-                  f"VI{output} g{output} IOUT{output} 0"]
     return "\n".join([
         f"* refinement session, corner {corner.name}",
         ngspice.header(corner, DESIGN[1]).rstrip("\n"),
         *(f".param {name}={value!r}" for name, value in sorted(parameters(sizes).items())),
         body.rstrip("\n"),
-        "VDD vdd 0 1.2",
-        "VBLK vdd vblk 0",
-        *(f"ET{bit} TRIM{bit} 0 vdd 0 1" for bit in range(netlist.BITS)),
-        "XDUT vblk 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core",
-        *loads,
-        f"IRT 0 nrt {TEST_CURRENT_A!r}",
-        "XRT nrt 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=15.9",
-        corner_line(index),
-        ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5",
-        ".options rshunt=1e12",
+        *bench_lines(index, load),
         ".end",
         "",
     ])
@@ -787,23 +788,11 @@ def batch_deck(corner, index: int, netlist_path: Path, load: tuple[float, float]
         printed, lines = point_lines(point, f"{corner.name}, {name}", guard, prefix=f"p{number}_")
         body += lines
         names.append((name, printed))
-    loads = []
-    for output in range(netlist.OUTPUTS):
-        loads += [f"XL{output} g{output} g{output} vdd vdd sky130_fd_pr__pfet_01v8_lvt w={load[0]!r} l={load[1]!r}",
-                  f"VI{output} g{output} IOUT{output} 0"]
     text = "\n".join([
         f"* refinement proof, corner {corner.name}: the written netlist in one batch run",
         ngspice.header(corner, DESIGN[1]).rstrip("\n"),
         f'.include "{Path(netlist_path).resolve()}"',
-        "VDD vdd 0 1.2", "VBLK vdd vblk 0",
-        *(f"ET{bit} TRIM{bit} 0 vdd 0 1" for bit in range(netlist.BITS)),
-        "XDUT vblk 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 bias_core",
-        *loads,
-        f"IRT 0 nrt {TEST_CURRENT_A!r}",
-        "XRT nrt 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=15.9",
-        corner_line(index),
-        ".nodeset v(xdut.ng)=0.45 v(xdut.pg)=0.7 v(xdut.ncas)=0.7 v(xdut.nd)=0.5",
-        ".options rshunt=1e12",
+        *bench_lines(index, load),
         ".control", *body, ".endc", ".end", ""])
     return text, names
 
