@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One row per finding of the plan's reviews (R1 to R29), of the project's second round (Case 1 and
-Case 2), of the work since (K1 and K2) and of the fresh review of the start-up pull-down MSTP,
+Case 2), of the work since (K1 to K4) and of the fresh review of the start-up pull-down MSTP,
 made by reading after MSTP was built (M1 to M8). A finding is closed only by the test or run in its last
 column. Runs are named as in the design notes (section Runs). Severity: high, a row could pass on
 a broken block or fail on a good one; medium, a figure is wrong but no row turns; low, cost or
@@ -387,3 +387,15 @@ clarity.
        Verilog-A view is not built yet (signoff/pending).
      - The CI budget table's lines for the refinement and ``make size`` on 2 cores (run Y9).
        Open for the Verilog-A view's line.
+   * - K3
+     - After a short power-down nd keeps about 0.35 V and the sense lets go at once; at sf, -40 C
+       the core then climbs alone for up to 38.5 us.
+     - high
+     - The power-up hold MPH, MHC, MCH, MHD keeps sn high after every rise of VDD.
+     - The restart bench and its rows; the fault no_hold. Closed.
+   * - K4
+     - The datasheet gave run DS1's figures of the layout before the refinement, named no device
+       for the outputs' load and no trim code for psrr.
+     - medium
+     - ``make datasheet`` from the sign-off run after the power-up hold; the load and code named.
+     - tests/test_datasheet.py against that run's values. Closed.

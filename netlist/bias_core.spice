@@ -7,42 +7,42 @@
 * Ports: VDD VSS TRIM0 ... TRIM4 IOUT0 ... IOUT7 (TRIM4 the MSB, CMOS levels; NMOS sinks of
 * 1 uA each at tt, 27 C once trimmed).
 * Nets labelled in the layout's top cell: the gate nets ng pg ncas pcas nd, and nr, R1's top.
-* Refined against ngspice by cobyla: 110 evaluations, best at 109,
+* Refined against ngspice by cobyla: 110 evaluations, best at 110,
 * one session a corner (tt, ff_rhigh, ss_rlow, ss, sf, ss_rhigh), under numpy 2.4.6, scipy 1.17.1, optuna 5.1.0.
 .subckt bias_core VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7
 * Beta-multiplier core: M1 diode (1x) and M2 (16 parallel, K = 16) with R1 in its source;
 * low-voltage cascodes M1C, M2C (gate ncas); PMOS mirror M3/M4 with cascodes M3C/M4C (gate pcas).
-XM1 n1d ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
+XM1 n1d ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
 XM1C ng ncas n1d VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
-XM2_0 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_1 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_2 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_3 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_4 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_5 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_6 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_7 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_8 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_9 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_10 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_11 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_12 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_13 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_14 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
-XM2_15 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.985 l=20
+XM2_0 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_1 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_2 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_3 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_4 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_5 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_6 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_7 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_8 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_9 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_10 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_11 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_12 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_13 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_14 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
+XM2_15 n2d ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=2.375 l=14.95
 XM2C_0 pg ncas n2d VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
-XR1 nr VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=227.405
-XM3 p3d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.16 l=13.44
+XR1 nr VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=204.825
+XM3 p3d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.14 l=13.8
 XM3C pg pcas p3d VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
-XM4 p4d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.16 l=13.44
+XM4 p4d pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.14 l=13.8
 XM4C ng pcas p4d VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
 * Cascode bias: pcas from MBN1 (mirror of M1) into the PMOS diode MBP1; ncas from MBP2
 * (mirror of M3) into the NMOS diode MBN2, two devices in series.
-XMBN1 pcas ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16.5
+XMBN1 pcas ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8.605
 XMBP1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
-XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.31 l=9.865
-XMBN2_0 ncas ncas nbn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.005 l=20
-XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.005 l=20
+XMBP2 ncas pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.555 l=7.74
+XMBN2_0 ncas ncas nbn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.095 l=12.98
+XMBN2_1 nbn2 ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.095 l=12.98
 * Start-up: while sn is high, the natives MST1 and MST2 inject from VDD into ng and ncas,
 * and MSTP pulls pg down, which carries the DAC's units.
 * MSN (gate nd) and MSN2 (gate ncas) in series pull sn low once the outputs' diode
@@ -53,13 +53,20 @@ XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XMSTP pg sn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+* Power-up hold: MPH holds sn high until MHC has charged hold, a microsecond or two
+* after each rise of VDD. The native MHD lets hold fall with VDD, so a short power-down
+* empties it; nd keeps charge then, and the sense alone would let go at a few % of I_op.
+XMHC hold VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XMHD VDD hold hold VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
+XMCH VSS hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=18
+XMPH sn hold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 * Trim DAC: the base MO (2 fingers) and the units MUk_j (2^k for bit k) mirror M3;
 * each unit is two devices in series, MUk_jA from VDD to mk and MUk_jB from mk to uk;
 * the switches MSWk_j (gate tbk, TRIMk inverted by MIPk and MINk) join bit k's units to po,
 * and the cascodes MOC (gate pcas) feed the NMOS diode.
-XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.51 l=13.1
+XMO_0 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.085 l=13.1
 XMOC_0 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
-XMO_1 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.51 l=13.1
+XMO_1 po pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.085 l=13.1
 XMOC_1 nd pcas po VDD sky130_fd_pr__pfet_01v8_lvt w=20.7 l=1
 XMU0_0A m0 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
 XMU0_0B u0 pg m0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=19.95
@@ -165,10 +172,10 @@ XMIN3 tb3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 XMIP4 tb4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 XMIN4 tb4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 * Cascoded NMOS diode: MD, 4 fingers, its gate nd at the top of the cascode MDC (gate ncas).
-XMD_0 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.115 l=11.75
-XMD_1 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.115 l=11.75
-XMD_2 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.115 l=11.75
-XMD_3 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.115 l=11.75
+XMD_0 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=11.75
+XMD_1 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=11.75
+XMD_2 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=11.75
+XMD_3 dd nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.12 l=11.75
 XMDC_0 nd ncas dd VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
 XMDC_1 nd ncas dd VSS sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1
 * Eight cascoded sinks: MSk, 4 fingers of the diode's finger size; MSCk cascodes (gate ncas).

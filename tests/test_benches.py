@@ -49,7 +49,7 @@ STARTUP_FIGURES = {
 }
 # rail_excursion_mv once for each run at each code
 STARTUP_ALL = STARTUP_FIGURES | {"zero_start_pct": 3, "rail_excursion_mv": 9}
-POST = {"startup.sp": ROOT / "benches" / "startup_post.py"}
+POST = {"startup.sp": ROOT / "benches" / "startup_post.py", "restart.sp": ROOT / "benches" / "restart_post.py"}
 
 # Limits used only to state which side of a row a fixture's figure falls on.
 T90_LIMIT_US = 20.0          # startup rows, <= 20 us

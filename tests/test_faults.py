@@ -60,6 +60,7 @@ def changed_devices(before, after):
     ("res_half_length", [], ["XR1"]),
     ("no_startup", ["XMST1", "XMST2", "XMSTP"], []),
     ("no_pulldown", ["XMSTP"], []),
+    ("no_hold", ["XMPH"], []),
     ("mirror_finger", [], ["XMS3_0"]),
 ])
 def test_a_patch_changes_what_its_header_says_and_nothing_else(tmp_path, name, gone, moved):

@@ -31,8 +31,8 @@ RING_WIDTH = 0.17
 # each array's ring, x0, y0, x1, y1 in um
 RINGS = {
     "sinks": (0.0, 0.0, 146.32, 61.82),
-    "core": (0.0, 79.02, 172.78, 105.03),
-    "dac": (175.78, 0.0, 392.02, 80.17),
+    "core": (0.0, 79.02, 132.38, 103.2),
+    "dac": (149.32, 0.0, 365.56, 80.17),
 }
 # the writer's strips across each ring, bottom and top in um, by the rows below and above them
 STRIPS = {
@@ -43,8 +43,8 @@ STRIPS = {
         ("sinks_4", "sink_cascodes"): (53.56, 53.73),
     },
     "core": {
-        ("core_1", "core_2"): (89.1, 89.27),
-        ("core_2", "core_3"): (99.18, 99.35),
+        ("core_1", "core_2"): (88.49, 88.66),
+        ("core_2", "core_3"): (97.96, 98.13),
     },
     "dac": {
         ("dac_0", "dac_1"): (7.88, 8.05),
@@ -232,8 +232,8 @@ def test_committed_layout_passes_every_check(committed, baseline):
     assert all(abs(f["dx"]) < 1e-6 and abs(f["dy"]) < 1e-6 for f in offsets.values())
     # 12.58 x 4.82 um sink fingers, four a device
     assert offsets["XMS0"]["tx"] == pytest.approx(12.58 / 8) and offsets["XMS0"]["ty"] == pytest.approx(4.82 / 8)
-    # 20.83 x 3.91 um core fingers, M1 of one
-    assert offsets["XM1"]["tx"] == pytest.approx(20.83 / 2) and offsets["XM1"]["ty"] == pytest.approx(3.91 / 2)
+    # 15.78 x 3.30 um core fingers, M1 of one
+    assert offsets["XM1"]["tx"] == pytest.approx(15.78 / 2) and offsets["XM1"]["ty"] == pytest.approx(3.30 / 2)
     # 20.89 x 2.51 um DAC units, 32 for bit 4 and 16 in each half
     assert [offsets[stem]["fingers"] for stem in ("XMU4", "XMU4A", "XMU4B", "XMU0")] == [32, 16, 16, 2]
     assert offsets["XMU4"]["tx"] == pytest.approx(20.89 / 64)
@@ -652,7 +652,7 @@ def test_extreme_sizes_pass_every_check(extreme):
 # A resistor longer than every column widens column 1 to its own length (route.py), which this
 # test does not allow for. Listed as a miss until the writer or the expectation is settled.
 RESISTOR_LONGER_THAN_THE_BLOCK = pytest.mark.xfail(
-    strict=True, reason="R1 of 455.8 um, twice today's, outruns the halved block's 365.56 um")
+    strict=True, reason="R1 at twice today's length outruns the halved block")
 
 
 @pytest.mark.parametrize("extreme", [

@@ -39,6 +39,7 @@ def equations_design() -> Design:
         mbp2=Device(PMOS, 8.75, 8), mbn2=Device(NMOS, 1.15, 12, 2),
         native=Device(NATIVE, 0.42, 0.8), pullup=Device(PMOS, 1, 4),
         sense=Device(NMOS, 8, 1), pulldown=Device(NMOS, 1, 1),
+        hold_charge=Device(PMOS, 0.42, 20), hold_cap=Device(NMOS, 8, 8), hold_pullup=Device(PMOS, 4, 1),
         base=Device(PMOS, 10.15, 13.1, 2), unit=Device(PMOS, 1.5, 19.95),
         switch=Device(PMOS, 0.42, 4),
         inverter_n=Device(NMOS, 0.42, 4), inverter_p=Device(PMOS, 0.42, 4),

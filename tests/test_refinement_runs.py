@@ -45,6 +45,7 @@ def read_design(path=NETLIST) -> Design:
                   m2c=device("XM2C_0"), r1=device("XR1"), m3=device("XM3"), mpc=device("XM3C"),
                   mbn1=device("XMBN1"), mbp1=device("XMBP1"), mbp2=device("XMBP2"), mbn2=device("XMBN2_0", 2),
                   native=device("XMST1"), pullup=device("XMPU"), sense=device("XMSN"), pulldown=device("XMSTP"),
+                  hold_charge=device("XMHC"), hold_cap=device("XMCH"), hold_pullup=device("XMPH"),
                   base=device("XMO_0", count(r"XMO_\d+")), unit=device("XMU0_0A"), switch=device("XMSW0_0"),
                   inverter_n=device("XMIN0"), inverter_p=device("XMIP0"), md=device("XMD_0", 4),
                   mdc=device("XMDC_0", 2), ms=device("XMS0_0", 4), msc=device("XMSC0_0", 2))

@@ -158,6 +158,7 @@ def committed_design():
                   r1=resistor(), m3=device("XM3"), mpc=device("XM3C"), mbn1=device("XMBN1"),
                   mbp1=device("XMBP1"), mbp2=device("XMBP2"), mbn2=device("XMBN2_0", 2),
                   native=device("XMST1"), pullup=device("XMPU"), sense=device("XMSN"), pulldown=device("XMSTP"),
+                  hold_charge=device("XMHC"), hold_cap=device("XMCH"), hold_pullup=device("XMPH"),
                   base=device("XMO_0", sum(1 for name in sizes if re.fullmatch(r"XMO_\d+", name))),
                   unit=device("XMU0_0A"), switch=device("XMSW0_0"), inverter_n=device("XMIN0"),
                   inverter_p=device("XMIP0"),

@@ -111,6 +111,20 @@ def settle_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) 
     return 100 * worst
 
 
+def settled_before_pct(time: list[float], ratios: list[list[float]], end_s: float) -> float:
+    """Largest |ratio - 1| of any output up to end_s, in percent: how far a run that should begin
+    in the normal state is from it."""
+    worst = None
+    for r in ratios:
+        window = [abs(v - 1) for t, v in zip(*pair_means(time, r)) if t <= end_s]
+        if not window:
+            raise WaveformError(f"no point before {end_s:.3g} s")
+        worst = max(window) if worst is None else max(worst, max(window))
+    if worst is None:
+        raise WaveformError("no waveforms")
+    return 100 * worst
+
+
 def peak_pct(time: list[float], ratios: list[list[float]], ramp_end_s: float) -> float:
     """Largest ratio of any output up to ramp_end_s, in percent of I_op."""
     peaks = [value for r in ratios for t, value in zip(*pair_means(time, r)) if t <= ramp_end_s]

@@ -79,6 +79,9 @@ class Design:
     pullup: Device
     sense: Device         # MSN and MSN2
     pulldown: Device      # MSTP
+    hold_charge: Device   # MHC
+    hold_cap: Device      # MCH
+    hold_pullup: Device   # MPH
     base: Device          # the trim DAC's base, count = fingers
     unit: Device          # one of a DAC unit's two series devices; bit k has 2^k units
     switch: Device        # one for each unit
@@ -146,6 +149,13 @@ def write(design: Design, header: list[str]) -> str:
     lines.append(d.sense.line("XMSN", "sn nd snx VSS"))
     lines.append(d.sense.line("XMSN2", "snx ncas VSS VSS"))
     lines.append(d.pulldown.line("XMSTP", "pg sn VSS VSS"))
+    lines.append("* Power-up hold: MPH holds sn high until MHC has charged hold, a microsecond or two")
+    lines.append("* after each rise of VDD. The native MHD lets hold fall with VDD, so a short power-down")
+    lines.append("* empties it; nd keeps charge then, and the sense alone would let go at a few % of I_op.")
+    lines.append(d.hold_charge.line("XMHC", "hold VSS VDD VDD"))
+    lines.append(d.native.line("XMHD", "VDD hold hold VSS"))
+    lines.append(d.hold_cap.line("XMCH", "VSS hold VSS VSS"))
+    lines.append(d.hold_pullup.line("XMPH", "sn hold VDD VDD"))
     lines.append(f"* Trim DAC: the base MO ({d.base.count} fingers) and the units MUk_j (2^k for bit k) mirror M3;")
     lines.append("* each unit is two devices in series, MUk_jA from VDD to mk and MUk_jB from mk to uk;")
     lines.append("* the switches MSWk_j (gate tbk, TRIMk inverted by MIPk and MINk) join bit k's units to po,")

@@ -25,7 +25,8 @@ netlist.write_text("".join(kept))
 '
 header="Deliberate test bug (planted fault no_pulldown): removes the start-up pull-down XMSTP
 from the netlist and from the plan, so that schematic and layout lose it alike.
-Without it pg falls slowly after a 1 us ramp to 1.1 V at -40 C, and signoff must fail
-startup_ramp_1us_low_supply. Applied by signoff to a copy of the project, never to the
-project. Written by tests/faults/no_pulldown.sh."
+Without it pg falls more slowly after a 1 us ramp to 1.1 V at -40 C, which
+startup_ramp_1us_low_supply reads; with the power-up hold the row still holds, and the
+fault stands on signoff/pending. Applied by signoff to a copy of the project, never to
+the project. Written by tests/faults/no_pulldown.sh."
 write_patch no_pulldown "$edit" "$header"

@@ -43,6 +43,9 @@ def size(spec: DesignSpec, kit: Kit) -> tuple[Design, dict]:
         pullup=Device(pmos, *starting["pullup"]),
         sense=Device(nmos, *starting["sense"]),
         pulldown=Device(nmos, *starting["pulldown"]),
+        hold_charge=Device(pmos, *starting["hold_charge"]),
+        hold_cap=Device(nmos, *starting["hold_cap"]),
+        hold_pullup=Device(pmos, *starting["hold_pullup"]),
     )
     # a first guess of the loop slope, n UT ln K in weak inversion, replaced by the model's below
     slope = 1.3 * THERMAL_UM_V * (DESIGN[1] + 273.15) * math.log(k)

@@ -30,6 +30,11 @@ figure below names the run that made it; the runs are listed at the end.
    MSTP (nfet_01v8_lvt 1/1 um, gate sn) pulls pg, which carries the DAC's units, down while sn
    is high (section 6). Running, the natives sit at VGS = -ng (about -0.55 V) and -ncas (about
    -0.75 V) and are off, and MSTP's gate sits near VSS.
+7. Power-up hold. MPH (pfet_01v8_lvt 4/1 um, gate hold) holds sn high after each rise of VDD
+   until MHC (pfet_01v8_lvt 0.42/20 um, gate VSS) has charged hold and the cap MCH
+   (nfet_01v8_lvt 8/8 um), a microsecond or two. The native MHD (0.42/0.8 um), a diode from
+   hold to VDD, lets hold fall with VDD, so a short power-down empties it (section 6.2). In the
+   normal state hold sits at VDD, MPH is off and the hold draws no current.
 
 The start-up took its shape in six changes of the hand-sized first cut, each a failure of an
 earlier cut:
@@ -46,6 +51,8 @@ earlier cut:
 5. MBN2 was one 0.42/8 um diode, which the two libraries model up to 70 mV apart (section 7).
 6. The 1 ms ramp run once ended with the outputs at 8.3 times I_op (section 6). That was the
    bench's time step, not the circuit.
+7. After a short power-down the sense let go at once at sf, -40 C, and the core climbed alone
+   from 3 % of I_op (section 6.2). The power-up hold now keeps the start-up on.
 
 ## 2. Sizing by equations
 
@@ -451,6 +458,41 @@ of I_op apart, while t90, settling and rail excursion agree within 0.001 us, 0.0
 and no row reads the peak, so we left it. We kept codes 0, 16 and 31 in every run; no 32-code
 start-up run was made.
 
+### 6.2 Restart after a power-down
+
+A duty-cycled receiver turns its supply off and on, and the start-up rows name no least off
+time. The bench `benches/restart.sp` starts from the normal state at VDD, lets the supply fall
+to 0 V in 1 or 10 us, holds it off for 1 or 20 us and ramps it back in 1 us, at codes 0, 16 and
+31. `benches/restart_post.py` prints t90 from the second ramp's end, the settling from 20 us
+after it and the rail excursion from the ramp's end on. While the supply is off, nets that kept
+charge stand above it, as they would in silicon, so the excursion is not read there. A run that
+does not sit within 1 % of I_op before the fall fails. The project rows startup_restart,
+startup_restart_low_supply (1.1 V, -40 C, ss_rhigh and sf), startup_settle_restart and
+restart_rail_excursion read it.
+
+When the supply falls, ncas falls with it and turns MDC off, so nd keeps about 0.35 V, its
+only path to VSS cut. At sf, -40 C the outputs' diode carries 3 % of I_op at that voltage, and
+MSN with MSN2 outpulls MPU there, so the sense let go within a microsecond of the ramp. The
+core then climbed on its own loop through the large gate capacitance of pg. The power-up hold
+(section 1) holds sn high after every rise of VDD whatever the gate nets kept, and MSTP and the
+natives drive the core up as they do after the first ramp.
+
+| run | netlist | points | t90, worst |
+|---|---|---|---|
+| SU0 | before the hold, extracted | sf, -40 C, 1.2 V | 38.53 us (fall 10 us, off 1 us) |
+| SU0 | before the hold, extracted | sf and ss_rhigh, -40 C, 1.1 V | 87.03 us at sf, 38.32 us at ss_rhigh |
+| SU1 | the hold, its cap 8/8 um, on the sizes of run RF11, schematic, an own deck with the same supply | 9 corners at -40, 27 and 85 C and the two 1.1 V points, codes 0 and 31, the first ramp, the zero state and four power-downs | 2.78 us (sf, 85 C, fall 10 us, off 1 us) |
+
+SU1 also ran falls of 100 us, offs of 20 us and both at 1.1 V: at most 0.81 us. Before the hold
+the same deck read 25.86 us at sf, -40 C, 1.2 V and 62.45 us at 1.1 V (run SU0s).
+
+On the extracted layout a cap MCH of 8/8 um was too small. After a 10 us fall at sf, -40 C,
+1.1 V, MPH's overdrive lost to MSN and MSN2 half a microsecond into the ramp, before the core
+ran, and t90 read 35.98 us (run SU2a). At 8/18 um the hold lasts longer, and the sign-off run
+SU2 reads startup_restart at most 0.296 us (ss_rlow, -40 C) over its 27 points and
+startup_restart_low_supply at most 0.522 us (ss_rhigh), with the settling at most 5.45 %
+(ff_rhigh, 85 C) and no gate net outside the rails after the ramp.
+
 ## 7. Two model libraries
 
 signoff's corner headers come from the kit's combined library; sentrim's from its ngspice
@@ -676,6 +718,15 @@ over it, the sinks' near the diode's column. That is open.
 
 ## 12. Results on the extracted layout
 
+Run SU2 is the whole `signoff run` after the power-up hold (section 6.2), on the sizes that 110
+evaluations of the refinement reach with the hold in its decks (run RF15). The hold moved the
+optimiser's path, so the supply current rose from 2.183 to 2.598 uA. SU2 met every binding and
+project row. Four of its five faults were caught: mirror_finger -15.29 % on matching_out3,
+res_half_length 2.509 uA on trimmed_output at ss_rlow, no_hold 84.87 us on
+startup_restart_low_supply at sf, and no_startup 200 us at all 27 points. no_pulldown read at
+most 15.61 us, inside its row, since the hold now keeps the natives on; it stands on
+signoff/pending, and SU2's verdict read SIGNOFF FAIL before that row was listed.
+
 Run RF12 is the whole `signoff run` on the refined sizes (section 2.4) and their layout. Verdict
 SIGNOFF PASS, with every binding and project row met and the four faults caught:
 mirror_finger -15.14 % on matching_out3, res_half_length 2.501 uA on trimmed_output at ss_rlow,
@@ -685,22 +736,23 @@ largest output's peak over its I_op in the start-up bench's post, which no row r
 on RF9's sizes from 150 evaluations, read the same within 0.01 uA and 0.1 %/V and passed too,
 but for dnl_mc at 0.229 LSB, which moves with the mismatch draws of each netlist.
 
-| figure | before | run | after, refined | run |
-|---|---|---|---|---|
-| supply_current at tt, 27 C, code 31 | 3.090 uA | K4 | 2.183 uA | RF12 |
-| supply_current_all (stretch), worst | 4.520 uA, ff_rlow, 85 C | K4 | 3.323 uA, ff_rlow, 85 C | RF12 |
-| line_sensitivity, worst | 1.550 %/V, sf, -40 C | GR1 | 1.910 %/V, sf, -40 C | RF12 |
-| dnl, worst | 0.0159 LSB | GR1 | 0.0126 LSB, ss_rhigh, 85 C | RF12 |
-| dnl_mc, worst of 40 | 0.174 LSB | GR1 | 0.147 LSB | RF12 |
-| matching_out0 to out7, mean +- 3 sigma, worst | -2.37 % | GR1 | +2.82 % (out1) | RF12 |
-| startup_ramp_1us, worst t90 | 1.60 us, sf, -40 C | GR1 | 1.94 us, sf, -40 C | RF12 |
-| startup_ramp_1us_low_supply (project) | 3.34 us | GR1 | 3.56 us, sf | RF12 |
-| startup_settle_zero (project), worst | 3.87 % | K4 | 8.47 %, ff_rhigh, 85 C | RF12 |
-| overshoot over I_op, worst of the start-up grid | 1409 %, ff_rhigh, 85 C, 1.4 V (another grid) | B10 | 2379 %, ff_rhigh, -40 C | RF12 |
-| gm_r_drift (project), combined library | 3.42 %, ff_rhigh | K4 | 2.83 %, ff_rhigh | RF12 |
-| psrr at 1 MHz (stretch), worst | 8.24 dB, ff_rhigh | GR1 | 8.53 dB, ff_rhigh | RF12 |
-| block area (stretch) | 52801 um2 | LA1 | 58559 um2, 405.8 x 144.3 um | LA3 |
-| gate area, drawn | 4996.0 um2 | LA1 | 5566.5 um2 | LA3 |
+| figure | before | run | after, refined | run | with the power-up hold | run |
+|---|---|---|---|---|---|---|
+| supply_current at tt, 27 C, code 31 | 3.090 uA | K4 | 2.183 uA | RF12 | 2.598 uA | SU2 |
+| supply_current_all (stretch), worst | 4.520 uA, ff_rlow, 85 C | K4 | 3.323 uA, ff_rlow, 85 C | RF12 | 3.915 uA, ff_rlow, 85 C | SU2 |
+| line_sensitivity, worst | 1.550 %/V, sf, -40 C | GR1 | 1.910 %/V, sf, -40 C | RF12 | 1.411 %/V, sf, -40 C | SU2 |
+| dnl, worst | 0.0159 LSB | GR1 | 0.0126 LSB, ss_rhigh, 85 C | RF12 | 0.0255 LSB, ss_rlow, -40 C | SU2 |
+| dnl_mc, worst of 40 | 0.174 LSB | GR1 | 0.147 LSB | RF12 | 0.233 LSB | SU2 |
+| matching_out0 to out7, mean +- 3 sigma, worst | -2.37 % | GR1 | +2.82 % (out1) | RF12 | -2.74 % (out2) | SU2 |
+| startup_ramp_1us, worst t90 | 1.60 us, sf, -40 C | GR1 | 1.94 us, sf, -40 C | RF12 | 0.447 us, ss_rlow, -40 C | SU2 |
+| startup_ramp_1us_low_supply (project) | 3.34 us | GR1 | 3.56 us, sf | RF12 | 0.743 us, ss_rhigh | SU2 |
+| startup_restart (project), worst t90 | | | | | 0.296 us, ss_rlow, -40 C | SU2 |
+| startup_restart_low_supply (project) | | | | | 0.522 us, ss_rhigh | SU2 |
+| startup_settle_zero (project), worst | 3.87 % | K4 | 8.47 %, ff_rhigh, 85 C | RF12 | 5.40 %, ff_rhigh, 85 C | SU2 |
+| overshoot over I_op, worst of the start-up grid | 1409 %, ff_rhigh, 85 C, 1.4 V (another grid) | B10 | 2379 %, ff_rhigh, -40 C | RF12 | 2274 %, ff_rhigh, -40 C | SU2 |
+| gm_r_drift (project), combined library | 3.42 %, ff_rhigh | K4 | 2.83 %, ff_rhigh | RF12 | 2.79 %, ff_rhigh | SU2 |
+| psrr at 1 MHz and trim code 16 (stretch), worst | 8.24 dB, ff_rhigh | GR1 | 8.53 dB, ff_rhigh | RF12 | 8.29 dB, ff_rhigh | SU2 |
+| block area (stretch) | 52801 um2 | LA1 | 58559 um2, 405.8 x 144.3 um | LA3 | 60059 um2, 407.1 x 147.5 um | SU2 |
 
 The supply fell by 0.91 uA, as the refinement runs the core at about 0.38 uA a branch by the equations and MBP2's
 branch at 0.20 uA. The settling after the zero state's release now uses most of its 10 % at
@@ -1130,6 +1182,7 @@ doubled on the busy machine of Y1.
 | bench | runs in spec | runs in faults | seconds a run, mean and longest | core-seconds in all | longest in Y1 | minutes |
 |---|---|---|---|---|---|---|
 | startup | 27, 9 corners at -40, 27, 85 C, and 2 at 1.1 V, -40 C | 27, no_startup, and 2, no_pulldown | 29.4 and 35.5 (spec), 33.1 and 51.3 (no_startup), 69.7 and 69.9 (no_pulldown), Y2 | 852, 895 and 139 (Y2) | 71.7 | 4 |
+| restart | 29, 9 corners at -40, 27, 85 C, and 2 at 1.1 V, -40 C | 2, no_hold | 36 and 40 (SU2, 8 cores busy) | 1048 (SU2) | | 6 |
 | dac | 67, 27 points and 40 samples | 0 | 10.9 and 25.0 (Y2) | 733 (Y2) | 37.8 | 2 |
 | supply | 28, tt and the stretch row's 27 points | 0 | 11.0 and 27.0 (Y2) | 307 (Y2) | 44.0 | 3 |
 | line | 27 | 0 | 1.0 and 1.3 (Y2) | 26 (Y2) | 2.7 | 1 |
@@ -1441,3 +1494,16 @@ header.
 - Y11: `taskset -c 2,3 bash .ci/run` on a clean clone of 1463fda with an empty HOME: passed in
   3193 s, SIGNOFF PASS, the machine
   otherwise idle.
+- On 2026-12-24 (runs SU0 to SU3 and RF13 to RF15, the power-up hold):
+- SU0: `signoff sim signoff/bias_core.toml restart --corner sf --at temp=-40` and the same at
+  sf and ss_rhigh with `--at vdd=1.1`, on the netlist of RF11 and its layout before the hold,
+  extracted. SU0s: an own deck of the same supply waveform on that netlist's schematic, the 9
+  corners at -40, 27 and 85 C and the two 1.1 V points, codes 0 and 31.
+- SU1: SU0s's deck with the hold, cap 8/8 um, on RF11's sizes, and falls of 100 us and offs of
+  20 us at code 0.
+- RF13: `sentrim size specs/bias_1u.toml` with the hold and 90 evaluations: 2.808 uA, best at 45.
+- RF14: the same with 110 evaluations: 2.596 uA, best at 108.
+- RF15: the same with the cap at 8/18 um, the committed netlist: 2.610 uA, best at 110.
+- SU2a: `signoff run signoff/bias_core.toml` on RF14's netlist and layout: startup_restart_low_supply
+  35.98 us at sf, the only row missed.
+- SU2: `signoff run signoff/bias_core.toml` on RF15's netlist and layout.
