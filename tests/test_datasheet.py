@@ -82,3 +82,12 @@ def test_a_report_without_a_verdict_fails(tmp_path):
 def test_an_empty_run_name_exits_2(capsys):
     assert datasheet.main(["--run", " "]) == 2
     assert "--run is empty" in capsys.readouterr().err
+
+
+def test_the_sheet_names_the_load_and_the_psrr_code(tmp_path):
+    values, report = write_inputs(tmp_path, ["psrr,ff_rhigh,8.29,dB,layout"])
+    text = datasheet.write(ROOT, "NOKIT2", values, report)
+    load = "diode-connected pfet_01v8_lvt (W 2 um, L 1 um) from VDD"
+    assert f"| IOUT0 | out | current sink output, 1 uA into a {load}." in text
+    assert text.count("a standard-Vt PMOS diode leaves the sink too little voltage") == 9
+    assert "| psrr | psrr.psrr_1mhz_db | >= 22 dB | 8.29 dB | ff_rhigh, at trim code 16 | 1 | missed |" in text

@@ -24,8 +24,11 @@ PORTS = {
     "VDD": "supply, 1.2 V (1.1 to 1.4 V)",
     "VSS": "ground",
     "TRIM": "trim code bit, CMOS level, TRIM4 the MSB",
-    "IOUT": "current sink output, 1 uA into a diode-connected PMOS from VDD",
+    "IOUT": ("current sink output, 1 uA into a diode-connected pfet_01v8_lvt (W 2 um, L 1 um) from VDD. "
+             "The figures hold for that load; a standard-Vt PMOS diode leaves the sink too little voltage."),
 }
+# conditions a row's bench holds that its corner does not name
+CONDITIONS = {"psrr": "at trim code 16"}
 
 
 class DatasheetError(ValueError):
@@ -97,6 +100,8 @@ def table(lines: list[Line]) -> list[str]:
     for line in lines:
         worst = f"{number(line.worst.value)} {line.worst.unit}".strip() if line.worst else ""
         where = line.worst.where if line.worst else ""
+        if line.row.name in CONDITIONS:
+            where = f"{where}, {CONDITIONS[line.row.name]}".lstrip(", ")
         out.append(f"| {line.row.name} | {line.row.figure} | {limit_text(line.row)} | {worst} | {where} | "
                    f"{line.count} | {line.status} |")
     return out
@@ -135,7 +140,9 @@ def write(root: Path, run: str, values_path: Path, report_path: Path) -> str:
         "bias_core is a constant-gm bias reference on SKY130 at 1.2 V. Eight NMOS sinks, IOUT0 to IOUT7,",
         "each carry 1 uA once the 5-bit trim DAC is set to the code that the trim search finds at 27 C.",
         "The figures below are those of the extracted layout over the nine corners and, where a row says",
-        "so, over temperature, supply and 40 mismatch samples, in the kit's combined library.",
+        "so, over temperature, supply and 40 mismatch samples, in the kit's combined library. Each",
+        "output sinks 1 uA into a diode-connected pfet_01v8_lvt (W 2 um, L 1 um) from VDD. The figures",
+        "hold for that load; a standard-Vt PMOS diode leaves the sink too little voltage.",
         "",
         "## Ports",
         "",

@@ -103,7 +103,7 @@ The full list of what is not met or not built, each item with its reason, is `si
 2. The sizing report (`reports/model_vs_sim.md`), written by `sentrim size`.
 3. The review table (`doc/design_review.rst`): each finding, its severity, its fix and the test
    or run that covers it.
-4. The datasheet (`doc/datasheet.md`), written by `make datasheet` from run DS1 of the design notes.
+4. The datasheet (`doc/datasheet.md`), written by `make datasheet` from run SU4 of the design notes.
 
 ## Status
 

@@ -493,6 +493,13 @@ SU2 reads startup_restart at most 0.296 us (ss_rlow, -40 C) over its 27 points a
 startup_restart_low_supply at most 0.522 us (ss_rhigh), with the settling at most 5.45 %
 (ff_rhigh, 85 C) and no gate net outside the rails after the ramp.
 
+Time steps. The deck forces a breakpoint every 100 ns through the fall and the off time and every
+40 ns over 6 us from the ramp's start, under a loose maximum of 400 ns, as the start-up bench's
+first run does. With every spacing and the loose step halved, on the extracted layout at the
+rows' 27 points and the two 1.1 V points, t90 moved by 0.0019 us at most and the settling by
+0.045 % points, and the rail excursion read 0 mV in both, inside the tolerances of section 6.1
+(run SU3).
+
 ## 7. Two model libraries
 
 signoff's corner headers come from the kit's combined library; sentrim's from its ngspice
@@ -1507,3 +1514,8 @@ header.
 - SU2a: `signoff run signoff/bias_core.toml` on RF14's netlist and layout: startup_restart_low_supply
   35.98 us at sf, the only row missed.
 - SU2: `signoff run signoff/bias_core.toml` on RF15's netlist and layout.
+- SU3: `signoff sim signoff/bias_core.toml restart --at temp=-40,27,85`, the same at sf and
+  ss_rhigh with `--at temp=-40 --at vdd=1.1`, and both again with build/study/restart_half.sp,
+  the deck with every spacing and the loose step halved, on RF15's netlist and layout.
+- SU4: `signoff run signoff/bias_core.toml` on c152294, the netlist and layout of SU2 with
+  no_pulldown on signoff/pending; doc/datasheet.md is written from it.
