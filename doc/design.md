@@ -1519,3 +1519,8 @@ header.
   the deck with every spacing and the loose step halved, on RF15's netlist and layout.
 - SU4: `signoff run signoff/bias_core.toml` on c152294, the netlist and layout of SU2 with
   no_pulldown on signoff/pending; doc/datasheet.md is written from it.
+- Y12: `taskset -c 0,1 bash .ci/run` on a clean clone of c152294 with an empty HOME while Y13 ran
+  on the other cores: passed in 4346 s, SIGNOFF OPEN (no_pulldown on signoff/pending), spec 2329 s,
+  faults 513 s, past the 60 minutes.
+- Y13: `taskset -c 2-7 bash .ci/run` on a clean clone of 648ad67 with an empty HOME: passed in
+  2395 s, SIGNOFF OPEN.
