@@ -53,9 +53,9 @@ XMPU sn ncas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XMSN sn nd snx VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XMSN2 snx ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XMSTP pg sn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
-* Power-up hold: MPH holds sn high until MHC has charged hold, a microsecond or two
-* after each rise of VDD. The native MHD lets hold fall with VDD, so a short power-down
-* empties it; nd keeps charge then, and the sense alone would let go at a few % of I_op.
+* Power-up hold: MPH holds sn high after each rise of VDD until MHC has charged hold.
+* The native MHD lets hold fall with VDD, so a short power-down empties it; nd keeps
+* charge then, and the sense alone would let go at a few % of I_op.
 XMHC hold VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XMHD VDD hold hold VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
 XMCH VSS hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=18

@@ -32,7 +32,7 @@ figure below names the run that made it; the runs are listed at the end.
    -0.75 V) and are off, and MSTP's gate sits near VSS.
 7. Power-up hold. MPH (pfet_01v8_lvt 4/1 um, gate hold) holds sn high after each rise of VDD
    until MHC (pfet_01v8_lvt 0.42/20 um, gate VSS) has charged hold and the cap MCH
-   (nfet_01v8_lvt 8/8 um), a microsecond or two. The native MHD (0.42/0.8 um), a diode from
+   (nfet_01v8_lvt 8/18 um). The native MHD (0.42/0.8 um), a diode from
    hold to VDD, lets hold fall with VDD, so a short power-down empties it (section 6.2). In the
    normal state hold sits at VDD, MPH is off and the hold draws no current.
 
